@@ -1,0 +1,1 @@
+"""Production trim, measurements and block model of the alktrimbandpass filter."""

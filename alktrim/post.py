@@ -1,0 +1,58 @@
+"""Figures computed from what a bench deck wrote into its run folder."""
+
+import os
+import pathlib
+import re
+import sys
+
+from . import measure, rawfile, response
+
+THD_CYCLES = 16
+
+
+def bandpass(folder):
+    table = {}
+    for code in range(1, 8):
+        plot = rawfile.read(folder / f"response{code}.raw")[0]
+        source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
+        table[code] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)
+    for code, (f0, q, gain) in table.items():
+        print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
+        print(f"q_k{code} = {q:.4f}")
+        print(f"gain_k{code} = {gain:.4f}")
+    worst_code, worst = response.worst_tracking_pct({code: row[0] for code, row in table.items()})
+    print(f"f0_track_worst_code = {worst_code}")
+    print(f"f0_track_error_pct = {worst:.4f}")
+
+
+def logged(folder, name):
+    """A value that the deck printed as 'name = number' in its log; exactly one such line must stand there."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", (folder / "run.log").read_text())
+    if len(found) != 1:
+        raise SystemExit(f"{folder / 'run.log'}: {len(found)} lines give {name}, one is needed")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SystemExit(f"{folder / 'run.log'}: {name} = {found[0]} is not a number") from None
+
+
+def thd(folder):
+    tone = logged(folder, "thd_tone_hz")
+    plot = rawfile.read(folder / "thd.raw")[0]
+    time = rawfile.vector(plot, "time")
+    vin = rawfile.vector(plot, "v(vin)")
+    print(f"thd_input_peak_mv = {1e3 * measure.amplitude(time, vin, tone, THD_CYCLES):.2f}")
+    print(f"thd_dbc = {measure.thd_dbc(time, rawfile.vector(plot, 'v(vout)'), tone, THD_CYCLES):.3f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("bandpass", "thd"):
+        raise SystemExit("usage: python3 -m alktrim.post bandpass|thd (in a signoff run folder)")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    {"bandpass": bandpass, "thd": thd}[argv[0]](folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

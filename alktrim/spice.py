@@ -1,0 +1,99 @@
+"""Decks around the whole filter, run in ngspice at one corner."""
+
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "alktrimbandpass.limits.toml"
+LEAVES = ["tl_input", "dac_parray", "dac_narray", "dac_steer", "bias", "vcm", "trim_bank"]
+PARENTS = ["mirror_dac", "dcccii", "ccii", "alktrimbandpass"]
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"unable to open|undefined parameter|could not find a valid modelname")
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Setup:
+    """Models, netlist and conditions of one corner, from signoff's environment or from the locked corner table."""
+
+    def __init__(self, corner=None, folder=None):
+        if corner is None:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.vdd, self.temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+            self.models = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.environment = dict(os.environ)
+        else:
+            entry = _corner(corner)
+            self.name, self.process = corner, entry["process"]
+            self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
+            self.models = local_models(entry)
+            self.netlist = [f'.include "{ROOT / "spice" / leaf}.spice"' for leaf in LEAVES]
+            self.folder = pathlib.Path(folder or ROOT / "build" / "run" / corner)
+            self.environment = _local_environment(self.folder)
+        self.netlist += [f'.include "{ROOT / "spice" / parent}.spice"' for parent in PARENTS]
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def header(self, vdd=None, temp=None):
+        """The model lines with the supply and temperature of this corner, or others for the trim."""
+        vdd, temp = self.vdd if vdd is None else vdd, self.temp if temp is None else temp
+        lines = [line for line in self.models.split("\n") if not re.match(r"(?i)\s*(\.temp\b|\.param\s+vdd\s*=)", line)]
+        return "\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:g}"] + self.netlist) + "\n"
+
+    def run(self, name, body, vdd=None, temp=None):
+        """Run one deck in this corner's folder; the log text, or SimulationError."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{name} at {self.name}\n" + self.header(vdd, temp) + body + "\n.end\n")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                              capture_output=True, text=True, timeout=1800)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode != 0 or ERRORS.search(log):
+            found = ERRORS.search(log)
+            raise SimulationError(f"{deck}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {name}.log")
+        return log
+
+
+def _corner(name):
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SystemExit(f"no corner {name} in {LIMITS}")
+
+
+def local_models(entry):
+    folder = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    process = entry["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
+                "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
+    return "\n".join(lines + [".option seed=1 reltol=1e-4 method=gear"])
+
+
+def _local_environment(folder):
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = folder / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (init / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2")
+
+
+def bench(code, trim, vdd_source="dc {vdd}", signal="0", load="2p"):
+    """The filter in its test fixture: VIN rides on the VCM pin through 1 kOhm, 2 pF on VOUT, static code lines."""
+    levels = [(code >> bit) & 1 for bit in range(3)] + [(trim >> bit) & 1 for bit in range(5)]
+    names = ["k0", "k1", "k2", "t0", "t1", "t2", "t3", "t4"]
+    lines = [f"VDD vdd 0 {vdd_source}", "IREF vdd iref 10u", "Efollow mid 0 vcm 0 1",
+             f"Vsig sig mid {signal}", "Rsource sig vin 1k", f"Cload vout 0 {load}"]
+    for name, level in zip(names, levels):
+        lines += [f"V{name} {name}s 0 {{{level}*vdd}}", f"R{name} {name}s {name} 1k"]
+    lines.append("xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,84 @@
+"""Production trim at code 4, then the response at every code."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import measure, rawfile, response, search, spice
+
+TONE = 1.94e6
+TRIM_CODE_K = 4
+TRIM_VDD, TRIM_TEMP = 3.3, 27.0
+TONE_PEAK = 0.05
+SETTLE_CYCLES, MEASURE_CYCLES = 12, 8
+
+
+def tone_phase(setup, trim):
+    """One tester measurement: the phase of VOUT against VIN at the tone, after the filter settles."""
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES) / TONE
+    name = f"trim{trim:02d}"
+    body = spice.bench(TRIM_CODE_K, trim, signal=f"sin(0 {TONE_PEAK} {TONE})")
+    body += f".control\ntran 1n {stop:.6g} 0 1n\nwrite {name}.raw v(vin) v(vout)\n.endc\n"
+    setup.run(name, body, TRIM_VDD, TRIM_TEMP)
+    plot = rawfile.read(setup.folder / f"{name}.raw")[0]
+    time = rawfile.vector(plot, "time")
+    return measure.phase_deg(time, rawfile.vector(plot, "v(vin)"), rawfile.vector(plot, "v(vout)"), TONE, MEASURE_CYCLES)
+
+
+def production_trim(setup):
+    return search.search(lambda trim: tone_phase(setup, trim))
+
+
+def sweep(setup, trim, codes, name="response"):
+    """AC response VOUT/VIN source at each code: {code: (f0, Q, gain)}."""
+    body = spice.bench(codes[0], trim, signal="dc 0 ac 1")
+    control = ["set filetype=binary"]
+    for code in codes:
+        for bit in range(3):
+            control.append(f"alter vk{bit} dc={((code >> bit) & 1) * setup.vdd:g}")
+        control += ["ac dec 400 200k 10meg", f"write {name}{code}.raw v(vout) v(sig) v(mid)"]
+    setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n")
+    found = {}
+    for code in codes:
+        plot = rawfile.read(setup.folder / f"{name}{code}.raw")[0]
+        source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
+        found[code] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument("--signoff", action="store_true", help="run inside a signoff command bench")
+    where.add_argument("--corner", help="a corner of the locked table, run with the project's own netlists")
+    args = parser.parse_args(argv)
+    setup = spice.Setup(None if args.signoff else args.corner)
+
+    result = production_trim(setup)
+    for code, phase in result.readings:
+        print(f"trim reading: code {code:2d}, phase {phase:+.3f} deg")
+    print(f"trim_code = {result.code}")
+    print(f"trim_last_phase_deg = {result.last_phase:.4f}")
+    print(f"trim_crossing_code = {result.crossing:.3f}")
+    print(f"trim_out_of_range = {({'low': -1, 'high': 1}).get(result.out_of_range, 0)}")
+    if result.out_of_range:
+        print(f"trim: zero phase lies beyond the {result.out_of_range} end of the trim range", file=sys.stderr)
+
+    codes = list(range(1, 8))
+    table = sweep(setup, result.code, codes)
+    for code in codes:
+        f0, q, gain = table[code]
+        print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
+        print(f"q_k{code} = {q:.4f}")
+        print(f"gain_k{code} = {gain:.4f}")
+    f0s = {code: table[code][0] for code in codes}
+    print(f"f0_error_pct = {100 * abs(f0s[TRIM_CODE_K] / TONE - 1):.4f}")
+    worst_code, worst = response.worst_error_pct(f0s)
+    print(f"f0_all_worst_code = {worst_code}")
+    print(f"f0_all_error_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+alktrimbandpass start-up from a 10 us supply ramp, code 4
+.param vdd=3.3
+.include macro.inc
+
+* RAMPED SUPPLY, CODE LINES FOLLOW IT
+VDD vdd 0 pwl(0 0 10u {vdd})
+Vref vref 0 {vdd}
+IREF vref iref 10u
+Efollow mid 0 vcm 0 1
+Rsource mid vin 1k
+Cload vout 0 2p
+Ek2 k2s 0 vdd 0 1
+Rk2 k2s k2 1k
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Et4 t4s 0 vdd 0 1
+Rt4 t4s t4 1k
+
+xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
+
+.tran 20n 400u 0 200n
+.control
+run
+let final = v(vout)[length(v(vout)) - 1]
+let excess = abs(v(vout) - final)
+meas tran settle when excess=0.01 fall=last
+let settle_us = settle * 1e6
+let vout_final = final
+print settle_us vout_final
+.endc
+.end

@@ -1,0 +1,40 @@
+alktrimbandpass distortion at code 4 and f0, 200 mV peak
+.param vdd=3.3
+.param ftone=1.94e6
+.include macro.inc
+
+* SUPPLIES AND SOURCE
+VDD vdd 0 {vdd}
+Vref vref 0 {vdd}
+IREF vref iref 10u
+Efollow mid 0 vcm 0 1
+Vsig sig mid dc 0 ac 1 sin(0 0.2 {ftone})
+Rsource sig vin 1k
+Cload vout 0 2p
+
+* CODE 4, TRIM 16
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vk2 k2s 0 {vdd}
+Rk2 k2s k2 1k
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4s 0 {vdd}
+Rt4 t4s t4 1k
+
+xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
+
+.control
+set filetype=binary
+ac dec 400 200k 10meg
+meas ac thd_tone_hz when vp(vout)=0 cross=1
+alterparam ftone = $&thd_tone_hz
+reset
+let tstep = 1 / (thd_tone_hz * 400)
+let tstop = 40 / thd_tone_hz
+tran $&tstep $&tstop 0 $&tstep
+write thd.raw v(vin) v(vout)
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt tl_input VDD VSS Y X XP XN NB NC
+
+* TRANSLINEAR LOOP
+XM1 A A Y Y sg13_hv_nmos w=75u l=1u ng=5 as=21.6p ad=21.6p ps=92.9u pd=92.9u ; 25 uA, gm/ID 17, L 1u as M3
+XM2 B B Y Y sg13_hv_pmos w=150u l=1u ng=5 as=43.2p ad=43.2p ps=182.9u pd=182.9u ; 25 uA, gm/ID 14, L 1u as M4
+XM3 XP A X X sg13_hv_nmos w=270u l=1u ng=18 as=72p ad=64.8p ps=309.6u pd=278.6u ; 90 uA, gm/ID 17, 3.6 x M1, L 1u against DIBL from XP
+XM4 XN B X X sg13_hv_pmos w=540u l=1u ng=18 as=144p ad=129.6p ps=609.6u pd=548.6u ; 90 uA, gm/ID 14, 3.6 x M2, widest device for rX
+
+* ISOLATED WELLS
+* Each n-well is tied to its own source, not to VDD, to keep supply ripple off Y and X.
+XW1 Y Y VSS isolbox w=20u l=14u ; M1 plus well margin
+XW3 X X VSS isolbox w=20u l=36u ; M3 plus well margin
+
+* PMOS GATE BIAS
+XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11
+XMB2 PG NC BN1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 19
+XMB3 BP1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; 5 uA, gm/ID 12, VSD 0.26 V
+XMB4 PG PC BP1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; reference cascode, gm/ID 12
+XMB5 BN2 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11
+XMB6 PC NC BN2 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 19
+XMB7 PC PC VDD VDD sg13_hv_pmos w=5u l=3u as=2.4p ad=2.4p ps=10.96u pd=10.96u ; gm/ID 4, puts 0.23 to 0.29 V on the PMOS units
+
+* I0 SOURCE AND SINK
+XMS1 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; 5 units of 5 uA, gm/ID 12
+XMS2 A PC S1 VDD sg13_hv_pmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode, gm/ID 12
+XMK1 K1 NB VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; 5 sink units, gm/ID 11
+XMK2 B NC K1 VSS sg13_hv_nmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units, gm/ID 18
+
+* WIRE LOADS
+XCw1 A VSS cparasitic c=20f
+XCw2 B VSS cparasitic c=20f
+XCw3 X VSS cparasitic c=30f
+XCw4 PG VSS cparasitic c=10f
+XCw5 PC VSS cparasitic c=10f
+
+.ends tl_input

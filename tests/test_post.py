@@ -1,0 +1,34 @@
+import numpy as np
+import pytest
+
+from alktrim import post, rawfile
+
+
+def test_logged_value_is_read(tmp_path):
+    (tmp_path / "run.log").write_text("noise\nthd_tone_hz         =  1.93e+06\nmore\n")
+    assert post.logged(tmp_path, "thd_tone_hz") == pytest.approx(1.93e6)
+
+
+def test_absent_logged_value_fails(tmp_path):
+    (tmp_path / "run.log").write_text("thd_tone_hz failed\n")
+    with pytest.raises(SystemExit):
+        post.logged(tmp_path, "thd_tone_hz")
+
+
+def test_garbled_logged_value_fails(tmp_path):
+    (tmp_path / "run.log").write_text("thd_tone_hz = nonsense\n")
+    with pytest.raises(SystemExit):
+        post.logged(tmp_path, "thd_tone_hz")
+
+
+def test_thd_from_a_known_signal(tmp_path, capsys):
+    tone = 1.9e6
+    time = np.linspace(0, 20 / tone, 8000)
+    vin = 0.2 * np.sin(2 * np.pi * tone * time)
+    vout = 1.65 + 0.2 * np.sin(2 * np.pi * tone * time) + 0.002 * np.sin(3 * 2 * np.pi * tone * time)
+    rawfile.write(tmp_path / "thd.raw", ["time", "v(vin)", "v(vout)"], [time, vin, vout])
+    (tmp_path / "run.log").write_text(f"thd_tone_hz = {tone}\n")
+    post.thd(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["thd_dbc"]) == pytest.approx(-40.0, abs=0.1)
+    assert float(printed["thd_input_peak_mv"]) == pytest.approx(200.0, abs=0.5)
