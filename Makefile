@@ -1,33 +1,36 @@
 # alktrimbandpass build and checks
-PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: trim test pytest signoff sim sizing crossings clean
+.PHONY: trim test pytest signoff sim sizing clean
 
-trim:
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+
+trim: $(PYTHON)
 	$(PYTHON) -m alktrim.trim --corner $(CORNER)
 
 test: pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+signoff: $(PYTHON)
+	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-sim:
+sim: $(PYTHON)
 	signoff sim signoff/alktrimbandpass.toml $(BENCH) --corner $(CORNER)
 
-sizing:
+sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep
 	$(PYTHON) -m alktrim.gmid report > doc/sizing.rst
-
-crossings:
-	$(PYTHON) -m alktrim.crossings
 
 clean:
 	rm -rf build

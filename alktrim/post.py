@@ -23,6 +23,12 @@ def bandpass(folder):
     worst_code, worst = response.worst_tracking_pct({code: row[0] for code, row in table.items()})
     print(f"f0_track_worst_code = {worst_code}")
     print(f"f0_track_error_pct = {worst:.4f}")
+    worst_code, worst = response.worst_q_error_pct({code: row[1] for code, row in table.items()})
+    print(f"q_worst_code = {worst_code}")
+    print(f"q_error_pct = {worst:.4f}")
+    worst_code, worst = response.worst_gain_error_pct({code: row[2] for code, row in table.items()})
+    print(f"gain_worst_code = {worst_code}")
+    print(f"gain_error_pct = {worst:.4f}")
 
 
 def logged(folder, name):

@@ -48,6 +48,16 @@ def worst_tracking_pct(f0_by_code):
     return _worst(errors)
 
 
+def worst_q_error_pct(q_by_code):
+    """|Q(code) / sqrt(code) - 1| in percent, worst code first: (code, error)."""
+    return _worst({code: 100 * abs(q / np.sqrt(code) - 1) for code, q in q_by_code.items()})
+
+
+def worst_gain_error_pct(gain_by_code):
+    """|gain at f0 - 1| in percent, worst code first: (code, error)."""
+    return _worst({code: 100 * abs(gain - 1) for code, gain in gain_by_code.items()})
+
+
 def _worst(errors):
     if not errors or not all(np.isfinite(list(errors.values()))):
         raise ResponseError(f"no finite error to judge in {errors}")

@@ -26,13 +26,12 @@ Rt4 t4s t4 1k
 
 xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 
-.tran 10n 40u 0 50n
-.meas tran idd_code7 avg i(VDD) from=10u to=20u
-.meas tran idd_code0 avg i(VDD) from=30u to=40u
 .control
-run
-let idd_ma = -idd_code7 * 1000
-let idd_code0_ma = -idd_code0 * 1000
+tran 10n 40u 0 50n
+meas tran supply7 avg i(vdd) from=10u to=20u
+meas tran supply0 avg i(vdd) from=30u to=40u
+let idd_ma = -1000 * supply7
+let idd_code0_ma = -1000 * supply0
 print idd_ma idd_code0_ma
 .endc
 .end

@@ -52,7 +52,6 @@ tran 2n $&stop
 
 * Current into Z is -i(vz). Each slot averages the second half of its
 * +10 uA part and of its -10 uA part.
-let codes = vector(11)
 let kv = vector(11)
 let index = 0
 while index < 11

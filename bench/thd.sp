@@ -1,6 +1,7 @@
 alktrimbandpass distortion at code 4 and f0, 200 mV peak
 .param vdd=3.3
 .param ftone=1.94e6
+.param vin_dc=0
 .include macro.inc
 
 * SUPPLIES AND SOURCE
@@ -8,7 +9,7 @@ VDD vdd 0 {vdd}
 Vref vref 0 {vdd}
 IREF vref iref 10u
 Efollow mid 0 vcm 0 1
-Vsig sig mid dc 0 ac 1 sin(0 0.2 {ftone})
+Vsig sig mid dc {vin_dc} ac 1 sin({vin_dc} 0.2 {ftone})
 Rsource sig vin 1k
 Cload vout 0 2p
 

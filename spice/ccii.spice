@@ -4,9 +4,9 @@ XIN VDD VSS Y X XP XN NB NC tl_input
 
 * P MIRROR
 XMP1 P1 XP VDD VDD sg13_hv_pmos w=120u l=1u ng=8 as=36p ad=28.8p ps=154.8u pd=123.84u ; 90 uA, gm/ID 8
-XMP2 XP PCM P1 VDD sg13_hv_pmos w=120u l=1u ng=8 as=36p ad=28.8p ps=154.8u pd=123.84u ; reference cascode, gm/ID 8
+XMP2 XP PCM P1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; reference cascode, gm/ID 7
 XMP3 P3 XP VDD VDD sg13_hv_pmos w=120u l=1u ng=8 as=36p ad=28.8p ps=154.8u pd=123.84u ; 90 uA, gm/ID 8
-XMP4 Z PCM P3 VDD sg13_hv_pmos w=120u l=1u ng=8 as=36p ad=28.8p ps=154.8u pd=123.84u ; output cascode, gm/ID 8
+XMP4 Z PCM P3 VDD sg13_hv_pmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; output cascode, gm/ID 7, narrow for little VDD capacitance on Z
 
 * N MIRROR
 XMN1 N1 XN VSS VSS sg13_hv_nmos w=80u l=2u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; 90 uA, gm/ID 8, L 2u for matching
@@ -17,15 +17,20 @@ XMN4 Z NCM N3 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=8
 * CASCODE BIAS
 XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11
 XMB2 PCM NC BN1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 19
-XMB3 PCM PCM VDD VDD sg13_hv_pmos w=3u l=4u as=1.44p ad=1.44p ps=6.96u pd=6.96u ; gm/ID 3, puts 0.31 to 0.39 V on the P units
+XMB3 PCM PCM VDD VDD sg13_hv_pmos w=3u l=4u as=1.44p ad=1.44p ps=6.96u pd=6.96u ; gm/ID 3, puts 0.29 to 0.38 V on the P units
 XMB4 NCM PCM VDD VDD sg13_hv_pmos w=3u l=4u as=1.44p ad=1.44p ps=6.96u pd=6.96u ; 5 uA copy, gm/ID 3
 XMB5 NCM NCM VSS VSS sg13_hv_nmos w=1u l=3u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; gm/ID 4, puts 0.29 to 0.36 V on the N units
 
+* RIPPLE COMPENSATION
+* Z still sees about 33 fF to VDD-tied nodes. XCz draws as much into XN, so
+* the N mirror takes it back out of Z.
+XCz VDD XN cap_cmim w=4.7u l=4.7u ; 33 fF
+
 * WIRE LOADS
-XCw1 XP VSS cparasitic c=20f
+XCw1 XP VDD cparasitic c=20f
 XCw2 XN VSS cparasitic c=20f
 XCw3 Z VSS cparasitic c=30f
-XCw4 PCM VSS cparasitic c=10f
+XCw4 PCM VDD cparasitic c=10f
 XCw5 NCM VSS cparasitic c=10f
 
 .ends ccii

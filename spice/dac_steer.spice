@@ -1,45 +1,42 @@
 .subckt dac_steer VDD VSS XP XN Z K0 K1 K2 NB NC PREF P0 P1 P2 NREF N0 N1 N2
 
 * CASCODE GATE BIAS
-XMsink SINK NB VSS VSS sg13_hv_nmos w=10u l=2u m=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; four sink units, 20 uA
-XMsinkc VCP NC SINK VSS sg13_hv_nmos w=20u l=1u m=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units
-XMbiasp VCP VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u as=2.69p ad=2.69p ps=12.16u pd=12.16u ; gm/ID 3, VSG = cascode VSG + 0.4 V
-XMbiasps VCN VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u as=2.69p ad=2.69p ps=12.16u pd=12.16u ; copy of the diode, 20 uA
-XMbiasn VCN VCN VSS VSS sg13_hv_nmos w=4u l=4.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; gm/ID 3, VGS = cascode VGS + 0.4 V
+XMsink SINK NB VSS VSS sg13_hv_nmos w=10u l=2u m=8 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; eight sink units, 40 uA
+XMsinkc VCP NC SINK VSS sg13_hv_nmos w=20u l=1u m=8 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units
+XMbiasp VCP VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u m=2 as=2.69p ad=2.69p ps=12.16u pd=12.16u ; gm/ID 2.5, VSG = cascode VSG + 0.35 V
+XMbiasps VCN VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u m=2 as=2.69p ad=2.69p ps=12.16u pd=12.16u ; copy of the diode, 40 uA
+XMbiasn VCN VCN VSS VSS sg13_hv_nmos w=4u l=4.5u m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; gm/ID 3, VGS = cascode VGS + 0.4 V
 
-* Each cascode gate is decoupled to the rail of its units, so the unit
-* drains do not move with VDD ripple. The 20 uA diodes recover the kick
-* from a steering edge within about 50 ns.
-XCvcp VCP VDD cap_cmim w=20u l=20u ; 0.6 pF
-XCvcn VCN VSS cap_cmim w=20u l=20u ; 0.6 pF
+* A code change dumps the charge of the switched cascode gates into VCP and
+* VCN. The diodes run at 40 uA and the decoupling is kept small, so both
+* settle to 1 mV within about 50 ns.
+XCvcp VCP VDD cap_cmim w=8u l=8u ; 0.1 pF
+XCvcn VCN VSS cap_cmim w=8u l=8u ; 0.1 pF
 
-* PMOS CASCODES
-XMcasp_ref XP VCP PREF VDD sg13_hv_pmos w=16u l=0.4u m=2 as=7.68p ad=7.68p ps=32.96u pd=32.96u ; gm/ID 7, 45 uA a unit
-XMcasp0 PCAS0 VCP P0 VDD sg13_hv_pmos w=16u l=0.4u m=2 as=7.68p ad=7.68p ps=32.96u pd=32.96u ; W held low for less VDD-tied drain C
-XMcasp1 PCAS1 VCP P1 VDD sg13_hv_pmos w=16u l=0.4u m=4 as=7.68p ad=7.68p ps=32.96u pd=32.96u
-XMcasp2 PCAS2 VCP P2 VDD sg13_hv_pmos w=16u l=0.4u m=8 as=7.68p ad=7.68p ps=32.96u pd=32.96u
+* REFERENCE CASCODES
+XMcasp_ref XP VCP PREF VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 5, 45 uA a unit
+XMcasn_ref XN VCN NREF VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, 45 uA a unit
 
-* NMOS CASCODES
-XMcasn_ref XN VCN NREF VSS sg13_hv_nmos w=30u l=1u m=2 as=14.4p ad=14.4p ps=60.96u pd=60.96u ; gm/ID 10, 45 uA a unit
-XMcasn0 NCAS0 VCN N0 VSS sg13_hv_nmos w=30u l=1u m=2 as=14.4p ad=14.4p ps=60.96u pd=60.96u
-XMcasn1 NCAS1 VCN N1 VSS sg13_hv_nmos w=30u l=1u m=4 as=14.4p ad=14.4p ps=60.96u pd=60.96u
-XMcasn2 NCAS2 VCN N2 VSS sg13_hv_nmos w=30u l=1u m=8 as=14.4p ad=14.4p ps=60.96u pd=60.96u
+* Each group is steered at its unit drains by a pair of cascodes, one to Z
+* and one to the opposite rail. The unselected cascode has its gate at its
+* own rail. Every Z-side drain stays on Z at every code, so the load on Z
+* does not change with the code.
 
-* PMOS STEERING
-XMswp0 Z K0N PCAS0 VDD sg13_hv_pmos w=8u l=0.4u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u ; 45 uA a unit, below 50 mV on
-XMdump0 VSS K0P PCAS0 VDD sg13_hv_pmos w=8u l=0.4u m=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMswp1 Z K1N PCAS1 VDD sg13_hv_pmos w=8u l=0.4u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMdump1 VSS K1P PCAS1 VDD sg13_hv_pmos w=8u l=0.4u m=4 as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMswp2 Z K2N PCAS2 VDD sg13_hv_pmos w=8u l=0.4u m=8 as=3.84p ad=3.84p ps=16.96u pd=16.96u
-XMdump2 VSS K2P PCAS2 VDD sg13_hv_pmos w=8u l=0.4u m=8 as=3.84p ad=3.84p ps=16.96u pd=16.96u
+* PMOS CASCODE PAIRS
+XMcaspz0 Z GPZ0 P0 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; narrow and two fingers, the drain couples VDD into Z
+XMcaspd0 VSS GPD0 P0 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; same as the Z side, the unit VSD does not move
+XMcaspz1 Z GPZ1 P1 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcaspd1 VSS GPD1 P1 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcaspz2 Z GPZ2 P2 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcaspd2 VSS GPD2 P2 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 
-* NMOS STEERING
-XMswn0 Z K0P NCAS0 VSS sg13_hv_nmos w=3u l=0.45u m=2 as=1.44p ad=1.44p ps=6.96u pd=6.96u ; 45 uA a unit, below 50 mV on
-XMdumpn0 VDD K0N NCAS0 VSS sg13_hv_nmos w=3u l=0.45u m=2 as=1.44p ad=1.44p ps=6.96u pd=6.96u
-XMswn1 Z K1P NCAS1 VSS sg13_hv_nmos w=3u l=0.45u m=4 as=1.44p ad=1.44p ps=6.96u pd=6.96u
-XMdumpn1 VDD K1N NCAS1 VSS sg13_hv_nmos w=3u l=0.45u m=4 as=1.44p ad=1.44p ps=6.96u pd=6.96u
-XMswn2 Z K2P NCAS2 VSS sg13_hv_nmos w=3u l=0.45u m=8 as=1.44p ad=1.44p ps=6.96u pd=6.96u
-XMdumpn2 VDD K2N NCAS2 VSS sg13_hv_nmos w=3u l=0.45u m=8 as=1.44p ad=1.44p ps=6.96u pd=6.96u
+* NMOS CASCODE PAIRS
+XMcasnz0 Z GNZ0 N0 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, short for a small gate charge
+XMcasnd0 VDD GND0 N0 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcasnz1 Z GNZ1 N1 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcasnd1 VDD GND1 N1 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcasnz2 Z GNZ2 N2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcasnd2 VDD GND2 N2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 
 * CODE INVERTERS
 XMinvp0 K0N K0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; static line, minimum size
@@ -55,16 +52,52 @@ XMinvn2 K2N K2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2
 XMbufp2 K2P K2N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMbufn2 K2P K2N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
+* PMOS GATE DRIVERS
+* The on level of a PMOS cascode gate is VCP, which follows VDD, so no
+* gate-to-channel charge of a selected group moves with supply ripple.
+XMdpz0 GPZ0 K0P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; gate load only, minimum size
+XMdnz0 GPZ0 K0P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 1.4 V of drive above VCP
+XMdpd0 GPD0 K0N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdnd0 GPD0 K0N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdpz1 GPZ1 K1P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdnz1 GPZ1 K1P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdpd1 GPD1 K1N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdnd1 GPD1 K1N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdpz2 GPZ2 K2P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdnz2 GPZ2 K2P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdpd2 GPD2 K2N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdnd2 GPD2 K2N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* NMOS GATE DRIVERS
+XMdlz0 GNZ0 K0N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; gate load only, minimum size
+XMdhz0 GNZ0 K0P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; passes VCN with 1.7 V of drive
+XMdld0 GND0 K0P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdhd0 GND0 K0N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdlz1 GNZ1 K1N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdhz1 GNZ1 K1P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdld1 GND1 K1P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdhd1 GND1 K1N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdlz2 GNZ2 K2N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdhz2 GNZ2 K2P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdld2 GND2 K2P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdhd2 GND2 K2N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
 * WIRES
 XCw1 Z VSS cparasitic c=30f
-XCw2 XP VSS cparasitic c=60f
+XCw2 XP VDD cparasitic c=60f
 XCw3 XN VSS cparasitic c=60f
-XCw4 VCP VSS cparasitic c=40f
+XCw4 VCP VDD cparasitic c=40f
 XCw5 VCN VSS cparasitic c=40f
-XCw6 PCAS0 VSS cparasitic c=10f
-XCw7 PCAS1 VSS cparasitic c=10f
-XCw8 PCAS2 VSS cparasitic c=15f
-XCw9 NCAS0 VSS cparasitic c=10f
-XCw10 NCAS1 VSS cparasitic c=10f
-XCw11 NCAS2 VSS cparasitic c=15f
+XCw6 GPZ0 VDD cparasitic c=10f
+XCw7 GPD0 VDD cparasitic c=10f
+XCw8 GPZ1 VDD cparasitic c=10f
+XCw9 GPD1 VDD cparasitic c=10f
+XCw10 GPZ2 VDD cparasitic c=15f
+XCw11 GPD2 VDD cparasitic c=15f
+XCw12 GNZ0 VSS cparasitic c=10f
+XCw13 GND0 VSS cparasitic c=10f
+XCw14 GNZ1 VSS cparasitic c=10f
+XCw15 GND1 VSS cparasitic c=10f
+XCw16 GNZ2 VSS cparasitic c=15f
+XCw17 GND2 VSS cparasitic c=15f
 .ends dac_steer

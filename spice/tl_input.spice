@@ -20,17 +20,41 @@ XMB5 BN2 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u 
 XMB6 PC NC BN2 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 19
 XMB7 PC PC VDD VDD sg13_hv_pmos w=5u l=3u as=2.4p ad=2.4p ps=10.96u pd=10.96u ; gm/ID 4, puts 0.23 to 0.29 V on the PMOS units
 
+* GATE LAG COMPENSATION
+* PG and PC lose ripple current into the feed drains (to VSS and NC) and the
+* XMS2 overlap (to A), so their gates lag VDD. Each cap returns that current
+* from VDD into the source of its feed cascode, which takes it off the feed.
+XCpg VDD BN1 cap_cmim w=4u l=4u ; 24 fF
+XCpc VDD BN2 cap_cmim w=4.6u l=4.6u ; 32 fF
+
 * I0 SOURCE AND SINK
 XMS1 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; 5 units of 5 uA, gm/ID 12
 XMS2 A PC S1 VDD sg13_hv_pmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode, gm/ID 12
-XMK1 K1 NB VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; 5 sink units, gm/ID 11
+XMK1 K1 RD VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; 5 sink units, gm/ID 11
 XMK2 B NC K1 VSS sg13_hv_nmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units, gm/ID 18
+
+* SINK REPLICA
+* The I0 sink mirrors a one-unit copy of the I0 source instead of NB. Supply
+* ripple in I0 (gate lag at PG, cascode capacitance to VDD) then moves A and
+* B together and stays out of Y.
+XMR1 R1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; copy of one source unit
+XMR2 RD PC R1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; copy of one cascode unit
+XMR3 RS RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, gm/ID 11
+XMR4 RD NC RS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, diode at its drain
+
+* RIPPLE COMPENSATION
+* XCgd puts one fifth of what M3's gate-drain capacitance carries from XP into
+* A onto the replica, so the sink follows it. XCxn draws from VDD into XN what
+* the M3 drain and XCgd draw from XP, so the two mirrors cancel it at Z.
+XCgd XP RD cap_cmim w=3.2u l=3.2u ; 15 fF
+XCxn VDD XN cap_cmim w=7.6u l=7.6u ; 87 fF
 
 * WIRE LOADS
 XCw1 A VSS cparasitic c=20f
 XCw2 B VSS cparasitic c=20f
 XCw3 X VSS cparasitic c=30f
-XCw4 PG VSS cparasitic c=10f
-XCw5 PC VSS cparasitic c=10f
+XCw4 PG VDD cparasitic c=10f
+XCw5 PC VDD cparasitic c=10f
+XCw6 RD VSS cparasitic c=10f
 
 .ends tl_input

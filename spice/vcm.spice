@@ -12,6 +12,10 @@ XMfeed FEEDS NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.
 XMfeedc PB NC FEEDS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit
 XMpdio PB PB VDD VDD sg13_hv_pmos w=2.7u l=1u as=1.3p ad=1.3p ps=6.36u pd=6.36u ; gm/ID 5, small gate area so PB follows VDD
 XMtail TAIL PB VDD VDD sg13_hv_pmos w=2.7u l=1u as=1.3p ad=1.3p ps=6.36u pd=6.36u ; 5 uA
+* PB loses ripple current into the feed drain and the XMtop overlap, and XMtop
+* multiplies its lag by 16. XCpb returns that current from VDD into the feed
+* cascode source.
+XCpb VDD FEEDS cap_cmim w=5.5u l=5.5u ; 45 fF
 
 * ERROR AMPLIFIER
 XMina OTAD REF TAIL TAIL sg13_hv_pmos w=40u l=1u as=19.2p ad=19.2p ps=80.96u pd=80.96u ; gm/ID 18

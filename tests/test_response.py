@@ -52,3 +52,15 @@ def test_missing_code_4_fails():
 def test_nan_fails():
     with pytest.raises(response.ResponseError):
         response.worst_error_pct({1: float("nan"), 4: 1.94e6})
+
+
+def test_q_error_picks_the_worst_in_either_order():
+    ideal = {code: np.sqrt(code) for code in range(1, 8)}
+    assert response.worst_q_error_pct(ideal | {3: ideal[3] * 1.08, 7: ideal[7] * 0.95}) == (3, pytest.approx(8.0))
+    assert response.worst_q_error_pct(ideal | {3: ideal[3] * 1.05, 7: ideal[7] * 0.92}) == (7, pytest.approx(8.0))
+
+
+def test_gain_error_is_against_unity():
+    assert response.worst_gain_error_pct({1: 0.9, 4: 1.05, 7: 1.0}) == (1, pytest.approx(10.0))
+    assert response.worst_gain_error_pct({1: 1.05, 4: 0.9, 7: 1.0}) == (4, pytest.approx(10.0))
+    assert response.worst_gain_error_pct({1: 2.0, 4: 1.0}) == (1, pytest.approx(100.0))

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it before any circuit existed (R1 to R9), and
+again by a second reading of the plan (C1 to C4). Each finding is kept here with its failing case,
+its severity, the fix or the reason for none, and the run or test that covers it. Severity is high
+where a binding row of the specification fails as planned.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Mirror units held at a VDS equal to the diode's VGS keep Z in saturation only from 1.23 V to
+       1.72 V at slow_cold, while V1 swings from 1.05 V to 1.95 V at code 4, so Z_B clips.
+     - high
+     - Wide-swing cascode mirrors with a cascoded reference branch in the DAC and in the plain CCII.
+     - kdac prints K at Z = VCM +- 0.55 V (k1_zhi, k1_zlo, k7_zhi, k7_zlo) at every corner.
+   * - R2
+     - isolbox n-wells tied to VDD put 40 fF to 100 fF from VDD onto V2 and X_B, worth 2 mV to
+       5 mV at VOUT for 100 mV of ripple.
+     - high
+     - Each isolbox n-well is tied to its own p-well's source, and the kit's isolbox is instanced
+       in tl_input at its drawn size.
+     - psrr bench, with the well diodes in the netlist.
+   * - R3
+     - The ripple table used the wrong transfer for V2, counted VCM ripple once, and left out M3's
+       drain, which follows VDD and moves X_B through DIBL.
+     - high
+     - Ripple budget rebuilt on the filter's own transfers, M3 and M4 at L = 1 um.
+     - psrr bench at every corner.
+   * - R4
+     - The post-trim f0 budget closed only by root sum of squares; at a corner the terms add.
+     - high
+     - rX share halved, linear budget of -3.6 % (code 4) and -3.85 % (every code).
+     - trim command bench at four supply and temperature points per process.
+   * - R5
+     - A flipped voltage follower puts VCM one VGS away from VDD/2, which moves with the corner.
+     - high
+     - VCM buffer is a unity-gain amplifier with a differential input.
+     - vcm bench prints vcm_offset_mv, zout_ohm and the phase margin at every corner.
+   * - R6
+     - The ripple bench at trim 16 puts the slow corner's f0 near 1.55 MHz and reads 3 dB to 4.6 dB
+       better than a trimmed part.
+     - medium
+     - psrr is a command bench that trims first.
+     - psrr bench (alktrim.psrr).
+   * - R7
+     - VIN's DC within 0.1 V of VDD/2 puts X_A beyond its window at slow_cold.
+     - medium
+     - VCM is a pin and VIN's DC stays within 50 mV of it.
+     - thd_vin_limits row at slow_cold with VIN's DC at VCM +- 50 mV.
+   * - R8
+     - 20 um^2 mirror units give about one chance in three that the worst of 30 samples passes 3 %.
+     - medium
+     - 40 um^2 units, systematic error below 0.5 %.
+     - k_error row, 30 samples at each corner.
+   * - R9
+     - The trim search can round from code 31 to 32, which the bus wraps to 0, and a crossing below
+       code 0 returns 0 with no flag.
+     - medium
+     - The search clamps at 0 and 31 and reports a crossing beyond either end.
+     - tests/test_search.py, crossings at codes -0.7 and 31.7.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - M3's gate-drain and drain capacitance couple VDD into V2, X_B and, through the mirrors, into
+       Z. The first schematic confirmed it and found more: the ripple row read 14.7 dB at tt.
+     - high
+     - See doc/failures.rst for the attempts. The row stays in signoff/pending until it is met.
+     - psrr bench.
+   * - C2
+     - Mismatch of K(code)/K(4) adds to the every-code f0 error after trim, and no row with samples
+       sees it.
+     - medium
+     - Not built yet: the every-code budget with mismatch needs the trim bench under samples, which
+       the CI time does not hold yet. Listed in signoff/pending.
+     - none yet
+   * - C3
+     - Nothing held Q or the gain at f0, so capacitance at X_B or excess phase could move both by K
+       and still pass every row.
+     - medium
+     - Project rows q_tracking and inband_gain on the bandpass bench at every corner.
+     - q_tracking and inband_gain rows.
+   * - C4
+     - The low side of the Y window has no margin at slow_cold with VIN's DC 50 mV low, and the THD
+       bench did not exercise it.
+     - medium
+     - Project row thd_vin_limits at slow_cold with VIN's DC at both limits. The 3-sigma mirror
+       offset on V2 is not applied yet.
+     - thd_vin_limits row.
