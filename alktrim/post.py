@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-from . import measure, rawfile, response
+from . import measure, rawfile, response, spice
 
 THD_CYCLES = 16
 
@@ -13,6 +13,7 @@ THD_CYCLES = 16
 def bandpass(folder):
     table = {}
     for code in range(1, 8):
+        spice.check_operating_point(rawfile.read(folder / f"op{code}.raw")[0], f"bandpass at code {code}")
         plot = rawfile.read(folder / f"response{code}.raw")[0]
         source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
         table[code] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)

@@ -14,6 +14,14 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simula
                     r"unable to open|undefined parameter|could not find a valid modelname")
 
 
+# The filter's DC loop has a second, unstable equilibrium with V2 near 1.0 V, below the Y window.
+# ngspice's first Newton pass can land on it at slow_cold; a transient leaves it within 1 us.
+# noopiter starts the operating point with gmin stepping, which finds the stable one, and
+# check_operating_point() rejects a run that still lands on the other.
+OPTIONS = tomllib.loads((ROOT / "signoff" / "alktrimbandpass.toml").read_text())["spice"]["options"]
+V2_WINDOW = 0.1
+
+
 class SimulationError(Exception):
     pass
 
@@ -61,6 +69,16 @@ class Setup:
         return log
 
 
+def check_operating_point(plot, where):
+    """V2 and V1 must sit near VCM at DC; far from it the operating point is the unstable one."""
+    from . import rawfile
+    vcm = float(rawfile.vector(plot, "v(vcm)")[0].real)
+    for node in ("v(xdut.v1)", "v(xdut.v2)"):
+        offset = float(rawfile.vector(plot, node)[0].real) - vcm
+        if abs(offset) > V2_WINDOW:
+            raise SimulationError(f"{where}: {node} sits {offset:+.3f} V from VCM at DC, so the operating point is the false one")
+
+
 def _corner(name):
     for entry in tomllib.loads(LIMITS.read_text())["corner"]:
         if entry["name"] == name:
@@ -75,7 +93,7 @@ def local_models(entry):
                 "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}",
                 "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
-    return "\n".join(lines + [".option seed=1 reltol=1e-4 method=gear"])
+    return "\n".join(lines + [f".option seed=1 {OPTIONS}"])
 
 
 def _local_environment(folder):
@@ -88,12 +106,18 @@ def _local_environment(folder):
 
 
 def bench(code, trim, vdd_source="dc {vdd}", signal="0", load="2p"):
-    """The filter in its test fixture: VIN rides on the VCM pin through 1 kOhm, 2 pF on VOUT, static code lines."""
+    """The filter in its test fixture: VIN rides on the VCM pin through 1 kOhm, 2 pF on VOUT, static code lines.
+
+    The code and trim levels are parameters (k0_level and so on), so a deck can change them with alterparam
+    and reset, which solves a fresh operating point for each code.
+    """
     levels = [(code >> bit) & 1 for bit in range(3)] + [(trim >> bit) & 1 for bit in range(5)]
     names = ["k0", "k1", "k2", "t0", "t1", "t2", "t3", "t4"]
-    lines = [f"VDD vdd 0 {vdd_source}", "IREF vdd iref 10u", "Efollow mid 0 vcm 0 1",
+    lines = [f".param {' '.join(f'{name}_level={level}' for name, level in zip(names, levels))}",
+             f"VDD vdd 0 {vdd_source}", "Vref vref 0 {vdd}", "IREF vref iref 10u", "Efollow mid 0 vcm 0 1",
              f"Vsig sig mid {signal}", "Rsource sig vin 1k", f"Cload vout 0 {load}"]
-    for name, level in zip(names, levels):
-        lines += [f"V{name} {name}s 0 {{{level}*vdd}}", f"R{name} {name}s {name} 1k"]
+    for name in names:
+        lines += [f"V{name} {name}s 0 {{{name}_level*vdd}}", f"R{name} {name}s {name} 1k"]
     lines.append("xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass")
+
     return "\n".join(lines) + "\n"

@@ -35,12 +35,15 @@ def sweep(setup, trim, codes, name="response"):
     body = spice.bench(codes[0], trim, signal="dc 0 ac 1")
     control = ["set filetype=binary"]
     for code in codes:
-        for bit in range(3):
-            control.append(f"alter vk{bit} dc={((code >> bit) & 1) * setup.vdd:g}")
-        control += ["ac dec 400 200k 10meg", f"write {name}{code}.raw v(vout) v(sig) v(mid)"]
+        # A fresh operating point for every code: after alter alone, ngspice can start from the
+        # previous code's solution and settle on a false one with V2 near 1.0 V at slow_cold.
+        control += [f"alterparam k{bit}_level={(code >> bit) & 1}" for bit in range(3)]
+        control += ["reset", "op", f"write {name}{code}op.raw v(xdut.v1) v(xdut.v2) v(vcm)",
+                    "ac dec 400 200k 10meg", f"write {name}{code}.raw v(vout) v(sig) v(mid)"]
     setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n")
     found = {}
     for code in codes:
+        spice.check_operating_point(rawfile.read(setup.folder / f"{name}{code}op.raw")[0], f"{name} at code {code}")
         plot = rawfile.read(setup.folder / f"{name}{code}.raw")[0]
         source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
         found[code] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)

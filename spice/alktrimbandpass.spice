@@ -12,6 +12,13 @@ xr2 xb VCM VSS rppd w=2u l=154.6u                      ; R2 returns X_B to VCM
 * CAPACITOR BANKS
 xc1 v1 VSS VDD T0 T1 T2 T3 T4 trim_bank
 xc2 v2 VSS VDD T0 T1 T2 T3 T4 trim_bank
+xcv1 v1 VSS cap_cmim w=20.8u l=20.8u                   ; 0.65 pF, matches V2's Y inputs, Z_A and wiring
+
+* LOOP DELAY COMPENSATION
+* The mirror poles lag the loop by about 4.5 deg at f0, which raises Q by up to 40 % at code 7 and
+* puts the zero-phase point 1.8 % below the peak. Lead across R1 and R2 takes most of it out.
+xcl1 xa v1 cap_cmim w=14.1u l=14.1u                    ; 0.3 pF across R1
+xcl2 xb VCM cap_cmim w=8.2u l=8.2u                     ; 0.1 pF across R2
 
 * BIAS AND COMMON MODE
 xbias VDD VSS IREF nb nc bias

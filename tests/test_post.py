@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from alktrim import post, rawfile
+from alktrim import post, rawfile, spice
 
 
 def test_logged_value_is_read(tmp_path):
@@ -32,3 +32,24 @@ def test_thd_from_a_known_signal(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["thd_dbc"]) == pytest.approx(-40.0, abs=0.1)
     assert float(printed["thd_input_peak_mv"]) == pytest.approx(200.0, abs=0.5)
+
+
+def operating_point(path, v1, v2, vcm=1.5):
+    rawfile.write(path, ["v(xdut.v1)", "v(xdut.v2)", "v(vcm)"], [[v1], [v2], [vcm]], plotname="Operating Point")
+    return rawfile.read(path)[0]
+
+
+def test_operating_point_near_vcm_passes(tmp_path):
+    spice.check_operating_point(operating_point(tmp_path / "op.raw", 1.498, 1.504), "test")
+
+
+@pytest.mark.parametrize("v1,v2", [(1.017, 1.004), (1.50, 1.004), (1.70, 1.50)])
+def test_false_operating_point_fails(tmp_path, v1, v2):
+    with pytest.raises(spice.SimulationError):
+        spice.check_operating_point(operating_point(tmp_path / "op.raw", v1, v2), "test")
+
+
+def test_operating_point_without_v2_fails(tmp_path):
+    rawfile.write(tmp_path / "op.raw", ["v(xdut.v1)", "v(vcm)"], [[1.5], [1.5]], plotname="Operating Point")
+    with pytest.raises(rawfile.RawFileError):
+        spice.check_operating_point(rawfile.read(tmp_path / "op.raw")[0], "test")
