@@ -18,8 +18,37 @@ TABLES = spice.ROOT / "build" / "gmid"
 SWEEP_WIDTH = 10.0
 SWEEP_VDS = 0.6
 
-# ROLES: name, instance path below the top cell, expected polarity
-ROLES = []
+# ROLES: name, instance path below the top cell, polarity
+ROLES = [
+    ("CCII M1, translinear n diode", "xdut.xa.xin.xm1", "nmos"),
+    ("CCII M2, translinear p diode", "xdut.xa.xin.xm2", "pmos"),
+    ("CCII M3, translinear n output", "xdut.xa.xin.xm3", "nmos"),
+    ("CCII M4, translinear p output", "xdut.xa.xin.xm4", "pmos"),
+    ("DCCCII M3, translinear n output", "xdut.xb.xinput.xm3", "nmos"),
+    ("DCCCII M4, translinear p output", "xdut.xb.xinput.xm4", "pmos"),
+    ("Output stage M3", "xdut.xout.xm3", "nmos"),
+    ("Output stage M4", "xdut.xout.xm4", "pmos"),
+    ("I0 source unit", "xdut.xa.xin.xms1", "pmos"),
+    ("I0 source cascode", "xdut.xa.xin.xms2", "pmos"),
+    ("I0 sink unit", "xdut.xa.xin.xmk1", "nmos"),
+    ("I0 sink cascode", "xdut.xa.xin.xmk2", "nmos"),
+    ("Bias reference sink unit", "xdut.xbias.xmref1", "nmos"),
+    ("DAC P mirror unit", "xdut.xb.xmirror.xparray.xmref_r2c2", "pmos"),
+    ("DAC N mirror unit", "xdut.xb.xmirror.xnarray.xmref_r2c2", "nmos"),
+    ("DAC P reference cascode", "xdut.xb.xmirror.xsteer.xmcasp_ref", "pmos"),
+    ("DAC N reference cascode", "xdut.xb.xmirror.xsteer.xmcasn_ref", "nmos"),
+    ("DAC P steering cascode, bit 2 to Z", "xdut.xb.xmirror.xsteer.xmcaspz2", "pmos"),
+    ("DAC N steering cascode, bit 2 to Z", "xdut.xb.xmirror.xsteer.xmcasnz2", "nmos"),
+    ("CCII P mirror unit", "xdut.xa.xmp1", "pmos"),
+    ("CCII N mirror unit", "xdut.xa.xmn1", "nmos"),
+    ("CCII P mirror cascode", "xdut.xa.xmp2", "pmos"),
+    ("CCII N mirror cascode", "xdut.xa.xmn2", "nmos"),
+    ("Trim switch, bit 4", "xdut.xc1.xmsw4", "nmos"),
+    ("VCM follower", "xdut.xvcm.xmfol", "pmos"),
+    ("VCM input pair", "xdut.xvcm.xmina", "pmos"),
+]
+RX_PAIRS = {"DCCCII": ("DCCCII M3, translinear n output", "DCCCII M4, translinear p output"),
+            "CCII": ("CCII M3, translinear n output", "CCII M4, translinear p output")}
 
 
 def points():
@@ -143,7 +172,7 @@ def report():
 
 def _rx_section(entries, table, sizes):
     """rX = 1/(gm3 + gm4) of each conveyor: from the simulated operating point, and by the square law."""
-    pairs = [(name, [role for role, _, _ in ROLES if role.startswith(name)]) for name in ("DCCCII", "CCII")]
+    pairs = list(RX_PAIRS.items())
     lines = ["X resistance", "------------", "",
              "rX is 1/(gm3 + gm4) of the output pair. The simulated figure takes gm from the operating point; the",
              "square-law figure takes mu Cox from a fit of sqrt(ID) on the 2 um sweep and the drawn W/L with the",
@@ -152,8 +181,6 @@ def _rx_section(entries, table, sizes):
              "   * - point", "     - conveyor", "     - rX simulated (Ohm)", "     - rX square law (Ohm)"]
     for entry in entries:
         for name, roles in pairs:
-            if len(roles) != 2:
-                continue
             simulated, square = 0.0, 0.0
             for role in roles:
                 path, kind = next((p, k) for r, p, k in ROLES if r == role)

@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each failure met while building the filter is kept here with its cause and its fix. Every figure
+names the run that gave it. All runs are of the schematic netlists (transistors, estimated wire
+loads) in ngspice; none is from an extracted layout or from the model.
+
+Q and gain rose with the code
+-----------------------------
+
+- Seen: the bandpass bench at tt gave Q/sqrt(code) of 1.18 at code 4 and 1.43 at code 7, and a gain
+  at f0 of 1.14 and 1.42. The zero-phase point of VOUT against VIN lay 1.8 % below the peak, so a
+  trim to zero phase left the peak 1.8 % high.
+- Cause: the loop of the two conveyors lags by the mirror poles. An AC run of each conveyor alone at
+  tt gave -1.6 deg (plain CCII, Z against X) and -2.9 deg (DCCCII at code 4) at 2 MHz, and -0.9 deg
+  for the output buffer. The lag subtracts K times its delay from the damping term, so Q grows with
+  K. V2 also carried about 0.65 pF more than V1 (two Y inputs and Z_A), so C1/C2 was 0.92.
+- Fix: 0.65 pF at V1, 0.3 pF across R1 and 0.1 pF across R2 (cap_cmim). A scan of the two lead
+  capacitors at tt picked the pair, and the same pair was run at slow_cold and fast_hot. Worst
+  |Q/sqrt(code) - 1| came to 1.8 % (tt), 7.0 % (slow_cold) and 8.6 % (fast_hot), worst gain error
+  4.3 %, 9.4 % and 5.5 %, and the phase at the peak at code 4 to -0.3 deg at tt.
+
+f0 did not track sqrt(code)
+---------------------------
+
+- Seen: f0_track_error_pct of 2.31 at tt (bandpass bench), with f0 at code 1 2.3 % above f0(4)/2,
+  while the kdac bench gave K within 0.09 % of the code.
+- Cause: the steering switches sat after the cascodes, so each selected group's cascode drain hung
+  on Z_B. The capacitance at Z_B (node V1) grew from 244 fF at code 1 to 977 fF at code 7, and C1
+  grew with K.
+- Fix: each group is steered by a pair of cascodes at its unit drains, one to Z and one to the
+  opposite rail, so every Z-side drain stays on Z at every code. Z_B now carries 138 fF to 184 fF
+  from code 1 to code 7, and the bandpass bench gave 0.46 % at tt.
+
+Supply ripple reached VOUT
+--------------------------
+
+The ripple row (34 dB) is still missed at one corner. Each attempt is listed with the figure it gave.
+
+- Start: the psrr bench at tt read 14.7 dB (21.5 mV at VOUT for 100 mV on VDD). Per 1 V of VDD at
+  1.94 MHz, tl_input took 2.9 uA into Y (the PMOS I0 source gate lagged VDD), the DAC put 55 fF plus
+  190 fF per code step of VDD-referred current into Z (capacitance from XP, which follows VDD, to
+  quiet nodes, copied K times), and M3's drain moved X by about 6 mV.
+- Attempt 1, wire loads of VDD-following nodes moved to VDD, old DAC topology: DCCCII ripple went
+  from 50 fF + 207 fF per code to 58 fF + 144 fF per code (block run).
+- Attempt 2, 0.6 pF from the I0 source gate to VDD: Y current from 2.84 uA/V to 2.20 uA/V (block
+  run); no change once the sink copy below was in, so it was removed.
+- Attempt 3, M3 at L = 2 um and W = 540 um: X ripple from 3.4 mV/V to 1.5 mV/V, but Q at code 7
+  from 3.78 to 4.67. Rejected. L = 1.5 um gave 33.0 dB with Q at code 7 up by 9 %. Rejected. L = 1.3
+  um left the ripple at fast_hot unchanged (24.5 mV/V).
+- Attempt 4, kept: the I0 sink mirrored from a one-unit copy of the I0 source, small capacitors
+  that cancel the lag of the PMOS gates and M3's gate-drain charge, 87 fF from VDD to XN in
+  tl_input that balances M3's drain capacitance on XP, the cascode-pair steering above, and narrower
+  P cascodes in the CCII. The psrr bench gave 35.4 dB at tt, 36.9 dB at slow_cold and 33.3 dB at
+  fast_hot (before the loop delay compensation).
+- A cascode above M3 was worked out on paper and not simulated: at slow_cold its gate would have to
+  sit between 2.76 V and 2.79 V on a 3.0 V supply.
+
+A false operating point at slow_cold
+------------------------------------
+
+- Seen: the bandpass response at slow_cold collapsed at one code in some runs (Q error 32 %), and a
+  run that changed the code with alter found V2 at 1.004 V instead of 1.504 V.
+- Cause: the DC loop has a second, unstable equilibrium with V2 below the Y window. ngspice's first
+  Newton pass can land on it, even from a node set at VDD/2. A transient started there returns to
+  1.504 V within 1 us, so the part itself does not stay there.
+- Fix: the operating point starts with gmin stepping (option noopiter), and every AC bench writes the
+  operating point and fails when V1 or V2 is more than 0.1 V from VCM.
+
+Smaller failures
+----------------
+
+- The bias block first took NB behind a 2 um rppd strap as a pure gate node, and the rppd model gave
+  an operating point with NB at -3e16 V. The diode now sits on NB and IREF reaches it through the
+  strap.
+- Steering n-wells tied to the cascode drains forward-biased the off switch when Z stood above the
+  dump node (770 uA into Z at code 1 with Z at VDD/2 + 0.55 V, kdac). The wells went to VDD, and
+  the later cascode-pair steering has no such switch.
+- With 5 uA of cascode bias, the DAC's cascode gates recovered too slowly from a steering edge and
+  biased K by 0.2 % in a 300 ns kdac slot. The gate bias runs at 40 uA.
+- After the compensation above, slow_cold's zero-phase crossing fell to code -3.2 (AC at the trim
+  bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF, which puts the crossings near
+  codes 5.7, 15.6 and 28.3 at slow_cold, tt and fast_hot.
