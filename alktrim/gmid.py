@@ -127,6 +127,19 @@ def operating_points(entry):
     return values
 
 
+def rx_bench(entry):
+    """bench/rx.sp run at one point: the X resistance of each conveyor from an AC run at 1 kHz."""
+    setup = _setup(entry, netlist=False)
+    lines = (spice.ROOT / "bench" / "rx.sp").read_text().split("\n")[1:]
+    body = "\n".join(line.replace("../spice/", f"{spice.ROOT}/spice/") for line in lines
+                     if not re.match(r"(?i)\s*(\.param\s+vdd\s*=|\.end\s*$)", line))
+    log = setup.run("rx", body, entry["vdd"], entry["temp"])
+    found = dict(re.findall(r"(?m)^rx_([ab])_ohm = (\S+)", log))
+    if set(found) != {"a", "b"}:
+        raise SystemExit(f"{entry['name']}: the rx bench printed {found}, not both conveyors")
+    return {"CCII": float(found["a"]), "DCCCII": float(found["b"])}
+
+
 def geometry():
     """W and L of each role, read from the block netlists."""
     found = {}
@@ -158,13 +171,12 @@ def report():
     for role, path, kind in ROLES:
         width, length, fingers, multiplier = sizes[role]
         lines += [role, "-" * len(role), "", f"``{path}``, sg13_hv_{kind}, W = {width}, L = {length}, ng = {fingers}, m = {multiplier}.", "",
-                  ".. list-table::", "   :header-rows: 1", "",
-                  "   * - point", "     - ID (uA)", "     - gm/ID (1/V)", "     - VGS (V)", "     - VDSAT (V)"]
+                  ".. csv-table::", '   :header: "point", "ID (uA)", "gm/ID (1/V)", "VGS (V)", "VDSAT (V)"', ""]
         for entry in entries:
             values = table[entry["name"]]
             current, gm, vgs, vdsat = (values[f"@n.{path}.nsg13_hv_{kind}[{item}]"] for item in ("ids", "gm", "vgs", "vdss"))
-            lines += [f"   * - {entry['process']}, {entry['temp']} C, {entry['vdd']:g} V", f"     - {abs(current) * 1e6:.2f}",
-                      f"     - {gm / max(abs(current), 1e-30):.2f}", f"     - {abs(vgs):.3f}", f"     - {abs(vdsat):.3f}"]
+            lines.append(f'   "{entry["process"]}, {entry["temp"]} C, {entry["vdd"]:g} V", {abs(current) * 1e6:.2f}, '
+                         f"{gm / max(abs(current), 1e-30):.2f}, {abs(vgs):.3f}, {abs(vdsat):.3f}")
         lines.append("")
     lines += _rx_section(entries, table, sizes)
     print("\n".join(lines))
@@ -174,12 +186,13 @@ def _rx_section(entries, table, sizes):
     """rX = 1/(gm3 + gm4) of each conveyor: from the simulated operating point, and by the square law."""
     pairs = list(RX_PAIRS.items())
     lines = ["X resistance", "------------", "",
-             "rX is 1/(gm3 + gm4) of the output pair. The simulated figure takes gm from the operating point; the",
-             "square-law figure takes mu Cox from a fit of sqrt(ID) on the 2 um sweep and the drawn W/L with the",
-             "simulated current, as a hand calculation would.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - point", "     - conveyor", "     - rX simulated (Ohm)", "     - rX square law (Ohm)"]
+             "The rx bench (bench/rx.sp, AC at 1 kHz into X with Y and Z held) gives the X resistance of each",
+             "conveyor. Beside it stand 1/(gm3 + gm4) of the output pair, with gm from the operating point, and the",
+             "square-law prediction, which takes mu Cox from a fit of sqrt(ID) on the 2 um sweep and the drawn W/L",
+             "with the simulated current, as a hand calculation would.", "",
+             ".. csv-table::", '   :header: "point", "conveyor", "rx bench (Ohm)", "1/(gm3 + gm4) (Ohm)", "square law (Ohm)"', ""]
     for entry in entries:
+        bench = rx_bench(entry)
         for name, roles in pairs:
             simulated, square = 0.0, 0.0
             for role in roles:
@@ -190,7 +203,7 @@ def _rx_section(entries, table, sizes):
                 width, length, _, multiplier = sizes[role]
                 ratio = _um(width) * float(multiplier) / _um(length)
                 square += np.sqrt(2 * square_law_kp(entry, kind) * ratio * current)
-            lines += [f"   * - {entry['process']}, {entry['temp']} C", f"     - {name}", f"     - {1 / simulated:.0f}", f"     - {1 / square:.0f}"]
+            lines.append(f'   "{entry["process"]}, {entry["temp"]} C", {name}, {bench[name]:.0f}, {1 / simulated:.0f}, {1 / square:.0f}')
     return lines + [""]
 
 

@@ -12,13 +12,15 @@ xr2 xb VCM VSS rppd w=2u l=154.6u                      ; R2 returns X_B to VCM
 * CAPACITOR BANKS
 xc1 v1 VSS VDD T0 T1 T2 T3 T4 trim_bank
 xc2 v2 VSS VDD T0 T1 T2 T3 T4 trim_bank
-xcv1 v1 VSS cap_cmim w=20.8u l=20.8u                   ; 0.65 pF, matches V2's Y inputs, Z_A and wiring
+xcv1 v1 VSS cap_cmim w=17.89u l=17.89u                 ; 0.48 pF, matches V2's Y inputs, Z_A, wiring and xcl1
 
 * LOOP DELAY COMPENSATION
-* The mirror poles lag the loop by about 4.5 deg at f0, which raises Q by up to 40 % at code 7 and
-* puts the zero-phase point 1.8 % below the peak. Lead across R1 and R2 takes most of it out.
-xcl1 xa v1 cap_cmim w=14.1u l=14.1u                    ; 0.3 pF across R1
-xcl2 xb VCM cap_cmim w=8.2u l=8.2u                     ; 0.1 pF across R2
+* The mirror poles and the CCII's gate lag delay the loop by about 11 ns, which would raise Q by
+* up to 50 % at code 7. A lead capacitor on X_B adds K R2 C to the damping term and cancels it.
+* It is a MOS capacitor, not MIM, because the delay does not scale with the MIM corner. xcl1
+* puts the same lag back into the numerator only, so the phase at the peak stays near 0 deg.
+xcl1 xa v2 cap_cmim w=12.65u l=12.65u                  ; 0.24 pF, X_A to V2, counted twice on V2 through Z_A
+xcl2 VSS xb VSS VSS sg13_hv_nmos w=53.9u l=2u ng=5 as=15.52p ad=15.52p ps=67.56u pd=67.56u ; 0.455 pF, inverted by VCM at every corner
 
 * BIAS AND COMMON MODE
 xbias VDD VSS IREF nb nc bias

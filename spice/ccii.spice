@@ -3,16 +3,27 @@
 XIN VDD VSS Y X XP XN NB NC tl_input
 
 * P MIRROR
-XMP1 P1 XP VDD VDD sg13_hv_pmos w=120u l=1u ng=8 as=36p ad=28.8p ps=154.8u pd=123.84u ; 90 uA, gm/ID 8
+XMP1 P1 XP VDD VDD sg13_hv_pmos w=60u l=0.5u ng=4 as=21.6p ad=14.4p ps=92.88u pd=61.92u ; 90 uA, gm/ID 8, L 0.5u for little gate charge on XP
 XMP2 XP PCM P1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; reference cascode, gm/ID 7
-XMP3 P3 XP VDD VDD sg13_hv_pmos w=120u l=1u ng=8 as=36p ad=28.8p ps=154.8u pd=123.84u ; 90 uA, gm/ID 8
-XMP4 Z PCM P3 VDD sg13_hv_pmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; output cascode, gm/ID 7, narrow for little VDD capacitance on Z
+XMP3 P3 XPG VDD VDD sg13_hv_pmos w=60u l=0.5u ng=4 as=21.6p ad=14.4p ps=92.88u pd=61.92u ; 90 uA, gm/ID 8, as XMP1
+XMP4 Z PCM P3 VDD sg13_hv_pmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; output cascode, gm/ID 7, L 1u for output resistance against VDD
 
 * N MIRROR
-XMN1 N1 XN VSS VSS sg13_hv_nmos w=80u l=2u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; 90 uA, gm/ID 8, L 2u for matching
-XMN2 XN NCM N1 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; reference cascode, gm/ID 11
-XMN3 N3 XN VSS VSS sg13_hv_nmos w=80u l=2u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; 90 uA, gm/ID 8, L 2u for matching
-XMN4 Z NCM N3 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; output cascode, gm/ID 11
+XMN1 N1 XN VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; 90 uA, gm/ID 8, 40 um^2 keeps the Z/X gain within about 0.6 %
+XMN2 XN NCM N1 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; reference cascode, gm/ID 12
+XMN3 N3 XNG VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; 90 uA, gm/ID 8, as XMN1
+XMN4 Z NCM N3 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; output cascode, gm/ID 12
+
+* GATE LAG
+* Both output gates lag by about 3.6 ns of rppd times MIM, which scales with
+* R2 C2 over the corners. The MOS lead capacitor on X_B in the top cell takes
+* it out again at tt, so the net lead of the loop follows the gate oxide more
+* than the passives. Equal lags on both sides keep the XP and XN ripple
+* currents cancelling at Z.
+XRgp XP XPG VDD rppd w=1u l=38.5u ; 10 kOhm, over an n-well at VDD
+XCgp XPG VDD cap_cmim w=11.8u l=11.8u ; 209 fF, to VDD so XPG follows the supply as XP does
+XRgn XN XNG VSS rppd w=1u l=38.5u ; 10 kOhm
+XCgn XNG VSS cap_cmim w=11.3u l=11.3u ; 192 fF
 
 * CASCODE BIAS
 XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11
@@ -22,9 +33,9 @@ XMB4 NCM PCM VDD VDD sg13_hv_pmos w=3u l=4u as=1.44p ad=1.44p ps=6.96u pd=6.96u 
 XMB5 NCM NCM VSS VSS sg13_hv_nmos w=1u l=3u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; gm/ID 4, puts 0.29 to 0.36 V on the N units
 
 * RIPPLE COMPENSATION
-* Z still sees about 33 fF to VDD-tied nodes. XCz draws as much into XN, so
-* the N mirror takes it back out of Z.
-XCz VDD XN cap_cmim w=4.7u l=4.7u ; 33 fF
+* Z sees about 35 fF to VDD-tied nodes. XCz draws as much into XN, so the N
+* mirror takes it back out of Z.
+XCz VDD XN cap_cmim w=4.83u l=4.83u ; 35 fF
 
 * WIRE LOADS
 XCw1 XP VDD cparasitic c=20f
@@ -32,5 +43,7 @@ XCw2 XN VSS cparasitic c=20f
 XCw3 Z VSS cparasitic c=30f
 XCw4 PCM VDD cparasitic c=10f
 XCw5 NCM VSS cparasitic c=10f
+XCw6 XPG VDD cparasitic c=10f
+XCw7 XNG VSS cparasitic c=10f
 
 .ends ccii

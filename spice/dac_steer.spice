@@ -13,6 +13,18 @@ XMbiasn VCN VCN VSS VSS sg13_hv_nmos w=4u l=4.5u m=2 as=1.92p ad=1.92p ps=8.96u 
 XCvcp VCP VDD cap_cmim w=8u l=8u ; 0.1 pF
 XCvcn VCN VSS cap_cmim w=8u l=8u ; 0.1 pF
 
+* DIBL CANCELLATION
+* M3's drain follows XP, so its DIBL moves X by about 0.4 % of the supply ripple and the X current
+* carries that K times into Z. A capacitive tap of VDD drives the matching current into XN through
+* XRcancel, and the N mirror takes it back out of Z. The tap carries no DC current and works above
+* about 0.4 MHz. XRcancel is rppd like R2, so the two track.
+XCcanceltop VDD CANCEL cap_cmim w=9.15u l=9.15u ; 126 fF, sets the tap to 7 % of the ripple
+XCcancelbot CANCEL VSS cap_cmim w=33.7u l=33.7u ; 1.7 pF, keeps the tap corner below 0.4 MHz
+XRcancel CANCEL XN VSS rppd w=0.5u l=452u ; 235 kOhm, 0.3 uA per volt of ripple into XN
+* Z still sees the drains of the Z-side P cascodes against their VDD wells. XCz draws the same
+* current into XN at code 4.
+XCz VDD XN cap_cmim w=3.15u l=3.15u ; 15 fF
+
 * REFERENCE CASCODES
 XMcasp_ref XP VCP PREF VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 5, 45 uA a unit
 XMcasn_ref XN VCN NREF VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, 45 uA a unit
@@ -100,4 +112,5 @@ XCw14 GNZ1 VSS cparasitic c=10f
 XCw15 GND1 VSS cparasitic c=10f
 XCw16 GNZ2 VSS cparasitic c=15f
 XCw17 GND2 VSS cparasitic c=15f
+XCw18 CANCEL VSS cparasitic c=10f
 .ends dac_steer
