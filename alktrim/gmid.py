@@ -115,7 +115,7 @@ def square_law_kp(entry, polarity, length=2.0):
 def operating_points(entry):
     """The whole filter at code 4 and trim 16, VIN at VCM: ids, gm, vgs and vdss of every role device."""
     setup = _setup(entry)
-    names = [f"@n.{path}.nsg13_hv_{kind}[{item}]" for _, path, kind in ROLES for item in ("ids", "gm", "vgs", "vdss")]
+    names = [f"@n.{path}.nsg13_hv_{kind}[{item}]" for _, path, kind in ROLES for item in ("ids", "gm", "vgs", "vds", "vdss")]
     body = spice.bench(4, 16) + ".control\nop\nprint " + " ".join(names) + "\n.endc\n"
     log = setup.run("op", body, entry["vdd"], entry["temp"])
     values = {}
@@ -166,17 +166,18 @@ def report():
              "Each device role of the filter is listed with its drawn size and its operating point in the whole",
              "filter (code 4, trim 16, VIN at VCM) at three processes and three temperatures. The supply follows",
              "the process as the corner table does: 3.3 V at tt, 3.0 V at ss, 3.6 V at ff, with the passives at",
-             "typ, wcs and bcs. Schematic netlists, transistors, ngspice. The gm/ID tables of the single devices",
-             f"stay under build/gmid/ and are not committed.", ""]
+             "typ, wcs and bcs. Schematic netlists, transistors, ngspice. The margin is VDS - VDSAT, the headroom",
+             "left to a device that must stay in saturation; switches and diodes need none. The gm/ID tables of",
+             "the single devices stay under build/gmid/ and are not committed.", ""]
     for role, path, kind in ROLES:
         width, length, fingers, multiplier = sizes[role]
         lines += [role, "-" * len(role), "", f"``{path}``, sg13_hv_{kind}, W = {width}, L = {length}, ng = {fingers}, m = {multiplier}.", "",
-                  ".. csv-table::", '   :header: "point", "ID (uA)", "gm/ID (1/V)", "VGS (V)", "VDSAT (V)"', ""]
+                  ".. csv-table::", '   :header: "point", "ID (uA)", "gm/ID (1/V)", "VGS (V)", "VDS (V)", "VDSAT (V)", "margin (V)"', ""]
         for entry in entries:
             values = table[entry["name"]]
-            current, gm, vgs, vdsat = (values[f"@n.{path}.nsg13_hv_{kind}[{item}]"] for item in ("ids", "gm", "vgs", "vdss"))
+            current, gm, vgs, vds, vdsat = (values[f"@n.{path}.nsg13_hv_{kind}[{item}]"] for item in ("ids", "gm", "vgs", "vds", "vdss"))
             lines.append(f'   "{entry["process"]}, {entry["temp"]} C, {entry["vdd"]:g} V", {abs(current) * 1e6:.2f}, '
-                         f"{gm / max(abs(current), 1e-30):.2f}, {abs(vgs):.3f}, {abs(vdsat):.3f}")
+                         f"{gm / max(abs(current), 1e-30):.2f}, {abs(vgs):.3f}, {abs(vds):.3f}, {abs(vdsat):.3f}, {abs(vds) - abs(vdsat):+.3f}")
         lines.append("")
     lines += _rx_section(entries, table, sizes)
     print("\n".join(lines))

@@ -29,6 +29,7 @@ Rt4 t4s t4 1k
 xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 
 .control
+set num_threads=1
 set filetype=binary
 foreach code 1 2 3 4 5 6 7
   let b0 = $code % 2

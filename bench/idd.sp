@@ -27,6 +27,7 @@ Rt4 t4s t4 1k
 xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 
 .control
+set num_threads=1
 tran 10n 40u 0 50n
 meas tran supply7 avg i(vdd) from=10u to=20u
 meas tran supply0 avg i(vdd) from=30u to=40u

@@ -24,6 +24,7 @@ xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 
 .tran 20n 400u 0 200n
 .control
+set num_threads=1
 run
 let final = v(vout)[length(v(vout)) - 1]
 let excess = abs(v(vout) - final)

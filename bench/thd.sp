@@ -28,6 +28,7 @@ Rt4 t4s t4 1k
 xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 
 .control
+set num_threads=1
 set filetype=binary
 ac dec 400 200k 10meg
 meas ac thd_tone_hz when vp(vout)=0 cross=1

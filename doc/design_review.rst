@@ -86,8 +86,11 @@ Second reading of the plan
      - M3's gate-drain and drain capacitance couple VDD into V2, X_B and, through the mirrors, into
        Z. The first schematic confirmed it and found more: the ripple row read 14.7 dB at tt.
      - high
-     - See doc/failures.rst for the attempts. The row stays in signoff/pending until it is met.
-     - psrr bench.
+     - Not by a cascode on M3, which does not fit the X window at slow_cold. M3's drain capacitance
+       is balanced by a capacitor from VDD to XN, the PMOS gate lag by small feed capacitors, the
+       I0 sink follows a copy of the I0 source, the DAC steers with cascode pairs, and a tap from
+       VDD into XN cancels M3's drain effect on X_B. The steps are in doc/failures.rst.
+     - ripple_rejection row: 43.6 dB, 47.7 dB and 38.5 dB at tt, slow_cold and fast_hot.
    * - C2
      - Mismatch of K(code)/K(4) adds to the every-code f0 error after trim, and no row with samples
        sees it.
@@ -99,12 +102,15 @@ Second reading of the plan
      - Nothing held Q or the gain at f0, so capacitance at X_B or excess phase could move both by K
        and still pass every row.
      - medium
-     - Project rows q_tracking and inband_gain on the bandpass bench at every corner.
+     - Project rows q_tracking and inband_gain (10 % each) on the bandpass bench at every corner.
+       The case held in the other direction: loop delay raised Q by up to 43 % at code 7. The lead
+       compensation in doc/failures.rst holds both within 6.1 %.
      - q_tracking and inband_gain rows.
    * - C4
      - The low side of the Y window has no margin at slow_cold with VIN's DC 50 mV low, and the THD
        bench did not exercise it.
      - medium
-     - Project row thd_vin_limits at slow_cold with VIN's DC at both limits. The 3-sigma mirror
-       offset on V2 is not applied yet.
+     - Project row thd_vin_limits at slow_cold with VIN's DC at both limits: -60.8 dBc worst. The
+       3-sigma mirror offset on V2 is not applied yet, because no bench source can reach V2; it is
+       listed in signoff/pending.
      - thd_vin_limits row.

@@ -15,10 +15,23 @@ Q and gain rose with the code
   tt gave -1.6 deg (plain CCII, Z against X) and -2.9 deg (DCCCII at code 4) at 2 MHz, and -0.9 deg
   for the output buffer. The lag subtracts K times its delay from the damping term, so Q grows with
   K. V2 also carried about 0.65 pF more than V1 (two Y inputs and Z_A), so C1/C2 was 0.92.
-- Fix: 0.65 pF at V1, 0.3 pF across R1 and 0.1 pF across R2 (cap_cmim). A scan of the two lead
-  capacitors at tt picked the pair, and the same pair was run at slow_cold and fast_hot. Worst
-  |Q/sqrt(code) - 1| came to 1.8 % (tt), 7.0 % (slow_cold) and 8.6 % (fast_hot), worst gain error
-  4.3 %, 9.4 % and 5.5 %, and the phase at the peak at code 4 to -0.3 deg at tt.
+- First fix: 0.65 pF at V1, 0.3 pF across R1 and 0.1 pF across R2 (cap_cmim). A scan of the two
+  lead capacitors at tt picked the pair. The full signoff run then gave a worst |Q/sqrt(code) - 1|
+  of 1.5 %, 9.5 % and 14.4 % at tt, slow_cold and fast_hot, and a worst gain error of 4.3 %, 11.6 %
+  and 10.4 %: the mirror delay grows hot and the rppd and MIM corners shrink the lead, so the two
+  moved apart over the corners.
+- Tries that failed: shorter CCII mirrors with the old capacitors (Q and gain error 13.0 % and
+  14.9 % at slow_cold); minimum-L units (lag -0.84 deg against -0.89 deg, not worth the matching);
+  a short P output cascode in the CCII (Z_A ripple stuck near 0.28 uA/V at slow_cold); a MOS lead
+  capacitor without a gate lag (worst about 6.9 %).
+- Second fix: CCII mirror units at half the length (lag from -1.64 deg to -0.98 deg at tt); the
+  lead on X_B is an NMOS capacitor (0.455 pF), whose gate oxide tracks the mirror delay over the
+  corners better than a MIM capacitor does; 0.24 pF from X_A to V2 puts lead into the numerator
+  only and holds the phase at the peak; each CCII output mirror gate sits behind 10 kOhm and about
+  0.2 pF, a lag that follows R C, so the net lead of the loop follows the gate oxide; V1 carries
+  0.48 pF more than the bank. The bandpass bench gave Q errors of 5.1 %, 6.1 % and 6.0 % and gain
+  errors of 5.3 %, 5.2 % and 6.1 % at tt, slow_cold and fast_hot, with the phase at the peak at
+  code 4 between -1.5 deg and +0.4 deg.
 
 f0 did not track sqrt(code)
 ---------------------------
@@ -35,7 +48,7 @@ f0 did not track sqrt(code)
 Supply ripple reached VOUT
 --------------------------
 
-The ripple row (34 dB) is still missed at one corner. Each attempt is listed with the figure it gave.
+The ripple row (34 dB) took five attempts. Each is listed with the figure it gave.
 
 - Start: the psrr bench at tt read 14.7 dB (21.5 mV at VOUT for 100 mV on VDD). Per 1 V of VDD at
   1.94 MHz, tl_input took 2.9 uA into Y (the PMOS I0 source gate lagged VDD), the DAC put 55 fF plus
@@ -55,6 +68,15 @@ The ripple row (34 dB) is still missed at one corner. Each attempt is listed wit
   fast_hot (before the loop delay compensation).
 - A cascode above M3 was worked out on paper and not simulated: at slow_cold its gate would have to
   sit between 2.76 V and 2.79 V on a 3.0 V supply.
+- Attempt 5, with the loop delay compensation in place, fast_hot read 33.4 dB (full signoff run).
+  A whole-filter AC split by path at fast_hot, trim 29, showed that the largest term was M3's drain
+  effect: XP follows VDD, M3's current moves, X_B moves by 3.8 mV/V, and the DAC copies that K
+  times into V1. Tries that failed: an NMOS sink unit on XP balanced by a sink on XN (B's Z ripple
+  rose from 1.56 uA/V to 2.71 uA/V, wrong sign); a five-unit I0 sink copy (33.4 dB to 33.8 dB for
+  60 uA more). Kept: a tap of 7 % of the VDD ripple (126 fF from VDD, 1.7 pF to VSS) fed through a
+  235 kOhm rppd into XN, so the N mirror takes the matching current out of Z scaled by K, and 15 fF
+  from VDD to XN. B's Z ripple fell from 1.56 uA/V to 0.53 uA/V at fast_hot, and the psrr bench
+  gave 43.6 dB, 47.7 dB and 38.5 dB at tt, slow_cold and fast_hot (runs in a private folder).
 
 A false operating point at slow_cold
 ------------------------------------

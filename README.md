@@ -47,7 +47,51 @@ f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi, Q = sqrt(K) and the gain at f0 is 1.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/alktrimbandpass.toml` of this revision, on the
+schematic netlists (transistors, junction areas and estimated wire loads, no extracted layout) in
+ngspice. None comes from the model, which is not built yet. "Worst" is the worst over the three
+corners (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs passives)
+and over each row's own supply, temperature or mismatch points.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| \|K/code - 1\|, codes 1 to 7, 30 mismatch samples per corner | at most 3 % | 1.06 % | fast_hot, sample 24 | schematic |
+| rX, larger of the two conveyors | at most 1 kOhm | 440 Ohm | slow_cold at 105 C | schematic |
+| f0 at code 4 after trim, against 1.94 MHz | within 4 % | 2.05 % | slow_cold process at 105 C, 3.0 V | schematic |
+| f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 2.16 % | slow_cold process at 105 C, 3.0 V | schematic |
+| f0 tracking of sqrt(code), untrimmed | within 2 % | 0.32 % | tt | schematic |
+| ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 38.5 dB | fast_hot | schematic |
+| THD at code 4 and f0, 200 mV peak | at most -40 dBc | -60.5 dBc | fast_hot | schematic |
+| THD with VIN's DC at VCM +- 50 mV | at most -40 dBc | -60.8 dBc | slow_cold | schematic |
+| supply current at code 7 | at most 2 mA | 1.33 mA | tt (code 0: 1.95 mA) | schematic |
+| VCM buffer phase margin | at least 45 deg | 87.9 deg | fast_hot | schematic |
+| start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | schematic |
+| \|Q/sqrt(code) - 1\|, codes 1 to 7 (project row) | at most 10 % | 6.1 % | slow_cold | schematic |
+| \|gain at f0 - 1\|, codes 1 to 7 (project row) | at most 10 % | 6.1 % | fast_hot | schematic |
+| model f0 against the transistors | within 3 % | not measured | the model is not built | none |
+| stretch: \|K/code - 1\| | at most 1 % | 1.06 % (missed) | fast_hot, sample 24 | schematic |
+| stretch: model trim yield within 2 % | at least 99 % | not measured | the model is not built | none |
+
+Budgets of the plan that the same run shows:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim code (crossing) | 15 (15.26) | 5 (5.13) | 29 (28.94) |
+| rX at -40 C and 105 C | 311 Ohm, 425 Ohm | 324 Ohm, 440 Ohm | 299 Ohm, 411 Ohm |
+| f0 at code 4, trim 16 | 1.918 MHz | 1.613 MHz | 2.308 MHz |
+| VCM - VDD/2 | -0.5 mV | +0.3 mV | -1.5 mV |
+| VCM output impedance at 1.94 MHz | 36 Ohm | 28 Ohm | 47 Ohm |
+| ripple at VOUT for 100 mV on VDD | 0.64 mV | 0.39 mV | 1.18 mV |
+
+Headroom margins (VDS - VDSAT) of every device role at nine process and temperature points are in
+doc/sizing.rst, which `make sizing` writes from the same netlists. The rX of the rx bench sits
+there beside the square-law prediction, which comes out about 28 % low. The reference design saw
+the same bias (section 3 of the paper cited above: 465 Ohm predicted, 587 Ohm measured).
+
+Not met or not built yet, and listed in signoff/pending: the model and its two rows, the drawn
+mirror arrays with DRC, LVS and extraction (every row above runs on the schematic, although the
+locked rows ask for extracted arrays), the planted faults, the crossing corners, the every-code f0
+budget under mismatch, THD with a 3-sigma offset on V2, and the datasheet.
 
 ## Commands
 
