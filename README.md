@@ -16,17 +16,16 @@ filter" (sections 2.1 and 2.2), moved to a single supply.
 ## Block diagram
 
 ```
-            +---------+ X_A    R1     V1        +----------+
- VIN ------>|Y  CCII  |----/\/\/\---+--------<-|Z  DCCCII  |
-            |   (A)   |             |           |  (B, K)  |
-            |        Z|---+        C1 (trim)    |         X|---/\/\/\--- VCM
-            +---------+   |         |           |Y         |     R2
-                          |        VSS          +----------+
-                          V2 --------------------^
-                          |
-                         C2 (trim)       V2 ---> tl_input buffer ---> VOUT (2 pF)
-                          |
-                         VSS
+  VIN --> Y [ CCII A ] X --R1--+-- V1 --<-- Z [ DCCCII B, K[2:0] ] X --R2-- VCM
+                     Z         |                  Y
+                     |        C1 (trim)           |
+                     |         |                  |
+                     |        VSS                 |
+                     +---------------- V2 --------+----> tl_input buffer --> VOUT
+                                       |
+                                      C2 (trim)
+                                       |
+                                      VSS
   bias: IREF 10 uA -> NB, NC to every block      vcm: VDD/2, filtered and buffered
 ```
 
