@@ -59,14 +59,7 @@ def points():
 
 
 def _setup(entry, netlist=True):
-    setup = spice.Setup.__new__(spice.Setup)
-    setup.name, setup.process, setup.vdd, setup.temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
-    setup.models = spice.local_models(entry)
-    setup.netlist = [f'.include "{spice.ROOT / "spice" / name}.spice"' for name in spice.LEAVES + spice.PARENTS] if netlist else []
-    setup.folder = TABLES / entry["name"]
-    setup.folder.mkdir(parents=True, exist_ok=True)
-    setup.environment = spice._local_environment(setup.folder)
-    return setup
+    return spice.Setup(folder=TABLES / entry["name"], entry=entry, netlist=netlist)
 
 
 def sweep():

@@ -29,24 +29,25 @@ class SimulationError(Exception):
 class Setup:
     """Models, netlist and conditions of one corner, from signoff's environment or from the locked corner table."""
 
-    def __init__(self, corner=None, folder=None):
-        if corner is None:
+    def __init__(self, corner=None, folder=None, entry=None, netlist=True):
+        parents = [f'.include "{ROOT / "spice" / parent}.spice"' for parent in PARENTS]
+        if corner is None and entry is None:
             self.name = os.environ["SIGNOFF_CORNER"]
             self.process = os.environ["SIGNOFF_PROCESS"]
             self.vdd, self.temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
             self.models = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+            self.netlist = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"'] + parents
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             self.environment = dict(os.environ)
         else:
-            entry = _corner(corner)
-            self.name, self.process = corner, entry["process"]
+            entry = entry or _corner(corner)
+            self.name, self.process = entry["name"], entry["process"]
             self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
             self.models = local_models(entry)
-            self.netlist = [f'.include "{ROOT / "spice" / leaf}.spice"' for leaf in LEAVES]
-            self.folder = pathlib.Path(folder or ROOT / "build" / "run" / corner)
+            leaves = [f'.include "{ROOT / "spice" / leaf}.spice"' for leaf in LEAVES]
+            self.netlist = leaves + parents if netlist else []
+            self.folder = pathlib.Path(folder or ROOT / "build" / "run" / self.name)
             self.environment = _local_environment(self.folder)
-        self.netlist += [f'.include "{ROOT / "spice" / parent}.spice"' for parent in PARENTS]
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def header(self, vdd=None, temp=None):

@@ -103,7 +103,7 @@ Second reading of the plan
        and still pass every row.
      - medium
      - Project rows q_tracking and inband_gain (10 % each) on the bandpass bench at every corner.
-       The case held in the other direction: loop delay raised Q by up to 43 % at code 7. The lead
+       The case held in the other direction: loop delay raised Q by up to 43 % at code 7. The phase-lead
        compensation in doc/failures.rst holds both within 6.1 %.
      - q_tracking and inband_gain rows.
    * - C4

@@ -18,7 +18,7 @@ Q and gain rose with the code
 - First fix: 0.65 pF at V1, 0.3 pF across R1 and 0.1 pF across R2 (cap_cmim). A scan of the two
   lead capacitors at tt picked the pair. The full signoff run then gave a worst |Q/sqrt(code) - 1|
   of 1.5 %, 9.5 % and 14.4 % at tt, slow_cold and fast_hot, and a worst gain error of 4.3 %, 11.6 %
-  and 10.4 %: the mirror delay grows hot and the rppd and MIM corners shrink the lead, so the two
+  and 10.4 %: the mirror delay grows hot and the rppd and MIM corners shrink the phase lead, so the two
   moved apart over the corners.
 - Tries that failed: shorter CCII mirrors with the old capacitors (Q and gain error 13.0 % and
   14.9 % at slow_cold); minimum-L units (lag -0.84 deg against -0.89 deg, not worth the matching);
