@@ -31,6 +31,11 @@ def phasor(time, signal, frequency, cycles, harmonic=1):
     return 2 * np.mean(samples * turn)
 
 
+def average(time, signal, frequency, cycles):
+    """DC level over the same whole cycles."""
+    return float(phasor(time, signal, frequency, cycles, harmonic=0).real / 2)
+
+
 def phase_deg(time, vin, vout, frequency, cycles):
     """Phase of vout against vin at the tone, in degrees, within (-180, 180]."""
     reference, response = phasor(time, vin, frequency, cycles), phasor(time, vout, frequency, cycles)

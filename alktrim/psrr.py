@@ -13,9 +13,10 @@ RIPPLE_PEAK = 0.1
 def ripple_at_output(setup, trim_code):
     stop = (trim.SETTLE_CYCLES + trim.MEASURE_CYCLES) / trim.TONE
     body = spice.bench(trim.TRIM_CODE_K, trim_code, vdd_source=f"dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK} {trim.TONE})")
-    body += f".control\ntran 1n {stop:.6g} 0 1n\nwrite ripple.raw v(vdd) v(vout)\n.endc\n"
+    body += f".control\ntran 1n {stop:.6g} 0 1n\nwrite ripple.raw v(vdd) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
     setup.run("ripple", body)
     plot = rawfile.read(setup.folder / "ripple.raw")[0]
+    spice.check_settled(plot, trim.TONE, trim.MEASURE_CYCLES, "ripple measurement")
     time = rawfile.vector(plot, "time")
     supply = measure.amplitude(time, rawfile.vector(plot, "v(vdd)"), trim.TONE, trim.MEASURE_CYCLES)
     output = measure.amplitude(time, rawfile.vector(plot, "v(vout)"), trim.TONE, trim.MEASURE_CYCLES)

@@ -6,6 +6,8 @@ import re
 import subprocess
 import tomllib
 
+from . import measure, rawfile
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "alktrimbandpass.limits.toml"
 LEAVES = ["tl_input", "dac_parray", "dac_narray", "dac_steer", "bias", "vcm", "trim_bank"]
@@ -72,12 +74,20 @@ class Setup:
 
 def check_operating_point(plot, where):
     """V2 and V1 must sit near VCM at DC; far from it the operating point is the unstable one."""
-    from . import rawfile
     vcm = float(rawfile.vector(plot, "v(vcm)")[0].real)
     for node in ("v(xdut.v1)", "v(xdut.v2)"):
         offset = float(rawfile.vector(plot, node)[0].real) - vcm
         if abs(offset) > V2_WINDOW:
             raise SimulationError(f"{where}: {node} sits {offset:+.3f} V from VCM at DC, so the operating point is the false one")
+
+
+def check_settled(plot, frequency, cycles, where):
+    """V2's average over the measured cycles must sit near VCM's, or the transient never left a false state."""
+    time = rawfile.vector(plot, "time")
+    offset = (measure.average(time, rawfile.vector(plot, "v(xdut.v2)"), frequency, cycles)
+              - measure.average(time, rawfile.vector(plot, "v(vcm)"), frequency, cycles))
+    if abs(offset) > V2_WINDOW:
+        raise SimulationError(f"{where}: V2 averages {offset:+.3f} V from VCM over the measured cycles")
 
 
 def _corner(name):

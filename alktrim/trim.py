@@ -19,9 +19,10 @@ def tone_phase(setup, trim):
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) / TONE
     name = f"trim{trim:02d}"
     body = spice.bench(TRIM_CODE_K, trim, signal=f"sin(0 {TONE_PEAK} {TONE})")
-    body += f".control\ntran 1n {stop:.6g} 0 1n\nwrite {name}.raw v(vin) v(vout)\n.endc\n"
+    body += f".control\ntran 1n {stop:.6g} 0 1n\nwrite {name}.raw v(vin) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
     setup.run(name, body, TRIM_VDD, TRIM_TEMP)
     plot = rawfile.read(setup.folder / f"{name}.raw")[0]
+    spice.check_settled(plot, TONE, MEASURE_CYCLES, f"trim measurement at code {trim}")
     time = rawfile.vector(plot, "time")
     return measure.phase_deg(time, rawfile.vector(plot, "v(vin)"), rawfile.vector(plot, "v(vout)"), TONE, MEASURE_CYCLES)
 

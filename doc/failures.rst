@@ -87,7 +87,8 @@ A false operating point at slow_cold
   Newton pass can land on it, even from a node set at VDD/2. A transient started there returns to
   1.504 V within 1 us, so the part itself does not stay there.
 - Fix: the operating point starts with gmin stepping (option noopiter), and every AC bench writes the
-  operating point and fails when V1 or V2 is more than 0.1 V from VCM.
+  operating point and fails when V1 or V2 is more than 0.1 V from VCM. The trim and ripple
+  transients fail in the same way when V2's average over the measured cycles is that far from VCM's.
 
 Smaller failures
 ----------------

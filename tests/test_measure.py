@@ -95,3 +95,8 @@ def test_absent_vector_fails(tmp_path):
     rawfile.write(path, ["time", "v(vin)"], [time, vin])
     with pytest.raises(rawfile.RawFileError):
         rawfile.vector(rawfile.read(path)[0], "v(vout)")
+
+
+def test_average_is_the_dc_level_not_twice_it():
+    time, signal = tone(amplitude=0.3)
+    assert measure.average(time, signal + 1.65, TONE, 8) == pytest.approx(1.65, abs=1e-3)

@@ -53,3 +53,21 @@ def test_operating_point_without_v2_fails(tmp_path):
     rawfile.write(tmp_path / "op.raw", ["v(xdut.v1)", "v(vcm)"], [[1.5], [1.5]], plotname="Operating Point")
     with pytest.raises(rawfile.RawFileError):
         spice.check_operating_point(rawfile.read(tmp_path / "op.raw")[0], "test")
+
+
+def settled_run(path, v2_level):
+    tone = 1.94e6
+    time = np.linspace(0, 20 / tone, 6000)
+    ripple = 0.05 * np.sin(2 * np.pi * tone * time)
+    rawfile.write(path, ["time", "v(xdut.v2)", "v(vcm)"], [time, v2_level + ripple, 1.5 + 0 * time])
+    return rawfile.read(path)[0]
+
+
+def test_settled_transient_passes(tmp_path):
+    spice.check_settled(settled_run(tmp_path / "run.raw", 1.504), 1.94e6, 8, "test")
+
+
+@pytest.mark.parametrize("level", [1.004, 1.75])
+def test_transient_away_from_vcm_fails(tmp_path, level):
+    with pytest.raises(spice.SimulationError):
+        spice.check_settled(settled_run(tmp_path / "run.raw", level), 1.94e6, 8, "test")
