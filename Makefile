@@ -5,11 +5,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: trim test pytest signoff sim sizing clean
+.PHONY: trim test pytest signoff sim sizing layout clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 
 trim: $(PYTHON)
 	$(PYTHON) -m alktrim.trim --corner $(CORNER)
@@ -31,6 +31,9 @@ sim: $(PYTHON)
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep
 	$(PYTHON) -m alktrim.gmid report > doc/sizing.rst
+
+layout: $(PYTHON)
+	$(PYTHON) layout/dac_arrays.py
 
 clean:
 	rm -rf build

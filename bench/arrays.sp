@@ -1,0 +1,74 @@
+arrays: group to reference current ratio of both mirror DAC arrays
+.param vdd=3.3
+.param iref=90u
+
+* Drain voltages from the rails, read from the whole filter at tt, code 5:
+* the wide-swing cascodes hold the reference drains at 0.35 V (P) and 0.39 V
+* (N) and the selected group drains at 0.36 V (P) and 0.41 V (N).
+.param vsd_ref=0.35
+.param vsd_bit=0.36
+.param vds_ref=0.39
+.param vds_bit=0.41
+
+.include ../spice/dac_parray.spice
+.include ../spice/dac_narray.spice
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* P ARRAY
+* The gate follows the reference drain through a high gain, so the
+* reference sinks exactly iref at its own VSD.
+Xparray vdd pg pref pd0 pd1 pd2 dac_parray
+Iprefload prefs 0 {iref}
+Vpsense pref prefs 0
+Vptarget ptarget 0 {vdd-vsd_ref}
+Vpbase pbase 0 {vdd-0.85}
+Epgate pg pbase pref ptarget 1000
+Vpd0 pd0 0 {vdd-vsd_bit}
+Vpd1 pd1 0 {vdd-vsd_bit}
+Vpd2 pd2 0 {vdd-vsd_bit}
+
+* N ARRAY
+Xnarray 0 ng nref nd0 nd1 nd2 dac_narray
+Inrefload vdd nrefs {iref}
+Vnsense nrefs nref 0
+Vntarget ntarget 0 {vds_ref}
+Vnbase nbase 0 0.85
+Engate ng nbase nref ntarget 1000
+Vnd0 nd0 0 {vds_bit}
+Vnd1 nd1 0 {vds_bit}
+Vnd2 nd2 0 {vds_bit}
+
+.control
+set num_threads=1
+op
+
+* Current into each P drain source and out of each N drain source
+let pref_ua = 1e6 * i(vpsense)
+let nref_ua = 1e6 * i(vnsense)
+let p_ratio0 = i(vpd0) / (1 * i(vpsense))
+let p_ratio1 = i(vpd1) / (2 * i(vpsense))
+let p_ratio2 = i(vpd2) / (4 * i(vpsense))
+let n_ratio0 = -i(vnd0) / (1 * i(vnsense))
+let n_ratio1 = -i(vnd1) / (2 * i(vnsense))
+let n_ratio2 = -i(vnd2) / (4 * i(vnsense))
+let p_vsg = v(vdd) - v(pg)
+let n_vgs = v(ng)
+
+compose errors values abs(p_ratio0 - 1) abs(p_ratio1 - 1) abs(p_ratio2 - 1) abs(n_ratio0 - 1) abs(n_ratio1 - 1) abs(n_ratio2 - 1)
+let ratio_error_pct = 100 * vecmax(errors)
+
+echo "pref_ua = $&pref_ua"
+echo "nref_ua = $&nref_ua"
+echo "p_vsg = $&p_vsg"
+echo "n_vgs = $&n_vgs"
+echo "p_ratio0 = $&p_ratio0"
+echo "p_ratio1 = $&p_ratio1"
+echo "p_ratio2 = $&p_ratio2"
+echo "n_ratio0 = $&n_ratio0"
+echo "n_ratio1 = $&n_ratio1"
+echo "n_ratio2 = $&n_ratio2"
+echo "ratio_error_pct = $&ratio_error_pct"
+.endc
+.end

@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""Draw the mirror DAC arrays dac_parray and dac_narray into build/gds."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+UNITS = GDS / "units"
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+
+# PLACEMENT
+# Top row first. R is the reference (2 units), A bit 0 (2), B bit 1 (4),
+# C bit 2 (8), x a dummy. Each group is point-symmetric about the centre.
+PLAN = [
+    "xxxxxx",
+    "xCBCCx",
+    "xCRABx",
+    "xBARCx",
+    "xCCBCx",
+    "xxxxxx",
+]
+NETS = {"R": "DREF", "A": "D0", "B": "D1", "C": "D2"}
+TRACKS = ["G", "DREF", "D0", "D1", "D2"]  # bottom to top in each channel, and spines outward
+
+ARRAYS = {
+    "dac_parray": {"device": "pmosHV", "w": "50u", "l": "0.8u", "rail": "VDD", "well": True},
+    "dac_narray": {"device": "nmosHV", "w": "28u", "l": "1.4u", "rail": "VSS", "well": False},
+}
+FINGERS = "2"
+
+# TRACK GEOMETRY (um)
+# Channel above each unit row: gate track, four drain tracks, then the next
+# row's source rail. Every row has the same channel, so every unit sees the
+# same metal around it.
+COLUMN_GAP = 1.0
+GATE_BAR = (0.10, 0.52)            # poly bar above the active, from its top edge
+GATE_TRACK = (0.08, 0.54)          # Metal2
+DRAIN_TRACK = 0.84                 # first drain track bottom
+DRAIN_PITCH = 0.70
+DRAIN_WIDTH = 0.40
+RAIL_GAP = 0.30                    # source rail top below the active
+RAIL_WIDTH = 2.0
+CHANNEL = DRAIN_TRACK + 3 * DRAIN_PITCH + DRAIN_WIDTH + 0.40 + RAIL_WIDTH + RAIL_GAP
+STUB = 0.36                        # Metal1 stubs and pads
+SPINE_WIDTH = 0.40
+SPINE_PITCH = 0.90
+SPINE_OFFSET = 1.20                # first spine centre left of the array
+RING_GAP = 1.0
+RING_METAL = 2.0
+TIE_WIDTH = 0.60
+CONT_SIZE = 0.16
+CONT_PITCH = 0.40
+VIA_SIZE = 0.19
+VIA_PITCH = 0.50
+
+# SOURCE RAIL IR DROP, BY HAND
+# Extraction is capacitance only, so the drop is worked out here from the
+# kit's high-end sheet resistances (Metal1 135 mOhm/sq, Metal2 103 mOhm/sq,
+# Via1 9 Ohm, Cont 17 Ohm) at 45 uA a unit, 16 active units, four in each of
+# rows 1 to 4, so 180 uA a row and 720 uA in all.
+# - Row rail: Metal1 and Metal2 in parallel, 2 um wide and 23 um (P) or
+#   29 um (N) long, 0.030 Ohm/um. Fed from both ends with the load spread
+#   evenly, the centre sits I R / 8 = 180 uA x 0.87 Ohm / 8 = 20 uV (N, P
+#   less) below the ends.
+# - Rail to ring: 3 x 4 Via1 at each end, 0.75 Ohm, 90 uA: 68 uV. Each unit
+#   reaches the rail through about 60 contacts a strip and two strips, under
+#   0.2 Ohm and 45 uA: 9 uV.
+# - Ring sides: Metal1 and Metal2 in parallel, 2 um wide, 0.030 Ohm/um. With
+#   VDD (VSS) taken at the middle of both sides, rows 2 and 3 sit half a row
+#   pitch away and rows 1 and 4 one and a half. The far row sees 90 uA over
+#   a row pitch plus 180 uA over half a pitch: 90 uA x 31 um x 0.030 + 180 uA
+#   x 15.5 um x 0.030 = 168 uV (P, 31 um pitch); 110 uV (N, 20 um pitch).
+# - Worst P unit against the supply point: 168 + 68 + 20 + 9 = 0.27 mV, but
+#   rows 2 and 3 see 0.17 mV, so the spread between units is 0.10 mV (P) and
+#   0.07 mV (N). The rows are symmetric about the centre, so every group sees
+#   the same mean drop and the spread moves no ratio to first order.
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via_array(cell, x0, y0, x1, y1):
+    """Via1 on a regular grid inside a Metal1 and Metal2 overlap."""
+    margin = 0.1 + VIA_SIZE / 2
+    columns = max(1, int((x1 - x0 - 2 * margin) / VIA_PITCH) + 1)
+    rows = max(1, int((y1 - y0 - 2 * margin) / VIA_PITCH) + 1)
+    xstart = (x0 + x1) / 2 - (columns - 1) * VIA_PITCH / 2
+    ystart = (y0 + y1) / 2 - (rows - 1) * VIA_PITCH / 2
+    for i in range(columns):
+        for j in range(rows):
+            square(cell, VIA1, xstart + i * VIA_PITCH, ystart + j * VIA_PITCH, VIA_SIZE)
+
+
+def make_unit(name, spec):
+    """Run the kit's PCell in KLayout's Python, one device per process."""
+    UNITS.mkdir(parents=True, exist_ok=True)
+    path = UNITS / f"{name}_unit.gds"
+    script = str(Path(__file__).resolve().parent / "pcell_unit.py")
+    arguments = [spec["device"], f"{name}_unit", spec["w"], spec["l"], FINGERS, str(path)]
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise SystemExit("dac_arrays: PYTHON_EXE must name a Python with the klayout module")
+    subprocess.run([python, script] + arguments, check=True)
+    return gdstk.read_gds(str(path)).top_level()[0]
+
+
+def unit_shapes(unit):
+    """Active box, poly fingers and Metal1 strips of the PCell, left to right."""
+    def boxes(layer):
+        found = [polygon.bounding_box() for polygon in unit.polygons
+                 if (polygon.layer, polygon.datatype) == layer]
+        return sorted(found, key=lambda b: b[0][0])
+
+    active = max(boxes(ACTIV), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    fingers = boxes(GATPOLY)
+    strips = boxes(METAL1)
+    if len(fingers) != 2 or len(strips) != 3:
+        raise SystemExit(f"dac_arrays: {unit.name} is not a two-finger unit")
+    if active[0] != (0, 0):
+        raise SystemExit(f"dac_arrays: {unit.name} active does not start at the origin")
+    oxide = boxes(THICK_OXIDE)[0]
+    return active[1], fingers, strips, oxide
+
+
+def draw(name, spec):
+    unit = make_unit(name, spec)
+    (width, height), fingers, strips, oxide = unit_shapes(unit)
+    source_strips = [strips[0], strips[2]]
+    drain_x = (strips[1][0][0] + strips[1][1][0]) / 2
+    finger_x = [(f[0][0] + f[1][0]) / 2 for f in fingers]
+
+    top = gdstk.Cell(name)
+    pitch_x = width + COLUMN_GAP
+    pitch_y = height + CHANNEL
+    columns = len(PLAN[0])
+    rows = len(PLAN)
+    array_right = (columns - 1) * pitch_x + width
+    spine_x = {net: -SPINE_OFFSET - i * SPINE_PITCH for i, net in enumerate(TRACKS)}
+
+    inner_left = min(spine_x.values()) - SPINE_WIDTH / 2 - RING_GAP
+    inner_right = array_right + RING_GAP
+    inner_bottom = -RAIL_GAP - RAIL_WIDTH - RING_GAP
+    inner_top = (rows - 1) * pitch_y + height + GATE_TRACK[1] + RING_GAP
+    outer = (inner_left - RING_METAL, inner_bottom - RING_METAL,
+             inner_right + RING_METAL, inner_top + RING_METAL)
+    track_bottom = {}
+    track_top = {}
+
+    # UNITS
+    for row_index, plan_row in enumerate(PLAN):
+        row = rows - 1 - row_index
+        y0 = row * pitch_y
+        ytop = y0 + height
+        active_row = any(group != "x" for group in plan_row)
+
+        for column, group in enumerate(plan_row):
+            x0 = column * pitch_x
+            top.add(gdstk.Reference(unit, (x0, y0)))
+
+            # sources down into the row rail
+            for strip in source_strips:
+                box(top, METAL1, x0 + strip[0][0], y0 - RAIL_GAP - 0.1,
+                    x0 + strip[1][0], y0 + 0.1)
+
+            # gate bar and its contacts
+            box(top, GATPOLY, x0 + fingers[0][0][0], ytop + GATE_BAR[0],
+                x0 + fingers[1][1][0], ytop + GATE_BAR[1])
+            pad_y = ytop + (GATE_BAR[0] + GATE_BAR[1]) / 2
+            for fx in finger_x:
+                square(top, CONT, x0 + fx, pad_y, CONT_SIZE)
+                square(top, METAL1, x0 + fx, pad_y, STUB)
+
+            dx = x0 + drain_x
+            if group == "x":
+                # dummy: drain to the rail, gate pads to the drain
+                box(top, METAL1, dx - STUB / 2, y0 - RAIL_GAP - 0.1, dx + STUB / 2, y0 + 0.5)
+                box(top, METAL1, dx - STUB / 2, ytop - 0.5, dx + STUB / 2, pad_y + STUB / 2)
+                box(top, METAL1, x0 + finger_x[0] - STUB / 2, pad_y - STUB / 2,
+                    x0 + finger_x[1] + STUB / 2, pad_y + STUB / 2)
+                continue
+
+            for fx in finger_x:
+                square(top, VIA1, x0 + fx, pad_y, VIA_SIZE)
+            slot = TRACKS.index(NETS[group]) - 1
+            track_y = ytop + DRAIN_TRACK + slot * DRAIN_PITCH + DRAIN_WIDTH / 2
+            box(top, METAL1, dx - STUB / 2, ytop - 0.5, dx + STUB / 2, track_y + DRAIN_WIDTH / 2)
+            square(top, VIA1, dx, track_y, VIA_SIZE)
+
+        # one thick-oxide box a row, because the NMOS PCell's own boxes
+        # leave gaps under the 0.86 um TGO space between columns
+        box(top, THICK_OXIDE, oxide[0][0], y0 + oxide[0][1],
+            array_right + oxide[1][0] - width, y0 + oxide[1][1])
+
+        # row source rail, Metal1 under the units and Metal2 out to the ring
+        rail = (y0 - RAIL_GAP - RAIL_WIDTH, y0 - RAIL_GAP)
+        box(top, METAL1, 0, rail[0], array_right, rail[1])
+        box(top, METAL2, outer[0], rail[0], outer[2], rail[1])
+        via_array(top, 0, rail[0], array_right, rail[1])
+        via_array(top, outer[0], rail[0], inner_left, rail[1])
+        via_array(top, inner_right, rail[0], outer[2], rail[1])
+
+        if not active_row:
+            continue
+
+        # gate and drain tracks of the row
+        for slot, net in enumerate(TRACKS):
+            if slot == 0:
+                low, high = ytop + GATE_TRACK[0], ytop + GATE_TRACK[1]
+            else:
+                low = ytop + DRAIN_TRACK + (slot - 1) * DRAIN_PITCH
+                high = low + DRAIN_WIDTH
+            start = spine_x[net] - SPINE_WIDTH / 2 - 0.05
+            box(top, METAL2, start, low, array_right, high)
+            square(top, VIA1, spine_x[net], (low + high) / 2, VIA_SIZE)
+            track_bottom[net] = min(track_bottom.get(net, low), low)
+            track_top[net] = max(track_top.get(net, high), high)
+
+    # SPINES
+    for net, x in spine_x.items():
+        box(top, METAL1, x - SPINE_WIDTH / 2, track_bottom[net], x + SPINE_WIDTH / 2, track_top[net])
+        middle = (track_bottom[net] + track_top[net]) / 2
+        box(top, METAL1_PIN, x - SPINE_WIDTH / 2, middle - 0.5, x + SPINE_WIDTH / 2, middle + 0.5)
+        top.add(gdstk.Label(net, (snap(x), snap(middle)), layer=METAL1_TEXT[0],
+                            texttype=METAL1_TEXT[1]))
+
+    # TIE RING
+    # Metal1 all round, Metal2 on the two sides that take the row rails.
+    box(top, METAL1, outer[0], outer[1], outer[2], inner_bottom)
+    box(top, METAL1, outer[0], inner_top, outer[2], outer[3])
+    for x0, x1 in ((outer[0], inner_left), (inner_right, outer[2])):
+        box(top, METAL1, x0, outer[1], x1, outer[3])
+        box(top, METAL2, x0, outer[1], x1, outer[3])
+
+    middle = RING_METAL / 2
+    sides = {
+        "left": (outer[0] + middle, outer[1] + middle, outer[0] + middle, outer[3] - middle),
+        "right": (outer[2] - middle, outer[1] + middle, outer[2] - middle, outer[3] - middle),
+        "bottom": (outer[0] + middle, outer[1] + middle, outer[2] - middle, outer[1] + middle),
+        "top": (outer[0] + middle, outer[3] - middle, outer[2] - middle, outer[3] - middle),
+    }
+    for side in ("left", "right", "bottom", "top"):
+        x0, y0, x1, y1 = sides[side]
+        half = TIE_WIDTH / 2
+        box(top, ACTIV, x0 - half, y0 - half, x1 + half, y1 + half)
+        if not spec["well"]:
+            box(top, PSD, x0 - half - 0.1, y0 - half - 0.1, x1 + half + 0.1, y1 + half + 0.1)
+        count = int(max(x1 - x0, y1 - y0) / CONT_PITCH) + 1
+        for i in range(count):
+            t = i / (count - 1)
+            square(top, CONT, x0 + t * (x1 - x0), y0 + t * (y1 - y0), CONT_SIZE)
+
+    rail = spec["rail"]
+    for x in (outer[0] + middle, outer[2] - middle):
+        y = (outer[1] + outer[3]) / 2
+        box(top, METAL1_PIN, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        top.add(gdstk.Label(rail, (snap(x), snap(y)), layer=METAL1_TEXT[0],
+                            texttype=METAL1_TEXT[1]))
+
+    # WELL
+    if spec["well"]:
+        box(top, NWELL, outer[0] - 0.5, outer[1] - 0.5, outer[2] + 0.5, outer[3] + 0.5)
+
+    library = gdstk.Library(name)
+    library.add(top, unit)
+    library.write_gds(str(GDS / f"{name}.gds"))
+    return top.bounding_box()
+
+
+def main():
+    GDS.mkdir(parents=True, exist_ok=True)
+    for name, spec in ARRAYS.items():
+        (x0, y0), (x1, y1) = draw(name, spec)
+        print(f"{name}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
