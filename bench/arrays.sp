@@ -17,25 +17,22 @@ arrays: group to reference current ratio of both mirror DAC arrays
 VDD vdd 0 {vdd}
 
 * P ARRAY
-* The gate follows the reference drain through a high gain, so the
-* reference sinks exactly iref at its own VSD.
+* Every drain sits on a source at its operating voltage. The gate follows
+* the reference current through 1 MOhm, so that current stays within about
+* 0.3 uA of iref at every corner.
 Xparray vdd pg pref pd0 pd1 pd2 dac_parray
-Iprefload prefs 0 {iref}
-Vpsense pref prefs 0
-Vptarget ptarget 0 {vdd-vsd_ref}
-Vpbase pbase 0 {vdd-0.85}
-Epgate pg pbase pref ptarget 1000
+Vpref pref 0 {vdd-vsd_ref}
+Vpbase pbase 0 {vdd-0.85-1e6*iref}
+Hpgate pg pbase Vpref 1e6
 Vpd0 pd0 0 {vdd-vsd_bit}
 Vpd1 pd1 0 {vdd-vsd_bit}
 Vpd2 pd2 0 {vdd-vsd_bit}
 
 * N ARRAY
 Xnarray 0 ng nref nd0 nd1 nd2 dac_narray
-Inrefload vdd nrefs {iref}
-Vnsense nrefs nref 0
-Vntarget ntarget 0 {vds_ref}
-Vnbase nbase 0 0.85
-Engate ng nbase nref ntarget 1000
+Vnref nref 0 {vds_ref}
+Vnbase nbase 0 {0.85+1e6*iref}
+Hngate ng nbase Vnref 1e6
 Vnd0 nd0 0 {vds_bit}
 Vnd1 nd1 0 {vds_bit}
 Vnd2 nd2 0 {vds_bit}
@@ -44,15 +41,15 @@ Vnd2 nd2 0 {vds_bit}
 set num_threads=1
 op
 
-* Current into each P drain source and out of each N drain source
-let pref_ua = 1e6 * i(vpsense)
-let nref_ua = 1e6 * i(vnsense)
-let p_ratio0 = i(vpd0) / (1 * i(vpsense))
-let p_ratio1 = i(vpd1) / (2 * i(vpsense))
-let p_ratio2 = i(vpd2) / (4 * i(vpsense))
-let n_ratio0 = -i(vnd0) / (1 * i(vnsense))
-let n_ratio1 = -i(vnd1) / (2 * i(vnsense))
-let n_ratio2 = -i(vnd2) / (4 * i(vnsense))
+* P drains push current into their sources, N drains pull it out
+let pref_ua = 1e6 * i(vpref)
+let nref_ua = -1e6 * i(vnref)
+let p_ratio0 = i(vpd0) / (1 * i(vpref))
+let p_ratio1 = i(vpd1) / (2 * i(vpref))
+let p_ratio2 = i(vpd2) / (4 * i(vpref))
+let n_ratio0 = i(vnd0) / (1 * i(vnref))
+let n_ratio1 = i(vnd1) / (2 * i(vnref))
+let n_ratio2 = i(vnd2) / (4 * i(vnref))
 let p_vsg = v(vdd) - v(pg)
 let n_vgs = v(ng)
 
