@@ -63,7 +63,9 @@ SPINE_WIDTH = 0.40
 SPINE_PITCH = 0.90
 SPINE_OFFSET = 1.20                # first spine centre left of the array
 RING_GAP = 1.0
-RING_METAL = 2.0
+RING_METAL = 2.0                   # top and bottom
+SIDE_METAL = 4.0                   # left and right, which feed the row rails
+SOURCE_EDGE = 0.60                 # source plate beyond the outer columns
 TIE_WIDTH = 0.60
 CONT_SIZE = 0.16
 CONT_PITCH = 0.40
@@ -74,23 +76,28 @@ VIA_PITCH = 0.50
 # Extraction is capacitance only, so the drop is worked out here from the
 # kit's high-end sheet resistances (Metal1 135 mOhm/sq, Metal2 103 mOhm/sq,
 # Via1 9 Ohm, Cont 17 Ohm) at 45 uA a unit, 16 active units, four in each of
-# rows 1 to 4, so 180 uA a row and 720 uA in all.
-# - Row rail: Metal1 and Metal2 in parallel, 2 um wide and 23 um (P) or
-#   29 um (N) long, 0.030 Ohm/um. Fed from both ends with the load spread
-#   evenly, the centre sits I R / 8 = 180 uA x 0.87 Ohm / 8 = 20 uV (N, P
-#   less) below the ends.
-# - Rail to ring: 3 x 4 Via1 at each end, 0.75 Ohm, 90 uA: 68 uV. Each unit
-#   reaches the rail through about 60 contacts a strip and two strips, under
-#   0.2 Ohm and 45 uA: 9 uV.
-# - Ring sides: Metal1 and Metal2 in parallel, 2 um wide, 0.030 Ohm/um. With
-#   VDD (VSS) taken at the middle of both sides, rows 2 and 3 sit half a row
-#   pitch away and rows 1 and 4 one and a half. The far row sees 90 uA over
-#   a row pitch plus 180 uA over half a pitch: 90 uA x 31 um x 0.030 + 180 uA
-#   x 15.5 um x 0.030 = 168 uV (P, 31 um pitch); 110 uV (N, 20 um pitch).
-# - Worst P unit against the supply point: 168 + 68 + 20 + 9 = 0.27 mV, but
-#   rows 2 and 3 see 0.17 mV, so the spread between units is 0.10 mV (P) and
-#   0.07 mV (N). The rows are symmetric about the centre, so every group sees
-#   the same mean drop and the spread moves no ratio to first order.
+# rows 1 to 4, so 180 uA a row. The supply is taken at the middle of the
+# loaded rails on both ring sides.
+# - Ring sides: Metal1 and Metal2 in parallel, 4 um wide, 14.6 mOhm/um, 90 uA
+#   a row a side. Rows 1 and 4 see 180 uA over half a row pitch and 90 uA
+#   over a whole one, (180 uA x 15.52 um + 90 uA x 31.04 um) x 14.6 mOhm/um
+#   = 82 uV (P), and with the 20.04 um pitch 53 uV (N). Rows 2 and 3 see
+#   half of that.
+# - Row rail: 32 Via1 at each ring side (0.28 Ohm), 5.4 um of Metal2 alone
+#   past the spines on the left (0.28 Ohm), then Metal1 and Metal2 in
+#   parallel, 2 um wide (29 mOhm/um), fed from both ends. Solving the ladder
+#   with the four units of a row as 45 uA taps gives 49 to 57 uV (P) and
+#   54 to 64 uV (N) at the foot of the units.
+# - Worst unit, rows 1 and 4: 82 + 57 = 0.14 mV (P), 53 + 64 = 0.12 mV (N),
+#   under 0.2 mV. The spread between units is 0.05 mV (P) and
+#   0.04 mV (N), 0.04 % of unit current at gm/ID 8, and the rows are
+#   symmetric about the centre, so every group sees the same mean drop.
+# - Inside a unit, each 1.46 um source plate is shared by two columns and
+#   carries up to 45 uA along the finger: 52 uV (P, 25 um) and 29 uV (N,
+#   14 um) at the far end, plus 5 uV (P) and 10 uV (N) in the contacts.
+#   Units beside a dummy column share their plate with a unit that carries
+#   nothing and see half of it. The 26 uV (P) of difference moves a ratio by
+#   0.02 %.
 
 
 def snap(value):
@@ -152,7 +159,6 @@ def unit_shapes(unit):
 def draw(name, spec):
     unit = make_unit(name, spec)
     (width, height), fingers, strips, oxide = unit_shapes(unit)
-    source_strips = [strips[0], strips[2]]
     drain_x = (strips[1][0][0] + strips[1][1][0]) / 2
     finger_x = [(f[0][0] + f[1][0]) / 2 for f in fingers]
 
@@ -168,10 +174,11 @@ def draw(name, spec):
     inner_right = array_right + RING_GAP
     inner_bottom = -RAIL_GAP - RAIL_WIDTH - RING_GAP
     inner_top = (rows - 1) * pitch_y + height + GATE_TRACK[1] + RING_GAP
-    outer = (inner_left - RING_METAL, inner_bottom - RING_METAL,
-             inner_right + RING_METAL, inner_top + RING_METAL)
+    outer = (inner_left - SIDE_METAL, inner_bottom - RING_METAL,
+             inner_right + SIDE_METAL, inner_top + RING_METAL)
     track_bottom = {}
     track_top = {}
+    loaded_rails = []
 
     # UNITS
     for row_index, plan_row in enumerate(PLAN):
@@ -183,11 +190,6 @@ def draw(name, spec):
         for column, group in enumerate(plan_row):
             x0 = column * pitch_x
             top.add(gdstk.Reference(unit, (x0, y0)))
-
-            # sources down into the row rail
-            for strip in source_strips:
-                box(top, METAL1, x0 + strip[0][0], y0 - RAIL_GAP - 0.1,
-                    x0 + strip[1][0], y0 + 0.1)
 
             # gate bar and its contacts
             box(top, GATPOLY, x0 + fingers[0][0][0], ytop + GATE_BAR[0],
@@ -213,6 +215,19 @@ def draw(name, spec):
             box(top, METAL1, dx - STUB / 2, ytop - 0.5, dx + STUB / 2, track_y + DRAIN_WIDTH / 2)
             square(top, VIA1, dx, track_y, VIA_SIZE)
 
+        # source plates, each shared by the facing strips of two columns and
+        # run down into the row rail
+        for column in range(columns + 1):
+            if column == 0:
+                left = -SOURCE_EDGE
+            else:
+                left = (column - 1) * pitch_x + strips[2][0][0]
+            if column == columns:
+                right = array_right + SOURCE_EDGE
+            else:
+                right = column * pitch_x + strips[0][1][0]
+            box(top, METAL1, left, y0 - RAIL_GAP - 0.1, right, ytop)
+
         # one thick-oxide box a row, because the NMOS PCell's own boxes
         # leave gaps under the 0.86 um TGO space between columns
         box(top, THICK_OXIDE, oxide[0][0], y0 + oxide[0][1],
@@ -220,14 +235,15 @@ def draw(name, spec):
 
         # row source rail, Metal1 under the units and Metal2 out to the ring
         rail = (y0 - RAIL_GAP - RAIL_WIDTH, y0 - RAIL_GAP)
-        box(top, METAL1, 0, rail[0], array_right, rail[1])
+        box(top, METAL1, -SOURCE_EDGE, rail[0], array_right + SOURCE_EDGE, rail[1])
         box(top, METAL2, outer[0], rail[0], outer[2], rail[1])
-        via_array(top, 0, rail[0], array_right, rail[1])
+        via_array(top, -SOURCE_EDGE, rail[0], array_right + SOURCE_EDGE, rail[1])
         via_array(top, outer[0], rail[0], inner_left, rail[1])
         via_array(top, inner_right, rail[0], outer[2], rail[1])
 
         if not active_row:
             continue
+        loaded_rails.append((rail[0] + rail[1]) / 2)
 
         # gate and drain tracks of the row
         for slot, net in enumerate(TRACKS):
@@ -258,12 +274,15 @@ def draw(name, spec):
         box(top, METAL1, x0, outer[1], x1, outer[3])
         box(top, METAL2, x0, outer[1], x1, outer[3])
 
-    middle = RING_METAL / 2
+    left = outer[0] + SIDE_METAL / 2
+    right = outer[2] - SIDE_METAL / 2
+    bottom = outer[1] + RING_METAL / 2
+    upper = outer[3] - RING_METAL / 2
     sides = {
-        "left": (outer[0] + middle, outer[1] + middle, outer[0] + middle, outer[3] - middle),
-        "right": (outer[2] - middle, outer[1] + middle, outer[2] - middle, outer[3] - middle),
-        "bottom": (outer[0] + middle, outer[1] + middle, outer[2] - middle, outer[1] + middle),
-        "top": (outer[0] + middle, outer[3] - middle, outer[2] - middle, outer[3] - middle),
+        "left": (left, bottom, left, upper),
+        "right": (right, bottom, right, upper),
+        "bottom": (left, bottom, right, bottom),
+        "top": (left, upper, right, upper),
     }
     for side in ("left", "right", "bottom", "top"):
         x0, y0, x1, y1 = sides[side]
@@ -276,9 +295,10 @@ def draw(name, spec):
             t = i / (count - 1)
             square(top, CONT, x0 + t * (x1 - x0), y0 + t * (y1 - y0), CONT_SIZE)
 
+    # The supply is taken at the middle of the loaded rails, on both sides.
     rail = spec["rail"]
-    for x in (outer[0] + middle, outer[2] - middle):
-        y = (outer[1] + outer[3]) / 2
+    y = sum(loaded_rails) / len(loaded_rails)
+    for x in (left, right):
         box(top, METAL1_PIN, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
         top.add(gdstk.Label(rail, (snap(x), snap(y)), layer=METAL1_TEXT[0],
                             texttype=METAL1_TEXT[1]))
