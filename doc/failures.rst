@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the filter is kept here with its cause and its fix. Every figure
-names the run that gave it. All runs are of the schematic netlists (transistors, estimated wire
-loads) in ngspice; none is from an extracted layout or from the model.
+names the run that gave it. The runs are of the schematic netlists (transistors, estimated wire
+loads) in ngspice, except those of the drawn mirror arrays, which say so. None is from the model.
 
 Q and gain rose with the code
 -----------------------------
@@ -104,3 +104,30 @@ Smaller failures
 - After the compensation above, slow_cold's zero-phase crossing fell to code -3.2 (AC at the trim
   bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF, which puts the crossings near
   codes 5.7, 15.6 and 28.3 at slow_cold, tt and fast_hot.
+
+Drawn mirror arrays
+-------------------
+
+The arrays are drawn by layout/dac_arrays.py (`make layout`) and checked by
+`signoff run signoff/dac_arrays.toml`, which runs the kit's KLayout decks, Magic and netgen on the
+drawn layout. LVS matched both arrays at the first run.
+
+- Seen: the first drawn dac_narray failed DRC with 30 hits of TGO.e (ThickGateOx space 0.86 um)
+  between the columns (`signoff run signoff/dac_arrays.toml --only drc,lvs,pex`). Cause: the nmosHV
+  PCell draws its thick-oxide box only 0.27 um beyond its active, so the 1 um column gap left
+  0.46 um between boxes. The pmosHV box reaches 0.62 um and merged. Fix: one ThickGateOx box over
+  each row of units. Both arrays then passed DRC, with the main, back-end and maximal decks.
+- Seen: the first source network was worked out by hand at 0.27 mV of drop from the supply to the
+  worst P unit, against the 0.2 mV that the matching budget allows, and each unit's 0.16 um PCell
+  source strips added 0.24 mV more at the far end of a 25 um finger. Cause: 2 um ring sides with
+  the supply taken at their middle, 16 Via1 at each rail end, and narrow strips. Fix: 4 um ring
+  sides, 32 Via1 at each rail end, the supply labels at the middle of the four loaded rails, and
+  one 1.46 um Metal1 plate shared by the facing source strips of two columns. The worst unit now
+  sits 0.14 mV (P) and 0.12 mV (N) below the supply, 0.05 mV at most apart (hand calculation in
+  layout/dac_arrays.py, not simulated, because extraction is capacitance only).
+- Seen: the first arrays bench forced the reference current with a current source into the
+  reference drain and drove the gate from that drain through a gain of 1000. At slow_cold, 2 of 30
+  mismatch samples lost the operating point ("timestep too small", `signoff sim
+  signoff/dac_arrays.toml arrays --corner slow_cold`). Fix: every drain, the reference's included,
+  sits on a voltage source, and the gate follows the reference current through a 1 MOhm
+  current-controlled source. All 90 samples then ran.

@@ -132,9 +132,14 @@ def make_unit(name, spec):
     script = str(Path(__file__).resolve().parent / "pcell_unit.py")
     arguments = [spec["device"], f"{name}_unit", spec["w"], spec["l"], FINGERS, str(path)]
     python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise SystemExit("dac_arrays: PYTHON_EXE must name a Python with the klayout module")
-    subprocess.run([python, script] + arguments, check=True)
+    if python:
+        command = [python, script] + arguments
+    else:
+        names = ("device", "name", "w", "l", "ng", "path")
+        command = ["klayout", "-zz", "-r", script]
+        for key, value in zip(names, arguments):
+            command += ["-rd", f"{key}={value}"]
+    subprocess.run(command, check=True)
     return gdstk.read_gds(str(path)).top_level()[0]
 
 

@@ -112,9 +112,10 @@ corner, and `make sizing` writes doc/sizing.rst.
 
 | path | contents |
 |---|---|
-| spice/ | one block a file: tl_input, dac_parray, dac_narray (typed out by dac_arrays.py), dac_steer, mirror_dac, dcccii, ccii, bias, vcm, trim_bank (typed out by trim_bank.py), and the top cell alktrimbandpass |
-| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup |
+| spice/ | one block a file: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, trim_bank (typed out by trim_bank.py), and the top cell alktrimbandpass |
+| layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/dac_parray.gds and build/gds/dac_narray.gds), and png.py, which makes the pictures in doc/ |
+| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, and arrays for the drawn arrays alone |
 | alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the gm/ID sizing report |
-| signoff/ | the configuration, the locked limits, and the pending list |
-| doc/ | design_review.rst, failures.rst, sizing.rst |
-| tests/ | tests of the measurements and the trim search |
+| signoff/ | the configurations of the filter and of the drawn arrays, the locked limits, and the pending list |
+| doc/ | design_review.rst, failures.rst, sizing.rst, and pictures of the two arrays |
+| tests/ | tests of the measurements and the trim search, and the planted faults (faults/) |
