@@ -19,13 +19,13 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-sim: $(PYTHON)
+sim: $(PYTHON) layout
 	signoff sim signoff/alktrimbandpass.toml $(BENCH) --corner $(CORNER)
 
 sizing: $(PYTHON)
