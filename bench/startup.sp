@@ -25,12 +25,13 @@ xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 .tran 20n 400u 0 200n
 .control
 set num_threads=1
+set filetype=binary
+save vout vcm xdut.v2
 run
-let final = v(vout)[length(v(vout)) - 1]
-let excess = abs(v(vout) - final)
-meas tran settle when excess=0.01 fall=last
-let settle_us = settle * 1e6
-let vout_final = final
-print settle_us vout_final
+
+* Settling of VOUT and its end state against VCM come from alktrim.settle,
+* because a part parked away from VCM still settles to its own last value
+echo "settle_from_us = 0"
+write settle.raw v(vout) v(vcm) v(xdut.v2)
 .endc
 .end
