@@ -50,25 +50,48 @@ save i(vz)
 let stop = 11 * slot
 tran 2n $&stop
 
+* A meas avg past the end of a short run reads zero or a part slot without
+* an error, so the run must reach its stop.
+let reached = time[length(time) - 1]
+if reached < stop - 1n
+  echo "kdac: the transient stopped at $&reached s"
+  quit 1
+end
+
 * Current into Z is -i(vz). Each slot averages the second half of its
 * +10 uA part and of its -10 uA part.
-let kv = vector(11)
+* A failed meas keeps the previous slot's value, so both are removed first.
+* A slot whose meas failed keeps K at zero, and the check below quits.
+let kv = 0 * vector(11)
 let index = 0
 while index < 11
   let t1 = (index + 0.25) * slot
   let t2 = (index + 0.5) * slot
   let t3 = (index + 0.75) * slot
   let t4 = (index + 1) * slot
+  unlet iplus iminus
   meas tran iplus avg i(vz) from=$&t1 to=$&t2
   meas tran iminus avg i(vz) from=$&t3 to=$&t4
   let kv[index] = (iminus - iplus) / 20u
   let index = index + 1
 end
 
+let kmin = vecmin(kv)
+if kmin < 0.5
+  echo "kdac: a slot gave K = $&kmin, so its meas failed"
+  quit 1
+end
+
 compose codes values 1 2 3 4 5 6 7
 let error = abs(kv[0,6] / codes - 1)
 let k_error_pct = 100 * vecmax(error)
 echo "k_error_pct = $&k_error_pct"
+
+* Slots 7 to 10 hold codes 7, 7, 1 and 1 with Z at the swing ends
+compose swing_codes values 7 7 1 1
+let swing_error = abs(kv[7,10] / swing_codes - 1)
+let k_swing_error_pct = 100 * vecmax(swing_error)
+echo "k_swing_error_pct = $&k_swing_error_pct"
 let k1 = kv[0]
 let k2 = kv[1]
 let k3 = kv[2]
