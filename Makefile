@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: trim test pytest signoff sim sizing clean
+.PHONY: trim test pytest signoff sim sizing crossings clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -27,6 +27,11 @@ signoff: $(PYTHON)
 
 sim: $(PYTHON)
 	signoff sim signoff/alktrimbandpass.toml $(BENCH) --corner $(CORNER)
+
+# Once per circuit, outside CI: each block's shortest bench, the trim and the ripple bench at the
+# crossings of process, passives, supply and temperature
+crossings: $(PYTHON)
+	signoff sim crossings/crossings.toml kdac rx vcm idd startup bandpass trim psrr --out build/crossings
 
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep
