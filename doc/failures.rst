@@ -75,8 +75,9 @@ The ripple row (34 dB) took five attempts. Each is listed with the figure it gav
   rose from 1.56 uA/V to 2.71 uA/V, wrong sign); a five-unit I0 sink copy (33.4 dB to 33.8 dB for
   60 uA more). Kept: a tap of 7 % of the VDD ripple (126 fF from VDD, 1.7 pF to VSS) fed through a
   235 kOhm rppd into XN, so the N mirror takes the matching current out of Z scaled by K, and 15 fF
-  from VDD to XN. B's Z ripple fell from 1.56 uA/V to 0.53 uA/V at fast_hot, and the psrr bench
-  gave 43.6 dB, 47.7 dB and 38.5 dB at tt, slow_cold and fast_hot (runs in a private folder).
+  from VDD to XN. B's Z ripple fell from 1.56 uA/V to 0.53 uA/V at fast_hot. The runs of that
+  step were not kept. On the same circuit, ``signoff sim signoff/alktrimbandpass.toml psrr
+  --samples 0`` gives 43.55 dB, 47.70 dB and 38.47 dB at tt, slow_cold and fast_hot.
 
 A false operating point at slow_cold
 ------------------------------------
@@ -102,5 +103,6 @@ Smaller failures
 - With 5 uA of cascode bias, the DAC's cascode gates recovered too slowly from a steering edge and
   biased K by 0.2 % in a 300 ns kdac slot. The gate bias runs at 40 uA.
 - After the compensation above, slow_cold's zero-phase crossing fell to code -3.2 (AC at the trim
-  bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF, which puts the crossings near
-  codes 5.7, 15.6 and 28.3 at slow_cold, tt and fast_hot.
+  bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF. The trim search now puts the
+  zero-phase crossing at codes 5.13, 15.26 and 28.94 at slow_cold, tt and fast_hot
+  (trim_crossing_code of ``signoff sim signoff/alktrimbandpass.toml trim --samples 0``).
