@@ -95,9 +95,10 @@ Second reading of the plan
      - Mismatch of K(code)/K(4) adds to the every-code f0 error after trim, and no row with samples
        sees it.
      - medium
-     - Not built yet: the every-code budget with mismatch needs the trim bench under samples, which
-       the CI time does not hold yet. Listed in signoff/pending.
-     - none yet
+     - Covered. Each mismatch sample is trimmed at 3.3 V and 27 C as a tester would trim that die,
+       then f0 is measured at every code at the ends of the budget: 2.81 % worst at the slow
+       process, 105 C, 3.0 V, and 2.57 % at the fast process, -40 C, 3.6 V (5 samples each).
+     - every_code_mismatch_slow and every_code_mismatch_fast rows.
    * - C3
      - Nothing held Q or the gain at f0, so capacitance at X_B or excess phase could move both by K
        and still pass every row.
@@ -111,6 +112,61 @@ Second reading of the plan
        bench did not exercise it.
      - medium
      - Project row thd_vin_limits at slow_cold with VIN's DC at both limits: -60.8 dBc worst. The
-       3-sigma mirror offset on V2 is not applied yet, because no bench source can reach V2; it is
-       listed in signoff/pending.
-     - thd_vin_limits row.
+       mirror offsets on V2 come from mismatch samples, see D8 below.
+     - thd_vin_limits and thd_vin_limits_mismatch rows.
+
+Review of the first landing: benches and rows
+---------------------------------------------
+
+A designer's reading of the first landing found benches that could pass a broken part and rows
+that did not reach the tight places. The figures below are of the schematic netlists in ngspice.
+Rows with samples come from ``signoff sim signoff/alktrimbandpass.toml kdac thd trim psrr``, the
+others from ``signoff sim signoff/alktrimbandpass.toml BENCH --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D3
+     - The start-up bench timed VOUT against its own last value, so a part parked away from VCM
+       passed, and IREF was present before VDD rose.
+     - medium
+     - V2 and VOUT are compared with VCM at the end of every start-up and recovery bench, as a
+       printed figure under a project row (50 mV), so the offset is visible at every corner. A
+       second bench ramps VDD over 1 ms and brings IREF 100 us later. A third starts from the
+       operating point at code 0, where V2 rests 460 mV to 990 mV below VCM, and steps the code lines
+       to 4 through 1 kOhm with 2 ns edges. Worst: 3.9 mV end offset, 8.9 us from IREF, 1.44 us
+       recovery.
+     - startup_end, startup_slow, startup_slow_end, recovery and recovery_end rows.
+   * - D4
+     - A failed meas in the kdac bench kept the previous slot's value, and K at the Z swing ends was
+       printed but not judged.
+     - medium
+     - Both averages are cleared before each slot, and the deck quits with an error on a short
+       transient or a slot below K = 0.5. K at Z = VCM +- 0.55 V is judged at the specification's
+       3 %: 1.04 % worst of 30 samples at each corner.
+     - k_error_swing row.
+   * - D5
+     - The worst ripple case lies off the three corners.
+     - medium (margin)
+     - Ripple at the supply and temperature ends of every process. The worst point is the fast
+       process with bcs passives at -40 C and 3.0 V, 35.48 dB, and 34.55 dB at its worst of 5
+       samples. The margin of 0.55 dB is below the 40 dB the plan aims at.
+     - ripple_ends and ripple_mismatch rows.
+   * - D6
+     - The failure log quoted ripple figures from runs that were not kept, and trim crossings that
+       the present circuit does not give.
+     - low
+     - Each such line names the command that repeats it.
+     - reading
+   * - D8
+     - No bench applied a mirror offset to V2 in the THD case at the VIN limits.
+     - medium
+     - Mismatch samples offset V2. THD at slow_cold with VIN's DC at VCM +- 50 mV and 5 samples:
+       -60.3 dBc worst.
+     - thd_vin_limits_mismatch row.

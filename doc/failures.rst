@@ -106,3 +106,19 @@ Smaller failures
   bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF. The trim search now puts the
   zero-phase crossing at codes 5.13, 15.26 and 28.94 at slow_cold, tt and fast_hot
   (trim_crossing_code of ``signoff sim signoff/alktrimbandpass.toml trim --samples 0``).
+
+Benches that passed a broken part
+---------------------------------
+
+- The start-up bench timed VOUT against its own last value, so a part that parked V2 away from VCM
+  passed, and IREF was present before VDD rose. The recovery bench shows how far a parked V2 can
+  sit: at code 0 the DC loop is open and V2 rests at 0.926 V against VCM at 1.649 V at tt
+  (v2_code0_offset_mv of ``signoff sim signoff/alktrimbandpass.toml recovery --corner tt``).
+  Every start-up and recovery bench now writes VOUT, V2 and VCM, and alktrim.settle prints the
+  larger of the two end offsets from VCM, which the project rows startup_end, startup_slow_end and
+  recovery_end hold within 50 mV. A second start-up bench ramps VDD over 1 ms and brings IREF
+  100 us after it.
+- In the kdac bench a failed meas kept the previous slot's value, so a K at the Z swing ends could
+  repeat another slot's, and a transient that stopped early read zero or part of a slot without an
+  error. The bench now clears both averages before each slot and quits with an error when the
+  transient falls short of its stop or any slot gives K below 0.5.
