@@ -12,7 +12,7 @@ xr2 xb VCM VSS rppd w=2u l=154.6u                      ; R2 returns X_B to VCM
 * CAPACITOR BANKS
 xc1 v1 VSS VDD T0 T1 T2 T3 T4 trim_bank
 xc2 v2 VSS VDD T0 T1 T2 T3 T4 trim_bank
-xcv1 v1 VSS cap_cmim w=17.89u l=17.89u                 ; 0.48 pF, matches V2's Y inputs, Z_A, wiring and xcl1
+xcv1 v1 VSS cap_cmim w=19.53u l=19.53u                 ; 0.572 pF, matches V2's Y inputs and their M2 wells, Z_A, wiring and xcl1
 
 * LOOP DELAY COMPENSATION
 * The mirror poles and the CCII's gate lag delay the loop by about 11 ns, which would raise Q by
@@ -20,7 +20,7 @@ xcv1 v1 VSS cap_cmim w=17.89u l=17.89u                 ; 0.48 pF, matches V2's Y
 * It is a MOS capacitor, not MIM, because the delay does not scale with the MIM corner. xcl1
 * puts the same lag back into the numerator only, so the phase at the peak stays near 0 deg.
 xcl1 xa v2 cap_cmim w=12.65u l=12.65u                  ; 0.24 pF, X_A to V2, counted twice on V2 through Z_A
-xcl2 VSS xb VSS VSS sg13_hv_nmos w=53.9u l=2u ng=5 as=15.52p ad=15.52p ps=67.56u pd=67.56u ; 0.455 pF, inverted by VCM at every corner
+xcl2 VSS xb VSS VSS sg13_hv_nmos w=44.4u l=2u ng=5 as=12.79p ad=12.79p ps=56.56u pd=56.56u ; 0.375 pF, inverted by VCM at every corner
 
 * BIAS AND COMMON MODE
 xbias VDD VSS IREF nb nc bias

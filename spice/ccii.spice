@@ -20,10 +20,10 @@ XMN4 Z NCM N3 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=4
 * it out again at tt, so the net lead of the loop follows the gate oxide more
 * than the passives. Equal lags on both sides keep the XP and XN ripple
 * currents cancelling at Z.
-XRgp XP XPG VDD rppd w=1u l=38.5u ; 10 kOhm, over an n-well at VDD
-XCgp XPG VDD cap_cmim w=11.8u l=11.8u ; 209 fF, to VDD so XPG follows the supply as XP does
-XRgn XN XNG VSS rppd w=1u l=38.5u ; 10 kOhm
-XCgn XNG VSS cap_cmim w=11.3u l=11.3u ; 192 fF
+XRgp XP XPG VDD rppd w=1u l=19.25u ; 5 kOhm, over an n-well at VDD
+XCgp XPG VDD cap_cmim w=16.7u l=16.7u ; 418 fF, to VDD so XPG follows the supply as XP does
+XRgn XN XNG VSS rppd w=1u l=19.25u ; 5 kOhm
+XCgn XNG VSS cap_cmim w=16.3u l=16.3u ; 398 fF
 
 * CASCODE BIAS
 XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11

@@ -11,6 +11,15 @@ XM4 XN B X X sg13_hv_pmos w=540u l=1u ng=18 as=144p ad=129.6p ps=609.6u pd=548.6
 XW1 Y Y VSS isolbox w=20u l=14u ; M1 plus well margin
 XW3 X X VSS isolbox w=20u l=36u ; M3 plus well margin
 
+* PMOS WELL JUNCTIONS
+* sg13_hv_pmos models no n-well diode, so the wells of M2 and M4 get the kit's
+* ddnwpsub, sized by the well with 1.5u a side for the 0.62u enclosure and the
+* tap. It is placed through isolbox with the inner p-well on the n-well, which
+* shorts the inner diode and leaves ddnwpsub at w x l, because the sign-off
+* netlist reader accepts isolbox and not ddnwpsub on its own.
+XDW2 Y Y VSS isolbox w=33u l=10.9u ; M2 active 30u x 7.9u
+XDW4 X X VSS isolbox w=33u l=30.1u ; M4 active 30u x 27.1u
+
 * PMOS GATE BIAS
 XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11
 XMB2 PG NC BN1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 19
@@ -28,10 +37,26 @@ XCpg VDD BN1 cap_cmim w=4u l=4u ; 24 fF
 XCpc VDD BN2 cap_cmim w=4.6u l=4.6u ; 32 fF
 
 * I0 SOURCE AND SINK
-XMS1 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; 5 units of 5 uA, gm/ID 12
-XMS2 A PC S1 VDD sg13_hv_pmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode, gm/ID 12
-XMK1 K1 RD VSS VSS sg13_hv_nmos w=10u l=2u m=5 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; 5 sink units, gm/ID 11
-XMK2 B NC K1 VSS sg13_hv_nmos w=20u l=1u m=5 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units, gm/ID 18
+XMS1_0 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; 5 units of 5 uA, gm/ID 12
+XMS1_1 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMS1_2 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMS1_3 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMS1_4 S1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMS2_0 A PC S1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode, gm/ID 12
+XMS2_1 A PC S1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMS2_2 A PC S1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMS2_3 A PC S1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMS2_4 A PC S1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMK1_0 K1 RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; 5 sink units, gm/ID 11
+XMK1_1 K1 RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMK1_2 K1 RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMK1_3 K1 RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMK1_4 K1 RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMK2_0 B NC K1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units, gm/ID 18
+XMK2_1 B NC K1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMK2_2 B NC K1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMK2_3 B NC K1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMK2_4 B NC K1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
 
 * SINK REPLICA
 * The I0 sink mirrors a one-unit copy of the I0 source instead of NB. Supply

@@ -41,8 +41,14 @@ def netlist():
         lines.append(f"XCw{bit} B{bit} VSS cparasitic c={2 * 2**bit}f")
     lines += [
         "",
+        "* KEEPER WELL",
+        "* The five keepers share one n-well at TOP. sg13_hv_pmos has no well diode, so the kit's",
+        "* ddnwpsub stands for it, placed through isolbox with its inner diode shorted as in tl_input:",
+        "* 0.3u x 7.3u of active plus 1.5u a side.",
+        "XDkeep TOP TOP VSS isolbox w=3.3u l=10.3u",
+        "",
         "* WIRES",
-        "XCwtop TOP VSS cparasitic c=65f ; bus and five keeper wells",
+        "XCwtop TOP VSS cparasitic c=50f ; bus",
         ".ends trim_bank",
         "",
     ]

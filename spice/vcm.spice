@@ -22,11 +22,13 @@ XMina OTAD REF TAIL TAIL sg13_hv_pmos w=40u l=1u as=19.2p ad=19.2p ps=80.96u pd=
 XMinb G VCM TAIL TAIL sg13_hv_pmos w=40u l=1u as=19.2p ad=19.2p ps=80.96u pd=80.96u ; gm/ID 18
 XMloada OTAD OTAD VSS VSS sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; gm/ID 8, L 4u for offset
 XMloadb G OTAD VSS VSS sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; gm/ID 8
+XDin TAIL TAIL VSS isolbox w=43u l=8u ; ddnwpsub as in tl_input, shared well of XMina and XMinb, 40u x 5u of active plus 1.5u a side
 XCc G VSS cap_cmim w=58u l=58u ; 5 pF, dominant pole of the outer loop
 
 * FLIPPED FOLLOWER
 XMtop VCM PB VDD VDD sg13_hv_pmos w=44u l=1u as=21.1p ad=21.1p ps=88.96u pd=88.96u ; 81 uA, gm/ID 5 keeps its ripple current low
 XMfol X G VCM VCM sg13_hv_pmos w=400u l=0.5u ng=20 as=104p ad=104p ps=400u pd=400u ; 40 uA, gm/ID 20, sets the output pole
+XDfol VCM VCM VSS isolbox w=23u l=23.1u ; ddnwpsub as in tl_input, XMfol active 20u x 20.1u plus 1.5u a side
 XMsink XS NB VSS VSS sg13_hv_nmos w=80u l=2u as=38.4p ad=38.4p ps=160.96u pd=160.96u ; eight sink units
 XMsinkc X NC XS VSS sg13_hv_nmos w=160u l=1u as=76.8p ad=76.8p ps=320.96u pd=320.96u ; eight cascode units, high gain at X
 XMshunt VCM X VSS VSS sg13_hv_nmos w=60u l=0.5u as=28.8p ad=28.8p ps=120.96u pd=120.96u ; 35 uA idle, gm/ID 18, sources the 10 uA peak
