@@ -11,9 +11,11 @@ THD_CYCLES = 16
 
 
 def bandpass(folder):
-    table = {}
+    table, offsets = {}, {}
     for code in range(1, 8):
-        spice.check_operating_point(rawfile.read(folder / f"op{code}.raw")[0], f"bandpass at code {code}")
+        point = rawfile.read(folder / f"op{code}.raw")[0]
+        spice.check_operating_point(point, f"bandpass at code {code}")
+        offsets[code] = spice.dc_offsets(point)
         plot = rawfile.read(folder / f"response{code}.raw")[0]
         source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
         table[code] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)
@@ -21,6 +23,7 @@ def bandpass(folder):
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
         print(f"q_k{code} = {q:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
+    print_offsets(offsets)
     worst_code, worst = response.worst_tracking_pct({code: row[0] for code, row in table.items()})
     print(f"f0_track_worst_code = {worst_code}")
     print(f"f0_track_error_pct = {worst:.4f}")
@@ -30,6 +33,13 @@ def bandpass(folder):
     worst_code, worst = response.worst_gain_error_pct({code: row[2] for code, row in table.items()})
     print(f"gain_worst_code = {worst_code}")
     print(f"gain_error_pct = {worst:.4f}")
+
+
+def print_offsets(offsets):
+    """DC offsets against VCM, {code: {node: volts}}, one line per node and code in mV."""
+    for code, by_node in offsets.items():
+        for node, offset in by_node.items():
+            print(f"offset_{node}_k{code}_mv = {1e3 * offset:.2f}")
 
 
 def logged(folder, name):

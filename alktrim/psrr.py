@@ -33,7 +33,7 @@ def main(argv=None):
 
     result = trim.production_trim(setup)
     print(f"trim_code = {result.code}")
-    gain = trim.sweep(setup, result.code, [trim.TRIM_CODE_K], "inband")[trim.TRIM_CODE_K][2]
+    gain = trim.sweep(setup, result.code, [trim.TRIM_CODE_K], "inband")[0][trim.TRIM_CODE_K][2]
     supply, output = ripple_at_output(setup, result.code)
     if abs(supply / RIPPLE_PEAK - 1) > 0.05:
         raise SystemExit(f"the supply carries {supply * 1e3:.1f} mV of ripple, not {RIPPLE_PEAK * 1e3:.0f} mV")

@@ -16,12 +16,16 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simula
                     r"unable to open|undefined parameter|could not find a valid modelname")
 
 
-# The filter's DC loop has a second, unstable equilibrium with V2 near 1.0 V, below the Y window.
-# ngspice's first Newton pass can land on it at slow_cold; a transient leaves it within 1 us.
-# noopiter starts the operating point with gmin stepping, which finds the stable one, and
-# check_operating_point() rejects a run that still lands on the other.
+# The filter's DC loop has a second, unstable equilibrium with V1 and V2 near 1.0 V, about 0.5 V
+# below VCM and under the Y window. ngspice's first Newton pass can land on it at slow_cold; a
+# transient leaves it within 1 us. noopiter starts the operating point with gmin stepping, which
+# finds the stable one, and check_operating_point() rejects a run that still lands on the other.
+# Mismatch moves V1 and V2 by about 0.1 V at code 1, and a die with that offset still works, so
+# the guard sits at 0.25 V: Y of B leaves its window 0.27 V below VCM at slow_cold (1.23 V
+# against 1.50 V), and no working die can be further off.
 OPTIONS = tomllib.loads((ROOT / "signoff" / "alktrimbandpass.toml").read_text())["spice"]["options"]
-V2_WINDOW = 0.1
+FALSE_STATE_OFFSET = 0.25
+OFFSET_NODES = {"v1": "v(xdut.v1)", "v2": "v(xdut.v2)", "vout": "v(vout)"}
 
 
 class SimulationError(Exception):
@@ -72,21 +76,27 @@ class Setup:
         return log
 
 
+def dc_offsets(plot):
+    """V1, V2 and VOUT against VCM in an operating-point plot, in volts."""
+    vcm = float(rawfile.vector(plot, "v(vcm)")[0].real)
+    return {name: float(rawfile.vector(plot, node)[0].real) - vcm for name, node in OFFSET_NODES.items()}
+
+
 def check_operating_point(plot, where):
-    """V2 and V1 must sit near VCM at DC; far from it the operating point is the unstable one."""
+    """V1 and V2 must sit within FALSE_STATE_OFFSET of VCM at DC; further off the operating point is the false one."""
     vcm = float(rawfile.vector(plot, "v(vcm)")[0].real)
     for node in ("v(xdut.v1)", "v(xdut.v2)"):
         offset = float(rawfile.vector(plot, node)[0].real) - vcm
-        if abs(offset) > V2_WINDOW:
+        if not abs(offset) <= FALSE_STATE_OFFSET:
             raise SimulationError(f"{where}: {node} sits {offset:+.3f} V from VCM at DC, so the operating point is the false one")
 
 
 def check_settled(plot, frequency, cycles, where):
-    """V2's average over the measured cycles must sit near VCM's, or the transient never left a false state."""
+    """V2's average over the measured cycles must sit within FALSE_STATE_OFFSET of VCM's, or the transient never left the false state."""
     time = rawfile.vector(plot, "time")
     offset = (measure.average(time, rawfile.vector(plot, "v(xdut.v2)"), frequency, cycles)
               - measure.average(time, rawfile.vector(plot, "v(vcm)"), frequency, cycles))
-    if abs(offset) > V2_WINDOW:
+    if not abs(offset) <= FALSE_STATE_OFFSET:
         raise SimulationError(f"{where}: V2 averages {offset:+.3f} V from VCM over the measured cycles")
 
 

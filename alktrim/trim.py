@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import measure, rawfile, response, search, spice
+from . import measure, post, rawfile, response, search, spice
 
 TONE = 1.94e6
 TRIM_CODE_K = 4
@@ -39,16 +39,18 @@ def sweep(setup, trim, codes, name="response"):
         # A fresh operating point for every code: after alter alone, ngspice can start from the
         # previous code's solution and settle on a false one with V2 near 1.0 V at slow_cold.
         control += [f"alterparam k{bit}_level={(code >> bit) & 1}" for bit in range(3)]
-        control += ["reset", "op", f"write {name}{code}op.raw v(xdut.v1) v(xdut.v2) v(vcm)",
+        control += ["reset", "op", f"write {name}{code}op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)",
                     "ac dec 400 200k 10meg", f"write {name}{code}.raw v(vout) v(sig) v(mid)"]
     setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n")
-    found = {}
+    found, offsets = {}, {}
     for code in codes:
-        spice.check_operating_point(rawfile.read(setup.folder / f"{name}{code}op.raw")[0], f"{name} at code {code}")
+        point = rawfile.read(setup.folder / f"{name}{code}op.raw")[0]
+        spice.check_operating_point(point, f"{name} at code {code}")
+        offsets[code] = spice.dc_offsets(point)
         plot = rawfile.read(setup.folder / f"{name}{code}.raw")[0]
         source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
         found[code] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)
-    return found
+    return found, offsets
 
 
 def main(argv=None):
@@ -70,12 +72,13 @@ def main(argv=None):
         print(f"trim: zero phase lies beyond the {result.out_of_range} end of the trim range", file=sys.stderr)
 
     codes = list(range(1, 8))
-    table = sweep(setup, result.code, codes)
+    table, offsets = sweep(setup, result.code, codes)
     for code in codes:
         f0, q, gain = table[code]
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
         print(f"q_k{code} = {q:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
+    post.print_offsets(offsets)
     f0s = {code: table[code][0] for code in codes}
     print(f"f0_error_pct = {100 * abs(f0s[TRIM_CODE_K] / TONE - 1):.4f}")
     worst_code, worst = response.worst_error_pct(f0s)

@@ -13,8 +13,10 @@ XMbypass NB NB REFMID VSS sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4
 * CASCODE GATE FEED
 * XMfeedup carries the feed while NC is still low, to avoid a zero-current
 * state. It is off in operation, like XMbypass.
-XMfeed FEEDMID NB VSS VSS sg13_hv_nmos w=10u l=2u m=2 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; two sink units, 10 uA
-XMfeedc PFEED NC FEEDMID VSS sg13_hv_nmos w=20u l=1u m=2 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; keeps PFEED ripple off NB
+XMfeed_0 FEEDMID NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; two sink units, 10 uA
+XMfeed_1 FEEDMID NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMfeedc_0 PFEED NC FEEDMID VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; keeps PFEED ripple off NB
+XMfeedc_1 PFEED NC FEEDMID VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
 XMfeedup PFEED NB FEEDMID VSS sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; start-up path
 XMpdio PFEED PFEED VDD VDD sg13_hv_pmos w=30u l=3u as=14.4p ad=14.4p ps=60.96u pd=60.96u ; gm/ID 7, L 3u for ro
 XMpout NC PFEED VDD VDD sg13_hv_pmos w=30u l=3u as=14.4p ad=14.4p ps=60.96u pd=60.96u ; mirror of the diode

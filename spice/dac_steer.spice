@@ -1,11 +1,28 @@
 .subckt dac_steer VDD VSS XP XN Z K0 K1 K2 NB NC PREF P0 P1 P2 NREF N0 N1 N2
 
 * CASCODE GATE BIAS
-XMsink SINK NB VSS VSS sg13_hv_nmos w=10u l=2u m=8 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; eight sink units, 40 uA
-XMsinkc VCP NC SINK VSS sg13_hv_nmos w=20u l=1u m=8 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units
-XMbiasp VCP VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u m=2 as=2.69p ad=2.69p ps=12.16u pd=12.16u ; gm/ID 2.5, VSG = cascode VSG + 0.35 V
-XMbiasps VCN VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u m=2 as=2.69p ad=2.69p ps=12.16u pd=12.16u ; copy of the diode, 40 uA
-XMbiasn VCN VCN VSS VSS sg13_hv_nmos w=4u l=4.5u m=2 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; gm/ID 3, VGS = cascode VGS + 0.4 V
+XMsink_0 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; eight sink units, 40 uA
+XMsink_1 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMsink_2 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMsink_3 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMsink_4 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMsink_5 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMsink_6 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMsink_7 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMsinkc_0 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units
+XMsinkc_1 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMsinkc_2 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMsinkc_3 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMsinkc_4 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMsinkc_5 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMsinkc_6 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMsinkc_7 VCP NC SINK VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMbiasp_0 VCP VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u as=2.69p ad=2.69p ps=12.16u pd=12.16u ; gm/ID 2.5, VSG = cascode VSG + 0.35 V
+XMbiasp_1 VCP VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u as=2.69p ad=2.69p ps=12.16u pd=12.16u
+XMbiasps_0 VCN VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u as=2.69p ad=2.69p ps=12.16u pd=12.16u ; copy of the diode, 40 uA
+XMbiasps_1 VCN VCP VDD VDD sg13_hv_pmos w=5.6u l=2.5u as=2.69p ad=2.69p ps=12.16u pd=12.16u
+XMbiasn_0 VCN VCN VSS VSS sg13_hv_nmos w=4u l=4.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; gm/ID 3, VGS = cascode VGS + 0.4 V
+XMbiasn_1 VCN VCN VSS VSS sg13_hv_nmos w=4u l=4.5u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 
 * A code change dumps the charge of the switched cascode gates into VCP and
 * VCN. The diodes run at 40 uA and the decoupling is kept small, so both
