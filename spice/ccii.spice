@@ -4,15 +4,15 @@ XIN VDD VSS Y X XP XN NB NC tl_input
 
 * P MIRROR
 XMP1 P1 XP VDD VDD sg13_hv_pmos w=60u l=0.5u ng=4 as=21.6p ad=14.4p ps=92.88u pd=61.92u ; 90 uA, gm/ID 8, L 0.5u for little gate charge on XP
-XMP2 XP PCM P1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; reference cascode, gm/ID 7
+XMP2 XP PCM P1 VDD sg13_hv_pmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; reference cascode, same as XMP4 so P1 and P3 sit at the same VSD
 XMP3 P3 XPG VDD VDD sg13_hv_pmos w=60u l=0.5u ng=4 as=21.6p ad=14.4p ps=92.88u pd=61.92u ; 90 uA, gm/ID 8, as XMP1
 XMP4 Z PCM P3 VDD sg13_hv_pmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; output cascode, gm/ID 7, L 1u for output resistance against VDD
 
 * N MIRROR
 XMN1 N1 XN VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; 90 uA, gm/ID 8, 40 um^2 keeps the Z/X gain within about 0.6 %
-XMN2 XN NCM N1 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; reference cascode, gm/ID 12
+XMN2 XN NCM N1 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; reference cascode, gm/ID 12, L 1u against DIBL as XMN4
 XMN3 N3 XNG VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; 90 uA, gm/ID 8, as XMN1
-XMN4 Z NCM N3 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; output cascode, gm/ID 12
+XMN4 Z NCM N3 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; output cascode, gm/ID 12, L 1u so Z at V2 and XN near 0.9 V leave N1 and N3 at one VDS
 
 * GATE LAG
 * Both output gates lag by about 3.6 ns of rppd times MIM, which scales with
