@@ -3,7 +3,16 @@
 * CONVEYORS
 xa VDD VSS VIN xa v2 nb nc ccii                        ; plain CCII, Z_A drives V2
 xb VDD VSS v2 xb v1 K0 K1 K2 nb nc dcccii              ; Z_B = K times X_B current into V1
-xout VDD VSS v2 VOUT VDD VSS nb nc tl_input            ; V2 buffer, drains on the rails
+xout VDD VSS v2 VOUT xpo VSS nb nc tl_input            ; V2 buffer, M3's drain on a cascode, M4's on VSS
+
+* OUTPUT STAGE CASCODE
+* M3 of the buffer drives VOUT directly, so its drain must not follow VDD. The
+* cascode gate sits on VDD through a 40 kHz low-pass, so XPO rides VDD at DC and
+* stays quiet at the ripple tone.
+xmco VDD gco xpo xpo sg13_hv_nmos w=100u l=0.5u ng=10 as=28.8p ad=24p ps=125.8u pd=104.8u ; 90 uA, XPO one VGS below VDD
+xwco xpo xpo VSS isolbox w=13u l=13.3u                 ; body at the source, cascode plus well margin
+xrco VDD gco VSS rppd w=0.5u l=1923u                   ; 1 MOhm, no DC current
+xcco gco VSS cap_cmim w=51.6u l=51.6u                  ; 4 pF
 
 * RESISTORS
 xr1 xa v1 VSS rppd w=2u l=154.6u                       ; 20 kOhm at tt, 77 squares
@@ -12,7 +21,7 @@ xr2 xb VCM VSS rppd w=2u l=154.6u                      ; R2 returns X_B to VCM
 * CAPACITOR BANKS
 xc1 v1 VSS VDD T0 T1 T2 T3 T4 trim_bank
 xc2 v2 VSS VDD T0 T1 T2 T3 T4 trim_bank
-xcv1 v1 VSS cap_cmim w=19.53u l=19.53u                 ; 0.572 pF, matches V2's Y inputs and their M2 wells, Z_A, wiring and xcl1
+xcv1 v1 VSS cap_cmim w=14.8u l=14.8u                   ; 0.33 pF, sets C1/C2 so Q and gain centre between slow_cold and fast_hot
 
 * LOOP DELAY COMPENSATION
 * The mirror poles and the CCII's gate lag delay the loop by about 11 ns, which would raise Q by

@@ -3,27 +3,28 @@
 XIN VDD VSS Y X XP XN NB NC tl_input
 
 * P MIRROR
-XMP1 P1 XP VDD VDD sg13_hv_pmos w=60u l=0.5u ng=4 as=21.6p ad=14.4p ps=92.88u pd=61.92u ; 90 uA, gm/ID 8, L 0.5u for little gate charge on XP
+XMP1 P1 XP VDD VDD sg13_hv_pmos w=84u l=0.7u ng=4 as=30.24p ad=20.16p ps=129.9u pd=86.6u ; 90 uA, gm/ID 8, 59 um^2 against the Z_A offset, which lands on V1 through R1
 XMP2 XP PCM P1 VDD sg13_hv_pmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; reference cascode, same as XMP4 so P1 and P3 sit at the same VSD
-XMP3 P3 XPG VDD VDD sg13_hv_pmos w=60u l=0.5u ng=4 as=21.6p ad=14.4p ps=92.88u pd=61.92u ; 90 uA, gm/ID 8, as XMP1
+XMP3 P3 XPG VDD VDD sg13_hv_pmos w=84u l=0.7u ng=4 as=30.24p ad=20.16p ps=129.9u pd=86.6u ; 90 uA, gm/ID 8, as XMP1
 XMP4 Z PCM P3 VDD sg13_hv_pmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; output cascode, gm/ID 7, L 1u for output resistance against VDD
 
 * N MIRROR
-XMN1 N1 XN VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; 90 uA, gm/ID 8, 40 um^2 keeps the Z/X gain within about 0.6 %
+XMN1 N1 XN VSS VSS sg13_hv_nmos w=56u l=1.4u ng=4 as=20.16p ad=13.44p ps=86.9u pd=57.92u ; 90 uA, gm/ID 8, 78 um^2 against the Z_A offset
 XMN2 XN NCM N1 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; reference cascode, gm/ID 12, L 1u against DIBL as XMN4
-XMN3 N3 XNG VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=14.4p ad=9.6p ps=62.88u pd=41.92u ; 90 uA, gm/ID 8, as XMN1
+XMN3 N3 XNG VSS VSS sg13_hv_nmos w=56u l=1.4u ng=4 as=20.16p ad=13.44p ps=86.9u pd=57.92u ; 90 uA, gm/ID 8, as XMN1
 XMN4 Z NCM N3 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; output cascode, gm/ID 12, L 1u so Z at V2 and XN near 0.9 V leave N1 and N3 at one VDS
 
 * GATE LAG
-* Both output gates lag by about 3.6 ns of rppd times MIM, which scales with
-* R2 C2 over the corners. The MOS lead capacitor on X_B in the top cell takes
-* it out again at tt, so the net lead of the loop follows the gate oxide more
-* than the passives. Equal lags on both sides keep the XP and XN ripple
-* currents cancelling at Z.
+* Both output gates lag by about 3.3 ns of rppd times MIM and gate capacitance,
+* which scales with R2 C2 over the corners. The MOS lead capacitor on X_B in
+* the top cell takes it out again at tt, so the net lead of the loop follows
+* the gate oxide more than the passives. Equal lags on both sides keep the XP
+* and XN ripple currents cancelling at Z. The resistors are 5 kOhm, not more,
+* because their noise reaches VOUT through the mirrors.
 XRgp XP XPG VDD rppd w=1u l=19.25u ; 5 kOhm, over an n-well at VDD
-XCgp XPG VDD cap_cmim w=16.7u l=16.7u ; 418 fF, to VDD so XPG follows the supply as XP does
+XCgp XPG VDD cap_cmim w=14.9u l=14.9u ; 333 fF, to VDD so XPG follows the supply as XP does
 XRgn XN XNG VSS rppd w=1u l=19.25u ; 5 kOhm
-XCgn XNG VSS cap_cmim w=16.3u l=16.3u ; 398 fF
+XCgn XNG VSS cap_cmim w=13.95u l=13.95u ; 292 fF
 
 * CASCODE BIAS
 XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11

@@ -59,20 +59,37 @@ XMK2_3 B NC K1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
 XMK2_4 B NC K1 VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
 
 * SINK REPLICA
-* The I0 sink mirrors a one-unit copy of the I0 source instead of NB. Supply
+* The I0 sink mirrors a five-unit copy of the I0 source instead of NB. Supply
 * ripple in I0 (gate lag at PG, cascode capacitance to VDD) then moves A and
-* B together and stays out of Y.
-XMR1 R1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; copy of one source unit
-XMR2 RD PC R1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; copy of one cascode unit
-XMR3 RS RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, gm/ID 11
-XMR4 RD NC RS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, diode at its drain
+* B together and stays out of Y. Five units on each side of both mirrors keep
+* the source-to-sink mismatch, which lands on V2 as DC current, small.
+XMR1_0 R1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; copy of the source units
+XMR1_1 R1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR1_2 R1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR1_3 R1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR1_4 R1 PG VDD VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR2_0 RD PC R1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; copy of the cascode units
+XMR2_1 RD PC R1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR2_2 RD PC R1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR2_3 RD PC R1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR2_4 RD PC R1 VDD sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR3_0 RS RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink units, gm/ID 11
+XMR3_1 RS RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMR3_2 RS RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMR3_3 RS RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMR3_4 RS RD VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMR4_0 RD NC RS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode units, diode at their drains
+XMR4_1 RD NC RS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR4_2 RD NC RS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR4_3 RD NC RS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
+XMR4_4 RD NC RS VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u
 
 * RIPPLE COMPENSATION
-* XCgd puts one fifth of what M3's gate-drain capacitance carries from XP into
-* A onto the replica, so the sink follows it. XCxn draws from VDD into XN what
+* XCgd puts what M3's gate-drain capacitance carries from XP into A onto the
+* replica, so the sink follows it. XCxn draws from VDD into XN what
 * the M3 drain and XCgd draw from XP, so the two mirrors cancel it at Z.
-XCgd XP RD cap_cmim w=3.2u l=3.2u ; 15 fF
-XCxn VDD XN cap_cmim w=7.6u l=7.6u ; 87 fF
+XCgd XP RD cap_cmim w=7.07u l=7.07u ; 75 fF
+XCxn VDD XN cap_cmim w=9.9u l=9.9u ; 147 fF
 
 * WIRE LOADS
 XCw1 A VSS cparasitic c=20f

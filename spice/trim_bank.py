@@ -5,7 +5,7 @@ from pathlib import Path
 
 BITS = 5
 UNIT_SIDE_UM = 9.34  # 129 fF step after the off-state residue
-FIXED_SIDE_UM = 56.87  # 4.86 pF, centres the tt trim near code 15
+FIXED_SIDE_UM = 57.62  # 4.98 pF, centres the tt trim near code 15
 SWITCH_WIDTH_UM = 2.0  # per unit, about 850 Ohm at the fast corner
 KEEPER = "w=0.3u l=0.5u as=0.144p ad=0.144p ps=1.56u pd=1.56u"
 
