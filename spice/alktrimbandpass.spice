@@ -28,7 +28,7 @@ xcv1 v1 VSS cap_cmim w=14.8u l=14.8u                   ; 0.33 pF, sets C1/C2 so 
 * up to 50 % at code 7. A lead capacitor on X_B adds K R2 C to the damping term and cancels it.
 * It is a MOS capacitor, not MIM, because the delay does not scale with the MIM corner. xcl1
 * puts the same lag back into the numerator only, so the phase at the peak stays near 0 deg.
-xcl1 xa v2 cap_cmim w=12.65u l=12.65u                  ; 0.24 pF, X_A to V2, counted twice on V2 through Z_A
+xcl1 xa v2 cap_cmim w=11.3u l=11.3u                    ; 0.19 pF, X_A to V2, counted twice on V2 through Z_A
 xcl2 VSS xb VSS VSS sg13_hv_nmos w=44.4u l=2u ng=5 as=12.79p ad=12.79p ps=56.56u pd=56.56u ; 0.375 pF, inverted by VCM at every corner
 
 * BIAS AND COMMON MODE
