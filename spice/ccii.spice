@@ -34,10 +34,10 @@ XMB4 NCM PCM VDD VDD sg13_hv_pmos w=3u l=4u as=1.44p ad=1.44p ps=6.96u pd=6.96u 
 XMB5 NCM NCM VSS VSS sg13_hv_nmos w=1u l=3u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; gm/ID 4, puts 0.29 to 0.36 V on the N units
 
 * RIPPLE COMPENSATION
-* Z sees capacitance to VDD-tied nodes, and the larger XN node lags VDD less
-* than XP does. XCz draws the difference into XN, so the N mirror takes it back
-* out of Z. Its value is set by the ripple at the supply and temperature ends
-* of every process, not by the sum of the capacitors.
+* Z sees about 35 fF to VDD-tied nodes. XCz draws a matching current into XN,
+* so the N mirror takes it back out of Z. It is larger than 35 fF because it
+* also takes up what is left of the XP and XN ripple currents. Its value was
+* set by the ripple at the supply and temperature ends of every process.
 XCz VDD XN cap_cmim w=6.6u l=6.6u ; 65 fF
 
 * WIRE LOADS
