@@ -114,3 +114,49 @@ Second reading of the plan
        3-sigma mirror offset on V2 is not applied yet, because no bench source can reach V2; it is
        listed in signoff/pending.
      - thd_vin_limits row.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again as a designer would, with single benches run at the crossings,
+under mismatch and through code changes. No binding row failed. The rows below are the ones that
+changed circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - sg13_hv_pmos models no n-well junction, so Y, X, V2, X_B, the bank tops and the VCM
+       buffer's TAIL and VCM missed 36 fF to 80 fF each. With the junctions in, the bandpass bench
+       at tt gave a Q error of 8.8 % and a gain of 0.93 at code 7.
+     - high (q_tracking, inband_gain)
+     - The kit's ddnwpsub on every well off a rail, placed through isolbox with its inner diode
+       shorted. Lead on X_B, C1/C2 balance and the numerator lead retuned; the CCII gate-lag
+       resistors went from 10 kOhm to 5 kOhm, which lowered the output noise at f0 from
+       451 nV/rtHz to 353 nV/rtHz at tt, code 4.
+     - ``signoff sim signoff/alktrimbandpass.toml bandpass trim psrr --corner tt,slow_cold,fast_hot --samples 0``:
+       Q error 7.65 %, gain error 6.89 %, f0 after trim 2.55 %, ripple 47.6 dB worst.
+   * - D2
+     - Under mismatch at slow_cold, V1 and V2 sat near 0.1 V from VCM at code 1, and the 0.1 V
+       operating-point guard took it for the false equilibrium. Matched units written with m=
+       shared one mismatch draw.
+     - high once mismatch rows run
+     - Matched units as separate instances. The largest cause, the CCII's Z/X mirror error,
+       reduced at its source (matched cascodes, mirror units of twice the area), and the I0
+       sink follows a five-unit replica. Guard at 0.25 V, where Y of B leaves its window; tests
+       on both sides of it. V1, V2 and VOUT offsets printed at every code by bandpass and trim.
+     - tests/test_post.py; project row q_tracking_mismatch (bandpass, 30 samples at slow_cold).
+   * - D5
+     - The ripple row was met at the three corners, but ff at 105 C and 3.0 V gave 37.3 dB, and the
+       cancelling capacitors were tuned at three corners only.
+     - medium (margin)
+     - The output buffer's M3 drain moved onto a cascode with a filtered gate, which removes its
+       part at the source. XCz in the CCII set over the twelve supply and temperature ends. Under
+       mismatch B's part still moves the worst end by several dB, so 40 dB is not held there.
+     - project row ripple_ends (psrr at 3.0 V and 3.6 V, -40 C and 105 C, every corner).

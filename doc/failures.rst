@@ -104,3 +104,87 @@ Smaller failures
 - After the compensation above, slow_cold's zero-phase crossing fell to code -3.2 (AC at the trim
   bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF, which puts the crossings near
   codes 5.7, 15.6 and 28.3 at slow_cold, tt and fast_hot.
+
+PMOS n-wells without a junction
+-------------------------------
+
+- Seen: sg13_hv_pmos models no n-well-to-substrate junction, so the wells of M2 and M4 in every
+  tl_input (at Y and X), of the trim-bank keepers (at TOP) and of the VCM buffer's input pair and
+  follower (at TAIL and VCM) carried no capacitance. With the junctions in, the bandpass bench at
+  tt (`signoff sim signoff/alktrimbandpass.toml bandpass --corner tt`, schematic) gave Q/sqrt(code)
+  of 0.912 and a gain of 0.930 at code 7, a Q error of 8.8 % against 5.1 % before.
+- Cause: about 80 fF of well at X_B added to the MOS lead capacitor, which over-damped the loop, and
+  about 46 fF on V2 from each of the two Y inputs unbalanced C1 against C2.
+- Fix: each well off a rail has the kit's ddnwpsub, sized from the device with 1.5 um of well a side
+  (the 0.62 um enclosure and the tap). The sign-off netlist reader rejects ddnwpsub as a device on
+  its own and accepts isolbox, so the junction is placed as an isolbox whose inner p-well is tied to
+  the n-well. That shorts the inner diode and leaves ddnwpsub at the same w and l. The X_B lead
+  capacitor went from 0.455 pF to 0.375 pF.
+- The CCII's two 10 kOhm gate-lag resistors were the largest added noise source. They are now
+  5 kOhm with the capacitance raised to keep the lag. Output noise at tt, code 4, trim 15 (a .noise
+  run of the whole filter, schematic) went from 451 nV/rtHz to 402 nV/rtHz at f0 with only this
+  change. With the final netlist it is 353 nV/rtHz at f0 and 450 uVrms from 0.1 MHz to 20 MHz, and
+  making the two lag resistors noiseless in a copy gives 294 nV/rtHz, so their share is about
+  195 nV/rtHz against 282 nV/rtHz before. The noise deck is a scratch run and is not in the
+  project yet.
+
+DC offsets of V1 and V2 under mismatch
+--------------------------------------
+
+- Seen: under mismatch at slow_cold, V1 and V2 sat near 0.1 V from VCM at code 1, and the
+  operating-point guard, set at 0.1 V, took that for the false equilibrium.
+- Cause: V2 has no DC path, so any DC current into it flows back through Z_A, X_A and R1, and moves
+  V1 by R1 times that current and V2 by R2 times it over K. An operating-point run of 12 mismatch
+  seeds at slow_cold, code 1 (kit mismatch sections, seeds 1 to 12, schematic, a scratch deck that
+  prints the device currents) split the current at V2 as follows:
+
+  ======================================== ============ ============
+  source of DC current into V2              sigma before sigma after
+  ======================================== ============ ============
+  Z_A against X_A, CCII mirror mismatch     1.85 uA      1.17 uA
+  I0 source against sink, Y of B            0.76 uA      0.34 uA
+  I0 source against sink, Y of the buffer   0.67 uA      0.29 uA
+  ======================================== ============ ============
+
+  The CCII also had a systematic Z/X error of 0.7 uA, from a reference cascode shorter than the
+  output cascode, so P1 and P3 sat 21 mV apart in VSD. The I0 source and sink units were written
+  with m=5, so each group shared one mismatch draw.
+- Fix: matched units are separate instances (I0 source and sink units, the sink and bias units of
+  dac_steer and bias). The CCII's reference cascodes copy the output cascodes (V1 at tt from -17 mV
+  to -2 mV without mismatch). The CCII mirror units doubled in area (59 um^2 P, 78 um^2 N), with the
+  gate-lag capacitors cut by the added gate capacitance. The I0 sink mirrors a five-unit replica
+  of the source instead of one unit (25 uA more per tl_input, 75 uA in all). Over the same 12 seeds
+  the worst offsets fell from 118 mV to 50 mV (V1) and from 139 mV to 84 mV (V2).
+- What remains at V2 at code 1 is mostly the zero error of B's DAC, the same unit mismatch that
+  sets K at code 1. It falls as 1/K.
+- The guard now sits at 0.25 V: Y of B leaves its window 0.27 V below VCM at slow_cold, and the
+  false equilibrium sits 0.5 V low. The bandpass and trim benches print the offset of V1, V2 and
+  VOUT against VCM at every code (offset_v1_k1_mv and so on).
+
+Ripple at the supply and temperature ends
+-----------------------------------------
+
+The ripple row was met at the three corners, but the ends of each process were not run. The aim is
+40 dB at every end. The figures below are AC runs of VDD to VOUT at 1.94 MHz, code 4, at the trim
+code of each process (16, 6 and 30), which agree with the psrr transient within 0.1 dB where both
+were run.
+
+- Start (the netlist with the junctions and the cascode and offset repairs): 36.0 dB at ff, -40 C,
+  3.0 V in the transient psrr bench
+  (`signoff sim signoff/alktrimbandpass.toml psrr --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6 --at temp=-40,105`).
+  Every ff end and tt at -40 C and 3.0 V missed 40 dB. A split that gave each block its own supply
+  showed, at ff, -40 C, 3.0 V: A 7.6 mV/V, B 9.1 mV/V, the output buffer 5.9 mV/V, of which
+  4.6 mV/V came from M3's drain on VDD, and VCM 0.8 mV/V.
+- Attempt 1, kept: the buffer's M3 drain goes through an NMOS cascode in its own isolbox, with its
+  gate on VDD through 1 MOhm and 4 pF. That takes the buffer's drain part from 4.6 mV/V to 0.25 mV/V
+  at the source. The worst end went from 35.0 dB to 36.7 dB (500 kOhm and 2 pF gave 36.9 dB, with
+  more left on the gate).
+- Attempt 2, tried: B's XCz in dac_steer at 9 fF and at 30 fF. B's part fell to 6.2 mV/V at 30 fF,
+  but turned in phase with A's and the sum rose (14.8 mV/V against 13.8 mV/V).
+- Attempt 3, kept: XCz in the CCII from 35 fF to 65 fF, chosen over all twelve ends
+  (35, 45, 54, 63, 65 and 73 fF tried, worst end 36.7, 38.0, 39.1, 40.4, 40.6 and 38.8 dB). A's part
+  at ff, -40 C, 3.0 V fell from 7.6 mV/V to 2.6 mV/V.
+- Under mismatch the balance does not hold: eight AC seeds at ff, -40 C, 3.0 V with the trim held
+  at 30 gave 37.1 dB to 41.8 dB. B's part (7.8 to 9.5 mV/V) dominates and comes from M3's drain,
+  which follows VDD through the DAC's P reference. A cascode there does not fit the X window at
+  slow_cold (see above), so it is left open.
