@@ -140,7 +140,7 @@ changed circuits.
        shorted. Lead on X_B, C1/C2 balance and the numerator lead retuned; the CCII gate-lag
        resistors went from 10 kOhm to 5 kOhm, which lowered the output noise at f0 from
        451 nV/rtHz to 353 nV/rtHz at tt, code 4.
-     - ``signoff sim signoff/alktrimbandpass.toml bandpass trim psrr --corner tt,slow_cold,fast_hot --samples 0``:
+     - ``signoff sim signoff/alktrimbandpass.toml kdac rx bandpass trim psrr thd idd vcm startup --corner tt,slow_cold,fast_hot --samples 0``:
        Q error 7.65 %, gain error 6.89 %, f0 after trim 2.55 %, ripple 47.6 dB worst.
    * - D2
      - Under mismatch at slow_cold, V1 and V2 sat near 0.1 V from VCM at code 1, and the 0.1 V

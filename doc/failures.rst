@@ -120,6 +120,17 @@ PMOS n-wells without a junction
   its own and accepts isolbox, so the junction is placed as an isolbox whose inner p-well is tied to
   the n-well. That shorts the inner diode and leaves ddnwpsub at the same w and l. The X_B lead
   capacitor went from 0.455 pF to 0.375 pF.
+- The offset repairs below added delay in the CCII, so the balance was set again with the final
+  netlist: the V1 balance capacitor went from 0.48 pF to 0.33 pF, which centres Q and gain between
+  slow_cold (low) and fast_hot (high), the bank's fixed part from 4.86 pF to 4.98 pF to keep the
+  trim crossings near codes 5, 15 and 29, and xcl1 from 0.24 pF to 0.19 pF, which brings the peak
+  back to the zero-phase point (it had moved 0.75 % below it at slow_cold, which cost 0.5 % of the
+  f0 budget after trim). The run
+  `signoff sim signoff/alktrimbandpass.toml kdac rx bandpass trim psrr thd idd vcm startup --corner tt,slow_cold,fast_hot --samples 0`
+  gave a Q error of 7.65 % (fast_hot, code 7) and a gain error of 6.89 % (fast_hot, code 7), where
+  the first landing gave 6.1 % for both. f0 after trim is 2.55 % at code 4 and 2.64 % at every
+  code (slow_cold process, 105 C, 3.0 V; 2.05 % and 2.16 % in the first landing), crossings 4.81, 14.99 and 28.75, supply current 1.43 mA
+  at code 7 (fast_hot), THD -62.6 dBc, every other row as before.
 - The CCII's two 10 kOhm gate-lag resistors were the largest added noise source. They are now
   5 kOhm with the capacitance raised to keep the lag. Output noise at tt, code 4, trim 15 (a .noise
   run of the whole filter, schematic) went from 451 nV/rtHz to 402 nV/rtHz at f0 with only this
@@ -153,8 +164,12 @@ DC offsets of V1 and V2 under mismatch
   dac_steer and bias). The CCII's reference cascodes copy the output cascodes (V1 at tt from -17 mV
   to -2 mV without mismatch). The CCII mirror units doubled in area (59 um^2 P, 78 um^2 N), with the
   gate-lag capacitors cut by the added gate capacitance. The I0 sink mirrors a five-unit replica
-  of the source instead of one unit (25 uA more per tl_input, 75 uA in all). Over the same 12 seeds
+  of the source instead of one unit (20 uA more per tl_input, 60 uA in all). Over the same 12 seeds
   the worst offsets fell from 118 mV to 50 mV (V1) and from 139 mV to 84 mV (V2).
+- With the final netlist, `signoff sim signoff/alktrimbandpass.toml bandpass --samples 30` (row
+  q_tracking_mismatch, 30 samples at slow_cold) passed every sample. The Q error was 7.68 % at
+  worst (sample 3). At code 1 the offsets had a sigma of 33.5 mV (V1) and 44.9 mV (V2), and the worst
+  were -66.9 mV (V1, sample 18) and -86.7 mV (V2, sample 27). At code 7 V2's worst was -39.9 mV.
 - What remains at V2 at code 1 is mostly the zero error of B's DAC, the same unit mismatch that
   sets K at code 1. It falls as 1/K.
 - The guard now sits at 0.25 V: Y of B leaves its window 0.27 V below VCM at slow_cold, and the
@@ -164,27 +179,30 @@ DC offsets of V1 and V2 under mismatch
 Ripple at the supply and temperature ends
 -----------------------------------------
 
-The ripple row was met at the three corners, but the ends of each process were not run. The aim is
-40 dB at every end. The figures below are AC runs of VDD to VOUT at 1.94 MHz, code 4, at the trim
-code of each process (16, 6 and 30), which agree with the psrr transient within 0.1 dB where both
-were run.
+The ripple row was met at the three corners, but the ends of each process had not been run. The
+aim is 40 dB at every end. The transient figures come from the psrr bench,
+`signoff sim signoff/alktrimbandpass.toml psrr --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6 --at temp=-40,105`.
+The figures marked AC come from a small-signal run of VDD to VOUT at 1.94 MHz, code 4, at trim codes
+16, 6 and 30, which agreed with the transient within 0.1 dB where both were run. The AC decks and the
+split by block were diagnostic runs and are not kept in the project.
 
-- Start (the netlist with the junctions and the cascode and offset repairs): 36.0 dB at ff, -40 C,
-  3.0 V in the transient psrr bench
-  (`signoff sim signoff/alktrimbandpass.toml psrr --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6 --at temp=-40,105`).
-  Every ff end and tt at -40 C and 3.0 V missed 40 dB. A split that gave each block its own supply
-  showed, at ff, -40 C, 3.0 V: A 7.6 mV/V, B 9.1 mV/V, the output buffer 5.9 mV/V, of which
-  4.6 mV/V came from M3's drain on VDD, and VCM 0.8 mV/V.
+- Start, after the junction and cascode repairs (transient): every ff end missed 40 dB, worst
+  36.0 dB at ff, -40 C, 3.0 V, and tt at -40 C and 3.0 V gave 39.9 dB. The offset repairs (larger
+  CCII mirrors, five-unit sink replica) moved that end to 35.0 dB (AC). A split that gave each
+  block its own supply showed there: A 7.6 mV/V, B 9.1 mV/V, the output buffer 5.9 mV/V (4.6 mV/V
+  of it from M3's drain on VDD), and VCM 0.8 mV/V.
 - Attempt 1, kept: the buffer's M3 drain goes through an NMOS cascode in its own isolbox, with its
-  gate on VDD through 1 MOhm and 4 pF. That takes the buffer's drain part from 4.6 mV/V to 0.25 mV/V
-  at the source. The worst end went from 35.0 dB to 36.7 dB (500 kOhm and 2 pF gave 36.9 dB, with
-  more left on the gate).
-- Attempt 2, tried: B's XCz in dac_steer at 9 fF and at 30 fF. B's part fell to 6.2 mV/V at 30 fF,
-  but turned in phase with A's and the sum rose (14.8 mV/V against 13.8 mV/V).
-- Attempt 3, kept: XCz in the CCII from 35 fF to 65 fF, chosen over all twelve ends
-  (35, 45, 54, 63, 65 and 73 fF tried, worst end 36.7, 38.0, 39.1, 40.4, 40.6 and 38.8 dB). A's part
-  at ff, -40 C, 3.0 V fell from 7.6 mV/V to 2.6 mV/V.
-- Under mismatch the balance does not hold: eight AC seeds at ff, -40 C, 3.0 V with the trim held
-  at 30 gave 37.1 dB to 41.8 dB. B's part (7.8 to 9.5 mV/V) dominates and comes from M3's drain,
-  which follows VDD through the DAC's P reference. A cascode there does not fit the X window at
-  slow_cold (see above), so it is left open.
+  gate on VDD through 1 MOhm and 4 pF. The buffer's drain part fell from 4.6 mV/V to 0.25 mV/V and
+  the worst end rose to 36.7 dB (AC). A 500 kOhm and 2 pF filter gave 36.9 dB with more ripple left
+  on the gate, so the larger one was kept.
+- Attempt 2, dropped: B's XCz in dac_steer at 6 fF and at 30 fF. At 30 fF B's part fell to
+  6.2 mV/V, but it turned in phase with A's and the sum rose from 13.8 mV/V to 14.8 mV/V.
+- Attempt 3, kept: XCz in the CCII from 35 fF to 65 fF, chosen over all twelve ends. The worst end
+  for 35, 45, 54, 63, 65 and 73 fF was 36.7, 38.0, 39.1, 40.4, 40.6 and 38.8 dB (AC). After the
+  numerator lead xcl1 was cut from 0.24 pF to 0.19 pF (so that the peak sits at the zero-phase
+  point again), the transient run gave 40.5 dB at ss, 105 C, 3.6 V and 40.6 dB at ff, -40 C,
+  3.0 V as the two worst ends, and 47.6 dB, 54.2 dB and 57.3 dB at fast_hot, slow_cold and tt.
+- Under mismatch the balance does not hold: eight AC seeds at ff, -40 C, 3.0 V, trim held at 30,
+  gave 37.1 dB to 41.8 dB. B's part (7.8 mV/V to 9.5 mV/V) dominates. It comes from M3's drain,
+  which follows VDD through the DAC's P reference, and a cascode there does not fit the X window at
+  slow_cold (see above). This stays open.
