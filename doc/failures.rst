@@ -129,8 +129,9 @@ PMOS n-wells without a junction
   `signoff sim signoff/alktrimbandpass.toml kdac rx bandpass trim psrr thd idd vcm startup --corner tt,slow_cold,fast_hot --samples 0`
   gave a Q error of 7.65 % (fast_hot, code 7) and a gain error of 6.89 % (fast_hot, code 7), where
   the first landing gave 6.1 % for both. f0 after trim is 2.55 % at code 4 and 2.64 % at every
-  code (slow_cold process, 105 C, 3.0 V; 2.05 % and 2.16 % in the first landing), crossings 4.81, 14.99 and 28.75, supply current 1.43 mA
-  at code 7 (fast_hot), THD -62.6 dBc, every other row as before.
+  code (slow_cold process, 105 C, 3.0 V), against 2.05 % and 2.16 % in the first landing. The
+  trim crossings are 4.81, 14.99 and 28.75, the supply current at code 7 is 1.43 mA (fast_hot),
+  THD is -62.6 dBc at worst, and every other row stands as before.
 - The CCII's two 10 kOhm gate-lag resistors were the largest added noise source. They are now
   5 kOhm with the capacitance raised to keep the lag. Output noise at tt, code 4, trim 15 (a .noise
   run of the whole filter, schematic) went from 451 nV/rtHz to 402 nV/rtHz at f0 with only this
@@ -193,8 +194,9 @@ split by block were diagnostic runs and are not kept in the project.
   of it from M3's drain on VDD), and VCM 0.8 mV/V.
 - Attempt 1, kept: the buffer's M3 drain goes through an NMOS cascode in its own isolbox, with its
   gate on VDD through 1 MOhm and 4 pF. The buffer's drain part fell from 4.6 mV/V to 0.25 mV/V and
-  the worst end rose to 36.7 dB (AC). A 500 kOhm and 2 pF filter gave 36.9 dB with more ripple left
-  on the gate, so the larger one was kept.
+  the worst end rose to 36.7 dB (AC). A 500 kOhm and 2 pF filter gave 36.9 dB but left 10 % of the
+  ripple on the gate against 2.7 %. The larger filter was kept, because it removes the buffer's
+  part where the smaller one only leans on the phase of the others.
 - Attempt 2, dropped: B's XCz in dac_steer at 6 fF and at 30 fF. At 30 fF B's part fell to
   6.2 mV/V, but it turned in phase with A's and the sum rose from 13.8 mV/V to 14.8 mV/V.
 - Attempt 3, kept: XCz in the CCII from 35 fF to 65 fF, chosen over all twelve ends. The worst end
