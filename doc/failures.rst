@@ -171,6 +171,11 @@ DC offsets of V1 and V2 under mismatch
   q_tracking_mismatch, 30 samples at slow_cold) passed every sample. The Q error was 7.68 % at
   worst (sample 3). At code 1 the offsets had a sigma of 33.5 mV (V1) and 44.9 mV (V2), and the worst
   were -66.9 mV (V1, sample 18) and -86.7 mV (V2, sample 27). At code 7 V2's worst was -39.9 mV.
+- The trim bench with the same 30 samples at slow_cold (run once through a temporary row with
+  samples on trim.f0_error_pct, not kept because it takes about 100 CPU minutes) passed every
+  sample and printed the same offsets. Every sample trimmed to code 5, and f0 after trim was within
+  1.02 % at code 4 (sample 7) and 1.41 % at every code (sample 28) at the corner's own supply and
+  temperature.
 - What remains at V2 at code 1 is mostly the zero error of B's DAC, the same unit mismatch that
   sets K at code 1. It falls as 1/K.
 - The guard now sits at 0.25 V: Y of B leaves its window 0.27 V below VCM at slow_cold, and the
