@@ -157,6 +157,7 @@ changed circuits.
        cancelling capacitors were tuned at three corners only.
      - medium (margin)
      - The output buffer's M3 drain moved onto a cascode with a filtered gate, which removes its
-       part at the source. XCz in the CCII set over the twelve supply and temperature ends. Under
-       mismatch B's part still moves the worst end by several dB, so 40 dB is not held there.
+       part at the source. XCz in the CCII set over the twelve supply and temperature ends, where
+       the worst is now 40.5 dB (ss, 105 C, 3.6 V). Under mismatch at ff, -40 C, 3.0 V the 10
+       samples gave 36.9 dB to 41.7 dB, so the 40 dB aim is not held there (B's part, open).
      - project row ripple_ends (psrr at 3.0 V and 3.6 V, -40 C and 105 C, every corner).

@@ -209,7 +209,11 @@ split by block were diagnostic runs and are not kept in the project.
   numerator lead xcl1 was cut from 0.24 pF to 0.19 pF (so that the peak sits at the zero-phase
   point again), the transient run gave 40.5 dB at ss, 105 C, 3.6 V and 40.6 dB at ff, -40 C,
   3.0 V as the two worst ends, and 47.6 dB, 54.2 dB and 57.3 dB at fast_hot, slow_cold and tt.
-- Under mismatch the balance does not hold: eight AC seeds at ff, -40 C, 3.0 V, trim held at 30,
-  gave 37.1 dB to 41.8 dB. B's part (7.8 mV/V to 9.5 mV/V) dominates. It comes from M3's drain,
+- Under mismatch the balance does not hold. The psrr bench with 10 samples at ff, -40 C, 3.0 V
+  (a temporary row with samples and `at`, run once as
+  `signoff sim CONFIG psrr --corner fast_hot --at vdd=3.0 --at temp=-40 --samples 10` and not kept,
+  because it takes about 45 CPU minutes) gave 36.9 dB to 41.7 dB, sigma 1.6 dB, worst at sample 3.
+  The limit of 34 dB holds in every sample, and the 40 dB aim does not. The AC split of two seeds
+  showed B's part (7.8 mV/V to 9.5 mV/V) dominating. It comes from M3's drain,
   which follows VDD through the DAC's P reference, and a cascode there does not fit the X window at
   slow_cold (see above). This stays open.
