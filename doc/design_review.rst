@@ -115,13 +115,13 @@ Second reading of the plan
        mirror offsets on V2 come from mismatch samples, see D8 below.
      - thd_vin_limits and thd_vin_limits_mismatch rows.
 
-Review of the first landing: benches and rows
----------------------------------------------
+Review of the first landing
+---------------------------
 
-A designer's reading of the first landing found benches that could pass a broken part and rows
-that did not reach the tight places. The figures below are of the schematic netlists in ngspice.
-Rows with samples come from ``signoff sim signoff/alktrimbandpass.toml kdac thd trim psrr``, the
-others from ``signoff sim signoff/alktrimbandpass.toml BENCH --samples 0``.
+The first landing was read again as a designer would, with single benches run at the crossings,
+under mismatch and through code changes. No binding row failed. The rows below changed circuits,
+benches or rows. Their figures are of the netlists in ngspice named in each row; rows with samples
+come from the project configuration's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,27 @@ others from ``signoff sim signoff/alktrimbandpass.toml BENCH --samples 0``.
      - severity
      - fix
      - covered by
+   * - D1
+     - sg13_hv_pmos models no n-well junction, so Y, X, V2, X_B, the bank tops and the VCM
+       buffer's TAIL and VCM missed 36 fF to 80 fF each. With the junctions in, the bandpass bench
+       at tt gave a Q error of 8.8 % and a gain of 0.93 at code 7.
+     - high (q_tracking, inband_gain)
+     - The kit's ddnwpsub on every well off a rail, placed through isolbox with its inner diode
+       shorted. Lead on X_B, C1/C2 balance and the numerator lead retuned; the CCII gate-lag
+       resistors went from 10 kOhm to 5 kOhm, which lowered the output noise at f0 from
+       451 nV/rtHz to 353 nV/rtHz at tt, code 4.
+     - ``signoff sim signoff/alktrimbandpass.toml kdac rx bandpass trim psrr thd idd vcm startup --corner tt,slow_cold,fast_hot --samples 0``:
+       Q error 7.65 %, gain error 6.89 %, f0 after trim 2.55 %, ripple 47.6 dB worst.
+   * - D2
+     - Under mismatch at slow_cold, V1 and V2 sat near 0.1 V from VCM at code 1, and the 0.1 V
+       operating-point guard took it for the false equilibrium. Matched units written with m=
+       shared one mismatch draw.
+     - high once mismatch rows run
+     - Matched units as separate instances. The largest cause, the CCII's Z/X mirror error,
+       reduced at its source (matched cascodes, mirror units of twice the area), and the I0
+       sink follows a five-unit replica. Guard at 0.25 V, where Y of B leaves its window; tests
+       on both sides of it. V1, V2 and VOUT offsets printed at every code by bandpass and trim.
+     - tests/test_post.py; project row q_tracking_mismatch (bandpass, 30 samples at slow_cold).
    * - D3
      - The start-up bench timed VOUT against its own last value, so a part parked away from VCM
        passed, and IREF was present before VDD rose.
@@ -152,18 +173,28 @@ others from ``signoff sim signoff/alktrimbandpass.toml BENCH --samples 0``.
        3 %: 1.04 % worst of 30 samples at each corner.
      - k_error_swing row.
    * - D5
-     - The worst ripple case lies off the three corners.
+     - The ripple row was met at the three corners, but ff at 105 C and 3.0 V gave 37.3 dB, and the
+       cancelling capacitors were tuned at three corners only.
      - medium (margin)
-     - Ripple at the supply and temperature ends of every process. The worst point is the fast
-       process with bcs passives at -40 C and 3.0 V, 35.48 dB, and 34.55 dB at its worst of 5
-       samples. The margin of 0.55 dB is below the 40 dB the plan aims at.
-     - ripple_ends and ripple_mismatch rows.
+     - The output buffer's M3 drain moved onto a cascode with a filtered gate, which removes its
+       part at the source. XCz in the CCII set over the twelve supply and temperature ends, where
+       the worst is now 40.5 dB (ss, 105 C, 3.6 V). Under mismatch at ff, -40 C, 3.0 V the 10
+       samples gave 36.9 dB to 41.7 dB, so the 40 dB aim is not held there (B's part, open).
+     - project rows ripple_ends (psrr at 3.0 V and 3.6 V, -40 C and 105 C, every corner) and
+       ripple_mismatch (5 samples at the worst end).
    * - D6
      - The failure log quoted ripple figures from runs that were not kept, and trim crossings that
        the present circuit does not give.
      - low
      - Each such line names the command that repeats it.
      - reading
+   * - D7
+     - The pending list held an own rule check for LU.b and the wide-metal spacing, but signoff's drc
+       runs the kit's main and maximal decks, which hold them.
+     - low
+     - No rule check of our own. The pending row went.
+     - ``signoff run signoff/dac_arrays.toml``: drc passed on both arrays, and the ties-missing fault
+       fails it on LU.b.
    * - D8
      - No bench applied a mirror offset to V2 in the THD case at the VIN limits.
      - medium

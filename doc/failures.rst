@@ -103,9 +103,9 @@ Smaller failures
 - With 5 uA of cascode bias, the DAC's cascode gates recovered too slowly from a steering edge and
   biased K by 0.2 % in a 300 ns kdac slot. The gate bias runs at 40 uA.
 - After the compensation above, slow_cold's zero-phase crossing fell to code -3.2 (AC at the trim
-  bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF. The trim search now puts the
-  zero-phase crossing at codes 5.13, 15.26 and 28.94 at slow_cold, tt and fast_hot
-  (trim_crossing_code of ``signoff sim signoff/alktrimbandpass.toml trim --samples 0``).
+  bank's end codes). The fixed capacitor went from 6.0 pF to 4.86 pF, and later to 4.98 pF (see
+  the n-well junctions below). The trim crossings of the present circuit are printed as
+  trim_crossing_code by ``signoff sim signoff/alktrimbandpass.toml trim --samples 0``.
 
 Benches that passed a broken part
 ---------------------------------
@@ -149,3 +149,116 @@ drawn layout. LVS matched both arrays at the first run.
   signoff/dac_arrays.toml arrays --corner slow_cold`). Fix: every drain, the reference's included,
   sits on a voltage source, and the gate follows the reference current through a 1 MOhm
   current-controlled source. All 90 samples then ran.
+
+PMOS n-wells without a junction
+-------------------------------
+
+- Seen: sg13_hv_pmos models no n-well-to-substrate junction, so the wells of M2 and M4 in every
+  tl_input (at Y and X), of the trim-bank keepers (at TOP) and of the VCM buffer's input pair and
+  follower (at TAIL and VCM) carried no capacitance. With the junctions in, the bandpass bench at
+  tt (`signoff sim signoff/alktrimbandpass.toml bandpass --corner tt`, schematic) gave Q/sqrt(code)
+  of 0.912 and a gain of 0.930 at code 7, a Q error of 8.8 % against 5.1 % before.
+- Cause: about 80 fF of well at X_B added to the MOS lead capacitor, which over-damped the loop, and
+  about 46 fF on V2 from each of the two Y inputs unbalanced C1 against C2.
+- Fix: each well off a rail has the kit's ddnwpsub, sized from the device with 1.5 um of well a side
+  (the 0.62 um enclosure and the tap). The sign-off netlist reader rejects ddnwpsub as a device on
+  its own and accepts isolbox, so the junction is placed as an isolbox whose inner p-well is tied to
+  the n-well. That shorts the inner diode and leaves ddnwpsub at the same w and l. The X_B lead
+  capacitor went from 0.455 pF to 0.375 pF.
+- The offset repairs below added delay in the CCII, so the balance was set again with the final
+  netlist: the V1 balance capacitor went from 0.48 pF to 0.33 pF, which centres Q and gain between
+  slow_cold (low) and fast_hot (high), the bank's fixed part from 4.86 pF to 4.98 pF to keep the
+  trim crossings near codes 5, 15 and 29, and xcl1 from 0.24 pF to 0.19 pF, which brings the peak
+  back to the zero-phase point (it had moved 0.75 % below it at slow_cold, which cost 0.5 % of the
+  f0 budget after trim). The run
+  `signoff sim signoff/alktrimbandpass.toml kdac rx bandpass trim psrr thd idd vcm startup --corner tt,slow_cold,fast_hot --samples 0`
+  gave a Q error of 7.65 % (fast_hot, code 7) and a gain error of 6.89 % (fast_hot, code 7), where
+  the first landing gave 6.1 % for both. f0 after trim is 2.55 % at code 4 and 2.64 % at every
+  code (slow_cold process, 105 C, 3.0 V), against 2.05 % and 2.16 % in the first landing. The
+  trim crossings are 4.81, 14.99 and 28.75, the supply current at code 7 is 1.43 mA (fast_hot),
+  THD is -62.6 dBc at worst, and every other row stands as before.
+- The CCII's two 10 kOhm gate-lag resistors were the largest added noise source. They are now
+  5 kOhm with the capacitance raised to keep the lag. Output noise at tt, code 4, trim 15 (a .noise
+  run of the whole filter, schematic) went from 451 nV/rtHz to 402 nV/rtHz at f0 with only this
+  change. With the final netlist it is 353 nV/rtHz at f0 and 450 uVrms from 0.1 MHz to 20 MHz, and
+  making the two lag resistors noiseless in a copy gives 294 nV/rtHz, so their share is about
+  195 nV/rtHz against 282 nV/rtHz before. The noise deck is a scratch run and is not in the
+  project yet.
+
+DC offsets of V1 and V2 under mismatch
+--------------------------------------
+
+- Seen: under mismatch at slow_cold, V1 and V2 sat near 0.1 V from VCM at code 1, and the
+  operating-point guard, set at 0.1 V, took that for the false equilibrium.
+- Cause: V2 has no DC path, so any DC current into it flows back through Z_A, X_A and R1, and moves
+  V1 by R1 times that current and V2 by R2 times it over K. An operating-point run of 12 mismatch
+  seeds at slow_cold, code 1 (kit mismatch sections, seeds 1 to 12, schematic, a scratch deck that
+  prints the device currents) split the current at V2 as follows:
+
+  ======================================== ============ ============
+  source of DC current into V2              sigma before sigma after
+  ======================================== ============ ============
+  Z_A against X_A, CCII mirror mismatch     1.85 uA      1.17 uA
+  I0 source against sink, Y of B            0.76 uA      0.34 uA
+  I0 source against sink, Y of the buffer   0.67 uA      0.29 uA
+  ======================================== ============ ============
+
+  The CCII also had a systematic Z/X error of 0.7 uA, from a reference cascode shorter than the
+  output cascode, so P1 and P3 sat 21 mV apart in VSD. The I0 source and sink units were written
+  with m=5, so each group shared one mismatch draw.
+- Fix: matched units are separate instances (I0 source and sink units, the sink and bias units of
+  dac_steer and bias). The CCII's reference cascodes copy the output cascodes (V1 at tt from -17 mV
+  to -2 mV without mismatch). The CCII mirror units doubled in area (59 um^2 P, 78 um^2 N), with the
+  gate-lag capacitors cut by the added gate capacitance. The I0 sink mirrors a five-unit replica
+  of the source instead of one unit (20 uA more per tl_input, 60 uA in all). Over the same 12 seeds
+  the worst offsets fell from 118 mV to 50 mV (V1) and from 139 mV to 84 mV (V2).
+- With the final netlist, `signoff sim signoff/alktrimbandpass.toml bandpass --samples 30` (row
+  q_tracking_mismatch, 30 samples at slow_cold) passed every sample. The Q error was 7.68 % at
+  worst (sample 3). At code 1 the offsets had a sigma of 33.5 mV (V1) and 44.9 mV (V2), and the worst
+  were -66.9 mV (V1, sample 18) and -86.7 mV (V2, sample 27). At code 7 V2's worst was -39.9 mV.
+- The trim bench with the same 30 samples at slow_cold (run once through a temporary row with
+  samples on trim.f0_error_pct, not kept because it takes about 100 CPU minutes) passed every
+  sample and printed the same offsets. Every sample trimmed to code 5, and f0 after trim was within
+  1.02 % at code 4 (sample 7) and 1.41 % at every code (sample 28) at the corner's own supply and
+  temperature.
+- What remains at V2 at code 1 is mostly the zero error of B's DAC, the same unit mismatch that
+  sets K at code 1. It falls as 1/K.
+- The guard now sits at 0.25 V: Y of B leaves its window 0.27 V below VCM at slow_cold, and the
+  false equilibrium sits 0.5 V low. The bandpass and trim benches print the offset of V1, V2 and
+  VOUT against VCM at every code (offset_v1_k1_mv and so on).
+
+Ripple at the supply and temperature ends
+-----------------------------------------
+
+The ripple row was met at the three corners, but the ends of each process had not been run. The
+aim is 40 dB at every end. The transient figures come from the psrr bench,
+`signoff sim signoff/alktrimbandpass.toml psrr --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6 --at temp=-40,105`.
+The figures marked AC come from a small-signal run of VDD to VOUT at 1.94 MHz, code 4, at trim codes
+16, 6 and 30, which agreed with the transient within 0.1 dB where both were run. The AC decks and the
+split by block were diagnostic runs and are not kept in the project.
+
+- Start, after the junction and cascode repairs (transient): every ff end missed 40 dB, worst
+  36.0 dB at ff, -40 C, 3.0 V, and tt at -40 C and 3.0 V gave 39.9 dB. The offset repairs (larger
+  CCII mirrors, five-unit sink replica) moved that end to 35.0 dB (AC). A split that gave each
+  block its own supply showed there: A 7.6 mV/V, B 9.1 mV/V, the output buffer 5.9 mV/V (4.6 mV/V
+  of it from M3's drain on VDD), and VCM 0.8 mV/V.
+- Attempt 1, kept: the buffer's M3 drain goes through an NMOS cascode in its own isolbox, with its
+  gate on VDD through 1 MOhm and 4 pF. The buffer's drain part fell from 4.6 mV/V to 0.25 mV/V and
+  the worst end rose to 36.7 dB (AC). A 500 kOhm and 2 pF filter gave 36.9 dB but left 10 % of the
+  ripple on the gate against 2.7 %. The larger filter was kept, because it removes the buffer's
+  part where the smaller one only leans on the phase of the others.
+- Attempt 2, dropped: B's XCz in dac_steer at 6 fF and at 30 fF. At 30 fF B's part fell to
+  6.2 mV/V, but it turned in phase with A's and the sum rose from 13.8 mV/V to 14.8 mV/V.
+- Attempt 3, kept: XCz in the CCII from 35 fF to 65 fF, chosen over all twelve ends. The worst end
+  for 35, 45, 54, 63, 65 and 73 fF was 36.7, 38.0, 39.1, 40.4, 40.6 and 38.8 dB (AC). After the
+  numerator lead xcl1 was cut from 0.24 pF to 0.19 pF (so that the peak sits at the zero-phase
+  point again), the transient run gave 40.5 dB at ss, 105 C, 3.6 V and 40.6 dB at ff, -40 C,
+  3.0 V as the two worst ends, and 47.6 dB, 54.2 dB and 57.3 dB at fast_hot, slow_cold and tt.
+- Under mismatch the balance does not hold. The psrr bench with 10 samples at ff, -40 C, 3.0 V
+  (a temporary row with samples and `at`, run once as
+  `signoff sim CONFIG psrr --corner fast_hot --at vdd=3.0 --at temp=-40 --samples 10` and not kept,
+  because it takes about 45 CPU minutes) gave 36.9 dB to 41.7 dB, sigma 1.6 dB, worst at sample 3.
+  The limit of 34 dB holds in every sample, and the 40 dB aim does not. The AC split of two seeds
+  showed B's part (7.8 mV/V to 9.5 mV/V) dominating. It comes from M3's drain,
+  which follows VDD through the DAC's P reference, and a cascode there does not fit the X window at
+  slow_cold (see above). This stays open.
