@@ -8,12 +8,13 @@ import numpy as np
 from . import measure, rawfile, spice, trim
 
 RIPPLE_PEAK = 0.1
+SETTLE_CYCLES = 12
 
 
 def ripple_at_output(setup, trim_code):
-    stop = (trim.SETTLE_CYCLES + trim.MEASURE_CYCLES) / trim.TONE
+    stop = (SETTLE_CYCLES + trim.MEASURE_CYCLES) / trim.TONE
     body = spice.bench(trim.TRIM_CODE_K, trim_code, vdd_source=f"dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK} {trim.TONE})")
-    body += f".control\ntran 1n {stop:.6g} 0 1n\nwrite ripple.raw v(vdd) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
+    body += f".control\ntran {trim.STEP} {stop:.6g} 0 {trim.STEP}\nwrite ripple.raw v(vdd) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
     setup.run("ripple", body)
     plot = rawfile.read(setup.folder / "ripple.raw")[0]
     spice.check_settled(plot, trim.TONE, trim.MEASURE_CYCLES, "ripple measurement")

@@ -11,7 +11,9 @@ TONE = 1.94e6
 TRIM_CODE_K = 4
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 TONE_PEAK = 0.05
-SETTLE_CYCLES, MEASURE_CYCLES = 12, 8
+SETTLE_CYCLES, MEASURE_CYCLES = 8, 8
+# 2 ns steps read the phase 0.03 deg off 1 ns steps at tt, about 0.01 trim codes, in half the time
+STEP = "2n"
 
 
 def tone_phase(setup, trim):
@@ -19,7 +21,7 @@ def tone_phase(setup, trim):
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) / TONE
     name = f"trim{trim:02d}"
     body = spice.bench(TRIM_CODE_K, trim, signal=f"sin(0 {TONE_PEAK} {TONE})")
-    body += f".control\ntran 1n {stop:.6g} 0 1n\nwrite {name}.raw v(vin) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
+    body += f".control\ntran {STEP} {stop:.6g} 0 {STEP}\nwrite {name}.raw v(vin) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
     setup.run(name, body, TRIM_VDD, TRIM_TEMP)
     plot = rawfile.read(setup.folder / f"{name}.raw")[0]
     spice.check_settled(plot, TONE, MEASURE_CYCLES, f"trim measurement at code {trim}")

@@ -262,3 +262,18 @@ split by block were diagnostic runs and are not kept in the project.
   showed B's part (7.8 mV/V to 9.5 mV/V) dominating. It comes from M3's drain,
   which follows VDD through the DAC's P reference, and a cascode there does not fit the X window at
   slow_cold (see above). This stays open.
+
+CI time
+-------
+
+- Seen: with the extracted arrays and the new rows, a trim transient took about 85 s and a whole
+  trim or psrr run 470 s to 560 s under a full load of 8 ngspice processes (`signoff run
+  signoff/alktrimbandpass.toml`, stopped after 45 minutes). About 42 runs carry a trim, so the
+  configuration needed close to an hour on 8 cores against the 30 minutes that CI aims at.
+- Cause: every trim and ripple transient ran with 1 ns steps and 12 settling cycles, although the
+  filter settles within two cycles of the tone.
+- Fix: 2 ns steps and 8 settling cycles for the trim tone, 2 ns steps for the ripple run. A single
+  tone transient at tt, code 4, trim 15 (schematic, local netlists) read -0.027 deg with 1 ns
+  steps and 12 cycles, -0.060 deg with 2 ns and 12 cycles, -0.060 deg with 2 ns and 8 cycles, and
+  -0.189 deg with 4 ns and 8 cycles. One trim code moves the phase by about 3.7 deg, so 2 ns moves
+  the trim by about 0.01 codes, and the run time fell from 73 s to 42 s.
