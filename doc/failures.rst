@@ -271,7 +271,7 @@ CI time
   signoff/alktrimbandpass.toml`, stopped after 45 minutes). About 42 runs carry a trim, so the
   configuration needed close to an hour on 8 cores against the 30 minutes that CI aims at.
 - Cause: every trim and ripple transient ran with 1 ns steps and 12 settling cycles, although the
-  filter settles within two cycles of the tone.
+  envelope time constant of the filter, Q/(pi f0), is about 0.6 cycles of the tone.
 - Fix: 2 ns steps and 8 settling cycles for the trim tone, 2 ns steps for the ripple run. A single
   tone transient at tt, code 4, trim 15 (schematic, local netlists) read -0.027 deg with 1 ns
   steps and 12 cycles, -0.060 deg with 2 ns and 12 cycles, -0.060 deg with 2 ns and 8 cycles, and
