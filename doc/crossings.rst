@@ -9,7 +9,7 @@ and then runs ``signoff sim crossings/crossings.toml kdac rx vcm idd startup ban
 their ``at`` points, so each bench runs at the crossing's own supply and temperature. The mirror
 arrays are simulated from their extracted layouts, the rest from the schematic netlists.
 
-The figures below come from that run on commit a16844b, except start-up. The first run left out
+The figures below come from that run on commit 76cc331, except start-up. The first run left out
 start-up's post-processing step in the crossings configuration, so no settling time was printed;
 ``signoff sim crossings/crossings.toml startup`` gave those figures after the fix. Nothing
 stopped working and every row was met, so no block needed mending and no crossing became a row.
