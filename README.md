@@ -46,56 +46,84 @@ f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi, Q = sqrt(K) and the gain at f0 is 1.
 
 ## Results
 
-All figures come from one `signoff run signoff/alktrimbandpass.toml` of this revision, on the
-schematic netlists (transistors, junction areas and estimated wire loads, no extracted layout) in
-ngspice. None comes from the model, which is not built yet. "Worst" is the worst over the three
-corners (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs passives)
-and over each row's own supply, temperature or mismatch points.
+All figures come from one `signoff run signoff/alktrimbandpass.toml`, the one that `.ci/run` made
+on a clean clone of commit 76cc331 (later commits change documents and the crossings configuration
+only). The mirror DAC arrays are simulated from their drawn layouts, extracted by Magic
+(capacitance only). Every other block is simulated from its schematic netlist with junction areas
+and estimated wire loads. None of the figures comes from the model, which is not built yet. "Worst" is the worst over the
+three corners (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs
+passives) and over each row's own supply, temperature or mismatch points.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| \|K/code - 1\|, codes 1 to 7, 30 mismatch samples per corner | at most 3 % | 1.06 % | fast_hot, sample 24 | schematic |
+| \|K/code - 1\|, codes 1 to 7, 30 mismatch samples per corner | at most 3 % | 1.12 % | slow_cold, sample 8 | extracted arrays |
 | rX, larger of the two conveyors | at most 1 kOhm | 440 Ohm | slow_cold at 105 C | schematic |
-| f0 at code 4 after trim, against 1.94 MHz | within 4 % | 2.05 % | slow_cold process at 105 C, 3.0 V | schematic |
-| f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 2.16 % | slow_cold process at 105 C, 3.0 V | schematic |
-| f0 tracking of sqrt(code), untrimmed | within 2 % | 0.32 % | tt | schematic |
-| ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 38.5 dB | fast_hot | schematic |
-| THD at code 4 and f0, 200 mV peak | at most -40 dBc | -60.5 dBc | fast_hot | schematic |
-| THD with VIN's DC at VCM +- 50 mV | at most -40 dBc | -60.8 dBc | slow_cold | schematic |
-| supply current at code 7 | at most 2 mA | 1.33 mA | tt (code 0: 1.95 mA) | schematic |
+| f0 at code 4 after trim, against 1.94 MHz | within 4 % | 2.54 % | slow_cold process at 105 C, 3.0 V | extracted arrays |
+| f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 2.63 % | slow_cold process at 105 C, 3.0 V | extracted arrays |
+| f0 tracking of sqrt(code), untrimmed | within 2 % | 0.12 % | tt | extracted arrays |
+| ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 46.6 dB | fast_hot | extracted arrays |
+| THD at code 4 and f0, 200 mV peak | at most -40 dBc | -62.5 dBc | slow_cold | extracted arrays |
+| supply current at code 7 | at most 2 mA | 1.39 mA | tt (code 0: 2.04 mA, not bound) | extracted arrays |
 | VCM buffer phase margin | at least 45 deg | 87.9 deg | fast_hot | schematic |
-| start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | schematic |
-| \|Q/sqrt(code) - 1\|, codes 1 to 7 (project row) | at most 10 % | 6.1 % | slow_cold | schematic |
-| \|gain at f0 - 1\|, codes 1 to 7 (project row) | at most 10 % | 6.1 % | fast_hot | schematic |
+| start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | extracted arrays |
 | model f0 against the transistors | within 3 % | not measured | the model is not built | none |
-| stretch: \|K/code - 1\| | at most 1 % | 1.06 % (missed) | fast_hot, sample 24 | schematic |
+| stretch: \|K/code - 1\| | at most 1 % | 1.12 % (missed) | slow_cold, sample 8 | extracted arrays |
 | stretch: model trim yield within 2 % | at least 99 % | not measured | the model is not built | none |
+
+Project rows of the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| \|Q/sqrt(code) - 1\|, trim 16 | at most 10 % | 6.93 % | slow_cold |
+| \|Q/sqrt(code) - 1\|, 30 mismatch samples | at most 10 % | 7.79 % | slow_cold, sample 2 |
+| \|gain at f0 - 1\|, trim 16 | at most 10 % | 6.79 % | slow_cold |
+| K at Z = VCM +- 0.55 V, 30 samples per corner | at most 3 % | 1.11 % | slow_cold, sample 8 |
+| f0 at every code after trim, 5 samples | at most 4 % | 2.81 % | slow_cold process at 105 C, 3.0 V, sample 1 |
+| the same at the fast process | at most 4 % | 2.05 % | fast_hot process at -40 C, 3.6 V, sample 5 |
+| ripple at the supply and temperature ends | at least 34 dB | 39.5 dB | slow_cold process at 105 C, 3.6 V |
+| ripple with 5 mismatch samples | at least 34 dB | 39.1 dB | fast_hot process at -40 C, 3.0 V, sample 1 |
+| THD with VIN's DC at VCM +- 50 mV | at most -40 dBc | -62.3 dBc | slow_cold, +50 mV |
+| the same with 5 mismatch samples | at most -40 dBc | -62.2 dBc | slow_cold, +50 mV, sample 3 |
+| V2 and VOUT from VCM after start-up | at most 50 mV | 3.5 mV | slow_cold |
+| start-up from a 1 ms ramp, IREF 100 us late | at most 200 us | 9.0 us | fast_hot |
+| recovery from code 0 to code 4 | at most 200 us | 1.22 us | fast_hot |
+
+The drawn arrays have their own row in `signoff run signoff/dac_arrays.toml` (SIGNOFF PASS):
+|I(group) / (weight x I(reference)) - 1| of 2.58 % at most, against 3 %, over 30 samples at each
+corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both arrays. Both
+planted faults are caught, the steering lines exchanged (k_error) and the ties left out of one
+side of dac_narray (drc, LU.b). `make crossings` was run once outside CI at five crossings of
+process, passives, supply and temperature, and every row was met there (doc/crossings.rst).
 
 Budgets of the plan that the same run shows:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| trim code (crossing) | 15 (15.26) | 5 (5.13) | 29 (28.94) |
+| trim code (crossing) | 15 (14.98) | 5 (4.81) | 29 (28.74) |
 | rX at -40 C and 105 C | 311 Ohm, 425 Ohm | 324 Ohm, 440 Ohm | 299 Ohm, 411 Ohm |
-| f0 at code 4, trim 16 | 1.918 MHz | 1.613 MHz | 2.308 MHz |
+| f0 at code 4, trim 16 | 1.911 MHz | 1.607 MHz | 2.300 MHz |
 | VCM - VDD/2 | -0.5 mV | +0.3 mV | -1.5 mV |
 | VCM output impedance at 1.94 MHz | 36 Ohm | 28 Ohm | 47 Ohm |
-| ripple at VOUT for 100 mV on VDD | 0.64 mV | 0.39 mV | 1.18 mV |
+| ripple at VOUT for 100 mV on VDD | 0.32 mV | 0.34 mV | 0.46 mV |
+
+The spec check of this run took 3030 s on 8 cores, against the 30 minutes that CI aims at. The
+crossings run and a trim shared the machine for part of that time, and the time on an otherwise
+idle machine has not been measured. About 40 of the runs carry a production trim, which makes
+them the longest part of the check.
 
 Headroom margins (VDS - VDSAT) of every device role at nine process and temperature points are in
-doc/sizing.rst, which `make sizing` writes from the same netlists. The rX of the rx bench sits
+doc/sizing.rst, which `make sizing` writes from the schematic netlists. The rX of the rx bench sits
 there beside the square-law prediction, which comes out about 28 % low. The reference design saw
 the same bias (section 3 of the paper cited above: 465 Ohm predicted, 587 Ohm measured).
 
-Not met or not built yet, and listed in signoff/pending: the model and its two rows, the drawn
-mirror arrays with DRC, LVS and extraction (every row above runs on the schematic, although the
-locked rows ask for extracted arrays), the planted faults, the crossing corners, the every-code f0
-budget under mismatch, THD with a 3-sigma offset on V2, and the datasheet.
+Not met or not built yet, and listed in signoff/pending: the model with its row, its stretch row
+and its fault (the TRIM bus reversed on the C2 bank), the stretch row on K, and the datasheet.
 
 ## Commands
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's
-sign-off tool. Python packages (numpy, pytest) are installed into `build/venv` by the Makefile.
+The project needs ngspice, KLayout (the kit's PCells draw the array units), the IHP SG13G2 kit under
+`$PDK_ROOT` and `signoff`, the project's
+sign-off tool. Python packages (numpy, pytest, gdstk) are installed into `build/venv` by the Makefile.
 Two commands on a fresh machine:
 
 ```
@@ -103,10 +131,13 @@ make trim    # production trim at tt, then f0, Q and gain at all seven codes
 make test    # the measurement tests (pytest), then signoff run on every configuration in signoff/
 ```
 
+`make test` draws the arrays first (`make layout`), because both configurations simulate their
+extracted netlists. `make trim` runs on the schematic netlists of every block, the arrays included.
 `.ci/run` installs the system packages and runs `make test`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, and
 the list is printed by CI. While designing, `make sim BENCH=bandpass CORNER=tt` runs one bench at one
-corner, and `make sizing` writes doc/sizing.rst.
+corner, `make sizing` writes doc/sizing.rst, and `make crossings` runs the crossings once, outside
+CI.
 
 ## Files
 
@@ -114,8 +145,9 @@ corner, and `make sizing` writes doc/sizing.rst.
 |---|---|
 | spice/ | one block a file: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, trim_bank (typed out by trim_bank.py), and the top cell alktrimbandpass |
 | layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/dac_parray.gds and build/gds/dac_narray.gds), and png.py, which makes the pictures in doc/ |
-| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, and arrays for the drawn arrays alone |
-| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the gm/ID sizing report |
+| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, and arrays for the drawn arrays alone |
+| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py), the gm/ID sizing report |
 | signoff/ | the configurations of the filter and of the drawn arrays, the locked limits, and the pending list |
-| doc/ | design_review.rst, failures.rst, sizing.rst, and pictures of the two arrays |
+| doc/ | design_review.rst, failures.rst, sizing.rst, crossings.rst, and pictures of the two arrays |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` and not by CI |
 | tests/ | tests of the measurements and the trim search, and the planted faults (faults/) |
