@@ -122,8 +122,8 @@ and its fault (the TRIM bus reversed on the C2 bank), the stretch row on K, and 
 ## Commands
 
 The project needs ngspice, KLayout (the kit's PCells draw the array units), the IHP SG13G2 kit under
-`$PDK_ROOT` and `signoff`, the project's
-sign-off tool. Python packages (numpy, pytest, gdstk) are installed into `build/venv` by the Makefile.
+`$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages (numpy, pytest, gdstk) are
+installed into `build/venv` by the Makefile.
 Two commands on a fresh machine:
 
 ```
