@@ -277,3 +277,7 @@ CI time
   steps and 12 cycles, -0.060 deg with 2 ns and 12 cycles, -0.060 deg with 2 ns and 8 cycles, and
   -0.189 deg with 4 ns and 8 cycles. One trim code moves the phase by about 3.7 deg, so 2 ns moves
   the trim by about 0.01 codes, and the run time fell from 73 s to 42 s.
+- Result: the clean-clone run of `.ci/run` on commit 76cc331 spent 3030 s in the spec check of
+  signoff/alktrimbandpass.toml, with `make crossings` and `make trim` sharing the machine for
+  part of it. The 30 minutes are still missed. Every trim and ripple run at an `at` point
+  repeats the same production trim of its process, and about 40 runs carry one.
