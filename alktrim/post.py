@@ -7,7 +7,7 @@ import sys
 
 from . import measure, rawfile, response, spice
 
-THD_CYCLES = 16
+THD_CYCLES = 8
 
 
 def bandpass(folder):

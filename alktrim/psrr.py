@@ -5,22 +5,22 @@ import sys
 
 import numpy as np
 
-from . import measure, rawfile, spice, trim
+from . import measure, rawfile, spice, store, trim
 
 RIPPLE_PEAK = 0.1
-SETTLE_CYCLES = 12
+SETTLE_CYCLES, MEASURE_CYCLES = 12, 8
 
 
 def ripple_at_output(setup, trim_code):
-    stop = (SETTLE_CYCLES + trim.MEASURE_CYCLES) / trim.TONE
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES) / trim.TONE
     body = spice.bench(trim.TRIM_CODE_K, trim_code, vdd_source=f"dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK} {trim.TONE})")
     body += f".control\ntran {trim.STEP} {stop:.6g} 0 {trim.STEP}\nwrite ripple.raw v(vdd) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
     setup.run("ripple", body)
     plot = rawfile.read(setup.folder / "ripple.raw")[0]
-    spice.check_settled(plot, trim.TONE, trim.MEASURE_CYCLES, "ripple measurement")
+    spice.check_settled(plot, trim.TONE, MEASURE_CYCLES, "ripple measurement")
     time = rawfile.vector(plot, "time")
-    supply = measure.amplitude(time, rawfile.vector(plot, "v(vdd)"), trim.TONE, trim.MEASURE_CYCLES)
-    output = measure.amplitude(time, rawfile.vector(plot, "v(vout)"), trim.TONE, trim.MEASURE_CYCLES)
+    supply = measure.amplitude(time, rawfile.vector(plot, "v(vdd)"), trim.TONE, MEASURE_CYCLES)
+    output = measure.amplitude(time, rawfile.vector(plot, "v(vout)"), trim.TONE, MEASURE_CYCLES)
     return supply, output
 
 
@@ -32,7 +32,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     setup = spice.Setup(None if args.signoff else args.corner)
 
-    result = trim.production_trim(setup)
+    result, key = trim.production_trim(setup)
+    print(f"trim: measured in {store.measured_in(setup.trims, key)}")
     print(f"trim_code = {result.code}")
     gain = trim.sweep(setup, result.code, [trim.TRIM_CODE_K], "inband")[0][trim.TRIM_CODE_K][2]
     supply, output = ripple_at_output(setup, result.code)

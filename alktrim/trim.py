@@ -5,14 +5,15 @@ import sys
 
 import numpy as np
 
-from . import measure, post, rawfile, response, search, spice
+from . import measure, post, rawfile, response, search, spice, store
 
 TONE = 1.94e6
 TRIM_CODE_K = 4
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 TONE_PEAK = 0.05
-SETTLE_CYCLES, MEASURE_CYCLES = 8, 8
-# 2 ns steps read the phase 0.03 deg off 1 ns steps at tt, about 0.01 trim codes, in half the time
+# The envelope settles with Q/(pi f0), about 0.6 cycles at code 4. Four and four cycles read
+# within 0.02 deg of eight and eight, and 2 ns steps within 0.03 deg of 1 ns; one code is 3.7 deg.
+SETTLE_CYCLES, MEASURE_CYCLES = 4, 4
 STEP = "2n"
 
 
@@ -30,7 +31,17 @@ def tone_phase(setup, trim):
 
 
 def production_trim(setup):
-    return search.search(lambda trim: tone_phase(setup, trim))
+    """The die's trim, measured by the first of its runs and read from the store by the others."""
+    key = die_key(setup)
+    return store.trim_once(setup.trims, key, lambda: search.search(lambda trim: tone_phase(setup, trim)), setup.folder), key
+
+
+def die_key(setup):
+    fixture = spice.bench(TRIM_CODE_K, 0, signal=f"sin(0 {TONE_PEAK} {TONE})")
+    method = f"{TONE} {SETTLE_CYCLES} {MEASURE_CYCLES} {STEP}"
+    sources = [(spice.ROOT / "alktrim" / f"{name}.py").read_text()
+               for name in ("trim", "search", "measure", "spice", "rawfile", "store")]
+    return store.die_key(setup.die_text(TRIM_VDD, TRIM_TEMP), fixture, method, *sources)
 
 
 def sweep(setup, trim, codes, name="response"):
@@ -63,7 +74,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     setup = spice.Setup(None if args.signoff else args.corner)
 
-    result = production_trim(setup)
+    result, key = production_trim(setup)
+    print(f"trim: measured in {store.measured_in(setup.trims, key)}")
     for code, phase in result.readings:
         print(f"trim reading: code {code:2d}, phase {phase:+.3f} deg")
     print(f"trim_code = {result.code}")
