@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import measure, rawfile, spice, store, trim
+from . import measure, rawfile, spice, trim
 
 RIPPLE_PEAK = 0.1
 SETTLE_CYCLES, MEASURE_CYCLES = 12, 8
@@ -32,8 +32,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     setup = spice.Setup(None if args.signoff else args.corner)
 
-    result, key = trim.production_trim(setup)
-    print(f"trim: measured in {store.measured_in(setup.trims, key)}")
+    result = trim.production_trim(setup)
     print(f"trim_code = {result.code}")
     gain = trim.sweep(setup, result.code, [trim.TRIM_CODE_K], "inband")[0][trim.TRIM_CODE_K][2]
     supply, output = ripple_at_output(setup, result.code)

@@ -45,8 +45,6 @@ class Setup:
             self.netlist = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"'] + parents
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             self.environment = dict(os.environ)
-            # Beside every bench's runs (spec/BENCH/RUN), so trim and psrr share it and each signoff run starts it empty
-            self.trims = self.folder.parent.parent / "trims"
         else:
             entry = entry or _corner(corner)
             self.name, self.process = entry["name"], entry["process"]
@@ -56,7 +54,6 @@ class Setup:
             self.netlist = leaves + parents if netlist else []
             self.folder = pathlib.Path(folder or ROOT / "build" / "run" / self.name)
             self.environment = _local_environment(self.folder)
-            self.trims = self.folder / "trims"
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def header(self, vdd=None, temp=None):
@@ -64,17 +61,6 @@ class Setup:
         vdd, temp = self.vdd if vdd is None else vdd, self.temp if temp is None else temp
         lines = [line for line in self.models.split("\n") if not re.match(r"(?i)\s*(\.temp\b|\.param\s+vdd\s*=)", line)]
         return "\n".join(lines + [f".temp {temp:g}", f".param vdd={vdd:g}"] + self.netlist) + "\n"
-
-    def die_text(self, vdd, temp):
-        """The header at vdd and temp with its comments dropped and each included file read in."""
-        lines = []
-        for line in self.header(vdd, temp).split("\n"):
-            included = re.match(r'(?i)\s*\.include\s+"?([^"\s]+)"?\s*$', line)
-            if included:
-                lines.append(pathlib.Path(included[1]).read_text())
-            elif not line.lstrip().startswith("*"):
-                lines.append(line)
-        return "\n".join(lines)
 
     def run(self, name, body, vdd=None, temp=None):
         """Run one deck in this corner's folder; the log text, or SimulationError."""

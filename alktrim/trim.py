@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import measure, post, rawfile, response, search, spice, store
+from . import measure, post, rawfile, response, search, spice
 
 TONE = 1.94e6
 TRIM_CODE_K = 4
@@ -31,17 +31,7 @@ def tone_phase(setup, trim):
 
 
 def production_trim(setup):
-    """The die's trim, measured by the first of its runs and read from the store by the others."""
-    key = die_key(setup)
-    return store.trim_once(setup.trims, key, lambda: search.search(lambda trim: tone_phase(setup, trim)), setup.folder), key
-
-
-def die_key(setup):
-    fixture = spice.bench(TRIM_CODE_K, 0, signal=f"sin(0 {TONE_PEAK} {TONE})")
-    method = f"{TONE} {SETTLE_CYCLES} {MEASURE_CYCLES} {STEP}"
-    sources = [(spice.ROOT / "alktrim" / f"{name}.py").read_text()
-               for name in ("trim", "search", "measure", "spice", "rawfile", "store")]
-    return store.die_key(setup.die_text(TRIM_VDD, TRIM_TEMP), fixture, method, *sources)
+    return search.search(lambda trim: tone_phase(setup, trim))
 
 
 def sweep(setup, trim, codes, name="response"):
@@ -74,8 +64,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     setup = spice.Setup(None if args.signoff else args.corner)
 
-    result, key = production_trim(setup)
-    print(f"trim: measured in {store.measured_in(setup.trims, key)}")
+    result = production_trim(setup)
     for code, phase in result.readings:
         print(f"trim reading: code {code:2d}, phase {phase:+.3f} deg")
     print(f"trim_code = {result.code}")

@@ -281,15 +281,11 @@ CI time
   signoff/alktrimbandpass.toml, with `make crossings` and `make trim` sharing the machine for
   part of it. The 30 minutes are still missed. Every trim and ripple run at an `at` point
   repeats the same production trim of its process, and about 40 runs carry one.
-- Second fix: a die is trimmed once. The first run of a die (the same models, mismatch seed and
-  netlists at 3.3 V and 27 C) measures the trim and stores it beside the runs of that signoff
-  run (spec/trims/), and every other supply and temperature point of the die, in the trim bench
-  and in the psrr bench, waits on a file lock and reads it, as a tester reads the fuses. The 42
-  trims of a run became 13. The trim tone now settles 4 cycles and is measured over 4: the trim
-  transients of the run on commit 76cc331, read again over those cycles, moved by 0.016 deg at
-  most (0.004 codes). The THD transient runs 16 cycles and reads the last 8, which moved no THD
-  figure of that run by more than 0.001 dB against the last 16 of 40. The ripple transient keeps
-  its 12 and 8 cycles, because its output was still rising by up to 0.05 dB between cycle 16
-  and 20. `signoff sim signoff/alktrimbandpass.toml trim --corner tt --samples 0 --at
-  temp=-40,105 --at vdd=3.0,3.6` measured one trim for its four runs (code 15, last phase
-  -0.063 deg) in 157 s.
+- Second fix: the trim tone now settles 4 cycles and is measured over 4. The trim transients of
+  the run on commit 76cc331, read again over those cycles, moved by 0.016 deg at most (0.004
+  codes). The THD transient runs 16 cycles and reads the last 8, which moved no THD figure of
+  that run by more than 0.001 dB against the last 16 of 40. The ripple transient keeps its 12 and
+  8 cycles, because its output still rose by up to 0.05 dB between cycle 16 and cycle 20.
+  Storing one trim per die for all its supply and temperature points would remove about two
+  thirds of the trim transients, but benches share no results, so every run still trims its own
+  die.
