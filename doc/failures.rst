@@ -289,3 +289,7 @@ CI time
   Storing one trim per die for all its supply and temperature points would remove about two
   thirds of the trim transients, but benches share no results, so every run still trims its own
   die.
+- Result: `.ci/run` on a clean clone of commit 546898a took 1437 s on 8 cores of an otherwise
+  idle machine (spec check 1248 s, fault 138 s), within the 30 minutes. Against the run on commit 76cc331,
+  only THD figures moved, by 0.001 dB, and the trim crossings (14.98, 4.81 and 28.74 at the
+  three corners) are unchanged.

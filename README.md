@@ -47,8 +47,7 @@ f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi, Q = sqrt(K) and the gain at f0 is 1.
 ## Results
 
 All figures come from one `signoff run signoff/alktrimbandpass.toml`, the one that `.ci/run` made
-on a clean clone of commit 76cc331 (later commits change documents and the crossings configuration
-only). The mirror DAC arrays are simulated from their drawn layouts, extracted by Magic
+on a clean clone of commit 546898a (later commits change documents only). The mirror DAC arrays are simulated from their drawn layouts, extracted by Magic
 (capacitance only). Every other block is simulated from its schematic netlist with junction areas
 and estimated wire loads. None of the figures comes from the model, which is not built yet. "Worst" is the worst over the
 three corners (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs
@@ -106,10 +105,8 @@ Budgets of the plan that the same run shows:
 | VCM output impedance at 1.94 MHz | 36 Ohm | 28 Ohm | 47 Ohm |
 | ripple at VOUT for 100 mV on VDD | 0.32 mV | 0.34 mV | 0.46 mV |
 
-The spec check of this run took 3030 s on 8 cores, against the 30 minutes that CI aims at. The
-crossings run and a trim shared the machine for part of that time, and the time on an otherwise
-idle machine has not been measured. About 40 of the runs carry a production trim, which makes
-them the longest part of the check.
+The whole of `.ci/run` took 1437 s on 8 cores of an otherwise idle machine, of which the spec
+check of signoff/alktrimbandpass.toml took 1248 s and its planted fault 138 s.
 
 Headroom margins (VDS - VDSAT) of every device role at nine process and temperature points are in
 doc/sizing.rst, which `make sizing` writes from the schematic netlists. The rX of the rx bench sits
