@@ -9,7 +9,7 @@ CORNER ?= tt
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk matplotlib
 
 trim: $(PYTHON)
 	$(PYTHON) -m alktrim.trim --corner $(CORNER)
