@@ -5,14 +5,19 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: trim test pytest signoff sim sizing layout crossings clean
+.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet clean
+
+help:
+	@echo "HELP_PLACEHOLDER"
 
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk matplotlib
 
+# The locked rows of the trim hold their figures at the supply and temperature ends, which
+# only signoff runs; here the trim and the sweep run at the corner's own supply and temperature.
 trim: $(PYTHON)
-	$(PYTHON) -m alktrim.trim --corner $(CORNER)
+	$(PYTHON) -m alktrim.judge trim "$(CORNER), schematic netlists" -- $(PYTHON) -m alktrim.trim --corner $(CORNER)
 
 test: pytest signoff
 
