@@ -1,0 +1,636 @@
+"""Datasheet of the macro, written from the results of one signoff run."""
+
+import argparse
+import csv
+import dataclasses
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+from . import judge, rawfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "alktrimbandpass.toml"
+LIMITS = ROOT / "signoff" / "alktrimbandpass.limits.toml"
+TOP = ROOT / "spice" / "alktrimbandpass.spice"
+INSTANCE = ROOT / "doc" / "instance.sp"
+NOT_RUN = "not in this run"
+CODES = range(1, 8)
+CORNERS = ("tt", "slow_cold", "fast_hot")
+LOGS = ("run.log", "post.log", "command.log")
+HEADER = ["row", "where", "value", "unit", "netlist"]
+CONDITION = re.compile(r"_(temp|vdd|vin_dc|sample)_(-?[0-9]+(?:\.[0-9]+)?)")
+F0_UNIT_MHZ = 0.97
+RESPONSE_PNG = "datasheet_response.png"
+CODESTEP_PNG = "datasheet_codestep.png"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# RUN FOLDER
+
+@dataclasses.dataclass
+class Point:
+    name: str
+    corner: str
+    conditions: dict
+    sample: int
+    folder: pathlib.Path
+    label: str
+
+
+def parse_point(name, corners):
+    """Corner, conditions and sample of a point folder such as slow_cold_temp_105_vdd_3.0_sample_2."""
+    corner = max((corner for corner in corners if name == corner or name.startswith(corner + "_")), key=len, default=None)
+    if corner is None:
+        raise DatasheetError(f"point folder {name} names no corner of {', '.join(corners)}")
+    rest = name[len(corner):]
+    found = CONDITION.findall(rest)
+    if "".join(f"_{key}_{value}" for key, value in found) != rest:
+        raise DatasheetError(f"point folder {name} holds conditions that are not understood")
+    conditions = {key: float(value) for key, value in found if key != "sample"}
+    samples = [int(value) for key, value in found if key == "sample"]
+    words = [corner] + [f"{key}={value}" if key != "sample" else f"sample {value}" for key, value in found]
+    return corner, conditions, samples[0] if samples else 0, " ".join(words)
+
+
+def read_values(path):
+    """values.csv as a list of (row, where, value); a missing file, a wrong header or a value that is no number fails."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(HEADER)}")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(HEADER):
+            raise DatasheetError(f"{path}, line {number}: {len(line)} fields, {len(HEADER)} expected")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise DatasheetError(f"{path}, line {number}: {line[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}, line {number}: {line[2]} is not finite")
+        values.append((line[0], line[1], value))
+    return values
+
+
+class Run:
+    def __init__(self, folder, limits=LIMITS):
+        self.folder = pathlib.Path(folder)
+        if not self.folder.is_dir():
+            raise DatasheetError(f"{self.folder} is not a folder")
+        self.values = read_values(self.folder / "values.csv")
+        self.corners = [corner["name"] for corner in tomllib.loads(pathlib.Path(limits).read_text())["corner"]]
+        self._figures = {}
+
+    def points(self, bench):
+        folder = self.folder / bench
+        if not folder.is_dir():
+            return []
+        points = []
+        for path in folder.iterdir():
+            if path.is_dir():
+                corner, conditions, sample, label = parse_point(path.name, self.corners)
+                points.append(Point(path.name, corner, conditions, sample, path, label))
+        order = {corner: index for index, corner in enumerate(self.corners)}
+        return sorted(points, key=lambda point: (order[point.corner], sorted(point.conditions.items()), point.sample))
+
+    def figures(self, point):
+        """Every 'name = number' line of the point's logs."""
+        if point.folder not in self._figures:
+            text = "\n".join((point.folder / log).read_text() for log in LOGS if (point.folder / log).is_file())
+            try:
+                self._figures[point.folder] = judge.figures(text)
+            except judge.JudgeError as error:
+                raise DatasheetError(f"{point.folder}: {error}") from None
+        return self._figures[point.folder]
+
+    def point(self, bench, corner, sample=0, **conditions):
+        for point in self.points(bench):
+            if point.corner == corner and point.sample == sample and point.conditions == conditions:
+                return point
+        return None
+
+    def figure(self, bench, name, corner, sample=0, **conditions):
+        point = self.point(bench, corner, sample, **conditions)
+        return None if point is None else self.figures(point).get(name)
+
+    def source(self, bench):
+        """Model, or the netlists that the bench simulated, from the cells that signoff handed it."""
+        if bench == "model":
+            return "model"
+        for point in self.points(bench):
+            cells = point.folder / "cells.spice"
+            if cells.is_file():
+                return "extracted arrays" if "extracted by Magic" in cells.read_text() else "schematic"
+        return NOT_RUN
+
+
+# FIGURES
+
+def spread(values):
+    """Mean, sample standard deviation, lowest and highest."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise DatasheetError("a spread needs two finite values or more")
+    return float(values.mean()), float(values.std(ddof=1)), float(values.min()), float(values.max())
+
+
+def worst(row, entries):
+    """The (where, value) that comes nearest to failing the row: the highest under a max, the lowest over a min."""
+    if not entries:
+        return None
+    if "max" in row:
+        return max(entries, key=lambda entry: entry[1])
+    if "min" in row:
+        return min(entries, key=lambda entry: entry[1])
+    raise DatasheetError(f"row {row['name']} has no limit")
+
+
+def spec_rows(config=CONFIG, limits=LIMITS):
+    """The locked rows, then the project's own, each marked with where it stands."""
+    locked = tomllib.loads(pathlib.Path(limits).read_text()).get("spec", [])
+    own = tomllib.loads(pathlib.Path(config).read_text()).get("spec", [])
+    return [dict(row, locked=True) for row in locked] + [dict(row, locked=False) for row in own]
+
+
+def f0_error_pct(f0_mhz, code):
+    return 100 * abs(f0_mhz / (F0_UNIT_MHZ * math.sqrt(code)) - 1)
+
+
+def pin_order(top=TOP):
+    match = re.search(r"(?im)^\.subckt\s+alktrimbandpass\s+(.+)$", pathlib.Path(top).read_text())
+    if not match:
+        raise DatasheetError(f"{top} holds no .subckt alktrimbandpass")
+    return match[1].split()
+
+
+# TEXT
+
+def number(value, digits=2, unit=""):
+    if value is None:
+        return NOT_RUN
+    return f"{value:.{digits}f}" + (f" {unit}" if unit else "")
+
+
+def table(header, rows):
+    """A grid table, which reads as well in the source as rendered."""
+    cells = [[str(cell) for cell in row] for row in [header] + rows]
+    sizes = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "+" + "+".join("-" * (size + 2) for size in sizes) + "+"
+    lines = [rule]
+    for index, row in enumerate(cells):
+        lines.append("| " + " | ".join(cell.ljust(size) for cell, size in zip(row, sizes)) + " |")
+        lines.append(rule.replace("-", "=") if index == 0 else rule)
+    return "\n".join(lines) + "\n"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = [f"at least {row['min']:g} {unit}" if "min" in row else "", f"at most {row['max']:g} {unit}" if "max" in row else ""]
+    return " and ".join(part for part in parts if part)
+
+
+def display_path(folder):
+    text = str(folder)
+    index = text.find("build/signoff/")
+    return text[index:] if index >= 0 else text
+
+
+# SECTIONS
+
+def results_section(run):
+    values = {}
+    for row, where, value in run.values:
+        values.setdefault(row, []).append((where, value))
+    lines = []
+    for row in spec_rows():
+        bench = row["figure"].split(".", 1)[0]
+        found = worst(row, values.get(row["name"], []))
+        kind = "stretch" if row.get("stretch") else "specification" if row["locked"] else "project"
+        if found is None:
+            lines.append([row["name"], kind, row["about"], limit_text(row), NOT_RUN, "", run.source(bench), NOT_RUN])
+            continue
+        where, value = found
+        status = "met" if judge.verdict(row, value) == "met" else "missed"
+        lines.append([row["name"], kind, row["about"], limit_text(row), f"{value:.4g} {row.get('unit', '')}", where,
+                      run.source(bench), status])
+    text = ("Each row holds its worst value over the corners, the supply and temperature points and the mismatch "
+            "samples that it lists. \"Extracted arrays\" means the two mirror arrays ran from their extracted "
+            "layouts and every other block from its schematic netlist, with junction areas and estimated wire "
+            "loads. \"Schematic\" means every block ran from its schematic netlist.\n\n")
+    return text + table(["row", "kind", "figure", "limit", "worst", "where", "source", "status"], lines)
+
+
+def corners_section():
+    entries = tomllib.loads(LIMITS.read_text())["corner"]
+    lines = [[entry["name"], entry["process"], f"{entry['vdd']:g} V", f"{entry['temp']:g} C",
+              entry.get("res", "typ"), entry.get("cap", "typ")] for entry in entries]
+    return table(["corner", "MOS", "VDD", "temperature", "rppd", "cap_cmim"], lines)
+
+
+def f0_section(run):
+    trimmed = {code: [] for code in CODES}
+    for point in run.points("trim"):
+        figures = run.figures(point)
+        for code in CODES:
+            if f"f0_k{code}_mhz" in figures:
+                trimmed[code].append((point.label, figures[f"f0_k{code}_mhz"]))
+    points = len({point.name for point in run.points("trim")})
+    lines = []
+    for code in CODES:
+        line = [code, f"{F0_UNIT_MHZ * math.sqrt(code):.3f}"]
+        line += [number(run.figure("bandpass", f"f0_k{code}_mhz", corner), 3) for corner in CORNERS]
+        if trimmed[code]:
+            f0s = [value for _, value in trimmed[code]]
+            where, value = max(trimmed[code], key=lambda entry: f0_error_pct(entry[1], code))
+            line += [f"{min(f0s):.3f} to {max(f0s):.3f}", f"{f0_error_pct(value, code):.2f} % ({where})"]
+        else:
+            line += [NOT_RUN, NOT_RUN]
+        lines.append(line)
+    text = ("The untrimmed columns come from the bandpass bench at trim code 16 at each corner's own supply and "
+            f"temperature. The trimmed columns cover the {points} points of the trim bench: each process trimmed "
+            "at 3.3 V and 27 C, then run at the ends of the supply and temperature range, with and without "
+            "mismatch samples.\n\n")
+    return text + table(["code", "target (MHz)", "tt, trim 16", "slow_cold, trim 16", "fast_hot, trim 16",
+                         "trimmed, lowest to highest (MHz)", "trimmed, worst error"], lines)
+
+
+def q_section(run):
+    lines = []
+    for code in CODES:
+        line = [code, f"{math.sqrt(code):.3f}"]
+        line += [number(run.figure("bandpass", f"q_k{code}", corner), 3) for corner in CORNERS]
+        line += [number(run.figure("bandpass", f"gain_k{code}", corner), 3) for corner in CORNERS]
+        lines.append(line)
+    return table(["code", "sqrt(code)", "Q tt", "Q slow_cold", "Q fast_hot", "gain tt", "gain slow_cold",
+                  "gain fast_hot"], lines)
+
+
+def response_plot(run, out):
+    """Gain of VOUT against the VIN source at every code, trim 16, one panel per corner; False when the run lacks it."""
+    import matplotlib
+    import matplotlib.ticker
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    panels = [(corner, run.point("bandpass", corner)) for corner in CORNERS]
+    if not any(point for _, point in panels):
+        return False
+    figure, axes = pyplot.subplots(1, len(panels), figsize=(9, 2.8), sharey=True)
+    for axis, (corner, point) in zip(axes, panels):
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.set_xlabel("frequency (MHz)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        if point is None:
+            axis.text(0.5, 0.5, NOT_RUN, ha="center", transform=axis.transAxes)
+            continue
+        for code in CODES:
+            plot = rawfile.read(point.folder / f"response{code}.raw")[0]
+            frequency = rawfile.vector(plot, "frequency").real
+            source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
+            gain = 20 * np.log10(np.abs(rawfile.vector(plot, "v(vout)") / source))
+            axis.semilogx(frequency / 1e6, gain, linewidth=0.8, label=f"code {code}")
+        axis.set_xlim(0.3, 8)
+        axis.set_ylim(-20, 3)
+        axis.set_xticks([0.5, 1, 2, 5], ["0.5", "1", "2", "5"])
+        axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes[0].set_ylabel("VOUT / VIN source (dB)", fontsize=8)
+    handles, labels = next(axis for axis in axes if axis.lines).get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=7, loc="center right")
+    figure.tight_layout(rect=(0, 0, 0.9, 1))
+    figure.savefig(out / RESPONSE_PNG, dpi=80)
+    pyplot.close(figure)
+    return True
+
+
+def trim_section(run):
+    readings = []
+    example = next((point for point in run.points("trim") if point.corner == "tt" and not point.sample), None)
+    if example is not None:
+        text = "\n".join((example.folder / log).read_text() for log in LOGS if (example.folder / log).is_file())
+        readings = re.findall(r"(?m)^trim reading: code\s+(\d+), phase ([-+0-9.]+) deg", text)
+
+    by_corner = {}
+    for point in run.points("trim"):
+        figures = run.figures(point)
+        if "trim_code" not in figures:
+            continue
+        key = (point.corner, "mismatch samples" if point.sample else "no mismatch")
+        by_corner.setdefault(key, {})[point.sample] = (int(figures["trim_code"]), figures.get("trim_crossing_code"))
+    lines = []
+    for (corner, kind), found in by_corner.items():
+        codes = sorted({code for code, _ in found.values()})
+        crossings = [crossing for _, crossing in found.values() if crossing is not None]
+        if not crossings:
+            crossing = NOT_RUN
+        elif len(crossings) == 1:
+            crossing = f"{crossings[0]:.2f}"
+        else:
+            crossing = f"{min(crossings):.2f} to {max(crossings):.2f}"
+        lines.append([corner, kind, len(found), ", ".join(str(code) for code in codes), crossing])
+
+    parts = []
+    if readings:
+        parts.append("The five readings of the trim at tt in this run:\n\n" + table(
+            ["step", "trim code tried", "phase (deg)", "bit kept"],
+            [[index + 1, code, phase, "yes" if float(phase) > 0 else "no"] for index, (code, phase) in enumerate(readings)]))
+    else:
+        parts.append(f"The readings of the trim at tt are {NOT_RUN}.\n")
+    if lines:
+        parts.append("Trim codes over process and mismatch. Every point of one process and sample shares one trim, "
+                     "made at 3.3 V and 27 C, so each row counts the dies trimmed.\n\n" + table(
+                         ["process corner", "mismatch", "trims", "trim codes", "zero-phase crossing (code)"], lines))
+    else:
+        parts.append(f"The trim codes are {NOT_RUN}.\n")
+    return "\n".join(parts)
+
+
+def offsets_section(run):
+    samples = [point for point in run.points("bandpass") if point.sample]
+    parts = []
+    nominal = []
+    for code in CODES:
+        nominal.append([code] + [number(run.figure("bandpass", f"offset_vout_k{code}_mv", corner), 1) for corner in CORNERS])
+    parts.append("VOUT - VCM at DC without mismatch (mV), trim 16:\n\n" + table(["code"] + list(CORNERS), nominal))
+    if len(samples) < 2:
+        parts.append(f"The offsets with mismatch are {NOT_RUN}.\n")
+        return "\n".join(parts)
+    corner = samples[0].corner
+    lines = []
+    for code in CODES:
+        vout, v1, v2 = [], [], []
+        for point in samples:
+            figures = run.figures(point)
+            try:
+                vout.append(figures[f"offset_vout_k{code}_mv"])
+                v1.append(figures[f"offset_v1_k{code}_mv"])
+                v2.append(figures[f"offset_v2_k{code}_mv"])
+            except KeyError as missing:
+                raise DatasheetError(f"{point.folder}: the bandpass post printed no {missing}") from None
+        mean, sigma, lowest, highest = spread(vout)
+        lines.append([code, f"{mean:.1f}", f"{sigma:.1f}", f"{lowest:.1f} to {highest:.1f}",
+                      f"{max(abs(value) for value in v1):.1f}", f"{max(abs(value) for value in v2):.1f}"])
+    parts.append(f"With mismatch, {len(samples)} samples at {corner} (mV), trim 16:\n\n" + table(
+        ["code", "VOUT mean", "VOUT sigma", "VOUT lowest to highest", "largest V1", "largest V2"], lines))
+    return "\n".join(parts)
+
+
+def idd_section(run):
+    points = run.points("idd")
+    if not points:
+        return f"The supply current is {NOT_RUN}.\n"
+    lines = [[code] + [number(run.figures(point).get(f"idd_k{code}_ma"), 3) for point in points] for code in range(8)]
+    return table(["code"] + [f"{point.label} (mA)" for point in points], lines)
+
+
+def transient_section(run):
+    names = [("codestep", "up_glitch_mv", "code 3 to 4, peak of VOUT against its final value (mV)", 1),
+             ("codestep", "up_settle_us", "code 3 to 4, until VOUT stays within 10 mV (us)", 2),
+             ("codestep", "down_glitch_mv", "code 4 to 3, peak of VOUT against its final value (mV)", 1),
+             ("codestep", "down_settle_us", "code 4 to 3, until VOUT stays within 10 mV (us)", 2),
+             ("codestep", "vout_step_mv", "VOUT at code 4 less VOUT at code 3 (mV)", 2),
+             ("startup", "settle_us", "start-up from a 10 us VDD ramp, until VOUT stays within 10 mV (us)", 1),
+             ("startup", "end_offset_mv", "larger of V2 and VOUT against VCM after start-up (mV)", 1),
+             ("startup_slow", "settle_us", "1 ms VDD ramp, IREF 100 us late, from IREF until VOUT stays within 10 mV (us)", 1),
+             ("recovery", "v2_code0_offset_mv", "V2 against VCM at code 0 (mV)", 0),
+             ("recovery", "recovery_us", "code 0 to code 4, until VOUT stays within 10 mV (us)", 2)]
+    lines = [[text] + [number(run.figure(bench, name, corner), digits) for corner in CORNERS]
+             for bench, name, text, digits in names]
+    return table(["figure"] + list(CORNERS), lines)
+
+
+def codestep_plot(run, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    points = [point for point in (run.point("codestep", corner) for corner in CORNERS) if point is not None]
+    if not points:
+        return False
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 2.6), sharey=True)
+    for point in points:
+        figures = run.figures(point)
+        plot = rawfile.read(point.folder / "codestep.raw")[0]
+        time, vout = rawfile.vector(plot, "time"), rawfile.vector(plot, "v(vout)")
+        for axis, edge, stop in ((axes[0], figures["edge_up_us"], figures["edge_down_us"]),
+                                 (axes[1], figures["edge_down_us"], 1e6 * time[-1])):
+            final = np.interp(stop * 1e-6, time, vout)
+            shown = (time >= (edge - 0.5) * 1e-6) & (time <= (edge + 3) * 1e-6)
+            axis.plot(1e6 * time[shown] - edge, 1e3 * (vout[shown] - final), linewidth=0.8, label=point.corner)
+    for axis, title in zip(axes, ("code 3 to 4", "code 4 to 3")):
+        axis.set_title(title, fontsize=9)
+        axis.axhspan(-10, 10, color="0.9")
+        axis.grid(True, linewidth=0.3)
+        axis.set_xlabel("time after the edge (us)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("VOUT - final (mV)", fontsize=8)
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / CODESTEP_PNG, dpi=80)
+    pyplot.close(figure)
+    return True
+
+
+def corner_figures_section(run):
+    names = [("rx", "rx_ohm", "rX, larger conveyor, at -40 C (Ohm)", {"temp": -40.0}, 0),
+             ("rx", "rx_ohm", "rX, larger conveyor, at 105 C (Ohm)", {"temp": 105.0}, 0),
+             ("vcm", "vcm_offset_mv", "VCM - VDD/2 (mV)", {}, 1),
+             ("vcm", "zout_ohm", "VCM output impedance at 1.94 MHz (Ohm)", {}, 0),
+             ("vcm", "phase_margin_deg", "VCM buffer phase margin, 5 pF on VCM (deg)", {}, 1),
+             ("psrr", "trim_code", "trim code", {}, 0),
+             ("psrr", "ripple_out_mv", "ripple at VOUT for 100 mV on VDD at 1.94 MHz, trimmed (mV)", {}, 2),
+             ("psrr", "rejection_db", "ripple rejection against the in-band gain (dB)", {}, 1),
+             ("thd", "thd_dbc", "THD at code 4 and f0, 200 mV peak (dBc)", {}, 1)]
+    lines = [[text] + [number(run.figure(bench, name, corner, **conditions), digits) for corner in CORNERS]
+             for bench, name, text, conditions, digits in names]
+    return table(["figure"] + list(CORNERS), lines)
+
+
+def noise_section(run):
+    parts = []
+    points = run.points("noise")
+    if points:
+        names = sorted({name for point in points for name in run.figures(point)})
+        lines = [[name] + [number(run.figures(point).get(name), 3) for point in points] for name in names]
+        parts.append("Figures of the noise bench, from .noise on the whole filter (an estimate, because ngspice "
+                     "has no periodic noise analysis):\n\n" + table(["figure"] + [point.label for point in points], lines))
+    else:
+        parts.append(f"The noise bench is {NOT_RUN}.\n")
+    model = [(point, run.figures(point).get("noise_f0_nv_rthz")) for point in run.points("model")]
+    model = [(point, value) for point, value in model if value is not None]
+    if model:
+        parts.append("Output noise density at f0 given by the model (an estimate):\n\n" + table(
+            ["point", "noise at f0 (nV/rtHz)"], [[point.label, f"{value:.1f}"] for point, value in model]))
+    else:
+        parts.append(f"The model's noise figure (model.noise_f0_nv_rthz) is {NOT_RUN}.\n")
+    return "\n".join(parts)
+
+
+def pins_section(run):
+    vcm_offsets = [run.figure("vcm", "vcm_offset_mv", corner) for corner in CORNERS]
+    vcm_offsets = [value for value in vcm_offsets if value is not None]
+    vcm_range = f"VDD/2 {min(vcm_offsets):+.1f} mV to {max(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
+    thd = [value for row, _, value in run.values if row in ("thd", "thd_vin_limits", "thd_vin_limits_mismatch")]
+    thd_text = f"THD {max(thd):.1f} dBc at worst" if thd else f"THD {NOT_RUN}"
+    lines = [
+        ["VDD", "supply", "3.0 V", "3.3 V", "3.6 V", "every corner"],
+        ["VSS", "ground", "", "0 V", "", ""],
+        ["IREF", "current input", "", "10 uA", "", "into the macro; every bench feeds exactly 10 uA, a tolerance is not simulated"],
+        ["VIN", "input, DC", "VCM - 50 mV", "VCM", "VCM + 50 mV", "THD run at both limits at slow_cold"],
+        ["VIN", "input, swing", "", "", "200 mV peak", f"at f0, code 4; {thd_text}; larger swings are not simulated"],
+        ["VIN", "source impedance", "", "1 kOhm", "1 kOhm", "every bench drives VIN through 1 kOhm"],
+        ["VCM", "output", "", vcm_range, "", "over the three corners"],
+        ["VCM", "load", "", "", "5 pF", "no DC load; the vcm bench loads it with 5 pF"],
+        ["VOUT", "output", "", "VCM + offset", "", "offset per code below"],
+        ["VOUT", "load capacitance", "", "2 pF", "2 pF", "every bench loads VOUT with 2 pF"],
+        ["VOUT", "load resistance", "", "", "", "no DC load; a resistive load is not simulated"],
+        ["K0 to K2", "static CMOS input", "0 V (low)", "", "VDD (high)", "K0 is the least significant bit; driven "
+         "rail to rail through 1 kOhm in every bench, switching threshold not simulated"],
+        ["T0 to T4", "static CMOS input", "0 V (low)", "", "VDD (high)", "T0 is the least significant bit; shared by "
+         "both banks, code 0 gives the highest f0; switching threshold not simulated"],
+    ]
+    return table(["pin", "use", "min", "typ", "max", "condition"], lines)
+
+
+# DOCUMENT
+
+DIAGRAM = """\
+  VIN --> Y [ CCII A ] X --R1--+-- V1 --<-- Z [ DCCCII B, K2..K0 ] X --R2-- VCM
+                     Z         |                   Y
+                     |        C1 (TRIM)            |
+                     |        VSS                  |
+                     +------------------- V2 ------+-----> output buffer --> VOUT
+                                          |
+                                         C2 (TRIM)
+                                         VSS
+  IREF 10 uA -> bias to every block          VCM: VDD/2, filtered and buffered
+"""
+
+
+def write(run, out, name):
+    out = pathlib.Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    folder = display_path(run.folder)
+    pins = pin_order()
+    plotted = response_plot(run, out)
+    stepped = codestep_plot(run, out)
+    instance = INSTANCE.read_text()
+
+    sections = [
+        f".. Written by alktrim/datasheet.py from {folder}; change the generator, not this file.\n",
+        "alktrimbandpass\n===============\n",
+        "alktrimbandpass is a second-order band-pass filter macro for IHP SG13G2 at 3.3 V. Its centre frequency "
+        "is 0.97 MHz times the square root of a 3-bit code K from 1 to 7, with Q = sqrt(K) and unity gain at f0. "
+        "A 5-bit capacitor trim, made once per die at code 4, holds f0 within 4 % over 3.0 V to 3.6 V and "
+        "-40 C to 105 C at every process corner. The filter is a digitally controlled current conveyor, a plain "
+        "CCII, two 20 kOhm rppd resistors and two trimmed cap_cmim banks, all sg13_hv MOS. K and TRIM are static "
+        "lines decoded by transistor-level inverters, and the macro holds no clocked logic.\n",
+        f"Every figure below comes from {name}, read from ``{folder}`` and written here by "
+        f"``python3 -m alktrim.datasheet {folder}`` after ``signoff run signoff/alktrimbandpass.toml``. "
+        "Each figure comes from simulation of transistors in ngspice, with the two mirror arrays extracted "
+        f"from their layouts, unless it is marked model. A figure marked \"{NOT_RUN}\" was not produced by this "
+        "run.\n",
+        "Block diagram\n-------------\n",
+        "::\n\n" + "\n".join("   " + line for line in DIAGRAM.splitlines()) + "\n",
+        "With R' = R + rX, f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi and Q = sqrt(K C1 R1' / (C2 R2')).\n",
+        "Pins\n----\n",
+        pins_section(run),
+        "Integration\n-----------\n",
+        f"The subcircuit is ``alktrimbandpass``, with the pins in this order: ``{' '.join(pins)}``. "
+        "``alktrimbandpass.inc`` at the top of the project includes every block netlist by a path relative to "
+        "itself, so a deck anywhere can include it by its own path. ngspice looks for a relative path in the "
+        "working directory first and then beside the including file, so a folder ``spice/`` holding files of "
+        "the same names beside the simulation would be read instead. The kit's models and OSDI devices come from "
+        "the caller. The deck below (``doc/instance.sp``) runs code 4 at trim code 15 from any folder, and the "
+        "test ``tests/test_include.py`` runs it from a temporary folder.\n",
+        "::\n\n" + "\n".join("   " + line if line else "" for line in instance.splitlines()) + "\n",
+        "Corners\n-------\n",
+        corners_section(),
+        "Centre frequency by code\n------------------------\n",
+        f0_section(run),
+        "Q and gain at f0, trim code 16:\n",
+        q_section(run),
+        (f".. image:: {RESPONSE_PNG}\n   :alt: response at codes 1 to 7 at the three corners\n\n"
+         "Gain from the VIN source to VOUT at codes 1 to 7, trim code 16, extracted arrays.\n") if plotted
+        else f"The response plots are {NOT_RUN}.\n",
+        "Trim\n----\n",
+        "The trim is made once per die at code 4, 3.3 V and 27 C. One measurement applies a 1.94 MHz tone of "
+        "50 mV peak through the 1 kOhm source, waits 4 cycles, and takes the phase of VOUT against VIN by a DFT "
+        "over the next 4 whole cycles. A positive phase means that f0 still lies above the tone. The search "
+        "runs as follows:\n",
+        "- Start from trim code 0.\n"
+        "- For bit 4 down to bit 0, set the bit, measure, and keep the bit if the phase is positive. That makes "
+        "five measurements.\n"
+        "- Estimate the zero-phase code from the last reading and the slope between the two readings nearest "
+        "zero (a phase that rises with the code means a reversed bus or sign, and the trim stops).\n"
+        "- Round up by one code if the estimate lies half a code or more above the code found, and clamp to 0 "
+        "and 31. An estimate beyond -0.5 or 31.5 is reported as out of range.\n",
+        "One code moves f0 by about 1.3 % to 2 %. The routine is ``alktrim/trim.py`` with the search in "
+        "``alktrim/search.py``, and ``make trim`` runs it at tt.\n",
+        trim_section(run),
+        "Results\n-------\n",
+        results_section(run),
+        "Figures per corner\n------------------\n",
+        corner_figures_section(run),
+        "Noise\n-----\n",
+        noise_section(run),
+        "Output DC offset\n----------------\n",
+        offsets_section(run),
+        "Supply current\n--------------\n",
+        "Average supply current at 3.3 V with VIN at DC, extracted arrays. An unselected DAC bit is steered to "
+        "the opposite rail, so the current falls as the code rises. The specification bounds code 7 only; code 0 "
+        "lies outside the code range.\n",
+        idd_section(run),
+        "Code changes, start-up and recovery\n-----------------------------------\n",
+        "The code lines are driven through 1 kOhm with 2 ns edges and VIN sits at DC. From code 3 to code 4 every "
+        "K line toggles at once. At code 0 K is zero, the DC loop that holds V2 opens, and the Y inputs park V2 "
+        "until a valid code returns.\n",
+        transient_section(run),
+        (f".. image:: {CODESTEP_PNG}\n   :alt: VOUT after the code edges\n\n"
+         "VOUT against its final value after each edge; the grey band is 10 mV either side.\n") if stepped
+        else f"The code change plot is {NOT_RUN}.\n",
+        "Layout of the mirror arrays\n---------------------------\n",
+        "Each array holds 16 active mirror units and a reference of 2 units in a 6 x 6 common-centroid grid with "
+        "a ring of dummies and substrate ties. ``make layout`` draws both arrays, and "
+        "``signoff run signoff/dac_arrays.toml`` checks them (DRC, LVS and the ratio row), which this run does "
+        "not include.\n",
+        ".. image:: dac_parray.png\n   :alt: dac_parray\n   :width: 45 %\n\n"
+        ".. image:: dac_narray.png\n   :alt: dac_narray\n   :width: 45 %\n",
+        "Not simulated\n-------------\n",
+        "- A tolerance on IREF; every bench feeds 10 uA.\n"
+        "- A resistive load on VOUT, or more than 2 pF.\n"
+        "- The switching thresholds and input capacitance of K0 to K2 and T0 to T4.\n"
+        "- Input swings above 200 mV peak, and a VIN source impedance other than 1 kOhm.\n"
+        "- Supply current at codes other than 7 outside the corners that the idd bench ran in this run.\n",
+    ]
+    (out / "datasheet.rst").write_text("\n".join(sections))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the spec folder of a signoff run, such as build/signoff/alktrimbandpass/spec")
+    parser.add_argument("--run", help="words that name the run in the datasheet")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.rst and its plots")
+    args = parser.parse_args(argv)
+    try:
+        run = Run(args.folder)
+        write(run, args.out, args.run or f"the signoff run in {display_path(run.folder)}")
+    except (DatasheetError, rawfile.RawFileError) as error:
+        raise SystemExit(f"datasheet: {error}") from None
+    print(f"datasheet: wrote {pathlib.Path(args.out) / 'datasheet.rst'} from {args.folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.subckt vcm VDD VSS VCM NB NC
+.ends

@@ -1,0 +1,193 @@
+import math
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from alktrim import datasheet
+
+CASE = pathlib.Path(__file__).parent / "cases" / "datasheet_run"
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def write_response(path, f0, q=2.0):
+    """An AC raw file as the bandpass bench writes it, holding an ideal band-pass with unity gain at f0."""
+    frequency = np.logspace(np.log10(2e5), 7, 400)
+    s = 1j * frequency / f0
+    vout = (s / q) / (s * s + s / q + 1)
+    columns = [frequency + 0j, vout, np.ones_like(vout), np.zeros_like(vout)]
+    names = ["frequency", "v(vout)", "v(sig)", "v(mid)"]
+    lines = ["Title: case", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    body = np.column_stack([part for column in columns for part in (column.real, column.imag)]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\n").encode("ascii") + body)
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "spec"
+    shutil.copytree(CASE, folder)
+    for code in range(1, 8):
+        write_response(folder / "bandpass" / "tt" / f"response{code}.raw", 0.97e6 * math.sqrt(code))
+    return folder
+
+
+@pytest.fixture
+def written(run_folder, tmp_path):
+    out = tmp_path / "doc"
+    assert datasheet.main([str(run_folder), "--run", "the case run", "--out", str(out)]) == 0
+    return (out / "datasheet.rst").read_text(), out
+
+
+def section(text, title):
+    """The text under one heading, up to the next."""
+    lines = text.splitlines()
+    start = lines.index(title) + 2
+    end = next((index - 1 for index in range(start + 1, len(lines))
+                if set(lines[index]) == {"-"} and len(lines[index]) == len(lines[index - 1])), len(lines))
+    return "\n".join(lines[start:end])
+
+
+def cells(text, first):
+    """The cells of the table line whose first cell is first."""
+    for line in text.splitlines():
+        if line.startswith("| ") and [cell.strip() for cell in line.strip("|").split("|")][0] == first:
+            return [cell.strip() for cell in line.strip("|").split("|")]
+    raise AssertionError(f"no table line starts with {first}")
+
+
+# POINT FOLDERS AND VALUES
+
+@pytest.mark.parametrize("name,expected", [
+    ("tt", ("tt", {}, 0, "tt")),
+    ("slow_cold_sample_12", ("slow_cold", {}, 12, "slow_cold sample 12")),
+    ("fast_hot_temp_-40_vdd_3.6_sample_3", ("fast_hot", {"temp": -40.0, "vdd": 3.6}, 3, "fast_hot temp=-40 vdd=3.6 sample 3")),
+    ("slow_cold_vin_dc_-0.05", ("slow_cold", {"vin_dc": -0.05}, 0, "slow_cold vin_dc=-0.05")),
+])
+def test_point_folders_are_parsed(name, expected):
+    assert datasheet.parse_point(name, CORNERS) == expected
+
+
+@pytest.mark.parametrize("name", ["ss_hot", "tt_temp", "tt_cload_2p", "slow_cold_sample_x"])
+def test_unknown_point_folders_fail(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_point(name, CORNERS)
+
+
+def test_values_are_read():
+    values = datasheet.read_values(CASE / "values.csv")
+    assert values[0] == ("supply_current", "tt", 1.39)
+    assert len(values) == 6
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nthd,tt,-60\n", "row,where,value,unit,netlist\nthd,tt,low,dBc,schematic\n",
+                                  "row,where,value,unit,netlist\nthd,tt,nan,dBc,schematic\n",
+                                  "row,where,value,unit,netlist\nthd,tt,-60,dBc\n", ""])
+def test_garbled_values_fail(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# FIGURES
+
+@pytest.mark.parametrize("entries", [[("a", 1.0), ("b", 3.0)], [("b", 3.0), ("a", 1.0)]])
+def test_worst_under_a_max_is_the_highest(entries):
+    assert datasheet.worst({"name": "row", "max": 4}, entries) == ("b", 3.0)
+
+
+@pytest.mark.parametrize("entries", [[("a", 40.0), ("b", 35.0)], [("b", 35.0), ("a", 40.0)]])
+def test_worst_over_a_min_is_the_lowest(entries):
+    assert datasheet.worst({"name": "row", "min": 34}, entries) == ("b", 35.0)
+
+
+def test_worst_of_nothing_is_none():
+    assert datasheet.worst({"name": "row", "max": 4}, []) is None
+
+
+def test_spread_has_a_known_answer():
+    mean, sigma, lowest, highest = datasheet.spread([10.0, 30.0, -20.0])
+    assert (mean, lowest, highest) == pytest.approx((20 / 3, -20.0, 30.0))
+    assert sigma == pytest.approx(25.166, rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, float("nan")]])
+def test_spread_needs_two_finite_values(values):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.spread(values)
+
+
+def test_pin_order_comes_from_the_netlist():
+    assert datasheet.pin_order() == ["VDD", "VSS", "IREF", "VIN", "VCM", "VOUT", "K0", "K1", "K2", "T0", "T1", "T2", "T3", "T4"]
+
+
+# WHOLE DATASHEET
+
+def test_results_take_the_worst_and_judge_it(written):
+    text, _ = written
+    assert cells(text, "supply_current")[4:8] == ["1.39 mA", "tt", "extracted arrays", "met"]
+    assert cells(text, "thd")[4:6] == ["-62.5 dBc", "slow_cold"]
+    assert cells(text, "ripple_rejection")[4:8] == ["33.5 dB", "fast_hot", datasheet.NOT_RUN, "missed"]
+    assert cells(text, "model_f0")[4:8] == [datasheet.NOT_RUN, "", "model", datasheet.NOT_RUN]
+    assert cells(text, "vcm_stability")[6] == "schematic"
+
+
+def test_supply_current_per_code(written):
+    text = section(written[0], "Supply current")
+    assert cells(text, "0")[1] == "2.042"
+    assert cells(text, "7")[1] == "1.390"
+
+
+def test_offsets_with_mismatch(written):
+    text = section(written[0], "Output DC offset")
+    mismatch = text[text.index("With mismatch, 2 samples at slow_cold"):]
+    assert cells(mismatch, "1")[1:6] == ["20.0", "14.1", "10.0 to 30.0", "60.0", "15.0"]
+    assert cells(mismatch, "2")[1:4] == ["0.0", "5.7", "-4.0 to 4.0"]
+    assert cells(text, "3")[1:4] == ["3.0", datasheet.NOT_RUN, datasheet.NOT_RUN]
+
+
+def test_trim_codes_and_trimmed_f0(written):
+    text = section(written[0], "Trim")
+    assert cells(text, "slow_cold")[1:5] == ["mismatch samples", "1", "5", "4.81"]
+    assert cells(text, "tt")[1:5] == ["no mismatch", "1", "15", "14.98"]
+    assert cells(text, "2")[1:4] == ["8", "+24.3", "yes"]
+    assert cells(text, "5")[1:4] == ["15", "-0.1", "no"]
+    f0 = section(written[0], "Centre frequency by code")
+    assert cells(f0, "1")[1:3] == ["0.970", "0.951"]
+    assert cells(f0, "1")[5:7] == ["0.941 to 0.980", "3.00 % (slow_cold temp=105 vdd=3.0 sample 1)"]
+    assert cells(f0, "7")[6] == "2.00 % (slow_cold temp=105 vdd=3.0 sample 1)"
+
+
+def test_missing_benches_read_not_in_this_run(written):
+    text, out = written
+    assert cells(text, "code 3 to 4, peak of VOUT against its final value (mV)")[1:] == [datasheet.NOT_RUN] * 3
+    assert "The noise bench is not in this run." in text
+    assert (out / datasheet.RESPONSE_PNG).is_file()
+    assert not (out / datasheet.CODESTEP_PNG).exists()
+    assert "the case run" in text
+
+
+def test_missing_response_fails(run_folder, tmp_path):
+    (run_folder / "bandpass" / "tt" / "response4.raw").unlink()
+    with pytest.raises(SystemExit):
+        datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
+
+
+def test_garbled_log_fails(run_folder, tmp_path):
+    with open(run_folder / "idd" / "tt" / "run.log", "a") as log:
+        log.write("idd_k3_ma = 1.2\n")
+    with pytest.raises(SystemExit):
+        datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.main([str(tmp_path / "absent"), "--out", str(tmp_path / "doc")])
