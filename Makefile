@@ -4,11 +4,22 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+RUN ?= build/signoff/alktrimbandpass/spec
+RUN_NAME ?=
 
 .PHONY: help trim test pytest signoff sim sizing layout crossings datasheet clean
 
+# Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
-	@echo "HELP_PLACEHOLDER"
+	@echo "make trim       production trim at CORNER (tt), f0, Q and gain at every code, held to the locked rows; about 2 min on one core"
+	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 24 min on 8 cores"
+	@echo "make pytest     the measurement tests; about 10 s on one core once build/venv exists"
+	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep on one core, longer with samples or supply and temperature points"
+	@echo "make layout     draws the mirror arrays into build/gds; about 2 s"
+	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
+	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
+	@echo "make datasheet  doc/datasheet.rst and its plots from the run in RUN; about 2 s"
+	@echo "make clean      removes build/"
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -41,6 +52,9 @@ crossings: $(PYTHON) layout
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep
 	$(PYTHON) -m alktrim.gmid report > doc/sizing.rst
+
+datasheet: $(PYTHON)
+	$(PYTHON) -m alktrim.datasheet $(RUN) --run "$(RUN_NAME)"
 
 layout: $(PYTHON)
 	$(PYTHON) layout/dac_arrays.py

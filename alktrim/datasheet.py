@@ -3,6 +3,7 @@
 import argparse
 import csv
 import dataclasses
+import json
 import math
 import pathlib
 import re
@@ -11,7 +12,7 @@ import tomllib
 
 import numpy as np
 
-from . import judge, rawfile
+from . import judge, rawfile, search, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "alktrimbandpass.toml"
@@ -184,7 +185,7 @@ def number(value, digits=2, unit=""):
 
 def table(header, rows):
     """A grid table, which reads as well in the source as rendered."""
-    cells = [[str(cell) for cell in row] for row in [header] + rows]
+    cells = [[str(cell).replace("|", "\\|") for cell in row] for row in [header] + rows]
     sizes = [max(len(row[column]) for row in cells) for column in range(len(header))]
     rule = "+" + "+".join("-" * (size + 2) for size in sizes) + "+"
     lines = [rule]
@@ -342,11 +343,15 @@ def trim_section(run):
 
     parts = []
     if readings:
-        parts.append("The five readings of the trim at tt in this run:\n\n" + table(
+        parts.append(f"The {len(readings)} readings of the trim at tt in this run:\n\n" + table(
             ["step", "trim code tried", "phase (deg)", "bit kept"],
             [[index + 1, code, phase, "yes" if float(phase) > 0 else "no"] for index, (code, phase) in enumerate(readings)]))
     else:
         parts.append(f"The readings of the trim at tt are {NOT_RUN}.\n")
+    nominal = [code for (corner, kind), found in by_corner.items() if kind == "no mismatch" for code, _ in found.values()]
+    if nominal:
+        parts.append(f"Over process, the trim code spans {min(nominal)} to {max(nominal)} of the 0 to "
+                     f"{search.TOP_CODE} range.\n")
     if lines:
         parts.append("Trim codes over process and mismatch. Every point of one process and sample shares one trim, "
                      "made at 3.3 V and 27 C, so each row counts the dies trimmed.\n\n" + table(
@@ -477,30 +482,51 @@ def noise_section(run):
     return "\n".join(parts)
 
 
+def arrays_section(run):
+    """The drawn arrays' own signoff run, which make test leaves beside this one."""
+    report = run.folder.parent.parent / "dac_arrays" / "report.json"
+    if not report.is_file():
+        return f"The run of ``signoff/dac_arrays.toml`` (DRC, LVS and the ratio row of the drawn arrays) is {NOT_RUN}.\n"
+    try:
+        found = json.loads(report.read_text())
+        verdict, figures = found["verdict"], found["figures"]
+    except (ValueError, KeyError) as error:
+        raise DatasheetError(f"{report}: not a signoff report ({error})") from None
+    lines = [["verdict of DRC, LVS, extraction and the ratio row", verdict]]
+    if "spec.array_ratio" in figures:
+        lines.append(["worst |I(group) / (weight x I(reference)) - 1|, extracted, with mismatch",
+                      f"{figures['spec.array_ratio']:.2f} % (at most 3 %)"])
+    for cell in ("dac_parray", "dac_narray"):
+        if f"{cell}.area_um2" in figures:
+            lines.append([f"{cell} area", f"{figures[cell + '.area_um2']:.0f} um2"])
+    return f"From ``{display_path(report.parent)}``, the same run's drawn arrays:\n\n" + table(["figure", "value"], lines)
+
+
 def pins_section(run):
     vcm_offsets = [run.figure("vcm", "vcm_offset_mv", corner) for corner in CORNERS]
     vcm_offsets = [value for value in vcm_offsets if value is not None]
     vcm_range = f"VDD/2 {min(vcm_offsets):+.1f} mV to {max(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
     thd = [value for row, _, value in run.values if row in ("thd", "thd_vin_limits", "thd_vin_limits_mismatch")]
-    thd_text = f"THD {max(thd):.1f} dBc at worst" if thd else f"THD {NOT_RUN}"
+    thd_text = f"THD at most {max(thd):.1f} dBc" if thd else f"THD {NOT_RUN}"
     lines = [
-        ["VDD", "supply", "3.0 V", "3.3 V", "3.6 V", "every corner"],
+        ["VDD", "supply", "3.0 V", "3.3 V", "3.6 V", "range of the corners"],
         ["VSS", "ground", "", "0 V", "", ""],
-        ["IREF", "current input", "", "10 uA", "", "into the macro; every bench feeds exactly 10 uA, a tolerance is not simulated"],
-        ["VIN", "input, DC", "VCM - 50 mV", "VCM", "VCM + 50 mV", "THD run at both limits at slow_cold"],
-        ["VIN", "input, swing", "", "", "200 mV peak", f"at f0, code 4; {thd_text}; larger swings are not simulated"],
-        ["VIN", "source impedance", "", "1 kOhm", "1 kOhm", "every bench drives VIN through 1 kOhm"],
-        ["VCM", "output", "", vcm_range, "", "over the three corners"],
-        ["VCM", "load", "", "", "5 pF", "no DC load; the vcm bench loads it with 5 pF"],
-        ["VOUT", "output", "", "VCM + offset", "", "offset per code below"],
-        ["VOUT", "load capacitance", "", "2 pF", "2 pF", "every bench loads VOUT with 2 pF"],
-        ["VOUT", "load resistance", "", "", "", "no DC load; a resistive load is not simulated"],
-        ["K0 to K2", "static CMOS input", "0 V (low)", "", "VDD (high)", "K0 is the least significant bit; driven "
-         "rail to rail through 1 kOhm in every bench, switching threshold not simulated"],
-        ["T0 to T4", "static CMOS input", "0 V (low)", "", "VDD (high)", "T0 is the least significant bit; shared by "
-         "both banks, code 0 gives the highest f0; switching threshold not simulated"],
+        ["IREF", "reference current into the macro", "", "10 uA", "", "tolerance not simulated"],
+        ["VIN", "input, DC level", "VCM - 50 mV", "VCM", "VCM + 50 mV", "THD run at both ends at slow_cold"],
+        ["VIN", "input, swing at f0", "", "", "200 mV peak", f"{thd_text}, larger swings not simulated"],
+        ["VIN", "source impedance", "", "1 kOhm", "1 kOhm", "the gain counts from the source"],
+        ["VCM", "output, DC level", "", vcm_range, "", "over the three corners"],
+        ["VCM", "load capacitance", "", "", "5 pF", "no DC load"],
+        ["VOUT", "output, DC level", "", "VCM + offset", "", "offset per code below"],
+        ["VOUT", "load capacitance", "", "2 pF", "2 pF", "every bench loads 2 pF"],
+        ["VOUT", "load resistance", "", "", "", "no DC load, a resistive load is not simulated"],
+        ["K0 to K2", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
+        ["T0 to T4", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
     ]
-    return table(["pin", "use", "min", "typ", "max", "condition"], lines)
+    notes = ("K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks, and trim code 0 "
+             "gives the smallest capacitance and the highest f0. Every bench drives VIN through 1 kOhm, feeds exactly "
+             "10 uA into IREF and drives K and TRIM from 0 V or VDD through 1 kOhm with 2 ns edges.\n\n")
+    return notes + table(["pin", "use", "min", "typ", "max", "note"], lines)
 
 
 # DOCUMENT
@@ -525,10 +551,15 @@ def write(run, out, name):
     pins = pin_order()
     plotted = response_plot(run, out)
     stepped = codestep_plot(run, out)
+
+    # A plot that this run cannot draw must not survive from an earlier one
+    for drawn, png in ((plotted, RESPONSE_PNG), (stepped, CODESTEP_PNG)):
+        if not drawn:
+            (out / png).unlink(missing_ok=True)
     instance = INSTANCE.read_text()
 
     sections = [
-        f".. Written by alktrim/datasheet.py from {folder}; change the generator, not this file.\n",
+        f".. Written by alktrim/datasheet.py from {folder}. Change the generator, not this file.\n",
         "alktrimbandpass\n===============\n",
         "alktrimbandpass is a second-order band-pass filter macro for IHP SG13G2 at 3.3 V. Its centre frequency "
         "is 0.97 MHz times the square root of a 3-bit code K from 1 to 7, with Q = sqrt(K) and unity gain at f0. "
@@ -538,9 +569,9 @@ def write(run, out, name):
         "lines decoded by transistor-level inverters, and the macro holds no clocked logic.\n",
         f"Every figure below comes from {name}, read from ``{folder}`` and written here by "
         f"``python3 -m alktrim.datasheet {folder}`` after ``signoff run signoff/alktrimbandpass.toml``. "
-        "Each figure comes from simulation of transistors in ngspice, with the two mirror arrays extracted "
-        f"from their layouts, unless it is marked model. A figure marked \"{NOT_RUN}\" was not produced by this "
-        "run.\n",
+        "The figures come from ngspice runs of the transistor netlists, with the two mirror arrays extracted "
+        "from their layouts wherever a bench holds them, and the results table gives each row's source. "
+        f"A figure marked \"{NOT_RUN}\" was not produced by this run.\n",
         "Block diagram\n-------------\n",
         "::\n\n" + "\n".join("   " + line for line in DIAGRAM.splitlines()) + "\n",
         "With R' = R + rX, f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi and Q = sqrt(K C1 R1' / (C2 R2')).\n",
@@ -565,17 +596,18 @@ def write(run, out, name):
          "Gain from the VIN source to VOUT at codes 1 to 7, trim code 16, extracted arrays.\n") if plotted
         else f"The response plots are {NOT_RUN}.\n",
         "Trim\n----\n",
-        "The trim is made once per die at code 4, 3.3 V and 27 C. One measurement applies a 1.94 MHz tone of "
-        "50 mV peak through the 1 kOhm source, waits 4 cycles, and takes the phase of VOUT against VIN by a DFT "
-        "over the next 4 whole cycles. A positive phase means that f0 still lies above the tone. The search "
-        "runs as follows:\n",
+        f"The trim is made once per die at code {trim.TRIM_CODE_K}, {trim.TRIM_VDD:g} V and {trim.TRIM_TEMP:g} C. "
+        f"One measurement applies a {trim.TONE / 1e6:g} MHz tone of {1e3 * trim.TONE_PEAK:g} mV peak through the "
+        f"1 kOhm source, waits {trim.SETTLE_CYCLES} cycles, and takes the phase of VOUT against VIN by a DFT over "
+        f"the next {trim.MEASURE_CYCLES} whole cycles. A positive phase means that f0 still lies above the tone. "
+        "The search runs as follows:\n",
         "- Start from trim code 0.\n"
-        "- For bit 4 down to bit 0, set the bit, measure, and keep the bit if the phase is positive. That makes "
-        "five measurements.\n"
+        f"- For bit {search.BITS - 1} down to bit 0, set the bit, measure, and keep the bit if the phase is "
+        f"positive. That makes {search.BITS} measurements.\n"
         "- Estimate the zero-phase code from the last reading and the slope between the two readings nearest "
-        "zero (a phase that rises with the code means a reversed bus or sign, and the trim stops).\n"
+        "zero. A phase that rises with the code means a reversed bus or sign, and the trim stops.\n"
         "- Round up by one code if the estimate lies half a code or more above the code found, and clamp to 0 "
-        "and 31. An estimate beyond -0.5 or 31.5 is reported as out of range.\n",
+        f"and {search.TOP_CODE}. An estimate beyond -0.5 or {search.TOP_CODE + 0.5:g} is reported as out of range.\n",
         "One code moves f0 by about 1.3 % to 2 %. The routine is ``alktrim/trim.py`` with the search in "
         "``alktrim/search.py``, and ``make trim`` runs it at tt.\n",
         trim_section(run),
@@ -588,8 +620,8 @@ def write(run, out, name):
         "Output DC offset\n----------------\n",
         offsets_section(run),
         "Supply current\n--------------\n",
-        "Average supply current at 3.3 V with VIN at DC, extracted arrays. An unselected DAC bit is steered to "
-        "the opposite rail, so the current falls as the code rises. The specification bounds code 7 only; code 0 "
+        "Average supply current with VIN at DC at the corner's own supply, extracted arrays. An unselected DAC bit is steered to "
+        "the opposite rail, so the current falls as the code rises. The specification bounds code 7 only, and code 0 "
         "lies outside the code range.\n",
         idd_section(run),
         "Code changes, start-up and recovery\n-----------------------------------\n",
@@ -598,21 +630,20 @@ def write(run, out, name):
         "until a valid code returns.\n",
         transient_section(run),
         (f".. image:: {CODESTEP_PNG}\n   :alt: VOUT after the code edges\n\n"
-         "VOUT against its final value after each edge; the grey band is 10 mV either side.\n") if stepped
+         "VOUT against its final value after each edge, with 10 mV either side shaded.\n") if stepped
         else f"The code change plot is {NOT_RUN}.\n",
         "Layout of the mirror arrays\n---------------------------\n",
-        "Each array holds 16 active mirror units and a reference of 2 units in a 6 x 6 common-centroid grid with "
-        "a ring of dummies and substrate ties. ``make layout`` draws both arrays, and "
-        "``signoff run signoff/dac_arrays.toml`` checks them (DRC, LVS and the ratio row), which this run does "
-        "not include.\n",
+        "Each array holds 16 active mirror units (the reference and bit 0 of 2 units, bit 1 of 4 and bit 2 of 8) "
+        "in a 6 x 6 common-centroid grid with a ring of dummies and substrate ties. ``make layout`` draws both "
+        "arrays.\n",
+        arrays_section(run),
         ".. image:: dac_parray.png\n   :alt: dac_parray\n   :width: 45 %\n\n"
         ".. image:: dac_narray.png\n   :alt: dac_narray\n   :width: 45 %\n",
         "Not simulated\n-------------\n",
-        "- A tolerance on IREF; every bench feeds 10 uA.\n"
+        "- A tolerance on IREF, because every bench feeds 10 uA.\n"
         "- A resistive load on VOUT, or more than 2 pF.\n"
         "- The switching thresholds and input capacitance of K0 to K2 and T0 to T4.\n"
-        "- Input swings above 200 mV peak, and a VIN source impedance other than 1 kOhm.\n"
-        "- Supply current at codes other than 7 outside the corners that the idd bench ran in this run.\n",
+        "- Input swings above 200 mV peak, and a VIN source impedance other than 1 kOhm.\n",
     ]
     (out / "datasheet.rst").write_text("\n".join(sections))
 

@@ -175,6 +175,14 @@ def test_missing_benches_read_not_in_this_run(written):
     assert "the case run" in text
 
 
+def test_plot_of_an_earlier_run_is_removed(run_folder, tmp_path):
+    out = tmp_path / "doc"
+    out.mkdir()
+    (out / datasheet.CODESTEP_PNG).write_bytes(b"earlier")
+    datasheet.main([str(run_folder), "--out", str(out)])
+    assert not (out / datasheet.CODESTEP_PNG).exists()
+
+
 def test_missing_response_fails(run_folder, tmp_path):
     (run_folder / "bandpass" / "tt" / "response4.raw").unlink()
     with pytest.raises(SystemExit):
