@@ -44,6 +44,36 @@ f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi, Q = sqrt(K) and the gain at f0 is 1.
 | K[2:0] | static 3.3 V CMOS, K = code, 1 to 7 |
 | TRIM[4:0] | static 3.3 V CMOS, shared by both banks, 0 gives the highest f0 |
 
+## Integration
+
+The subcircuit is `alktrimbandpass`, with its pins in this order:
+
+```
+VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4
+```
+
+`alktrimbandpass.inc`, at the top of the project, includes every block netlist by a path relative to
+itself, so a deck in any folder includes it by its own path after the kit's models:
+
+```
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include /path/to/alktrimbandpass/alktrimbandpass.inc
+xfilter vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
+```
+
+ngspice tries a relative path in the working directory before the including file's folder, so a
+folder `spice/` holding files of the same names beside the simulation would be read instead. The
+kit's `.spiceinit` supplies the OSDI devices and the model search path. doc/instance.sp is a whole
+deck at code 4 and trim code 15, and tests/test_include.py runs it from a temporary folder.
+doc/datasheet.rst gives the pin limits, the code-to-f0 table, the trim procedure, the supply
+current per code, the glitch after a code change and the results of one signoff run.
+
+The macro has no clocked logic. K and TRIM are static lines decoded by transistor-level inverters,
+so no logic bench, flow or logic fault is expected.
+
 ## Results
 
 All figures come from one `signoff run signoff/alktrimbandpass.toml`, the one that `.ci/run` made
@@ -119,12 +149,13 @@ and its fault (the TRIM bus reversed on the C2 bank), the stretch row on K, and 
 ## Commands
 
 The project needs ngspice, KLayout (the kit's PCells draw the array units), the IHP SG13G2 kit under
-`$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages (numpy, pytest, gdstk) are
-installed into `build/venv` by the Makefile.
+`$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages (numpy, pytest, gdstk, matplotlib)
+are installed into `build/venv` by the Makefile.
 Two commands on a fresh machine:
 
 ```
-make trim    # production trim at tt, then f0, Q and gain at all seven codes
+make         # lists the targets and how long each takes
+make trim    # production trim at tt, then f0, Q and gain at all seven codes, held to the locked rows
 make test    # the measurement tests (pytest), then signoff run on every configuration in signoff/
 ```
 
@@ -134,7 +165,8 @@ extracted netlists. `make trim` runs on the schematic netlists of every block, t
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, and
 the list is printed by CI. While designing, `make sim BENCH=bandpass CORNER=tt` runs one bench at one
 corner, `make sizing` writes doc/sizing.rst, and `make crossings` runs the crossings once, outside
-CI.
+CI. `make datasheet RUN=build/signoff/alktrimbandpass/spec` writes doc/datasheet.rst and its plots
+from that run.
 
 ## Files
 
@@ -142,9 +174,10 @@ CI.
 |---|---|
 | spice/ | one block a file: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, trim_bank (typed out by trim_bank.py), and the top cell alktrimbandpass |
 | layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/dac_parray.gds and build/gds/dac_narray.gds), and png.py, which makes the pictures in doc/ |
-| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, and arrays for the drawn arrays alone |
-| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py), the gm/ID sizing report |
+| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, and arrays for the drawn arrays alone |
+| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
+| alktrimbandpass.inc | the include file for integration |
 | signoff/ | the configurations of the filter and of the drawn arrays, the locked limits, and the pending list |
-| doc/ | design_review.rst, failures.rst, sizing.rst, crossings.rst, and pictures of the two arrays |
+| doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, design_review.rst, failures.rst, sizing.rst, crossings.rst, and pictures of the two arrays |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and not by CI |
 | tests/ | tests of the measurements and the trim search, and the planted faults (faults/) |
