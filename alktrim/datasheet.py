@@ -147,14 +147,12 @@ def spread(values):
 
 
 def worst(row, entries):
-    """The (where, value) that comes nearest to failing the row: the highest under a max, the lowest over a min."""
+    """The (where, value) that comes nearest to failing the row: the lowest over a min, else the highest."""
     if not entries:
         return None
-    if "max" in row:
-        return max(entries, key=lambda entry: entry[1])
-    if "min" in row:
+    if "min" in row and "max" not in row:
         return min(entries, key=lambda entry: entry[1])
-    raise DatasheetError(f"row {row['name']} has no limit")
+    return max(entries, key=lambda entry: entry[1])
 
 
 def spec_rows(config=CONFIG, limits=LIMITS):
@@ -196,6 +194,8 @@ def table(header, rows):
 
 
 def limit_text(row):
+    if "min" not in row and "max" not in row:
+        return "none"
     unit = row.get("unit", "")
     parts = [f"at least {row['min']:g} {unit}" if "min" in row else "", f"at most {row['max']:g} {unit}" if "max" in row else ""]
     return " and ".join(part for part in parts if part)
@@ -222,7 +222,7 @@ def results_section(run):
             lines.append([row["name"], kind, row["about"], limit_text(row), NOT_RUN, "", run.source(bench), NOT_RUN])
             continue
         where, value = found
-        status = "met" if judge.verdict(row, value) == "met" else "missed"
+        status = judge.verdict(row, value) if "min" in row or "max" in row else "printed only"
         lines.append([row["name"], kind, row["about"], limit_text(row), f"{value:.4g} {row.get('unit', '')}", where,
                       run.source(bench), status])
     text = ("Each row holds its worst value over the corners, the supply and temperature points and the mismatch "

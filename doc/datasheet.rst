@@ -249,6 +249,8 @@ Each row holds its worst value over the corners, the supply and temperature poin
 +--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
 | trim_yield               | stretch       | model-predicted share of dies within 2% of 0.97 MHz sqrt(code) after the trim                                                | at least 99 %    | not in this run |                                     | model            | not in this run |
 +--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
+| code_change_settle       | stretch       | time after a code 3 to 4 or 4 to 3 edge until VOUT stays within 10 mV of its final value, worse edge, printed only           | none             | not in this run |                                     | not in this run  | not in this run |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
 | q_tracking               | project       | \|Q(code) / sqrt(code) - 1\|, worst of codes 1 to 7, trim 16, transistors                                                    | at most 10 %     | 6.93 %          | slow_cold                           | extracted arrays | met             |
 +--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
 | inband_gain              | project       | \|gain at f0 - 1\| from the VIN source to VOUT, worst of codes 1 to 7, trim 16, transistors                                  | at most 10 %     | 6.79 %          | slow_cold                           | extracted arrays | met             |

@@ -80,7 +80,7 @@ def test_unknown_point_folders_fail(name):
 def test_values_are_read():
     values = datasheet.read_values(CASE / "values.csv")
     assert values[0] == ("supply_current", "tt", 1.39)
-    assert len(values) == 6
+    assert len(values) == 8
 
 
 @pytest.mark.parametrize("text", ["row,where,value\nthd,tt,-60\n", "row,where,value,unit,netlist\nthd,tt,low,dBc,schematic\n",
@@ -107,6 +107,11 @@ def test_worst_under_a_max_is_the_highest(entries):
 @pytest.mark.parametrize("entries", [[("a", 40.0), ("b", 35.0)], [("b", 35.0), ("a", 40.0)]])
 def test_worst_over_a_min_is_the_lowest(entries):
     assert datasheet.worst({"name": "row", "min": 34}, entries) == ("b", 35.0)
+
+
+@pytest.mark.parametrize("entries", [[("a", 0.4), ("b", 0.5)], [("b", 0.5), ("a", 0.4)]])
+def test_worst_without_a_limit_is_the_highest(entries):
+    assert datasheet.worst({"name": "row", "stretch": True}, entries) == ("b", 0.5)
 
 
 def test_worst_of_nothing_is_none():
@@ -138,6 +143,9 @@ def test_results_take_the_worst_and_judge_it(written):
     assert cells(text, "ripple_rejection")[4:8] == ["33.5 dB", "fast_hot", datasheet.NOT_RUN, "missed"]
     assert cells(text, "model_f0")[4:8] == [datasheet.NOT_RUN, "", "model", datasheet.NOT_RUN]
     assert cells(text, "vcm_stability")[6] == "schematic"
+    assert cells(text, "code_change_settle")[1] == "stretch"
+    assert cells(text, "code_change_settle")[3:6] == ["none", "0.537 us", "slow_cold"]
+    assert cells(text, "code_change_settle")[7] == "printed only"
 
 
 def test_supply_current_per_code(written):
