@@ -24,7 +24,7 @@ CODES = range(1, 8)
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LOGS = ("run.log", "post.log", "command.log")
 HEADER = ["row", "where", "value", "unit", "netlist"]
-CONDITION = re.compile(r"_(temp|vdd|vin_dc|sample)_(-?[0-9]+(?:\.[0-9]+)?)")
+VALUE = re.compile(r"^-?[0-9]")
 F0_UNIT_MHZ = 0.97
 RESPONSE_PNG = "datasheet_response.png"
 CODESTEP_PNG = "datasheet_codestep.png"
@@ -47,18 +47,33 @@ class Point:
 
 
 def parse_point(name, corners):
-    """Corner, conditions and sample of a point folder such as slow_cold_temp_105_vdd_3.0_sample_2."""
+    """Corner, conditions, sample and label of a point folder such as slow_cold_temp_105_vdd_3.0_sample_2."""
     corner = max((corner for corner in corners if name == corner or name.startswith(corner + "_")), key=len, default=None)
     if corner is None:
         raise DatasheetError(f"point folder {name} names no corner of {', '.join(corners)}")
-    rest = name[len(corner):]
-    found = CONDITION.findall(rest)
-    if "".join(f"_{key}_{value}" for key, value in found) != rest:
-        raise DatasheetError(f"point folder {name} holds conditions that are not understood")
-    conditions = {key: float(value) for key, value in found if key != "sample"}
-    samples = [int(value) for key, value in found if key == "sample"]
-    words = [corner] + [f"{key}={value}" if key != "sample" else f"sample {value}" for key, value in found]
-    return corner, conditions, samples[0] if samples else 0, " ".join(words)
+    conditions, sample, words, key = {}, 0, [corner], []
+    for token in name[len(corner) + 1:].split("_") if name != corner else []:
+        if not VALUE.match(token):
+            key.append(token)
+            continue
+        if not key:
+            raise DatasheetError(f"point folder {name} holds a value without a name")
+        label = "_".join(key)
+        if label == "sample":
+            if not token.isdigit():
+                raise DatasheetError(f"point folder {name} holds a sample that is no number")
+            sample = int(token)
+            words.append(f"sample {sample}")
+        else:
+            try:
+                conditions[label] = float(token)
+            except ValueError:
+                conditions[label] = token
+            words.append(f"{label}={token}")
+        key = []
+    if key:
+        raise DatasheetError(f"point folder {name} ends in a name without a value")
+    return corner, conditions, sample, " ".join(words)
 
 
 def read_values(path):

@@ -66,12 +66,13 @@ def cells(text, first):
     ("slow_cold_sample_12", ("slow_cold", {}, 12, "slow_cold sample 12")),
     ("fast_hot_temp_-40_vdd_3.6_sample_3", ("fast_hot", {"temp": -40.0, "vdd": 3.6}, 3, "fast_hot temp=-40 vdd=3.6 sample 3")),
     ("slow_cold_vin_dc_-0.05", ("slow_cold", {"vin_dc": -0.05}, 0, "slow_cold vin_dc=-0.05")),
+    ("tt_cload_2p", ("tt", {"cload": "2p"}, 0, "tt cload=2p")),
 ])
 def test_point_folders_are_parsed(name, expected):
     assert datasheet.parse_point(name, CORNERS) == expected
 
 
-@pytest.mark.parametrize("name", ["ss_hot", "tt_temp", "tt_cload_2p", "slow_cold_sample_x"])
+@pytest.mark.parametrize("name", ["ss_hot", "tt_temp", "tt_3.0", "slow_cold_sample_x", "fast_hot_sample_1.5"])
 def test_unknown_point_folders_fail(name):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.parse_point(name, CORNERS)
