@@ -14,7 +14,7 @@ Rsource mid vin 1k
 Cload vout 0 2p
 
 * CODE 3, THEN 4 AT UP, THEN 3 AT DOWN, 2 NS EDGES
-* Every K line toggles at both edges, the largest disturbance a one-step change can make.
+* Every K line toggles at both edges, the major carry of the 3-bit code.
 Vk0 k0s 0 pwl(0 {vdd} {up} {vdd} {up+2n} 0 {down} 0 {down+2n} {vdd})
 Rk0 k0s k0 1k
 Vk1 k1s 0 pwl(0 {vdd} {up} {vdd} {up+2n} 0 {down} 0 {down+2n} {vdd})
