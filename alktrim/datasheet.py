@@ -520,7 +520,8 @@ def arrays_section(run):
 def pins_section(run):
     vcm_offsets = [run.figure("vcm", "vcm_offset_mv", corner) for corner in CORNERS]
     vcm_offsets = [value for value in vcm_offsets if value is not None]
-    vcm_range = f"VDD/2 {min(vcm_offsets):+.1f} mV to {max(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
+    low = f"VDD/2 {min(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
+    high = f"VDD/2 {max(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
     thd = [value for row, _, value in run.values if row in ("thd", "thd_vin_limits", "thd_vin_limits_mismatch")]
     thd_text = f"THD at most {max(thd):.1f} dBc" if thd else f"THD {NOT_RUN}"
     lines = [
@@ -530,7 +531,7 @@ def pins_section(run):
         ["VIN", "input, DC level", "VCM - 50 mV", "VCM", "VCM + 50 mV", "THD run at both ends at slow_cold"],
         ["VIN", "input, swing at f0", "", "", "200 mV peak", f"{thd_text}, larger swings not simulated"],
         ["VIN", "source impedance", "", "1 kOhm", "1 kOhm", "the gain counts from the source"],
-        ["VCM", "output, DC level", "", vcm_range, "", "over the three corners"],
+        ["VCM", "output, DC level", low, "VDD/2", high, "over the three corners"],
         ["VCM", "load capacitance", "", "", "5 pF", "no DC load"],
         ["VOUT", "output, DC level", "", "VCM + offset", "", "offset per code below"],
         ["VOUT", "load capacitance", "", "2 pF", "2 pF", "every bench loads 2 pF"],

@@ -29,35 +29,35 @@ Pins
 
 K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks, and trim code 0 gives the smallest capacitance and the highest f0. Every bench drives VIN through 1 kOhm, feeds exactly 10 uA into IREF and drives K and TRIM from 0 V or VDD through 1 kOhm with 2 ns edges.
 
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| pin      | use                              | min         | typ                      | max         | note                                               |
-+==========+==================================+=============+==========================+=============+====================================================+
-| VDD      | supply                           | 3.0 V       | 3.3 V                    | 3.6 V       | range of the corners                               |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VSS      | ground                           |             | 0 V                      |             |                                                    |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| IREF     | reference current into the macro |             | 10 uA                    |             | tolerance not simulated                            |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VIN      | input, DC level                  | VCM - 50 mV | VCM                      | VCM + 50 mV | THD run at both ends at slow_cold                  |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VIN      | input, swing at f0               |             |                          | 200 mV peak | THD at most -62.2 dBc, larger swings not simulated |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VIN      | source impedance                 |             | 1 kOhm                   | 1 kOhm      | the gain counts from the source                    |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VCM      | output, DC level                 |             | VDD/2 -1.5 mV to +0.3 mV |             | over the three corners                             |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VCM      | load capacitance                 |             |                          | 5 pF        | no DC load                                         |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VOUT     | output, DC level                 |             | VCM + offset             |             | offset per code below                              |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VOUT     | load capacitance                 |             | 2 pF                     | 2 pF        | every bench loads 2 pF                             |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| VOUT     | load resistance                  |             |                          |             | no DC load, a resistive load is not simulated      |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| K0 to K2 | static CMOS input                | 0 V (low)   |                          | VDD (high)  | threshold not simulated                            |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
-| T0 to T4 | static CMOS input                | 0 V (low)   |                          | VDD (high)  | threshold not simulated                            |
-+----------+----------------------------------+-------------+--------------------------+-------------+----------------------------------------------------+
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| pin      | use                              | min           | typ          | max           | note                                               |
++==========+==================================+===============+==============+===============+====================================================+
+| VDD      | supply                           | 3.0 V         | 3.3 V        | 3.6 V         | range of the corners                               |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VSS      | ground                           |               | 0 V          |               |                                                    |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| IREF     | reference current into the macro |               | 10 uA        |               | tolerance not simulated                            |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VIN      | input, DC level                  | VCM - 50 mV   | VCM          | VCM + 50 mV   | THD run at both ends at slow_cold                  |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VIN      | input, swing at f0               |               |              | 200 mV peak   | THD at most -62.2 dBc, larger swings not simulated |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VIN      | source impedance                 |               | 1 kOhm       | 1 kOhm        | the gain counts from the source                    |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VCM      | output, DC level                 | VDD/2 -1.5 mV | VDD/2        | VDD/2 +0.3 mV | over the three corners                             |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VCM      | load capacitance                 |               |              | 5 pF          | no DC load                                         |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VOUT     | output, DC level                 |               | VCM + offset |               | offset per code below                              |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VOUT     | load capacitance                 |               | 2 pF         | 2 pF          | every bench loads 2 pF                             |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| VOUT     | load resistance                  |               |              |               | no DC load, a resistive load is not simulated      |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| K0 to K2 | static CMOS input                | 0 V (low)     |              | VDD (high)    | threshold not simulated                            |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| T0 to T4 | static CMOS input                | 0 V (low)     |              | VDD (high)    | threshold not simulated                            |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 
 Integration
 -----------
