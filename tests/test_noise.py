@@ -1,0 +1,213 @@
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from alktrim import noise, rawfile, spice
+
+CASES = pathlib.Path(__file__).parent / "cases"
+BAND_WIDTH = noise.BAND[1] - noise.BAND[0]
+
+
+def sweep(start=1e5, stop=21e6, per_decade=100):
+    return start * 10 ** (np.arange(int(np.log10(stop / start) * per_decade) + 1) / per_decade)
+
+
+def bandpass(frequency, f0, q, gain):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * f0
+    return gain * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
+def write_complex(path, names, columns, plotname="AC Analysis"):
+    """A complex binary raw file as ngspice writes an AC run."""
+    lines = ["Title: test", "Date: none", f"Plotname: {plotname}", "Flags: complex",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    body = np.empty((len(columns[0]), 2 * len(names)))
+    for index, column in enumerate(columns):
+        body[:, 2 * index], body[:, 2 * index + 1] = np.real(column), np.imag(column)
+    path.write_bytes(("\n".join(lines) + "\n").encode("ascii") + body.astype("<f8").tobytes())
+
+
+# SPECTRUM ARITHMETIC
+
+@pytest.mark.parametrize("density", [10e-9, 20e-9, 352e-9])
+def test_flat_density_integrates_to_density_times_root_bandwidth(density):
+    frequency = sweep()
+    total = noise.integrated(frequency, np.full(frequency.size, density))
+    assert total == pytest.approx(density * np.sqrt(BAND_WIDTH), rel=1e-9)
+
+
+def test_one_over_f_power_integrates_to_the_log_of_the_band():
+    frequency = sweep()
+    corner_power = 1e-14  # V^2, so the power density is 1e-14 / f
+    total = noise.integrated(frequency, np.sqrt(corner_power / frequency))
+    assert total == pytest.approx(np.sqrt(corner_power * np.log(noise.BAND[1] / noise.BAND[0])), rel=1e-9)
+
+
+def test_white_plus_one_over_f_on_a_coarse_grid():
+    frequency = sweep(stop=30e6, per_decade=10)
+    white, corner = 40e-9, 3e5
+    density = white * np.sqrt(1 + corner / frequency)
+    expected = white * np.sqrt(BAND_WIDTH + corner * np.log(noise.BAND[1] / noise.BAND[0]))
+    assert noise.integrated(frequency, density) == pytest.approx(expected, rel=2e-3)
+
+
+def test_twice_the_density_gives_twice_the_total():
+    frequency = sweep()
+    single = noise.integrated(frequency, np.full(frequency.size, 50e-9))
+    double = noise.integrated(frequency, np.full(frequency.size, 100e-9))
+    assert double / single == pytest.approx(2.0, rel=1e-9)
+    assert single == pytest.approx(50e-9 * np.sqrt(BAND_WIDTH), rel=1e-9)
+
+
+def test_half_the_band_is_not_the_band():
+    frequency = sweep()
+    density = np.full(frequency.size, 50e-9)
+    half = noise.integrated(frequency, density, 1e5, 10.05e6)
+    assert half == pytest.approx(50e-9 * np.sqrt(9.95e6), rel=1e-9)
+    assert half < 0.75 * noise.integrated(frequency, density)
+
+
+def test_a_sweep_short_of_the_band_fails():
+    frequency = sweep(stop=19e6)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated(frequency, np.full(frequency.size, 1e-8))
+
+
+def test_spot_between_points_follows_a_power_law():
+    frequency = sweep()
+    density = 1e-6 / np.sqrt(frequency)
+    assert noise.spot(frequency, density, 1.9111e6) == pytest.approx(1e-6 / np.sqrt(1.9111e6), rel=1e-9)
+
+
+def test_spot_outside_the_sweep_fails():
+    frequency = sweep()
+    with pytest.raises(noise.NoiseError):
+        noise.spot(frequency, np.full(frequency.size, 1e-8), 30e6)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-9, np.nan])
+def test_zero_negative_or_nan_density_fails(bad):
+    frequency = sweep()
+    density = np.full(frequency.size, 1e-8)
+    density[40] = bad
+    with pytest.raises(noise.NoiseError):
+        noise.integrated(frequency, density)
+
+
+def test_falling_frequencies_fail():
+    frequency = sweep()[::-1]
+    with pytest.raises(noise.NoiseError):
+        noise.integrated(frequency, np.full(frequency.size, 1e-8))
+
+
+def test_thermal_density_of_20_kohm():
+    assert noise.thermal_density(20e3, 27) == pytest.approx(18.20e-9, rel=1e-3)
+
+
+# BENCH POST
+
+MACRO = {"f0": 1.9e6, "q": 2.0, "gain": 0.5, "density": 300e-9}
+IDEAL = {"f0": 2.15e6, "q": 2.0, "gain": 1.0, "density": 40e-9}
+
+
+def write_noise(folder, stem, density, total_scale=1.0):
+    frequency = sweep()
+    values = np.full(frequency.size, density) if np.isscalar(density) else density
+    rawfile.write(folder / f"{stem}.raw", ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                  [frequency, values, values], plotname="Noise Spectral Density Curves")
+    total = total_scale * noise.integrated(frequency, values, frequency[0], frequency[-1])
+    rawfile.write(folder / f"{stem}_total.raw", ["v(onoise_total)", "v(inoise_total)"], [[total], [total]],
+                  plotname="Integrated Noise")
+
+
+def bench_folder(folder, macro=MACRO, ideal=IDEAL, total_scale=1.0):
+    names = ["v(xdut.v1)", "v(xdut.v2)", "v(vout)", "v(vcm)"]
+    rawfile.write(folder / "op.raw", names, [[1.647], [1.652], [1.652], [1.649]], plotname="Operating Point")
+    frequency = np.logspace(np.log10(2e5), np.log10(1e7), 681)
+    mid = np.full(frequency.size, 1.0 + 0j)
+    sig = mid + 1.0
+    write_complex(folder / "response.raw", ["frequency", "v(vout)", "v(sig)", "v(mid)", "v(v2i)", "v(sigi)", "v(vcmi)"],
+                  [frequency, bandpass(frequency, macro["f0"], macro["q"], macro["gain"]), sig, mid,
+                   bandpass(frequency, ideal["f0"], ideal["q"], ideal["gain"]), sig, mid])
+    write_noise(folder, "noise", macro["density"], total_scale)
+    write_noise(folder, "ideal_noise", ideal["density"])
+    return folder
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+def test_post_of_a_known_filter(tmp_path, capsys):
+    noise.post(bench_folder(tmp_path))
+    figures = printed(capsys)
+    root_band = np.sqrt(BAND_WIDTH)
+    assert figures["noise_f0_mhz"] == pytest.approx(1.9, rel=1e-3)
+    assert figures["noise_gain_f0"] == pytest.approx(0.5, rel=2e-3)
+    assert figures["out_noise_f0_est_nv_rthz"] == pytest.approx(300, rel=1e-4)
+    assert figures["out_noise_band_est_uvrms"] == pytest.approx(300e-3 * root_band, rel=1e-4)
+    assert figures["in_noise_f0_est_nv_rthz"] == pytest.approx(600, rel=3e-3)
+    assert figures["in_noise_band_est_uvrms"] == pytest.approx(600e-3 * root_band, rel=3e-3)
+    assert figures["ideal_f0_mhz"] == pytest.approx(2.15, rel=1e-3)
+    assert figures["ideal_out_noise_f0_est_nv_rthz"] == pytest.approx(40, rel=1e-4)
+    assert figures["ideal_out_noise_band_est_uvrms"] == pytest.approx(40e-3 * root_band, rel=1e-4)
+    assert figures["noise_over_ideal_f0_db"] == pytest.approx(20 * np.log10(300 / 40), abs=0.01)
+
+
+def test_spot_is_taken_at_the_measured_f0(tmp_path, capsys):
+    folder = bench_folder(tmp_path)
+    frequency = sweep()
+    write_noise(folder, "noise", 1e-6 * np.sqrt(1.9e6 / frequency))
+    noise.post(folder)
+    figures = printed(capsys)
+    assert figures["out_noise_f0_est_nv_rthz"] == pytest.approx(1000, rel=2e-3)
+
+
+def test_post_fails_when_ngspice_total_disagrees(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.post(bench_folder(tmp_path, total_scale=2.0))
+
+
+def test_post_fails_on_the_false_operating_point(tmp_path):
+    folder = bench_folder(tmp_path)
+    rawfile.write(folder / "op.raw", ["v(xdut.v1)", "v(xdut.v2)", "v(vout)", "v(vcm)"],
+                  [[1.017], [1.004], [1.004], [1.649]], plotname="Operating Point")
+    with pytest.raises(spice.SimulationError):
+        noise.post(folder)
+
+
+@pytest.mark.parametrize("name", ["noise.raw", "noise_total.raw", "ideal_noise.raw", "response.raw", "op.raw"])
+def test_post_fails_on_a_missing_file(tmp_path, name):
+    folder = bench_folder(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(rawfile.RawFileError):
+        noise.post(folder)
+
+
+def test_post_fails_on_a_garbled_noise_file(tmp_path):
+    folder = bench_folder(tmp_path)
+    shutil.copy(CASES / "noise_garbled.raw", folder / "noise.raw")
+    with pytest.raises(rawfile.RawFileError):
+        noise.post(folder)
+
+
+def test_post_fails_on_a_truncated_noise_file(tmp_path):
+    folder = bench_folder(tmp_path)
+    data = (folder / "noise.raw").read_bytes()
+    (folder / "noise.raw").write_bytes(data[:-100])
+    with pytest.raises(rawfile.RawFileError):
+        noise.post(folder)
+
+
+def test_post_fails_without_an_onoise_spectrum(tmp_path):
+    folder = bench_folder(tmp_path)
+    frequency = sweep()
+    rawfile.write(folder / "noise.raw", ["frequency", "inoise_spectrum"], [frequency, np.full(frequency.size, 1e-8)],
+                  plotname="Noise Spectral Density Curves")
+    with pytest.raises(rawfile.RawFileError):
+        noise.post(folder)
