@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: trim test pytest signoff sim sizing layout crossings clean
+.PHONY: trim test pytest signoff sim sizing layout crossings noise-attribution clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -32,6 +32,10 @@ sim: $(PYTHON) layout
 # crossings of process, passives, supply and temperature
 crossings: $(PYTHON) layout
 	signoff sim crossings/crossings.toml kdac rx vcm idd startup bandpass trim psrr --out build/crossings
+
+# Outside CI: each part of the filter made noiseless in turn at tt, written to doc/noise_attribution.rst
+noise-attribution: $(PYTHON)
+	$(PYTHON) -m alktrim.noise attribution
 
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep
