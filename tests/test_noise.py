@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 
 import numpy as np
@@ -211,3 +212,81 @@ def test_post_fails_without_an_onoise_spectrum(tmp_path):
                   plotname="Noise Spectral Density Curves")
     with pytest.raises(rawfile.RawFileError):
         noise.post(folder)
+
+
+# ATTRIBUTION
+
+NETLIST = """.subckt part VDD VSS A B
+xr1 A B VSS rppd w=2u l=154.6u ; 20 kOhm
+XM1 A B VSS VSS sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink
+XC1 A VSS cap_cmim w=10u l=10u
+.ends part
+.subckt other VDD VSS A
+XM1 A A VSS VSS sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+.ends other
+"""
+VALUES = {("2u", "154.6u"): 20013.24}
+
+
+def test_share_of_a_part():
+    assert noise.share(5.0, 3.0) == pytest.approx(4.0)
+    assert noise.share(354.7, 295.2) == pytest.approx(np.sqrt(354.7 ** 2 - 295.2 ** 2))
+
+
+def test_share_is_none_when_the_rest_is_not_lower():
+    assert noise.share(3.0, 5.0) is None
+    assert noise.share(3.0, 3.0) is None
+
+
+def test_silence_makes_quiet_copies_of_kit_devices():
+    netlists = {"part": NETLIST}
+    noise.silence(netlists, "part", r"x\S*", VALUES, subckt="part")
+    lines = netlists["part"].split("\n")
+    assert lines[1].startswith("xr1 A B VSS rppd_quiet w=2u l=154.6u")
+    assert lines[2].startswith("XM1 A B VSS VSS sg13_hv_nmos_quiet w=10u")
+    assert lines[3] == "XC1 A VSS cap_cmim w=10u l=10u"
+    assert lines[6] == "XM1 A A VSS VSS sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u"
+
+
+def test_plain_resistor_of_the_same_value():
+    netlists = {"part": NETLIST}
+    noise.silence(netlists, "part", "xr1", VALUES, method="plain")
+    assert "Rxr1 A B 20013.24 noisy=0" in netlists["part"].split("\n")
+    assert "sg13_hv_nmos_quiet" not in netlists["part"]
+
+
+def test_channel_copy_keeps_the_rppd_quiet():
+    netlists = {"part": NETLIST}
+    noise.silence(netlists, "part", r"x\S*", VALUES, subckt="part", method="channel")
+    assert " rppd_quiet " in netlists["part"] and " sg13_hv_nmos_channel " in netlists["part"]
+
+
+def test_silence_of_no_part_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.silence({"part": NETLIST}, "part", "xr9", VALUES)
+
+
+def test_fork_moves_one_instance_to_a_copy():
+    netlists = {"other": NETLIST, "top": "xa VDD VSS n1 other\nxb VDD VSS n2 other\n"}
+    noise.fork(netlists, "other", "other_b", "top", "xb")
+    assert netlists["top"] == "xa VDD VSS n1 other\nxb VDD VSS n2 other_b\n"
+    assert ".subckt other_b VDD VSS A" in netlists["other"] and ".ends other_b" in netlists["other"]
+    noise.silence(netlists, "other", r"x\S*", VALUES, subckt="other_b")
+    assert netlists["other"].count("sg13_hv_nmos_quiet") == 1
+
+
+def test_fork_of_a_missing_instance_fails():
+    netlists = {"other": NETLIST, "top": "xa VDD VSS n1 other\n"}
+    with pytest.raises(noise.NoiseError):
+        noise.fork(netlists, "other", "other_b", "top", "xb")
+
+
+def test_quiet_library_turns_the_kit_noise_off(tmp_path):
+    noise.quiet_library(tmp_path)
+    library = (tmp_path / "quiet.lib").read_text()
+    assert "+sw_noise=0" in library and ".subckt rppd_quiet" in library
+    assert ".subckt sg13_hv_nmos_quiet" in library and ".subckt sg13_hv_pmos_channel" in library
+    quiet = (tmp_path / "quiet_moshv_parm.lib").read_text()
+    channel = (tmp_path / "channel_moshv_parm.lib").read_text()
+    assert re.search(r"\bfnto\s*=\s*0\.0\b", quiet) and re.search(r"\brgo\s*=\s*0\.0\b", quiet)
+    assert re.search(r"\bfnto\s*=\s*0\.0\b", channel) and not re.search(r"\brgo\s*=\s*0\.0\b", channel)
