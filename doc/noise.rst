@@ -159,13 +159,14 @@ resistor noiseless, 1.2 nV/rtHz of 354.7 nV/rtHz remains at f0, and the f0 of ev
 stays within 0.002 % of the whole filter's. The shares of the disjoint rows add up, as squares, to
 354.8 nV/rtHz at f0 and 447.0 uVrms in the band, against a total of 354.7 nV/rtHz and 447.0 uVrms.
 
-Turning an rppd into a plain resistor of the same value with noisy=0 does not work here. The plain resistor drops the rppd's capacitance to the substrate, which moves f0 by 0.08 %,
-and that moves the total more than the resistors' own noise does. Made noiseless that way, R1 and
-R2 together show no share at f0 at all, while the quiet copies give them 16.5 nV/rtHz and
-34.7 nV/rtHz, near the 17.4 nV/rtHz and 36.4 nV/rtHz that their thermal noise predicts. Both
-checks are printed with the table. The same rows also show that the poly resistors make noise in
-.noise. With every rppd quiet and only the channel noise of every MOS off, 51.3 nV/rtHz remains
-at f0, which is the noise of PSP's parasitic resistances.
+Turning an rppd into a plain resistor of the same value with noisy=0 does not work here. The plain
+resistor drops the rppd's capacitance to the substrate, which moves f0 by 0.08 %, and that moves the
+total more than the resistors' own noise does. Made noiseless that way, R1 and R2 together show no
+share at f0 at all, while the quiet copies give them 16.5 nV/rtHz and 34.7 nV/rtHz, near the 17.4
+nV/rtHz and 36.4 nV/rtHz that their thermal noise predicts. Both checks are printed with the table.
+The same rows also show that the poly resistors make noise in .noise. With every rppd quiet and only
+the channel noise of every MOS off, 51.3 nV/rtHz remains at f0, which is the noise of PSP's
+parasitic resistances.
 
 Main shares at tt, code 4, trim 16 (from ``make noise-attribution``, schematic):
 
