@@ -138,7 +138,7 @@ totals. The per-device entries that .noise prints are not used, because with the
 devices they can add up to several times the total. ``make noise-attribution`` runs this outside
 CI at tt, with every block (the mirror arrays too) from its schematic netlist, and writes the table
 to ``doc/noise_attribution.rst``. Each run of the filter takes about 8 s on one core. The whole
-target, 26 runs on two cores, took 92 s.
+target, 25 runs of the filter and one of the rppd values on two cores, took 108 s.
 
 The share of a part is sqrt(total^2 - rest^2). This is exact only if making the part noiseless
 leaves the transfer of every other source alone, so the copies change nothing but the noise:
