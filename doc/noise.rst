@@ -72,9 +72,9 @@ Results at the corners
 ----------------------
 
 Each column comes from ``signoff sim signoff/alktrimbandpass.toml noise --corner CORNER
---samples 0``. The mirror arrays are simulated from their extracted layouts (``make layout``
-first), the other blocks from their schematic netlists. There is no mismatch. One run took 15 s to
-17 s at tt, 14 s at slow_cold and 12 s at fast_hot on one core, the deck and the post together.
+--samples 0`` on commit c392b5e. The mirror arrays are simulated from their extracted layouts
+(``make layout`` first), the other blocks from their schematic netlists. There is no mismatch. One
+run, the deck and the post together, took 12 s to 17 s on one core at each corner.
 
 .. list-table::
    :header-rows: 1
