@@ -168,7 +168,7 @@ The same rows also show that the poly resistors make noise in .noise. With every
 the channel noise of every MOS off, 51.3 nV/rtHz remains at f0, which is the noise of PSP's
 parasitic resistances.
 
-Main shares at tt, code 4, trim 16 (from ``make noise-attribution``, schematic):
+Main shares at tt, code 4, trim 16 (from ``make noise-attribution`` on commit c392b5e, schematic):
 
 .. list-table::
    :header-rows: 1
