@@ -7,7 +7,7 @@ CORNER ?= tt
 RUN ?= build/signoff/alktrimbandpass/spec
 RUN_NAME ?=
 
-.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet clean
+.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution clean
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
@@ -48,6 +48,10 @@ sim: $(PYTHON) layout
 # crossings of process, passives, supply and temperature
 crossings: $(PYTHON) layout
 	signoff sim crossings/crossings.toml kdac rx vcm idd startup bandpass trim psrr --out build/crossings
+
+# Outside CI: each part of the filter made noiseless in turn at tt, written to doc/noise_attribution.rst
+noise-attribution: $(PYTHON)
+	$(PYTHON) -m alktrim.noise attribution
 
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep
