@@ -201,3 +201,14 @@ come from the project configuration's own rows.
      - Mismatch samples offset V2. THD at slow_cold with VIN's DC at VCM +- 50 mV and 5 samples:
        -60.3 dBc worst.
      - thd_vin_limits_mismatch row.
+   * - D9
+     - Output noise at tt, code 4, trim 15: 451 nV/rtHz at f0 and 569 uVrms from 0.1 MHz to
+       20 MHz, against 41 nV/rtHz and 50 uVrms for the same R and C with ideal conveyors. The
+       CCII's two 10 kOhm gate-lag resistors, added for compensation, made about 2 dB of it.
+     - medium
+     - Lag resistors cut to 5 kOhm with the capacitance raised to keep the lag. The noise bench
+       runs at every corner in CI and gives 352 nV/rtHz at f0 at tt (an estimate). Each lag
+       resistor is still the largest single device (141.6 and 136.4 nV/rtHz at f0), 31 % of the
+       output noise power together, below the DCCCII's mirror arrays as a group (214.8 nV/rtHz).
+       Halving them again moved Q at fast_hot out of its row (doc/failures.rst), so this stays.
+     - noise bench and its printed-only row; ``make noise-attribution`` (doc/noise.rst).

@@ -182,8 +182,15 @@ PMOS n-wells without a junction
   run of the whole filter, schematic) went from 451 nV/rtHz to 402 nV/rtHz at f0 with only this
   change. With the final netlist it is 353 nV/rtHz at f0 and 450 uVrms from 0.1 MHz to 20 MHz, and
   making the two lag resistors noiseless in a copy gives 294 nV/rtHz, so their share is about
-  195 nV/rtHz against 282 nV/rtHz before. The noise deck is a scratch run and is not in the
-  project yet.
+  195 nV/rtHz against 282 nV/rtHz before. That deck was a scratch run; bench/noise.sp now gives
+  the same figures at every corner (doc/noise.rst).
+- Attempt on the remaining share: 2.5 kOhm lag resistors (l = 9.6 um) with 995 fF and 953 fF
+  MIM to keep the product with the gate capacitance. At tt the output noise fell from 352 to
+  333 nV/rtHz at f0 and Q's error from 5.6 % to 4.9 % (`signoff sim signoff/alktrimbandpass.toml
+  noise --corner tt --samples 0`, and the same for bandpass, extracted arrays). At fast_hot Q's
+  error rose to 12.2 % and the gain's to 10.9 % against 10 % each, because the lag is now mostly
+  MIM, which is 0.9x there, while the MOS lead capacitor on X_B that cancels it follows the gate
+  oxide. The resistors stay at 5 kOhm.
 
 DC offsets of V1 and V2 under mismatch
 --------------------------------------
