@@ -154,10 +154,11 @@ are installed into `build/venv` by the Makefile.
 Two commands on a fresh machine:
 
 ```
-make         # lists the targets and how long each takes
 make trim    # production trim at tt, then f0, Q and gain at all seven codes, held to the locked rows
 make test    # the measurement tests (pytest), then signoff run on every configuration in signoff/
 ```
+
+`make` alone lists the targets and how long each takes.
 
 `make test` draws the arrays first (`make layout`), because both configurations simulate their
 extracted netlists. `make trim` runs on the schematic netlists of every block, the arrays included.
@@ -166,7 +167,8 @@ extracted netlists. `make trim` runs on the schematic netlists of every block, t
 the list is printed by CI. While designing, `make sim BENCH=bandpass CORNER=tt` runs one bench at one
 corner, `make sizing` writes doc/sizing.rst, and `make crossings` runs the crossings once, outside
 CI. `make datasheet RUN=build/signoff/alktrimbandpass/spec` writes doc/datasheet.rst and its plots
-from that run.
+from that run, and `make noise-attribution` makes each part of the filter noiseless in turn at tt
+(doc/noise_attribution.rst).
 
 ## Files
 
@@ -174,10 +176,10 @@ from that run.
 |---|---|
 | spice/ | one block a file: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, trim_bank (typed out by trim_bank.py), and the top cell alktrimbandpass |
 | layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/dac_parray.gds and build/gds/dac_narray.gds), and png.py, which makes the pictures in doc/ |
-| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, and arrays for the drawn arrays alone |
-| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
+| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, noise (with the same filter on ideal conveyors beside it), and arrays for the drawn arrays alone |
+| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the noise post-processing and attribution (noise.py), the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
 | alktrimbandpass.inc | the include file for integration |
 | signoff/ | the configurations of the filter and of the drawn arrays, the locked limits, and the pending list |
-| doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, design_review.rst, failures.rst, sizing.rst, crossings.rst, and pictures of the two arrays |
+| doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, noise.rst and noise_attribution.rst, design_review.rst, failures.rst, sizing.rst, crossings.rst, and pictures of the two arrays |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and not by CI |
 | tests/ | tests of the measurements and the trim search, and the planted faults (faults/) |
