@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: trim test pytest signoff sim sizing layout crossings clean
+.PHONY: trim test pytest signoff sim sizing layout crossings model-sweep clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -32,6 +32,12 @@ sim: $(PYTHON) layout
 # crossings of process, passives, supply and temperature
 crossings: $(PYTHON) layout
 	signoff sim crossings/crossings.toml kdac rx vcm idd startup bandpass trim psrr --out build/crossings
+
+# Outside CI: model f0 against temperature at every code, at each corner, on the schematic netlists
+model-sweep: $(PYTHON)
+	@for corner in tt slow_cold fast_hot; do \
+		$(PYTHON) -m alktrim.modelbench --corner $$corner --sweep build/model_sweep_$$corner.txt || exit 1; \
+	done
 
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep

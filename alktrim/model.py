@@ -1,0 +1,359 @@
+"""Small-signal model of the band-pass, built from terms fitted on block runs."""
+
+import dataclasses
+
+import numpy as np
+
+from . import response, search
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 1e3
+TRIM_TONE = 1.94e6
+TRIM_CODE_K = 4
+LIMIT_PCT = 2.0
+
+# NODES
+# VIN is Y of A behind the 1 kOhm source, XA and XB the X terminals, V1 and V2 the capacitor nodes
+VIN, XA, V1, V2, XB = range(5)
+NODES = 5
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Conveyor:
+    r_x: float          # ohm, X resistance
+    follow: float       # X voltage over Y voltage with no X current
+    gain: float         # Z current over X current at low frequency
+    delay: float        # s, mirror delay from the phase of the Z current at the trim tone
+    g_z: float          # S, Z output conductance
+    c_z: float          # F, Z capacitance
+    g_y: float          # S, Y input conductance
+    c_y: float          # F, Y input capacitance
+    c_x: float          # F, X node capacitance inside the block, copied to Z with the X current
+
+
+@dataclasses.dataclass
+class Dac:
+    k_bits: list        # K of each code bit alone
+    g_z_bits: list      # S, Z conductance that each selected bit adds to code 0
+    c_z_bits: list      # F, Z capacitance that each selected bit adds to code 0
+
+
+@dataclasses.dataclass
+class Bank:
+    c_fixed: float      # F, bank at trim code 0
+    c_bits: list        # F, added by each trim bit
+
+    def capacitance(self, trim):
+        trim = np.asarray(trim)
+        return self.c_fixed + sum(c * ((trim >> bit) & 1) for bit, c in enumerate(self.c_bits))
+
+
+@dataclasses.dataclass
+class Buffer:
+    gain: float         # VOUT over V2 at low frequency, 2 pF load
+    pole: float         # s, time constant of its output pole
+    g_y: float
+    c_y: float
+
+
+@dataclasses.dataclass
+class Parameters:
+    conveyor_a: Conveyor
+    conveyor_b: Conveyor  # gain unused, the code sets it through dac
+    dac: Dac
+    bank1: Bank
+    bank2: Bank
+    buffer: Buffer
+    r1: float
+    r2: float
+    c_r1: float         # F, half the distributed capacitance of R1, at each end
+    c_r2: float
+    c_v1: float         # F, xcv1
+    c_lead_a: float     # F, xcl1 from X_A to V2
+    c_lead_b: float     # F, xcl2 on X_B
+    c_wire_v1: float
+    c_wire_v2: float
+    c_wire_xa: float
+    c_wire_xb: float
+    temp: float = 27.0  # C
+
+
+# TERMS
+
+def r_prime(r, conveyor):
+    return r + conveyor.r_x
+
+
+def k_of_code(dac, code):
+    code = np.asarray(code)
+    return sum(k * ((code >> bit) & 1) for bit, k in enumerate(dac.k_bits))
+
+
+def z_admittance_b(parameters, code, s):
+    code = np.asarray(code)
+    b, dac = parameters.conveyor_b, parameters.dac
+    conductance = b.g_z + sum(g * ((code >> bit) & 1) for bit, g in enumerate(dac.g_z_bits))
+    capacitance = b.c_z + sum(c * ((code >> bit) & 1) for bit, c in enumerate(dac.c_z_bits))
+    return conductance + s * capacitance
+
+
+def mirror(gain, delay, s):
+    return gain * np.exp(-s * delay)
+
+
+def buffer_gain(buffer, s):
+    return buffer.gain / (1 + s * buffer.pole)
+
+
+def c1_node(parameters, trim):
+    """Every capacitance from V1 to ground outside the conveyors."""
+    return parameters.bank1.capacitance(trim) + parameters.c_v1 + parameters.c_wire_v1 + parameters.c_r1
+
+
+def c2_node(parameters, trim):
+    """Every capacitance from V2 to ground outside the conveyors; xcl1 is stamped on its own."""
+    return parameters.bank2.capacitance(trim) + parameters.c_wire_v2
+
+
+# IDEAL FORM
+
+def ideal_transfer(s, c1, c2, r1p, r2p, k):
+    return s * c1 * r2p / (s ** 2 * c1 * c2 * r1p * r2p + s * c2 * r2p + k)
+
+
+def ideal_f0(c1, c2, r1p, r2p, k):
+    return np.sqrt(k / (c1 * c2 * r1p * r2p)) / (2 * np.pi)
+
+
+def ideal_q(c1, c2, r1p, r2p, k):
+    return np.sqrt(k * c1 * r1p / (c2 * r2p))
+
+
+# NODAL SOLUTION
+
+def node_matrix(parameters, code, trim, s):
+    """Admittance matrix of VIN, XA, V1, V2 and XB, and the source vector for 1 V behind 1 kOhm."""
+    p, a, b = parameters, parameters.conveyor_a, parameters.conveyor_b
+    t_a = mirror(a.gain, a.delay, s)
+    t_b = mirror(k_of_code(p.dac, code), b.delay, s)
+    stamps = [
+        # source and Y of A
+        (VIN, VIN, 1 / SOURCE_OHM + a.g_y + s * a.c_y),
+        # X of A and R1
+        (XA, XA, 1 / a.r_x + s * (a.c_x + p.c_wire_xa + p.c_r1)),
+        (XA, VIN, -a.follow / a.r_x),
+        (XA, XA, 1 / p.r1), (XA, V1, -1 / p.r1), (V1, XA, -1 / p.r1), (V1, V1, 1 / p.r1),
+        # lead capacitor xcl1
+        (XA, XA, s * p.c_lead_a), (XA, V2, -s * p.c_lead_a), (V2, XA, -s * p.c_lead_a), (V2, V2, s * p.c_lead_a),
+        # Z of A into V2
+        (V2, V2, a.g_z + s * a.c_z),
+        (V2, VIN, -t_a * a.follow / a.r_x),
+        (V2, XA, t_a / a.r_x),
+        # V1 and V2 to ground
+        (V1, V1, s * c1_node(p, trim)),
+        (V2, V2, s * c2_node(p, trim)),
+        # Y of B and of the buffer on V2
+        (V2, V2, b.g_y + s * b.c_y + p.buffer.g_y + s * p.buffer.c_y),
+        # X of B, R2 to VCM and lead capacitor xcl2
+        (XB, XB, 1 / b.r_x + s * (b.c_x + p.c_wire_xb + p.c_r2 + p.c_lead_b) + 1 / p.r2),
+        (XB, V2, -b.follow / b.r_x),
+        # Z of B into V1
+        (V1, V1, z_admittance_b(p, code, s)),
+        (V1, V2, -t_b * b.follow / b.r_x),
+        (V1, XB, t_b / b.r_x),
+    ]
+    shape = np.broadcast_shapes(*(np.shape(value) for _, _, value in stamps))
+    matrix = np.zeros(shape + (NODES, NODES), complex)
+    for row, column, value in stamps:
+        matrix[..., row, column] += value
+    source = np.zeros(shape + (NODES,), complex)
+    source[..., VIN] = 1 / SOURCE_OHM
+    return matrix, source
+
+
+def node_voltages(parameters, code, trim, frequency, source=None):
+    """Node voltages for 1 V behind the source, or for the given source current vector."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    matrix, drive = node_matrix(parameters, code, trim, s)
+    if source is not None:
+        drive = np.broadcast_to(np.asarray(source, complex), drive.shape)
+    return np.linalg.solve(matrix, drive[..., None])[..., 0]
+
+
+def transfer(parameters, code, trim, frequency):
+    """VOUT over the source voltage."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    return buffer_gain(parameters.buffer, s) * node_voltages(parameters, code, trim, frequency)[..., V2]
+
+
+def tone_phase_deg(parameters, code, trim, frequency=TRIM_TONE):
+    """Phase of VOUT against the VIN pin, as the tester reads it."""
+    s = 2j * np.pi * frequency
+    voltages = node_voltages(parameters, code, trim, frequency)
+    return np.degrees(np.angle(buffer_gain(parameters.buffer, s) * voltages[..., V2] / voltages[..., VIN]))
+
+
+def sweep_frequencies():
+    """The transistor bench's grid: 400 points a decade from 200 kHz to 10 MHz."""
+    return 10 ** np.arange(np.log10(200e3), np.log10(10e6) + 1e-9, 1 / 400)
+
+
+def peak(parameters, code, trim):
+    """f0, Q and gain at f0 of the model, measured as the transistors' response is."""
+    frequency = sweep_frequencies()
+    return response.peak(frequency, transfer(parameters, code, trim, frequency))
+
+
+# NOISE
+
+def transimpedance(parameters, code, trim, frequency, node, back=None):
+    """VOUT per ampere into node (and out of node back), in ohm."""
+    current = np.zeros(NODES)
+    current[node] = 1.0
+    if back is not None:
+        current[back] = -1.0
+    s = 2j * np.pi * np.asarray(frequency, float)
+    voltages = node_voltages(parameters, code, trim, frequency, source=current)
+    return buffer_gain(parameters.buffer, s) * voltages[..., V2]
+
+
+def passive_noise(parameters, code, trim, frequency):
+    """Output noise density of R1 and R2 alone through the model, V/rtHz."""
+    kt4 = 4 * BOLTZMANN * (parameters.temp + 273.15)
+    r1 = abs(transimpedance(parameters, code, trim, frequency, V1, XA)) ** 2 * kt4 / parameters.r1
+    r2 = abs(transimpedance(parameters, code, trim, frequency, XB)) ** 2 * kt4 / parameters.r2
+    return np.sqrt(r1 + r2)
+
+
+def excess_noise_current(parameters, code, trim, frequency, measured):
+    """Current density at V2, A/rtHz, that brings the model's output noise up to the measured density."""
+    floor = passive_noise(parameters, code, trim, frequency)
+    if not np.isfinite(measured) or measured <= floor:
+        raise ModelError(f"output noise {measured:.3g} V/rtHz does not exceed the passive floor {floor:.3g} V/rtHz")
+    return float(np.sqrt(measured ** 2 - floor ** 2) / abs(transimpedance(parameters, code, trim, frequency, V2)))
+
+
+def output_noise(parameters, code, trim, frequency, excess):
+    """Model output noise density with the fitted excess current at V2, V/rtHz."""
+    extra = excess * abs(transimpedance(parameters, code, trim, frequency, V2))
+    return np.sqrt(passive_noise(parameters, code, trim, frequency) ** 2 + extra ** 2)
+
+
+# YIELD
+
+def refine_peak(parameters, code, trim, start, steps=(0.04, 0.012, 0.004, 0.0012, 0.0004)):
+    """Magnitude peak near start for a population, by parabolas in dB over log f of shrinking width."""
+    logf = np.log(np.asarray(start, float))
+    for step in steps:
+        db = [20 * np.log10(np.abs(transfer(parameters, code, trim, np.exp(logf + shift))))
+              for shift in (-step, 0.0, step)]
+        curve = db[0] - 2 * db[1] + db[2]
+        if np.any(curve >= 0):
+            raise ModelError("no magnitude peak within the search step")
+        logf = logf + np.clip(0.5 * step * (db[0] - db[2]) / curve, -2 * step, 2 * step)
+    return np.exp(logf)
+
+
+def trim_population(parameters, codes=range(search.TOP_CODE + 1)):
+    """The tester's search on every die: trim codes, and the count of dies whose crossing lay out of range."""
+    phases = np.array([tone_phase_deg(parameters, TRIM_CODE_K, trim) for trim in codes])
+    phases = phases.reshape(len(codes), -1)
+    trims, outside = np.zeros(phases.shape[1], int), 0
+    for die in range(phases.shape[1]):
+        result = search.search(lambda trim: float(phases[trim, die]))
+        trims[die] = result.code
+        outside += bool(result.out_of_range)
+    return trims, outside
+
+
+def share_within(f0, codes, limit_pct=LIMIT_PCT):
+    """Per cent of dies whose f0 lies within limit_pct of 0.97 MHz sqrt(code) at every code and point.
+
+    f0 has the shape (points, codes, dies).
+    """
+    f0 = np.asarray(f0, float)
+    if f0.ndim != 3 or f0.shape[1] != len(codes) or not np.all(np.isfinite(f0)) or f0.size == 0:
+        raise ModelError(f"f0 table of shape {f0.shape} does not fit {len(codes)} codes, or holds no finite values")
+    target = response.UNIT_F0 * np.sqrt(np.asarray(codes, float))[None, :, None]
+    error = np.abs(f0 / target - 1) * 100
+    good = np.all(error <= limit_pct, axis=(0, 1))
+    return 100.0 * np.count_nonzero(good) / good.size, error
+
+
+@dataclasses.dataclass
+class Mismatch:
+    """One standard deviation of each local variation."""
+    vt_p_unit: float    # V, DAC P unit
+    vt_n_unit: float    # V, DAC N unit
+    vt_p_ccii: float    # V, CCII P mirror unit
+    vt_n_ccii: float    # V, CCII N mirror unit
+    r1: float           # relative, rppd
+    r2: float
+    c_fixed: float      # relative, the fixed cap of a bank
+    c_unit: float       # relative, one bank unit
+    c_v1: float
+    c_lead_a: float
+
+
+UNITS_REFERENCE, UNITS_BIT = 2, (2, 4, 8)
+
+
+def draw(mismatch, count, seed):
+    """Fixed-seed local variations of count dies, as plain numbers that every supply and temperature point shares."""
+    generator = np.random.default_rng(seed)
+    units = UNITS_REFERENCE + sum(UNITS_BIT)
+    return {
+        "vt_p": generator.normal(0, mismatch.vt_p_unit, (count, units)),
+        "vt_n": generator.normal(0, mismatch.vt_n_unit, (count, units)),
+        "vt_ccii": generator.normal(0, 1, (count, 4)) * [mismatch.vt_p_ccii, mismatch.vt_p_ccii,
+                                                        mismatch.vt_n_ccii, mismatch.vt_n_ccii],
+        "r": generator.normal(0, 1, (count, 2)) * [mismatch.r1, mismatch.r2],
+        "c_fixed": generator.normal(0, mismatch.c_fixed, (count, 2)),
+        "c_bits": generator.normal(0, mismatch.c_unit, (count, 2, 5)) / np.sqrt(2.0 ** np.arange(5)),
+        "c_v1": generator.normal(0, mismatch.c_v1, count),
+        "c_lead_a": generator.normal(0, mismatch.c_lead_a, count),
+    }
+
+
+def group_errors(vt, gm_id):
+    """Current ratio error of each bit group against the reference units, for one polarity."""
+    current = gm_id * vt
+    reference = current[:, :UNITS_REFERENCE].mean(axis=1)
+    errors, start = [], UNITS_REFERENCE
+    for size in UNITS_BIT:
+        errors.append(current[:, start:start + size].mean(axis=1) - reference)
+        start += size
+    return errors
+
+
+def population(parameters, draws, gm_id_p, gm_id_n):
+    """The nominal parameters of one supply and temperature point, moved by each die's draws."""
+    p = parameters
+    errors_p, errors_n = group_errors(draws["vt_p"], gm_id_p), group_errors(draws["vt_n"], gm_id_n)
+    k_bits = [k * (1 + (ep + en) / 2) for k, ep, en in zip(p.dac.k_bits, errors_p, errors_n)]
+    ccii = draws["vt_ccii"]
+    ccii_error = (gm_id_p * (ccii[:, 1] - ccii[:, 0]) + gm_id_n * (ccii[:, 3] - ccii[:, 2])) / 2
+
+    def bank(nominal, side):
+        return Bank(nominal.c_fixed * (1 + draws["c_fixed"][:, side]),
+                    [c * (1 + draws["c_bits"][:, side, bit]) for bit, c in enumerate(nominal.c_bits)])
+
+    return dataclasses.replace(
+        p,
+        conveyor_a=dataclasses.replace(p.conveyor_a, gain=p.conveyor_a.gain * (1 + ccii_error)),
+        dac=dataclasses.replace(p.dac, k_bits=k_bits),
+        bank1=bank(p.bank1, 0), bank2=bank(p.bank2, 1),
+        r1=p.r1 * (1 + draws["r"][:, 0]), r2=p.r2 * (1 + draws["r"][:, 1]),
+        c_v1=p.c_v1 * (1 + draws["c_v1"]), c_lead_a=p.c_lead_a * (1 + draws["c_lead_a"]))
+
+
+def population_f0(parameters, code, trims):
+    """f0 of every die at one code and its own trim code."""
+    start = ideal_f0(c1_node(parameters, trims), c2_node(parameters, trims),
+                     r_prime(parameters.r1, parameters.conveyor_a), r_prime(parameters.r2, parameters.conveyor_b),
+                     k_of_code(parameters.dac, code))
+    return refine_peak(parameters, code, trims, start)

@@ -1,0 +1,503 @@
+"""Model of the band-pass fitted from block runs, checked against the whole filter at one corner."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+from . import model, rawfile, response, spice, trim
+
+REFERENCE_FREQUENCY = model.TRIM_TONE
+TRIM_CODE = 16
+CODES = list(range(1, 8))
+BANK_CODES = (0, 1, 2, 4, 8, 16)
+# Z admittance at codes 0 and 4 only: a run at codes 1, 2 and 4 gave bit terms within 0.1 % of weight
+# times the code 4 term for conductance, and capacitance terms of a few fF on a 7.6 pF node.
+DAC_CODES = (0, 4)
+YIELD_DIES = 10000
+YIELD_SEED = 20240
+TRIM_POINT = (3.3, 27.0)
+END_POINTS = [(3.0, -40.0), (3.0, 105.0), (3.6, -40.0), (3.6, 105.0)]
+SWEEP_TEMPERATURES = (-40, -20, 0, 27, 50, 75, 105)
+# The nominal drain voltage of a mirror unit under its wide-swing cascode
+UNIT_VDS = 0.35
+# Kit mismatch of the hv MOS threshold, V um (n, p)
+A_VT = {"n": 7e-3, "p": 4.5e-3}
+
+TOP = spice.ROOT / "spice" / "alktrimbandpass.spice"
+PASSIVES = ["xr1", "xr2", "xcv1", "xcl1", "xcl2", "xwv1", "xwv2", "xwxa", "xwxb"]
+OUTPUT_STAGE = ["xout", "xmco", "xwco", "xrco", "xcco", "xwout"]
+RAILS = {"vdd": "vdd", "vss": "0"}
+SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class BlockError(Exception):
+    pass
+
+
+# NETLIST TEXT
+
+def number(text):
+    """A SPICE number with its scale suffix."""
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise BlockError(f"'{text}' is not a SPICE number")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def top_parts(names, text=None):
+    """The instance lines of the top cell with the given names, as (name, nodes, model, parameters)."""
+    text = TOP.read_text() if text is None else text
+    body = re.search(r"(?ims)^\.subckt\s+alktrimbandpass\b(.*?)^\.ends", text)
+    if not body:
+        raise BlockError("no alktrimbandpass subcircuit in the top cell")
+    found = {}
+    for line in body[1].splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() in names:
+            first_parameter = next((i for i, word in enumerate(words) if "=" in word), len(words))
+            found[words[0].lower()] = (words[1:first_parameter - 1], words[first_parameter - 1],
+                                       " ".join(words[first_parameter:]))
+    if missing := [name for name in names if name not in found]:
+        raise BlockError(f"the top cell lacks {', '.join(missing)}")
+    return found
+
+
+def unit_size(cell, polarity):
+    """Width and length of the first mirror unit of a drawn array, in um, from its schematic text."""
+    text = (spice.ROOT / "spice" / f"{cell}.spice").read_text()
+    found = re.search(rf"(?im)^x\S+\s+(?:\S+\s+){{4}}sg13_hv_{polarity}\s+w=(\S+)\s+l=(\S+)", text)
+    if not found:
+        raise BlockError(f"no sg13_hv_{polarity} unit in {cell}")
+    return number(found[1]) * 1e6, number(found[2]) * 1e6
+
+
+def ccii_unit_sizes():
+    """Width and length of the CCII output mirror units (XMP3, XMN3), in um."""
+    text = (spice.ROOT / "spice" / "ccii.spice").read_text()
+    sizes = {}
+    for name, polarity in (("xmp3", "p"), ("xmn3", "n")):
+        found = re.search(rf"(?im)^{name}\s+(?:\S+\s+){{4}}sg13_hv_\w+\s+w=(\S+)\s+l=(\S+)", text)
+        if not found:
+            raise BlockError(f"no {name} in ccii")
+        sizes[polarity] = number(found[1]) * 1e6, number(found[2]) * 1e6
+    return sizes
+
+
+# BLOCK DECK
+
+def _bias(tag):
+    return [f"IREF_{tag} vdd iref_{tag} 10u", f"Xbias_{tag} vdd 0 iref_{tag} nb_{tag} nc_{tag} bias"]
+
+
+def _code_lines(tag, code):
+    lines = []
+    for bit in range(3):
+        lines += [f"VK{bit}_{tag} kd{bit}_{tag} 0 {{{(code >> bit) & 1}*vdd}}", f"RK{bit}_{tag} kd{bit}_{tag} k{bit}_{tag} 1k"]
+    return lines
+
+
+def _held_y(tag):
+    return [f"VY_{tag} yd_{tag} 0 {{vdd/2}}", f"RY_{tag} yd_{tag} y_{tag} 1k"]
+
+
+def _resistor_load(tag, part):
+    """X to an AC ground through a copy of the filter's resistor; the far end current is read in VR."""
+    _, model_name, parameters = part
+    return [f"XR_{tag} x_{tag} r_{tag} 0 {model_name} {parameters}", f"VR_{tag} r_{tag} 0 {{vdd/2}}"]
+
+
+def _dcccii(tag, code):
+    return _code_lines(tag, code) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} k0_{tag} k1_{tag} k2_{tag} nb_{tag} nc_{tag} dcccii"]
+
+
+def _mapped(name, part, mapping, tag):
+    nodes, model_name, parameters = part
+    mapped = [mapping.get(node.lower(), f"{node.lower()}_{tag}") for node in nodes]
+    return f"{name}_{tag} {' '.join(mapped)} {model_name} {parameters}"
+
+
+def fixtures(units):
+    """Every block fixture of one supply and temperature point, each a deck of its own.
+
+    A deck per fixture keeps each operating point small: ngspice's gmin stepping costs grow faster
+    than the circuit, so one deck holding every fixture took several times longer.
+    """
+    passives = top_parts(PASSIVES)
+    stage = top_parts(OUTPUT_STAGE)
+    decks = {}
+
+    # PLAIN CCII
+    # ax: AC current into X; az: AC voltage on Z; ay: AC voltage on Y with X loaded by R1
+    def ccii(tag):
+        return _bias(tag) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} nb_{tag} nc_{tag} ccii"]
+
+    # The plain CCII, the output stage, the banks and the passives converge easily and share one deck.
+    small = ccii("ax") + _held_y("ax") + ["I_ax 0 x_ax dc 0 ac 1", "VZ_ax z_ax 0 {vdd/2}"]
+    small += ccii("az") + _held_y("az") + _resistor_load("az", passives["xr1"]) + ["VZ_az z_az 0 dc {vdd/2} ac 1"]
+    small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", passives["xr1"]) + ["VZ_ay z_ay 0 {vdd/2}"]
+
+    # DCCCII
+    # bx: X drive at codes 1, 2 and 4; bz: Z drive at codes 0 and 4; by: Y drive at code 4
+    for code in (1, 2, 4):
+        tag = f"bx{code}"
+        decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag)
+                      + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 {{vdd/2}}"])
+    for code in DAC_CODES[1:]:
+        tag = f"bz{code}"
+        decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag) + _resistor_load(tag, passives["xr2"])
+                      + [f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 1"])
+    decks["by"] = (_bias("by") + _dcccii("by", 4) + ["VY_by y_by 0 dc {vdd/2} ac 1"]
+                   + _resistor_load("by", passives["xr2"]) + ["VZ_by z_by 0 {vdd/2}"])
+
+    # MIRROR UNITS AT CODE 0
+    # The code 0 Z fixture is built from the DCCCII's two parts, so a copy of one P and one N array
+    # unit can hang on XP and XN and give its gm and current at the mirror's own gate voltage.
+    # Every unit keeps its operating point at every code, so code 0 serves.
+    (wp, lp), (wn, ln) = units["p"], units["n"]
+    decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + _resistor_load("bz0", passives["xr2"]) + [
+        "Xin_bz0 vdd 0 y_bz0 x_bz0 xp_bz0 xn_bz0 nb_bz0 nc_bz0 tl_input",
+        "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 nb_bz0 nc_bz0 mirror_dac",
+        "VZ_bz0 z_bz0 0 dc {vdd/2} ac 1",
+        f"XUP_bz0 dp_bz0 xp_bz0 vdd vdd sg13_hv_pmos w={wp:g}u l={lp:g}u ng=2 as={wp * 0.34:g}p ad={wp * 0.19:g}p "
+        f"ps={2 * wp + 1.36:g}u pd={wp + 0.76:g}u",
+        f"XUN_bz0 dn_bz0 xn_bz0 0 0 sg13_hv_nmos w={wn:g}u l={ln:g}u ng=2 as={wn * 0.34:g}p ad={wn * 0.19:g}p "
+        f"ps={2 * wn + 1.36:g}u pd={wn + 0.76:g}u",
+        f"VDP_bz0 dp_bz0 0 {{vdd-{UNIT_VDS}}}", f"VDN_bz0 dn_bz0 0 {UNIT_VDS}"]
+
+    # OUTPUT STAGE
+    # The buffer with its cascode, as in the top cell, into the bench's 2 pF
+    mapping = dict(RAILS, v2="y_ob", vout="out_ob", nb="nb_ob", nc="nc_ob")
+    small += (_bias("ob") + [_mapped(name, stage[name], mapping, "ob") for name in OUTPUT_STAGE]
+              + ["VY_ob y_ob 0 dc {vdd/2} ac 1", "Cload_ob out_ob 0 2p"])
+
+    # TRIM BANK AND TOP CELL PASSIVES
+    # Passives: the first signal net is driven, a second one or VCM is held; rails stay rails.
+    lines = small
+    for code in BANK_CODES:
+        tag = f"t{code}"
+        levels = " ".join(f"tl{bit}_{tag}" for bit in range(5))
+        for bit in range(5):
+            lines += [f"VT{bit}_{tag} tl{bit}_{tag} 0 {{{(code >> bit) & 1}*vdd}}"]
+        lines += [f"VTOP_{tag} top_{tag} 0 dc {{vdd/2}} ac 1", f"XC_{tag} top_{tag} 0 vdd {levels} trim_bank"]
+    for name in PASSIVES:
+        nodes = [node.lower() for node in passives[name][0]]
+        signals = [node for node in nodes if node not in RAILS and node != "vcm"]
+        mapping = dict(RAILS, vcm=f"pb_{name}")
+        mapping[signals[0]] = f"pa_{name}"
+        if len(signals) > 1:
+            mapping[signals[1]] = f"pb_{name}"
+        lines += [_mapped(name, passives[name], mapping, "p"), f"VPA_{name} pa_{name} 0 dc {{vdd/2}} ac 1"]
+        if len(signals) > 1 or "vcm" in nodes:
+            lines += [f"VPB_{name} pb_{name} 0 {{vdd/2}}"]
+    decks["small"] = lines
+    return decks
+
+
+SAVED = {"small": (["i(vz_ax)", "v(x_ax)", "i(vz_az)", "i(vy_ay)", "v(x_ay)", "i(vz_ay)", "i(vr_ay)",
+                    "v(out_ob)", "i(vy_ob)"] + [f"i(vtop_t{code})" for code in BANK_CODES]
+                   + [f"i(vpa_{name})" for name in PASSIVES] + ["i(vpb_xr1)", "i(vpb_xr2)"]),
+         "by": ["i(vz_by)", "i(vy_by)", "v(x_by)", "i(vr_by)"]}
+SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})"] for code in (1, 2, 4)})
+SAVED.update({f"bz{code}": [f"i(vz_bz{code})"] for code in DAC_CODES})
+UNIT_VALUES = {f"unit_{polarity}_{item}": f"@n.xu{polarity}_bz0.nsg13_hv_{kind}[{item}]"
+               for polarity, kind in (("p", "pmos"), ("n", "nmos")) for item in ("ids", "gm")}
+
+
+def run_blocks(setup, vdd, temp, units, name):
+    """Each fixture deck with AC at 1 kHz and at the trim tone; the unit values, and the plots at the two frequencies."""
+    units_op, low, tone = {}, {}, {}
+    for tag, lines in fixtures(units).items():
+        deck = f"{name}_{tag}"
+        saved = " ".join(SAVED[tag])
+        control = ["set filetype=binary", f"save {saved}",
+                   f"ac lin 3 1k {2 * REFERENCE_FREQUENCY - 1e3:.12g}", f"write {deck}.raw {saved}"]
+        if tag == "bz0":
+            # Device values after the AC analysis are those of its operating point
+            for vector, query in UNIT_VALUES.items():
+                control += [f"let {vector} = {query}", f'echo "{vector} = $&{vector}"']
+        log = setup.run(deck, "\n".join(["VDD vdd 0 {vdd}"] + lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n",
+                        vdd, temp)
+        plot = rawfile.read(setup.folder / f"{deck}.raw")[0]
+        frequency = rawfile.vector(plot, "frequency").real
+        # ngspice can drop the last point of a lin sweep, so the tone is the middle of three
+        if frequency.size < 2 or abs(frequency[0] / 1e3 - 1) > 1e-9 or abs(frequency[1] / REFERENCE_FREQUENCY - 1) > 1e-9:
+            raise BlockError(f"{deck}.raw holds frequencies {frequency}, not 1 kHz and the trim tone")
+        for vector in SAVED[tag]:
+            values = rawfile.vector(plot, vector)
+            low[vector], tone[vector] = values[:1], values[1:2]
+        if tag == "bz0":
+            for vector in UNIT_VALUES:
+                found = re.findall(rf"(?m)^{vector} = (\S+)\s*$", log)
+                if len(found) != 1:
+                    raise BlockError(f"{deck}.log gives {vector} {len(found)} times")
+                units_op[vector] = np.array([number(found[0])])
+    return ({"name": f"{name} mirror units", "vectors": units_op}, {"name": f"{name} at 1 kHz", "vectors": low},
+            {"name": f"{name} at the trim tone", "vectors": tone})
+
+
+# FIT
+
+def _value(plot, name):
+    vector = rawfile.vector(plot, name)
+    if vector.size != 1 or not np.isfinite(vector[0]):
+        raise BlockError(f"{name} in plot '{plot['name']}' is not one finite value")
+    return complex(vector[0])
+
+
+def _positive(name, value, low=0.0, high=np.inf):
+    if not np.isfinite(value) or not low < value < high:
+        raise BlockError(f"block fit gives {name} = {value:.4g}, outside ({low:g}, {high:g})")
+    return float(value)
+
+
+def fit(op, low, tone, temp):
+    """Model parameters and the mirror units' gm/ID from the three plots of one block deck."""
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+
+    def conveyor(x_drive, z_drive, y_drive, c_end):
+        # X drive: 1 A into X, so the X current leaving the block is -1 A
+        r_x = _positive("r_x", _value(low, f"v({x_drive})").real, 10, 1e4)
+        gain_low = -_value(low, f"i(vz_{x_drive[2:]})")
+        gain_tone = -_value(tone, f"i(vz_{x_drive[2:]})")
+        gain = _positive("mirror gain", gain_low.real, 0.2, 20)
+        delay = _positive("mirror delay", -np.angle(gain_tone) / omega, -50e-9, 50e-9)
+        # Y drive, X into a copy of the filter's resistor, whose far end current is i(vr)
+        tag = y_drive
+        resistor = (_value(low, f"v(x_{tag})") / _value(low, f"i(vr_{tag})")).real
+        current_low = _value(low, f"i(vr_{tag})")
+        follow = _positive("follow", ((_value(low, f"v(x_{tag})") + r_x * current_low) / 1.0).real, 0.8, 1.2)
+        lead = (_value(tone, f"i(vz_{tag})") / _value(tone, f"i(vr_{tag})")) / gain_tone
+        c_x = lead.imag / (omega * resistor) - c_end
+        y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})")
+        z_output = -_value(low, f"i(vz_{z_drive})"), -_value(tone, f"i(vz_{z_drive})")
+        return model.Conveyor(r_x=r_x, follow=follow, gain=gain, delay=delay,
+                              g_z=z_output[0].real, c_z=z_output[1].imag / omega,
+                              g_y=y_input[0].real, c_y=_positive("c_y", y_input[1].imag / omega, 0, 5e-12),
+                              c_x=_positive("c_x", c_x, -1e-12, 5e-12))
+
+    passives = {}
+    for name in PASSIVES:
+        driven = -_value(tone, f"i(vpa_{name})")
+        passives[name] = driven.imag / omega
+    resistors = {}
+    for name in ("xr1", "xr2"):
+        resistors[name] = _positive(f"{name} resistance", 1 / _value(low, f"i(vpb_{name})").real, 1e3, 1e6)
+        passives[name] = _positive(f"{name} end capacitance", passives[name], 0, 1e-12)
+
+    a = conveyor("x_ax", "az", "ay", passives["xr1"])
+    b = conveyor("x_bx4", "bz4", "by", passives["xr2"])
+
+    k_bits = [_positive(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
+              for bit in range(3)]
+    z_codes = {code: (-_value(low, f"i(vz_bz{code})").real, -_value(tone, f"i(vz_bz{code})").imag / omega)
+               for code in DAC_CODES}
+    b.g_z, b.c_z = z_codes[0]
+    dac = model.Dac(k_bits=k_bits,
+                    g_z_bits=[(z_codes[4][0] - z_codes[0][0]) * (1 << bit) / 4 for bit in range(3)],
+                    c_z_bits=[(z_codes[4][1] - z_codes[0][1]) * (1 << bit) / 4 for bit in range(3)])
+
+    bank = {code: _positive(f"bank at trim {code}", -_value(tone, f"i(vtop_t{code})").imag / omega, 1e-12, 30e-12)
+            for code in BANK_CODES}
+    bits = [_positive(f"trim bit {bit}", bank[1 << bit] - bank[0], 0, 10e-12) for bit in range(5)]
+
+    stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
+    buffer = model.Buffer(gain=_positive("buffer gain", abs(stage_low), 0.5, 1.5),
+                          pole=_positive("buffer pole", np.tan(-np.angle(stage_tone)) / omega, -1e-8, 1e-8),
+                          g_y=-_value(low, "i(vy_ob)").real, c_y=-_value(tone, "i(vy_ob)").imag / omega)
+
+    parameters = model.Parameters(
+        conveyor_a=a, conveyor_b=b, dac=dac,
+        bank1=model.Bank(bank[0], bits), bank2=model.Bank(bank[0], list(bits)), buffer=buffer,
+        r1=resistors["xr1"], r2=resistors["xr2"], c_r1=passives["xr1"], c_r2=passives["xr2"],
+        c_v1=_positive("xcv1", passives["xcv1"], 0, 5e-12), c_lead_a=_positive("xcl1", passives["xcl1"], 0, 5e-12),
+        c_lead_b=_positive("xcl2", passives["xcl2"], 0, 5e-12),
+        c_wire_v1=passives["xwv1"], c_wire_v2=passives["xwv2"], c_wire_xa=passives["xwxa"], c_wire_xb=passives["xwxb"],
+        temp=temp)
+
+    gm_id = {}
+    for polarity in ("p", "n"):
+        current = _positive(f"{polarity} unit current", abs(_value(op, f"unit_{polarity}_ids").real), 1e-6, 1e-3)
+        gm_id[polarity] = _positive(f"gm/ID of the {polarity} unit", abs(_value(op, f"unit_{polarity}_gm").real) / current, 1, 30)
+    return parameters, gm_id
+
+
+# KIT MISMATCH
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def kit_mismatch(units, r_size, cap_sizes):
+    """Standard deviations of the local variations, from the kit's model files and A_VT."""
+    folder = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    resistors = (folder / "resistors_mod.lib").read_text()
+    section = re.search(r"(?is)\.subckt\s+rppd\b(.*?)\.ends", resistors)
+    capacitors = (folder / "capacitors_mod_mismatch.lib").read_text()
+    area = re.search(r"cap_carea_mm='agauss\(1,\s*([0-9.e-]+)", capacitors)
+    if not section or not area:
+        raise BlockError(f"the kit's rppd or cap_cmim mismatch parameters are not where they were in {folder}")
+    smm = {key: float(re.search(rf"(?m)^\+\s*smm_{key}\s*=\s*([0-9.e-]+)", section[1])[1]) for key in ("rsh", "w", "l")}
+    width, length = r_size
+    r_sigma = np.sqrt((smm["rsh"] / 100 / np.sqrt(width * length)) ** 2 + (smm["w"] / np.sqrt(length) / width) ** 2
+                      + (smm["l"] / np.sqrt(width) / length) ** 2)
+    c_sigma = {name: float(area[1]) / np.sqrt(w * l) for name, (w, l) in cap_sizes.items()}
+    ccii = ccii_unit_sizes()
+    return model.Mismatch(
+        vt_p_unit=A_VT["p"] / np.sqrt(np.prod(units["p"])), vt_n_unit=A_VT["n"] / np.sqrt(np.prod(units["n"])),
+        vt_p_ccii=A_VT["p"] / np.sqrt(np.prod(ccii["p"])), vt_n_ccii=A_VT["n"] / np.sqrt(np.prod(ccii["n"])),
+        r1=r_sigma, r2=r_sigma, c_fixed=c_sigma["fixed"], c_unit=c_sigma["unit"], c_v1=c_sigma["xcv1"],
+        c_lead_a=c_sigma["xcl1"])
+
+
+def _size(parameters):
+    found = {key: number(value) * 1e6 for key, value in re.findall(r"\b([wl])=(\S+)", parameters)}
+    return found["w"], found["l"]
+
+
+def bank_sizes():
+    text = (spice.ROOT / "spice" / "trim_bank.spice").read_text()
+    fixed = re.search(r"(?im)^xcfix\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text)
+    unit = re.search(r"(?im)^xcu0_0\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text)
+    if not fixed or not unit:
+        raise BlockError("trim_bank lacks XCfix or XCu0_0")
+    return _size(fixed[1]), _size(unit[1])
+
+
+# WHOLE FILTER
+
+def filter_noise(setup, frequency):
+    """Output noise density of the whole filter at code 4, trim 16, near f0, from .noise."""
+    body = spice.bench(model.TRIM_CODE_K, TRIM_CODE, signal="dc 0 ac 1")
+    control = ["set filetype=binary", "noise v(vout) vsig lin 21 {:.6g} {:.6g}".format(0.9 * frequency, 1.1 * frequency),
+               "setplot noise1", "write noise.raw onoise_spectrum"]
+    setup.run("noise", body + ".control\n" + "\n".join(control) + "\n.endc\n")
+    plot = rawfile.read(setup.folder / "noise.raw")[0]
+    axis = rawfile.vector(plot, "frequency").real
+    return float(np.interp(frequency, axis, np.abs(rawfile.vector(plot, "onoise_spectrum"))))
+
+
+# REPORT
+
+def print_parameters(parameters, gm_id, suffix=""):
+    p, a, b = parameters, parameters.conveyor_a, parameters.conveyor_b
+    rows = {
+        "rX_a_ohm": a.r_x, "rX_b_ohm": b.r_x, "r1_ohm": p.r1, "r2_ohm": p.r2,
+        "follow_a": a.follow, "follow_b": b.follow, "k_a": a.gain,
+        "k_bit0": p.dac.k_bits[0], "k_bit1": p.dac.k_bits[1], "k_bit2": p.dac.k_bits[2],
+        "k_code4": model.k_of_code(p.dac, 4),
+        "delay_a_ns": a.delay * 1e9, "delay_b_ns": b.delay * 1e9,
+        "rz_a_kohm": 1e-3 / a.g_z if a.g_z else float("inf"),
+        "rz_b_code4_kohm": 1e-3 / float(np.real(model.z_admittance_b(p, 4, 0.0))),
+        "cz_a_ff": a.c_z * 1e15, "cz_b_code4_ff": float(np.imag(model.z_admittance_b(p, 4, 1j)) * 1e15),
+        "cy_a_ff": a.c_y * 1e15, "cy_b_ff": b.c_y * 1e15, "cy_buffer_ff": p.buffer.c_y * 1e15,
+        "cx_a_ff": a.c_x * 1e15, "cx_b_ff": b.c_x * 1e15,
+        "buffer_gain": p.buffer.gain, "buffer_pole_ns": p.buffer.pole * 1e9,
+        "bank_fixed_pf": p.bank1.c_fixed * 1e12, "bank_lsb_ff": p.bank1.c_bits[0] * 1e15,
+        "bank_trim16_pf": float(p.bank1.capacitance(TRIM_CODE)) * 1e12,
+        "c1_node_pf": float(model.c1_node(p, TRIM_CODE)) * 1e12, "c2_node_pf": float(model.c2_node(p, TRIM_CODE)) * 1e12,
+        "cv1_ff": p.c_v1 * 1e15, "cl1_ff": p.c_lead_a * 1e15, "cl2_ff": p.c_lead_b * 1e15,
+        "gm_id_p_unit": gm_id["p"], "gm_id_n_unit": gm_id["n"],
+    }
+    for name, value in rows.items():
+        print(f"{name}{suffix} = {value:.5g}")
+
+
+def temperature_sweep(setup, units, path):
+    """f0 at every code against temperature at the corner's supply, after the tester's trim of the model."""
+    nominal = fit(*run_blocks(setup, *TRIM_POINT, units, "sweep_trim"), TRIM_POINT[1])[0]
+    trims, outside = model.trim_population(nominal)
+    lines = [f"# model f0 in MHz at {setup.name}, {setup.vdd:g} V, trim code {trims[0]} from the tester's search at "
+             f"{TRIM_POINT[0]:g} V and {TRIM_POINT[1]:g} C" + (", crossing out of range" if outside else ""),
+             "# written by python3 -m alktrim.modelbench --sweep; error against 0.97 MHz sqrt(code) in per cent",
+             "temp_c " + " ".join(f"f0_k{code}" for code in CODES) + " worst_error_pct"]
+    for index, temp in enumerate(SWEEP_TEMPERATURES):
+        parameters = fit(*run_blocks(setup, setup.vdd, temp, units, f"sweep{index}"), temp)[0]
+        f0 = [model.peak(parameters, code, int(trims[0]))[0] for code in CODES]
+        worst = max(100 * abs(value / (response.UNIT_F0 * np.sqrt(code)) - 1) for code, value in zip(CODES, f0))
+        lines.append(f"{temp:g} " + " ".join(f"{value / 1e6:.5f}" for value in f0) + f" {worst:.3f}")
+        print(lines[-1])
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument("--signoff", action="store_true", help="run inside a signoff command bench")
+    where.add_argument("--corner", help="a corner of the locked table, run with the project's own netlists")
+    parser.add_argument("--dies", type=int, default=YIELD_DIES)
+    parser.add_argument("--sweep", metavar="TABLE", help="write f0 against temperature to TABLE instead")
+    args = parser.parse_args(argv)
+    setup = spice.Setup(None if args.signoff else args.corner)
+    started = time.monotonic()
+
+    units = {"p": unit_size("dac_parray", "pmos"), "n": unit_size("dac_narray", "nmos")}
+    if args.sweep:
+        temperature_sweep(setup, units, args.sweep)
+        return 0
+
+    # BLOCK FITS AT THE CORNER
+    own = (setup.vdd, setup.temp)
+    fits = {own: fit(*run_blocks(setup, *own, units, "blocks"), setup.temp)}
+    parameters, gm_id = fits[own]
+    print_parameters(parameters, gm_id)
+
+    # WHOLE FILTER, CODES 1 TO 7, TRIM 16
+    table, _ = trim.sweep(setup, TRIM_CODE, CODES, "filter")
+    for code in CODES:
+        f0_model, q_model, gain_model = model.peak(parameters, code, TRIM_CODE)
+        f0, q, gain = table[code]
+        print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
+        print(f"f0_model_k{code}_mhz = {f0_model / 1e6:.5f}")
+        print(f"q_k{code} = {q:.4f}")
+        print(f"q_model_k{code} = {q_model:.4f}")
+        print(f"gain_k{code} = {gain:.4f}")
+        print(f"gain_model_k{code} = {gain_model:.4f}")
+    f0_model = model.peak(parameters, model.TRIM_CODE_K, TRIM_CODE)[0]
+    f0_transistors = table[model.TRIM_CODE_K][0]
+    print(f"f0_error_pct = {100 * abs(f0_model / f0_transistors - 1):.4f}")
+
+    # NOISE ESTIMATE
+    measured = filter_noise(setup, f0_transistors)
+    excess = model.excess_noise_current(parameters, model.TRIM_CODE_K, TRIM_CODE, f0_model, measured)
+    print(f"noise_f0_nv_rthz = {measured * 1e9:.2f}")
+    print(f"noise_passive_floor_nv_rthz = {model.passive_noise(parameters, model.TRIM_CODE_K, TRIM_CODE, f0_model) * 1e9:.2f}")
+    print(f"noise_excess_v2_pa_rthz = {excess * 1e12:.3f}")
+    print(f"noise_model_f0_nv_rthz = {model.output_noise(parameters, model.TRIM_CODE_K, TRIM_CODE, f0_model, excess) * 1e9:.2f}")
+
+    # YIELD
+    for index, point in enumerate([TRIM_POINT] + END_POINTS):
+        if point not in fits:
+            fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}"), point[1])
+    passives = top_parts(PASSIVES)
+    fixed, unit = bank_sizes()
+    mismatch = kit_mismatch(units, _size(passives["xr1"][2]),
+                            {"fixed": fixed, "unit": unit, "xcv1": _size(passives["xcv1"][2]),
+                             "xcl1": _size(passives["xcl1"][2])})
+    draws = model.draw(mismatch, args.dies, YIELD_SEED)
+    dies = {point: model.population(fits[point][0], draws, fits[point][1]["p"], fits[point][1]["n"]) for point in fits}
+    trims, outside = model.trim_population(dies[TRIM_POINT])
+    judged = [TRIM_POINT] + END_POINTS
+    f0 = np.array([[model.population_f0(dies[point], code, trims) for code in CODES] for point in judged])
+    share, error = model.share_within(f0, CODES)
+    print(f"yield_dies = {args.dies}")
+    print(f"yield_trim_code_low = {trims.min()}")
+    print(f"yield_trim_code_high = {trims.max()}")
+    print(f"yield_trim_out_of_range = {outside}")
+    for index, (vdd, temp) in enumerate(judged):
+        worst = error[index].max(axis=0)
+        where = f"{vdd:g}v_{'m' if temp < 0 else ''}{abs(temp):g}c"
+        print(f"yield_median_error_{where}_pct = {np.median(worst):.4f}")
+        print(f"yield_share_{where}_pct = {100 * np.mean(worst <= model.LIMIT_PCT):.2f}")
+    print(f"yield_worst_error_pct = {error.max():.4f}")
+    print(f"yield_pct = {share:.2f}")
+    print(f"trim_yield {'met' if share >= 99 else 'not met'}: {share:.2f} % against 99 %")
+    print(f"model_wall_s = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
