@@ -249,7 +249,7 @@ def _value(plot, name):
     return complex(vector[0])
 
 
-def _positive(name, value, low=0.0, high=np.inf):
+def _within(name, value, low=0.0, high=np.inf):
     if not np.isfinite(value) or not low < value < high:
         raise BlockError(f"block fit gives {name} = {value:.4g}, outside ({low:g}, {high:g})")
     return float(value)
@@ -261,24 +261,24 @@ def fit(op, low, tone, temp):
 
     def conveyor(x_drive, z_drive, y_drive, c_end):
         # X drive: 1 A into X, so the X current leaving the block is -1 A
-        r_x = _positive("r_x", _value(low, f"v({x_drive})").real, 10, 1e4)
+        r_x = _within("r_x", _value(low, f"v({x_drive})").real, 10, 1e4)
         gain_low = -_value(low, f"i(vz_{x_drive[2:]})")
         gain_tone = -_value(tone, f"i(vz_{x_drive[2:]})")
-        gain = _positive("mirror gain", gain_low.real, 0.2, 20)
-        delay = _positive("mirror delay", -np.angle(gain_tone) / omega, -50e-9, 50e-9)
+        gain = _within("mirror gain", gain_low.real, 0.2, 20)
+        delay = _within("mirror delay", -np.angle(gain_tone) / omega, -50e-9, 50e-9)
         # Y drive, X into a copy of the filter's resistor, whose far end current is i(vr)
         tag = y_drive
         resistor = (_value(low, f"v(x_{tag})") / _value(low, f"i(vr_{tag})")).real
         current_low = _value(low, f"i(vr_{tag})")
-        follow = _positive("follow", ((_value(low, f"v(x_{tag})") + r_x * current_low) / 1.0).real, 0.8, 1.2)
+        follow = _within("follow", ((_value(low, f"v(x_{tag})") + r_x * current_low) / 1.0).real, 0.8, 1.2)
         lead = (_value(tone, f"i(vz_{tag})") / _value(tone, f"i(vr_{tag})")) / gain_tone
         c_x = lead.imag / (omega * resistor) - c_end
         y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})")
         z_output = -_value(low, f"i(vz_{z_drive})"), -_value(tone, f"i(vz_{z_drive})")
         return model.Conveyor(r_x=r_x, follow=follow, gain=gain, delay=delay,
                               g_z=z_output[0].real, c_z=z_output[1].imag / omega,
-                              g_y=y_input[0].real, c_y=_positive("c_y", y_input[1].imag / omega, 0, 5e-12),
-                              c_x=_positive("c_x", c_x, -1e-12, 5e-12))
+                              g_y=y_input[0].real, c_y=_within("c_y", y_input[1].imag / omega, 0, 5e-12),
+                              c_x=_within("c_x", c_x, -1e-12, 5e-12))
 
     passives = {}
     for name in PASSIVES:
@@ -286,13 +286,13 @@ def fit(op, low, tone, temp):
         passives[name] = driven.imag / omega
     resistors = {}
     for name in ("xr1", "xr2"):
-        resistors[name] = _positive(f"{name} resistance", 1 / _value(low, f"i(vpb_{name})").real, 1e3, 1e6)
-        passives[name] = _positive(f"{name} end capacitance", passives[name], 0, 1e-12)
+        resistors[name] = _within(f"{name} resistance", 1 / _value(low, f"i(vpb_{name})").real, 1e3, 1e6)
+        passives[name] = _within(f"{name} end capacitance", passives[name], 0, 1e-12)
 
     a = conveyor("x_ax", "az", "ay", passives["xr1"])
     b = conveyor("x_bx4", "bz4", "by", passives["xr2"])
 
-    k_bits = [_positive(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
+    k_bits = [_within(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
               for bit in range(3)]
     z_codes = {code: (-_value(low, f"i(vz_bz{code})").real, -_value(tone, f"i(vz_bz{code})").imag / omega)
                for code in DAC_CODES}
@@ -301,28 +301,28 @@ def fit(op, low, tone, temp):
                     g_z_bits=[(z_codes[4][0] - z_codes[0][0]) * (1 << bit) / 4 for bit in range(3)],
                     c_z_bits=[(z_codes[4][1] - z_codes[0][1]) * (1 << bit) / 4 for bit in range(3)])
 
-    bank = {code: _positive(f"bank at trim {code}", -_value(tone, f"i(vtop_t{code})").imag / omega, 1e-12, 30e-12)
+    bank = {code: _within(f"bank at trim {code}", -_value(tone, f"i(vtop_t{code})").imag / omega, 1e-12, 30e-12)
             for code in BANK_CODES}
-    bits = [_positive(f"trim bit {bit}", bank[1 << bit] - bank[0], 0, 10e-12) for bit in range(5)]
+    bits = [_within(f"trim bit {bit}", bank[1 << bit] - bank[0], 0, 10e-12) for bit in range(5)]
 
     stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
-    buffer = model.Buffer(gain=_positive("buffer gain", abs(stage_low), 0.5, 1.5),
-                          pole=_positive("buffer pole", np.tan(-np.angle(stage_tone)) / omega, -1e-8, 1e-8),
+    buffer = model.Buffer(gain=_within("buffer gain", abs(stage_low), 0.5, 1.5),
+                          pole=_within("buffer pole", np.tan(-np.angle(stage_tone)) / omega, -1e-8, 1e-8),
                           g_y=-_value(low, "i(vy_ob)").real, c_y=-_value(tone, "i(vy_ob)").imag / omega)
 
     parameters = model.Parameters(
         conveyor_a=a, conveyor_b=b, dac=dac,
         bank1=model.Bank(bank[0], bits), bank2=model.Bank(bank[0], list(bits)), buffer=buffer,
         r1=resistors["xr1"], r2=resistors["xr2"], c_r1=passives["xr1"], c_r2=passives["xr2"],
-        c_v1=_positive("xcv1", passives["xcv1"], 0, 5e-12), c_lead_a=_positive("xcl1", passives["xcl1"], 0, 5e-12),
-        c_lead_b=_positive("xcl2", passives["xcl2"], 0, 5e-12),
+        c_v1=_within("xcv1", passives["xcv1"], 0, 5e-12), c_lead_a=_within("xcl1", passives["xcl1"], 0, 5e-12),
+        c_lead_b=_within("xcl2", passives["xcl2"], 0, 5e-12),
         c_wire_v1=passives["xwv1"], c_wire_v2=passives["xwv2"], c_wire_xa=passives["xwxa"], c_wire_xb=passives["xwxb"],
         temp=temp)
 
     gm_id = {}
     for polarity in ("p", "n"):
-        current = _positive(f"{polarity} unit current", abs(_value(op, f"unit_{polarity}_ids").real), 1e-6, 1e-3)
-        gm_id[polarity] = _positive(f"gm/ID of the {polarity} unit", abs(_value(op, f"unit_{polarity}_gm").real) / current, 1, 30)
+        current = _within(f"{polarity} unit current", abs(_value(op, f"unit_{polarity}_ids").real), 1e-6, 1e-3)
+        gm_id[polarity] = _within(f"gm/ID of the {polarity} unit", abs(_value(op, f"unit_{polarity}_gm").real) / current, 1, 30)
     return parameters, gm_id
 
 

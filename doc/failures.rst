@@ -293,3 +293,33 @@ CI time
   idle machine (spec check 1248 s, fault 138 s), within the 30 minutes. Against the run on commit 76cc331,
   only THD figures moved, by 0.001 dB, and the trim crossings (14.98, 4.81 and 28.74 at the
   three corners) are unchanged.
+
+Filter model
+------------
+
+The model and its bench are described in doc/model.rst. Its figures come from
+``signoff sim signoff/alktrimbandpass.toml model --corner CORNER --samples 0`` with the mirror
+arrays extracted.
+
+- Seen: the first model bench held every block fixture in one deck, and its operating point alone
+  took 25 s at tt (1495 iterations for 17,398 equations), three times per supply and temperature
+  point, because ngspice solves the operating point again before each AC analysis.
+- Cause: gmin stepping over many fixtures at once needs more iterations than the hardest fixture
+  alone, and each iteration costs the whole matrix.
+- Fix: one deck for each DCCCII fixture, one for the plain CCII, the output stage, the banks and
+  the passives together, and a single AC run of three points in each. The block fits of one point
+  take about 13 s at tt. The DCCCII's Z admittance is run at codes 0 and 4 only; a run at codes 1,
+  2 and 4 (local schematic netlists, tt) gave bit conductances of 0.293, 0.586 and 1.173 uS, within
+  0.1 % of their weights, and bit capacitances of 3.0, 7.4 and 20.3 fF on a 7.6 pF node.
+- Seen: the first yield run at tt found trim codes from 10 to 22 over 2000 dies.
+- Cause: the kit's rppd width mismatch was read from the line ``nsmm_w=1`` instead of ``smm_w``,
+  which gave R1 and R2 a sigma of 4 % instead of 0.094 %.
+- Fix: the kit parameters are matched at the start of their own line. The trim codes now span 15 to
+  16 at tt over 10,000 dies.
+
+The stretch row trim_yield (at least 99 % of dies within 2 % of 0.97 MHz sqrt(code) at every code,
+supply and temperature point, after a trim at 3.3 V and 27 C) is missed at every corner: 41.7 %
+(tt), 6.6 % (slow_cold) and 40.8 % (fast_hot). Every die is within 2 % at the trim point. The loss
+comes from the drift of f0 after the trim at the supply and temperature ends (at slow_cold, 7.9 % of
+dies stay within 2 % at 3.0 V and 105 C), which is the design's drift and not mismatch. No attempt
+was made on the design for this row, and the model was not adjusted toward it.

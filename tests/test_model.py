@@ -304,3 +304,26 @@ def test_top_parts_are_read_and_a_missing_one_fails():
     assert parts["xout"][1] == "tl_input" and parts["xout"][2] == ""
     with pytest.raises(modelbench.BlockError):
         modelbench.top_parts(["xr1", "xr2"], text)
+
+
+def test_unit_sizes_are_read_from_the_arrays_and_the_ccii():
+    assert modelbench.unit_size("dac_parray", "pmos") == pytest.approx((50.0, 0.8))
+    assert modelbench.unit_size("dac_narray", "nmos") == pytest.approx((28.0, 1.4))
+    sizes = modelbench.ccii_unit_sizes()
+    assert sizes["p"] == pytest.approx((84.0, 0.7)) and sizes["n"] == pytest.approx((56.0, 1.4))
+
+
+def test_kit_mismatch_of_the_filter_resistors_and_bank_units():
+    units = {"p": (50.0, 0.8), "n": (28.0, 1.4)}
+    mismatch = modelbench.kit_mismatch(units, (2.0, 154.6), {"fixed": (57.62, 57.62), "unit": (9.34, 9.34),
+                                                              "xcv1": (14.8, 14.8), "xcl1": (11.3, 11.3)})
+    assert mismatch.r1 == pytest.approx(9.44e-4, rel=0.01)
+    assert mismatch.c_unit == pytest.approx(0.01 / 9.34, rel=1e-6)
+    assert mismatch.vt_p_unit == pytest.approx(4.5e-3 / np.sqrt(40), rel=1e-6)
+    assert mismatch.vt_n_unit == pytest.approx(7e-3 / np.sqrt(39.2), rel=1e-6)
+
+
+def test_kit_mismatch_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(OSError):
+        modelbench.kit_mismatch({"p": (1, 1), "n": (1, 1)}, (2.0, 154.6), {})
