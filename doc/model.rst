@@ -244,3 +244,49 @@ build/model_sweep_CORNER.txt`` for tt, slow_cold and fast_hot. It trims the nomi
 tester's search at 3.3 V and 27 C, fits every term again at each temperature at the corner's supply,
 and writes f0 at every code to the table. These runs use the schematic netlists of every block, the
 mirror arrays included.
+
+The last run of ``make model-sweep`` gave the trim codes 15, 5 and 29, the same codes as the
+transistors' production trim at the three corners. Each cell below is f0 at code 4 and the worst
+error against 0.97 MHz sqrt(code) over codes 1 to 7 (the tables in build/ hold every code). The
+tt part ran on commit 0244fb9 and the other two on commit 36834b5, which changes no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - tt (3.3 V, trim 15)
+     - slow_cold (3.0 V, trim 5)
+     - fast_hot (3.6 V, trim 29)
+   * - -40 C
+     - 1.96990 MHz, 1.638 %
+     - 1.95302 MHz, 0.774 %
+     - 1.97239 MHz, 1.785 %
+   * - -20 C
+     - 1.96347 MHz, 1.300 %
+     - 1.94671 MHz, 0.451 %
+     - 1.96587 MHz, 1.446 %
+   * - 0 C
+     - 1.95640 MHz, 0.935 %
+     - 1.93977 MHz, 0.095 %
+     - 1.95872 MHz, 1.076 %
+   * - 27 C
+     - 1.94594 MHz, 0.396 %
+     - 1.92947 MHz, 0.565 %
+     - 1.94815 MHz, 0.533 %
+   * - 50 C
+     - 1.93627 MHz, 0.208 %
+     - 1.91993 MHz, 1.056 %
+     - 1.93839 MHz, 0.090 %
+   * - 75 C
+     - 1.92508 MHz, 0.782 %
+     - 1.90889 MHz, 1.622 %
+     - 1.92714 MHz, 0.667 %
+   * - 105 C
+     - 1.91099 MHz, 1.502 %
+     - 1.89493 MHz, 2.334 %
+     - 1.91288 MHz, 1.398 %
+
+After a trim at 27 C the model's f0 at code 4 falls by about 3 % from -40 C to 105 C at every
+corner. At the corner's own supply the worst code stays within 2 % over the whole range at tt and
+fast_hot, and passes 2 % above about 90 C at slow_cold (3.0 V). The yield run adds the other supply
+end and each die's trim rounding, and that is where most dies leave the 2 % band.
