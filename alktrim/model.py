@@ -245,8 +245,12 @@ def output_noise(parameters, code, trim, frequency, excess):
 
 # YIELD
 
-def refine_peak(parameters, code, trim, start, steps=(0.04, 0.012, 0.004, 0.0012, 0.0004)):
-    """Magnitude peak near start for a population, by parabolas in dB over log f of shrinking width."""
+def refine_peak(parameters, code, trim, start, steps=(0.01, 0.003, 0.001, 0.0003)):
+    """Magnitude peak near start for a population, by parabolas in dB over log f of shrinking width.
+
+    Each parabola may move the estimate by two steps at most; a last move that reaches that bound
+    means the start was too far off, and fails.
+    """
     logf = np.log(np.asarray(start, float))
     for step in steps:
         db = [20 * np.log10(np.abs(transfer(parameters, code, trim, np.exp(logf + shift))))
@@ -254,7 +258,10 @@ def refine_peak(parameters, code, trim, start, steps=(0.04, 0.012, 0.004, 0.0012
         curve = db[0] - 2 * db[1] + db[2]
         if np.any(curve >= 0):
             raise ModelError("no magnitude peak within the search step")
-        logf = logf + np.clip(0.5 * step * (db[0] - db[2]) / curve, -2 * step, 2 * step)
+        move = 0.5 * step * (db[0] - db[2]) / curve
+        if np.any(np.abs(move) >= 2 * step) and step == steps[-1]:
+            raise ModelError("the peak search did not settle; its start was too far off")
+        logf = logf + np.clip(move, -2 * step, 2 * step)
     return np.exp(logf)
 
 
@@ -351,9 +358,20 @@ def population(parameters, draws, gm_id_p, gm_id_n):
         c_v1=p.c_v1 * (1 + draws["c_v1"]), c_lead_a=p.c_lead_a * (1 + draws["c_lead_a"]))
 
 
-def population_f0(parameters, code, trims):
-    """f0 of every die at one code and its own trim code."""
-    start = ideal_f0(c1_node(parameters, trims), c2_node(parameters, trims),
-                     r_prime(parameters.r1, parameters.conveyor_a), r_prime(parameters.r2, parameters.conveyor_b),
-                     k_of_code(parameters.dac, code))
-    return refine_peak(parameters, code, trims, start)
+def ideal_f0_of(parameters, code, trim):
+    return ideal_f0(c1_node(parameters, trim), c2_node(parameters, trim), r_prime(parameters.r1, parameters.conveyor_a),
+                    r_prime(parameters.r2, parameters.conveyor_b), k_of_code(parameters.dac, code))
+
+
+def population_f0(parameters, nominal, code, trims):
+    """f0 of every die at one code and its own trim code.
+
+    The search starts from the nominal model's peak at the die's trim code, moved by the ratio of
+    the die's ideal-form f0 to the nominal one: the ideal form alone lies about 10 % high at code 7,
+    because it leaves out the conveyor terminals and delays.
+    """
+    trims = np.asarray(trims)
+    start = np.empty(trims.shape)
+    for trim in np.unique(trims):
+        start[trims == trim] = peak(nominal, code, int(trim))[0] / ideal_f0_of(nominal, code, int(trim))
+    return refine_peak(parameters, code, trims, start * ideal_f0_of(parameters, code, trims))

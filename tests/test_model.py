@@ -181,13 +181,31 @@ def test_trim_and_f0_on_a_toy_population():
     unit = 0.125e-12
     target = 2 / (2 * np.pi * R * model.TRIM_TONE)
     crossing = (target - 5e-12) / unit
-    parameters = ideal_parameters(c_fixed=5e-12, c_bits=[unit * 2 ** bit for bit in range(5)])
-    parameters = dataclasses.replace(parameters, r1=np.full(3, R), r2=np.full(3, R))
+    nominal = ideal_parameters(c_fixed=5e-12, c_bits=[unit * 2 ** bit for bit in range(5)])
+    parameters = dataclasses.replace(nominal, r1=np.full(3, R), r2=np.full(3, R))
     trims, outside = model.trim_population(parameters)
     assert list(trims) == [round(crossing)] * 3 and outside == 0
-    f0 = model.population_f0(parameters, 4, trims)
+    f0 = model.population_f0(parameters, nominal, 4, trims)
     expected = 2 / (2 * np.pi * R * (5e-12 + unit * trims))
     assert np.allclose(f0, expected, rtol=2e-5)
+
+
+def test_peak_search_from_a_far_start_fails():
+    parameters = ideal_parameters(r_x=RX)
+    f0 = 2 / (2 * np.pi * C * (R + RX))
+    assert model.refine_peak(parameters, 4, 0, 1.01 * f0) == pytest.approx(f0, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.refine_peak(parameters, 4, 0, 1.3 * f0)
+
+
+def test_population_f0_matches_the_grid_peak_with_parasitics():
+    parameters = ideal_parameters(r_x=RX)
+    parameters.conveyor_b.c_y, parameters.conveyor_b.delay = 0.9e-12, 4e-9
+    dies = dataclasses.replace(parameters, r1=R * np.array([0.999, 1.0, 1.002]))
+    f0 = model.population_f0(dies, parameters, 7, np.zeros(3, int))
+    for die in range(3):
+        one = dataclasses.replace(parameters, r1=float(dies.r1[die]))
+        assert f0[die] == pytest.approx(model.peak(one, 7, 0)[0], rel=2e-5)
 
 
 def test_draws_are_fixed_by_the_seed_and_scaled_by_sigma():
