@@ -80,9 +80,10 @@ fitted term, f0, Q and gain of the model and of the transistors at every code, a
 ``f0_error_pct`` = \|f0(model) / f0(transistors) - 1\| x 100 at code 4, which the specification's
 row model_f0 holds within 3 % at every corner.
 
-The figures below come from that command at each corner on commit 0244fb9, with the mirror
-arrays extracted and every other block from its schematic netlist. The whole bench took 138 s
-(tt), 156 s (slow_cold) and 127 s (fast_hot) of wall time on a shared machine.
+The figures below come from that command at each corner on commit abcfbaf, with the mirror
+arrays extracted and every other block from its schematic netlist. The whole bench took 152 s
+(tt), 124 s (slow_cold) and 125 s (fast_hot) of wall time (``model_wall_s``) on a machine shared
+with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +217,7 @@ temperature. rX, the delays and the admittances are not varied.
      - 71.1 %
    * - share within 2 % at 3.6 V, -40 C
      - 79.9 %
-     - 98.4 %
+     - 98.45 %
      - 69.6 %
    * - share within 2 % at 3.6 V, 105 C
      - 77.9 %
@@ -228,7 +229,7 @@ temperature. rX, the delays and the admittances are not varied.
      - 3.14 %
    * - ``yield_pct`` (stretch row, at least 99 %)
      - 41.7 %, not met
-     - 6.6 %, not met
+     - 6.58 %, not met
      - 40.8 %, not met
 
 The trim leaves every die within 2 % at the trim point. The drift of f0 with temperature after
