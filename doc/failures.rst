@@ -319,7 +319,8 @@ arrays extracted.
 
 The stretch row trim_yield (at least 99 % of dies within 2 % of 0.97 MHz sqrt(code) at every code,
 supply and temperature point, after a trim at 3.3 V and 27 C) is missed at every corner: 41.7 %
-(tt), 6.58 % (slow_cold) and 40.8 % (fast_hot), on commit abcfbaf. Every die is within 2 % at the trim point. The loss
-comes from the drift of f0 after the trim at the supply and temperature ends (at slow_cold, 7.9 % of
-dies stay within 2 % at 3.0 V and 105 C), which is the design's drift and not mismatch. No attempt
-was made on the design for this row, and the model was not adjusted toward it.
+(tt), 6.58 % (slow_cold) and 40.8 % (fast_hot), on commit abcfbaf. Every die is within 2 % at the
+trim point. The loss comes from the drift of f0 after the trim at the supply and temperature ends
+(at slow_cold, 7.9 % of dies stay within 2 % at 3.0 V and 105 C), which is the design's drift and
+not mismatch. No attempt was made on the design for this row, and the model was not adjusted toward
+it.
