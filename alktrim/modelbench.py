@@ -461,6 +461,7 @@ def main(argv=None):
     print(f"f0_error_pct = {100 * abs(f0_model / f0_transistors - 1):.4f}")
 
     # NOISE ESTIMATE
+    print("noise: an estimate, from .noise of the whole filter at code 4 and trim 16 and one fitted current at V2")
     measured = filter_noise(setup, f0_transistors)
     excess = model.excess_noise_current(parameters, model.TRIM_CODE_K, TRIM_CODE, f0_model, measured)
     print(f"noise_f0_nv_rthz = {measured * 1e9:.2f}")
@@ -477,6 +478,10 @@ def main(argv=None):
     mismatch = kit_mismatch(units, _size(passives["xr1"][2]),
                             {"fixed": fixed, "unit": unit, "xcv1": _size(passives["xcv1"][2]),
                              "xcl1": _size(passives["xcl1"][2])})
+    print(f"sigma_vt_p_unit_mv = {mismatch.vt_p_unit * 1e3:.4f}")
+    print(f"sigma_vt_n_unit_mv = {mismatch.vt_n_unit * 1e3:.4f}")
+    print(f"sigma_r_pct = {mismatch.r1 * 100:.4f}")
+    print(f"sigma_bank_unit_pct = {mismatch.c_unit * 100:.4f}")
     draws = model.draw(mismatch, args.dies, YIELD_SEED)
     dies = {point: model.population(fits[point][0], draws, fits[point][1]["p"], fits[point][1]["n"]) for point in fits}
     trims, outside = model.trim_population(dies[TRIM_POINT])
