@@ -266,11 +266,11 @@ def fit(op, low, tone, temp):
         gain_tone = -_value(tone, f"i(vz_{x_drive[2:]})")
         gain = _within("mirror gain", gain_low.real, 0.2, 20)
         delay = _within("mirror delay", -np.angle(gain_tone) / omega, -50e-9, 50e-9)
-        # Y drive, X into a copy of the filter's resistor, whose far end current is i(vr)
+        # Y drive of 1 V, X into a copy of the filter's resistor, whose far end current is i(vr)
         tag = y_drive
         resistor = (_value(low, f"v(x_{tag})") / _value(low, f"i(vr_{tag})")).real
         current_low = _value(low, f"i(vr_{tag})")
-        follow = _within("follow", ((_value(low, f"v(x_{tag})") + r_x * current_low) / 1.0).real, 0.8, 1.2)
+        follow = _within("follow", (_value(low, f"v(x_{tag})") + r_x * current_low).real, 0.8, 1.2)
         lead = (_value(tone, f"i(vz_{tag})") / _value(tone, f"i(vr_{tag})")) / gain_tone
         c_x = lead.imag / (omega * resistor) - c_end
         y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})")
@@ -283,7 +283,7 @@ def fit(op, low, tone, temp):
     passives = {}
     for name in PASSIVES:
         driven = -_value(tone, f"i(vpa_{name})")
-        passives[name] = driven.imag / omega
+        passives[name] = _within(f"{name} capacitance", driven.imag / omega, 0, 5e-12)
     resistors = {}
     for name in ("xr1", "xr2"):
         resistors[name] = _within(f"{name} resistance", 1 / _value(low, f"i(vpb_{name})").real, 1e3, 1e6)
