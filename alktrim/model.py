@@ -26,6 +26,7 @@ class ModelError(Exception):
 class Conveyor:
     r_x: float          # ohm, X resistance
     follow: float       # X voltage over Y voltage with no X current
+    follow_delay: float  # s, delay of the X voltage behind Y, from the phase of the follower
     gain: float         # Z current over X current at low frequency
     delay: float        # s, mirror delay from the phase of the Z current at the trim tone
     g_z: float          # S, Z output conductance
@@ -105,6 +106,10 @@ def mirror(gain, delay, s):
     return gain * np.exp(-s * delay)
 
 
+def follower(conveyor, s):
+    return conveyor.follow * np.exp(-s * conveyor.follow_delay)
+
+
 def buffer_gain(buffer, s):
     return buffer.gain / (1 + s * buffer.pole)
 
@@ -140,18 +145,19 @@ def node_matrix(parameters, code, trim, s):
     p, a, b = parameters, parameters.conveyor_a, parameters.conveyor_b
     t_a = mirror(a.gain, a.delay, s)
     t_b = mirror(k_of_code(p.dac, code), b.delay, s)
+    f_a, f_b = follower(a, s), follower(b, s)
     stamps = [
         # source and Y of A
         (VIN, VIN, 1 / SOURCE_OHM + a.g_y + s * a.c_y),
         # X of A and R1
         (XA, XA, 1 / a.r_x + s * (a.c_x + p.c_wire_xa + p.c_r1)),
-        (XA, VIN, -a.follow / a.r_x),
+        (XA, VIN, -f_a / a.r_x),
         (XA, XA, 1 / p.r1), (XA, V1, -1 / p.r1), (V1, XA, -1 / p.r1), (V1, V1, 1 / p.r1),
         # lead capacitor xcl1
         (XA, XA, s * p.c_lead_a), (XA, V2, -s * p.c_lead_a), (V2, XA, -s * p.c_lead_a), (V2, V2, s * p.c_lead_a),
         # Z of A into V2
         (V2, V2, a.g_z + s * a.c_z),
-        (V2, VIN, -t_a * a.follow / a.r_x),
+        (V2, VIN, -t_a * f_a / a.r_x),
         (V2, XA, t_a / a.r_x),
         # V1 and V2 to ground
         (V1, V1, s * c1_node(p, trim)),
@@ -160,10 +166,10 @@ def node_matrix(parameters, code, trim, s):
         (V2, V2, b.g_y + s * b.c_y + p.buffer.g_y + s * p.buffer.c_y),
         # X of B, R2 to VCM and lead capacitor xcl2
         (XB, XB, 1 / b.r_x + s * (b.c_x + p.c_wire_xb + p.c_r2 + p.c_lead_b) + 1 / p.r2),
-        (XB, V2, -b.follow / b.r_x),
+        (XB, V2, -f_b / b.r_x),
         # Z of B into V1
         (V1, V1, z_admittance_b(p, code, s)),
-        (V1, V2, -t_b * b.follow / b.r_x),
+        (V1, V2, -t_b * f_b / b.r_x),
         (V1, XB, t_b / b.r_x),
     ]
     shape = np.broadcast_shapes(*(np.shape(value) for _, _, value in stamps))

@@ -273,9 +273,12 @@ def fit(op, low, tone, temp):
         follow = _within("follow", (_value(low, f"v(x_{tag})") + r_x * current_low).real, 0.8, 1.2)
         lead = (_value(tone, f"i(vz_{tag})") / _value(tone, f"i(vr_{tag})")) / gain_tone
         c_x = lead.imag / (omega * resistor) - c_end
+        # The X node's own RC is taken out of the follower's phase, and what is left is its delay
+        load = 1 + r_x * (1 / resistor + 1j * omega * (c_x + c_end))
+        follow_delay = _within("follower delay", -np.angle(_value(tone, f"v(x_{tag})") * load) / omega, -5e-9, 5e-9)
         y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})")
         z_output = -_value(low, f"i(vz_{z_drive})"), -_value(tone, f"i(vz_{z_drive})")
-        return model.Conveyor(r_x=r_x, follow=follow, gain=gain, delay=delay,
+        return model.Conveyor(r_x=r_x, follow=follow, follow_delay=follow_delay, gain=gain, delay=delay,
                               g_z=z_output[0].real, c_z=z_output[1].imag / omega,
                               g_y=y_input[0].real, c_y=_within("c_y", y_input[1].imag / omega, 0, 5e-12),
                               c_x=_within("c_x", c_x, -1e-12, 5e-12))
@@ -386,7 +389,8 @@ def print_parameters(parameters, gm_id, suffix=""):
     p, a, b = parameters, parameters.conveyor_a, parameters.conveyor_b
     rows = {
         "rX_a_ohm": a.r_x, "rX_b_ohm": b.r_x, "r1_ohm": p.r1, "r2_ohm": p.r2,
-        "follow_a": a.follow, "follow_b": b.follow, "k_a": a.gain,
+        "follow_a": a.follow, "follow_b": b.follow, "follow_delay_a_ns": a.follow_delay * 1e9,
+        "follow_delay_b_ns": b.follow_delay * 1e9, "k_a": a.gain,
         "k_bit0": p.dac.k_bits[0], "k_bit1": p.dac.k_bits[1], "k_bit2": p.dac.k_bits[2],
         "k_code4": model.k_of_code(p.dac, 4),
         "delay_a_ns": a.delay * 1e9, "delay_b_ns": b.delay * 1e9,

@@ -11,7 +11,8 @@ C, R, RX = 8e-12, 20e3, 300.0
 def ideal_parameters(r_x=1e-3, k_bits=(1.0, 2.0, 4.0), c_fixed=C, c_bits=(0.0,) * 5):
     """The filter with every parasitic at zero, so it must follow the ideal form."""
     def conveyor():
-        return model.Conveyor(r_x=r_x, follow=1.0, gain=1.0, delay=0.0, g_z=0.0, c_z=0.0, g_y=0.0, c_y=0.0, c_x=0.0)
+        return model.Conveyor(r_x=r_x, follow=1.0, follow_delay=0.0, gain=1.0, delay=0.0, g_z=0.0, c_z=0.0, g_y=0.0,
+                              c_y=0.0, c_x=0.0)
 
     return model.Parameters(
         conveyor_a=conveyor(), conveyor_b=conveyor(),
@@ -104,6 +105,20 @@ def test_mirror_delay_is_a_lag_on_k_and_raises_q():
     expected = model.ideal_transfer(S, C, C, R + 1e-3, R + 1e-3, 4 * np.exp(-S * 5e-9))
     assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
     assert model.peak(parameters, 4, 0)[1] > 1.05 * 2.0
+
+
+def test_follower_delay_of_b_acts_as_a_delay_on_k():
+    parameters = ideal_parameters()
+    parameters.conveyor_b.follow_delay = 0.6e-9
+    expected = model.ideal_transfer(S, C, C, R + 1e-3, R + 1e-3, 4 * np.exp(-S * 0.6e-9))
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
+
+
+def test_follower_delay_of_a_delays_the_input():
+    parameters = ideal_parameters()
+    parameters.conveyor_a.follow_delay = 0.6e-9
+    expected = model.ideal_transfer(S, C, C, R + 1e-3, R + 1e-3, 4) * np.exp(-S * 0.6e-9)
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
 
 
 def test_buffer_gain_and_pole_scale_the_output():
@@ -219,7 +234,7 @@ def test_draws_are_fixed_by_the_seed_and_scaled_by_sigma():
 
 # BLOCK RESULTS
 
-TRUE = {"r_x": 300.0, "follow": 0.995, "gain_a": 1.002, "delay_a": 5e-9, "delay_b": 4e-9, "k_bits": [1.01, 2.02, 3.98],
+TRUE = {"r_x": 300.0, "follow": 0.995, "follow_delay": 0.6e-9, "gain_a": 1.002, "delay_a": 5e-9, "delay_b": 4e-9, "k_bits": [1.01, 2.02, 3.98],
         "g_z": 1e-6, "c_z": 100e-15, "g_z_bits": [1e-7, 2e-7, 4e-7], "c_z_bits": [5e-15, 10e-15, 20e-15],
         "g_y": 1e-9, "c_y": 400e-15, "c_x": 50e-15, "r": 20e3, "c_r": 18e-15, "bank": 5e-12, "lsb": 129e-15,
         "buffer": 0.995, "pole": 1.2e-9, "caps": {"xcv1": 330e-15, "xcl1": 190e-15, "xcl2": 400e-15,
@@ -239,7 +254,8 @@ def block_plots():
             transfer = gain * np.exp(-s * delay)
             put(f"v({x_tag})", TRUE["r_x"])
             put(f"i(vz_{x_tag[2:]})", -transfer)
-            v_x = TRUE["follow"] / (1 + TRUE["r_x"] * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"])))
+            v_x = (TRUE["follow"] * np.exp(-s * TRUE["follow_delay"])
+                   / (1 + TRUE["r_x"] * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"]))))
             put(f"v(x_{y_tag})", v_x)
             put(f"i(vr_{y_tag})", v_x / TRUE["r"])
             put(f"i(vz_{y_tag})", transfer * v_x * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"])))
@@ -272,6 +288,7 @@ def test_fit_recovers_every_block_term():
     a, b = parameters.conveyor_a, parameters.conveyor_b
     assert a.r_x == pytest.approx(TRUE["r_x"]) and b.r_x == pytest.approx(TRUE["r_x"])
     assert a.follow == pytest.approx(TRUE["follow"], rel=1e-6)
+    assert b.follow_delay == pytest.approx(TRUE["follow_delay"], rel=1e-3)
     assert a.gain == pytest.approx(TRUE["gain_a"])
     assert parameters.dac.k_bits == pytest.approx(TRUE["k_bits"])
     assert a.delay == pytest.approx(TRUE["delay_a"], rel=1e-6) and b.delay == pytest.approx(TRUE["delay_b"], rel=1e-6)
