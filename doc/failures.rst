@@ -317,10 +317,18 @@ arrays extracted.
 - Fix: the kit parameters are matched at the start of their own line. The trim codes now span 15 to
   16 at tt over 10,000 dies.
 
+- Seen: the first model gave Q and the gain at f0 3.9 % below the transistors' at code 7 at tt and
+  6 % below at fast_hot, with f0 within 0.5 %.
+- Cause: the X voltage of each conveyor lags its Y by about 0.6 ns (phase of X against Y at
+  1.94 MHz in the Y drive run, once the X node's RC is taken out). In B that lag adds to the loop's
+  delay, and the model had none.
+- Fix: a follower delay on each conveyor. The shortfall at code 7 fell to 1.5 % (tt), 1.0 %
+  (slow_cold) and 2.7 % (fast_hot), and f0_error_pct moved by 0.02 % at most.
+
 The stretch row trim_yield (at least 99 % of dies within 2 % of 0.97 MHz sqrt(code) at every code,
-supply and temperature point, after a trim at 3.3 V and 27 C) is missed at every corner: 41.7 %
-(tt), 6.58 % (slow_cold) and 40.8 % (fast_hot), on commit abcfbaf. Every die is within 2 % at the
+supply and temperature point, after a trim at 3.3 V and 27 C) is missed at every corner: 41.15 %
+(tt), 6.36 % (slow_cold) and 40.08 % (fast_hot), on commit e27ef43. Every die is within 2 % at the
 trim point. The loss comes from the drift of f0 after the trim at the supply and temperature ends
-(at slow_cold, 7.9 % of dies stay within 2 % at 3.0 V and 105 C), which is the design's drift and
+(at slow_cold, 8.7 % of dies stay within 2 % at 3.0 V and 105 C), which is the design's drift and
 not mismatch. No attempt was made on the design for this row, and the model was not adjusted toward
 it.

@@ -3,7 +3,7 @@ Filter model
 
 The model (``alktrim/model.py``) describes the band-pass as a small-signal network of five nodes:
 VIN (Y of the plain CCII A, behind the 1 kOhm source), X_A, V1, V2 and X_B. Each conveyor is an
-X source that follows Y through its own rX, a Y admittance, a Z admittance, a capacitance on X whose
+X source that follows Y with a gain and a short delay, through its own rX, a Y admittance, a Z admittance, a capacitance on X whose
 current is copied with the X current, and a mirror that copies the X current to Z with a gain and a
 delay. The buffer that copies V2 to VOUT is a gain with one pole. Every term is fitted from a run of
 one block alone at the same corner, supply and temperature. The whole filter is never used to fit a
@@ -45,9 +45,10 @@ and rX come from the 1 kHz point, capacitances and delays from the 1.94 MHz poin
      - ``rz_a_kohm``, ``rz_b_code4_kohm``, ``cz_a_ff``, ``cz_b_code4_ff``
      - AC voltage on Z, X into a copy of R1 or R2; the DCCCII at codes 0 and 4, each bit taking its
        weight's share of the difference
-   * - Y admittance, X follower gain, X capacitance
-     - ``cy_a_ff``, ``cy_b_ff``, ``follow_a``, ``cx_a_ff``, ``cx_b_ff``
-     - AC voltage on Y, X into a copy of R1 or R2 whose far-end current is read, Z held
+   * - Y admittance, X follower gain and delay, X capacitance
+     - ``cy_a_ff``, ``cy_b_ff``, ``follow_a``, ``follow_delay_a_ns``, ``cx_a_ff``, ``cx_b_ff``
+     - AC voltage on Y, X into a copy of R1 or R2 whose far-end current is read, Z held; the delay
+       is the phase of X against Y at 1.94 MHz once the X node's own RC is taken out
    * - buffer gain, pole and Y admittance
      - ``buffer_gain``, ``buffer_pole_ns``, ``cy_buffer_ff``
      - the output stage and its cascode as in the top cell, Y driven, 2 pF load
@@ -80,9 +81,9 @@ fitted term, f0, Q and gain of the model and of the transistors at every code, a
 ``f0_error_pct`` = \|f0(model) / f0(transistors) - 1\| x 100 at code 4, which the specification's
 row model_f0 holds within 3 % at every corner.
 
-The figures below come from that command at each corner on commit abcfbaf, with the mirror
-arrays extracted and every other block from its schematic netlist. The whole bench took 152 s
-(tt), 124 s (slow_cold) and 125 s (fast_hot) of wall time (``model_wall_s``) on a machine shared
+The figures below come from that command at each corner on commit e27ef43, with the mirror
+arrays extracted and every other block from its schematic netlist. The whole bench took 155 s
+(tt), 138 s (slow_cold) and 150 s (fast_hot) of wall time (``model_wall_s``) on a machine shared
 with other runs.
 
 .. list-table::
@@ -97,25 +98,25 @@ with other runs.
      - 1.6071 MHz
      - 2.2996 MHz
    * - f0 at code 4, model
-     - 1.9151 MHz
+     - 1.9150 MHz
      - 1.6101 MHz
-     - 2.3059 MHz
+     - 2.3056 MHz
    * - f0_error_pct (limit 3 %)
-     - 0.21 %
+     - 0.20 %
      - 0.19 %
-     - 0.27 %
+     - 0.26 %
    * - largest f0 difference, codes 1 to 7
-     - 0.34 % (code 7)
+     - 0.33 % (code 7)
      - 0.29 % (code 7)
-     - 0.47 % (code 7)
+     - 0.44 % (code 7)
    * - Q at code 7, transistors and model
-     - 2.554, 2.455
-     - 2.462, 2.395
-     - 2.798, 2.629
+     - 2.554, 2.515
+     - 2.462, 2.438
+     - 2.798, 2.725
    * - gain at f0 at code 7, transistors and model
-     - 0.965, 0.927
-     - 0.933, 0.906
-     - 1.050, 0.986
+     - 0.965, 0.950
+     - 0.933, 0.923
+     - 1.050, 1.022
    * - rX of A and B
      - 360 Ohm, 360 Ohm
      - 324 Ohm, 324 Ohm
@@ -124,6 +125,10 @@ with other runs.
      - 5.17 ns, 4.00 ns
      - 5.45 ns, 3.68 ns
      - 5.01 ns, 4.50 ns
+   * - follower delay of A and B
+     - 0.60 ns, 0.60 ns
+     - 0.55 ns, 0.55 ns
+     - 0.69 ns, 0.69 ns
    * - K at code 4
      - 4.010
      - 4.006
@@ -133,10 +138,10 @@ with other runs.
      - 7.939 pF
      - 6.511 pF
 
-The model's f0 agrees within 0.5 % at every code. Its Q and gain fall short of the transistors' by up
-to 6 % at code 7 (fast_hot), and the shortfall grows with the code. The mirror delay is fitted at
-code 4 from the DCCCII alone and the CCII's gate lag as one delay, so what the loop adds beyond that
-at high codes is not in the model.
+The model's f0 agrees within 0.5 % at every code. Its Q and gain fall short of the transistors' by
+up to 2.7 % at code 7 (fast_hot), and the shortfall grows with the code. Each delay is one figure
+fitted at 1.94 MHz, and the two conveyors are reduced to the terms above, so a loop lag that grows
+faster than a pure delay above 2 MHz is not in the model.
 
 Noise estimate
 --------------
@@ -159,13 +164,13 @@ mirror and lag resistor, so it is an estimate at f0 and not a spectrum.
      - 356.0 nV/rtHz
      - 351.0 nV/rtHz
    * - ``noise_passive_floor_nv_rthz``, R1 and R2 alone
-     - 37.6 nV/rtHz
-     - 34.1 nV/rtHz
-     - 41.8 nV/rtHz
+     - 38.1 nV/rtHz
+     - 34.5 nV/rtHz
+     - 42.6 nV/rtHz
    * - ``noise_excess_v2_pa_rthz``, fitted current at V2
-     - 17.2 pA/rtHz
-     - 16.1 pA/rtHz
-     - 18.0 pA/rtHz
+     - 16.9 pA/rtHz
+     - 16.0 pA/rtHz
+     - 17.7 pA/rtHz
 
 Trim yield
 ----------
@@ -200,7 +205,7 @@ temperature. rX, the delays and the admittances are not varied.
      - slow_cold
      - fast_hot
    * - trim codes found
-     - 15 to 16
+     - 14 to 16
      - 4 to 6
      - 28 to 30
    * - share within 2 % at 3.3 V, 27 C
@@ -208,29 +213,29 @@ temperature. rX, the delays and the admittances are not varied.
      - 100.0 %
      - 100.0 %
    * - share within 2 % at 3.0 V, -40 C
-     - 97.1 %
-     - 99.97 %
-     - 91.2 %
+     - 92.1 %
+     - 99.8 %
+     - 83.6 %
    * - share within 2 % at 3.0 V, 105 C
-     - 61.8 %
-     - 7.9 %
-     - 71.1 %
+     - 73.1 %
+     - 8.7 %
+     - 79.4 %
    * - share within 2 % at 3.6 V, -40 C
-     - 79.9 %
-     - 98.45 %
-     - 69.6 %
+     - 68.0 %
+     - 97.4 %
+     - 60.6 %
    * - share within 2 % at 3.6 V, 105 C
-     - 77.9 %
-     - 42.9 %
-     - 89.0 %
+     - 89.8 %
+     - 43.3 %
+     - 96.8 %
    * - worst die, worst code and point
-     - 3.36 %
-     - 3.83 %
-     - 3.14 %
+     - 3.28 %
+     - 3.52 %
+     - 3.17 %
    * - ``yield_pct`` (stretch row, at least 99 %)
-     - 41.7 %, not met
-     - 6.58 %, not met
-     - 40.8 %, not met
+     - 41.15 %, not met
+     - 6.36 %, not met
+     - 40.08 %, not met
 
 The trim leaves every die within 2 % at the trim point. The drift of f0 with temperature after
 the trim (mostly rppd and rX) and with supply takes most dies past 2 % at one end or another, so the
@@ -246,10 +251,10 @@ tester's search at 3.3 V and 27 C, fits every term again at each temperature at 
 and writes f0 at every code to the table. These runs use the schematic netlists of every block, the
 mirror arrays included.
 
-The last run of ``make model-sweep`` gave the trim codes 15, 5 and 29, the same codes as the
-transistors' production trim at the three corners. Each cell below is f0 at code 4 and the worst
-error against 0.97 MHz sqrt(code) over codes 1 to 7 (the tables in build/ hold every code). The
-tt part ran on commit 0244fb9 and the other two on commit 36834b5, which changes no figure.
+The last run of ``make model-sweep``, on commit e27ef43, gave the trim codes 15, 5 and 29, the
+same codes as the transistors' production trim at the three corners. Each cell below is f0 at
+code 4 and the worst error against 0.97 MHz sqrt(code) over codes 1 to 7 (the tables in build/ hold
+every code).
 
 .. list-table::
    :header-rows: 1
@@ -259,33 +264,33 @@ tt part ran on commit 0244fb9 and the other two on commit 36834b5, which changes
      - slow_cold (3.0 V, trim 5)
      - fast_hot (3.6 V, trim 29)
    * - -40 C
-     - 1.96990 MHz, 1.638 %
-     - 1.95302 MHz, 0.774 %
-     - 1.97239 MHz, 1.785 %
+     - 1.96984 MHz, 1.637 %
+     - 1.95296 MHz, 0.767 %
+     - 1.97232 MHz, 1.785 %
    * - -20 C
-     - 1.96347 MHz, 1.300 %
-     - 1.94671 MHz, 0.451 %
-     - 1.96587 MHz, 1.446 %
+     - 1.96339 MHz, 1.299 %
+     - 1.94664 MHz, 0.444 %
+     - 1.96579 MHz, 1.445 %
    * - 0 C
-     - 1.95640 MHz, 0.935 %
-     - 1.93977 MHz, 0.095 %
-     - 1.95872 MHz, 1.076 %
+     - 1.95631 MHz, 0.930 %
+     - 1.93968 MHz, 0.087 %
+     - 1.95862 MHz, 1.075 %
    * - 27 C
-     - 1.94594 MHz, 0.396 %
-     - 1.92947 MHz, 0.565 %
-     - 1.94815 MHz, 0.533 %
+     - 1.94583 MHz, 0.389 %
+     - 1.92936 MHz, 0.569 %
+     - 1.94803 MHz, 0.532 %
    * - 50 C
-     - 1.93627 MHz, 0.208 %
-     - 1.91993 MHz, 1.056 %
-     - 1.93839 MHz, 0.090 %
+     - 1.93613 MHz, 0.213 %
+     - 1.91979 MHz, 1.061 %
+     - 1.93825 MHz, 0.095 %
    * - 75 C
-     - 1.92508 MHz, 0.782 %
-     - 1.90889 MHz, 1.622 %
-     - 1.92714 MHz, 0.667 %
+     - 1.92491 MHz, 0.789 %
+     - 1.90871 MHz, 1.629 %
+     - 1.92696 MHz, 0.674 %
    * - 105 C
-     - 1.91099 MHz, 1.502 %
-     - 1.89493 MHz, 2.334 %
-     - 1.91288 MHz, 1.398 %
+     - 1.91075 MHz, 1.511 %
+     - 1.89469 MHz, 2.343 %
+     - 1.91264 MHz, 1.410 %
 
 After a trim at 27 C the model's f0 at code 4 falls by about 3 % from -40 C to 105 C at every
 corner. At the corner's own supply the worst code stays within 2 % over the whole range at tt and
