@@ -2,12 +2,12 @@ Filter model
 ============
 
 The model (``alktrim/model.py``) describes the band-pass as a small-signal network of five nodes:
-VIN (Y of the plain CCII A, behind the 1 kOhm source), X_A, V1, V2 and X_B. Each conveyor is an
-X source that follows Y with a gain and a short delay, through its own rX, a Y admittance, a Z admittance, a capacitance on X whose
-current is copied with the X current, and a mirror that copies the X current to Z with a gain and a
-delay. The buffer that copies V2 to VOUT is a gain with one pole. Every term is fitted from a run of
-one block alone at the same corner, supply and temperature. The whole filter is never used to fit a
-term; it is simulated only to be compared with the model.
+VIN (Y of the plain CCII A, behind the 1 kOhm source), X_A, V1, V2 and X_B. Each conveyor is an X
+source that follows Y with a gain and a short delay, through its own rX, a Y admittance, a Z
+admittance, a capacitance on X whose current is copied with the X current, and a mirror that copies
+the X current to Z with a gain and a delay. The buffer that copies V2 to VOUT is a gain with one
+pole. Every term is fitted from a run of one block alone at the same corner, supply and temperature.
+The whole filter is never used to fit a term; it is simulated only to be compared with the model.
 
 With every parasitic at zero the network reduces to the ideal form
 
