@@ -7,7 +7,7 @@ CORNER ?= tt
 RUN ?= build/signoff/alktrimbandpass/spec
 RUN_NAME ?=
 
-.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution clean
+.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep clean
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
@@ -18,6 +18,8 @@ help:
 	@echo "make layout     draws the mirror arrays into build/gds; about 2 s"
 	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
 	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
+	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
+	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, outside CI; about 2 min a corner on one core"
 	@echo "make datasheet  doc/datasheet.rst and its plots from the run in RUN; about 2 s"
 	@echo "make clean      removes build/"
 
@@ -52,6 +54,12 @@ crossings: $(PYTHON) layout
 # Outside CI: each part of the filter made noiseless in turn at tt, written to doc/noise_attribution.rst
 noise-attribution: $(PYTHON)
 	$(PYTHON) -m alktrim.noise attribution
+
+# Outside CI: model f0 against temperature at every code, at each corner, on the schematic netlists
+model-sweep: $(PYTHON)
+	@for corner in tt slow_cold fast_hot; do \
+		$(PYTHON) -m alktrim.modelbench --corner $$corner --sweep build/model_sweep_$$corner.txt || exit 1; \
+	done
 
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep
