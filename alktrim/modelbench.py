@@ -375,8 +375,10 @@ def bank_sizes():
 def filter_noise(setup, frequency):
     """Output noise density of the whole filter at code 4, trim 16, near f0, from .noise."""
     body = spice.bench(model.TRIM_CODE_K, TRIM_CODE, signal="dc 0 ac 1")
+    # noise leaves its integrated plot current and the spectrum just before it; keepopinfo adds
+    # operating-point plots and moves the noise plots' numbers, so they are never named
     control = ["set filetype=binary", "noise v(vout) vsig lin 21 {:.6g} {:.6g}".format(0.9 * frequency, 1.1 * frequency),
-               "setplot noise1", "write noise.raw onoise_spectrum"]
+               "setplot previous", "write noise.raw onoise_spectrum"]
     setup.run("noise", body + ".control\n" + "\n".join(control) + "\n.endc\n")
     plot = rawfile.read(setup.folder / "noise.raw")[0]
     axis = rawfile.vector(plot, "frequency").real

@@ -296,11 +296,12 @@ def _deck(key, netlists, folder, quiet_source=False):
     if quiet_source:
         fixture = fixture.replace("Rsource sig vin 1k", "Rsource sig vin 1k noisy=0")
     includes = [f'.include "{folder / "quiet.lib"}"'] + [f'.include "{folder / key / file}.spice"' for file in NETLISTS]
-    control = [".control", "set num_threads=1", "set filetype=binary", "op",
-               f"write {key}_op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)",
+    # keepopinfo leaves each analysis' operating point in a plot of its own, so plots are taken by order
+    control = [".control", "set num_threads=1", "set filetype=binary",
                "ac dec 400 200k 10meg", f"write {key}_response.raw v(vout) v(sig) v(mid)",
-               "noise v(vout) Vsig dec 100 100k 21meg", "setplot noise1", f"write {key}_noise.raw onoise_spectrum inoise_spectrum",
-               "setplot noise2", f"write {key}_noise_total.raw onoise_total inoise_total", ".endc"]
+               "setplot previous", f"write {key}_op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)",
+               "noise v(vout) Vsig dec 100 100k 21meg", f"write {key}_noise_total.raw onoise_total inoise_total",
+               "setplot previous", f"write {key}_noise.raw onoise_spectrum inoise_spectrum", ".endc"]
     return "\n".join(includes) + "\n" + fixture + "\n".join(control)
 
 

@@ -84,6 +84,8 @@ def dc_offsets(plot):
 
 def check_operating_point(plot, where):
     """V1 and V2 must sit within FALSE_STATE_OFFSET of VCM at DC; further off the operating point is the false one."""
+    if "operating point" not in plot["name"].lower() or len(rawfile.vector(plot, "v(vcm)")) != 1:
+        raise SimulationError(f"{where}: the plot '{plot['name']}' is not one operating point")
     vcm = float(rawfile.vector(plot, "v(vcm)")[0].real)
     for node in ("v(xdut.v1)", "v(xdut.v2)"):
         offset = float(rawfile.vector(plot, node)[0].real) - vcm

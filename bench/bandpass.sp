@@ -39,10 +39,11 @@ foreach code 1 2 3 4 5 6 7
   alterparam kb1 = $&b1
   alterparam kb2 = $&b2
   reset
-  op
-  write op{$code}.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)
   ac dec 400 200k 10meg
   write response{$code}.raw v(vout) v(sig) v(mid)
+  * keepopinfo leaves the AC's own operating point in the plot before it
+  setplot previous
+  write op{$code}.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)
 end
 .endc
 .end

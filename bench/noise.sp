@@ -53,26 +53,26 @@ xcv1i v1i 0 cap_cmim w=14.8u l=14.8u
 .control
 set num_threads=1
 set filetype=binary
-op
-write op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm) v(v1i) v(v2i) v(vcmi)
 
 * RESPONSE FOR F0 AND GAIN
+* keepopinfo leaves each analysis' operating point in a plot of its own, which also moves
+* the numbers of the noise plots, so every plot is taken by its order
 ac dec 400 200k 10meg
 write response.raw v(vout) v(sig) v(mid) v(v2i) v(sigi) v(vcmi)
+setplot previous
+write op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm) v(v1i) v(v2i) v(vcmi)
 
 * OUTPUT NOISE
 * The sweep runs past 20 MHz so that the post can integrate 0.1 MHz to 20 MHz.
 * The default sparse solver is kept, because KLU breaks .noise.
 noise v(vout) Vsig dec 100 100k 21meg
-setplot noise1
-write noise.raw onoise_spectrum inoise_spectrum
-setplot noise2
 write noise_total.raw onoise_total inoise_total
+setplot previous
+write noise.raw onoise_spectrum inoise_spectrum
 
 noise v(v2i) Vsigi dec 100 100k 21meg
-setplot noise3
-write ideal_noise.raw onoise_spectrum inoise_spectrum
-setplot noise4
 write ideal_noise_total.raw onoise_total inoise_total
+setplot previous
+write ideal_noise.raw onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -300,6 +300,18 @@ CI time
   idle machine (spec check 1248 s, fault 138 s), within the 30 minutes. Against the run on commit 76cc331,
   only THD figures moved, by 0.001 dB, and the trim crossings (14.98, 4.81 and 28.74 at the
   three corners) are unchanged.
+- Seen again: with the model, noise and code-change benches and the trim-bus fault, `.ci/run` on
+  a clean clone of commit d907fc8 took 1822 s, 22 s over the 30 minutes (spec check 1466 s,
+  faults 285 s). The spec check used 11,469 CPU seconds over 8 cores with almost no idle time.
+- Cause: every AC analysis in ngspice solves its own operating point, so the decks that wrote an
+  operating point before each AC sweep (the bandpass bench and every response sweep of the trim,
+  psrr and model benches) solved two per code. Each one goes through gmin stepping (noopiter),
+  about 3.7 s at tt, a third to a half of those runs.
+- Fix: the option keepopinfo makes ngspice write the AC's own operating point as a plot, and the
+  decks write that plot (setplot previous) in place of a second solution. The operating-point
+  guard now also fails a plot that is not an operating point. At tt the bandpass, noise, model and
+  trim benches gave the same figures to the printed digits as before, and the bandpass bench's
+  offsets at every code were the same.
 
 Filter model
 ------------

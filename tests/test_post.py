@@ -108,3 +108,17 @@ def test_transient_with_an_offset_passes(tmp_path, level):
 def test_transient_away_from_vcm_fails(tmp_path, level):
     with pytest.raises(spice.SimulationError):
         spice.check_settled(settled_run(tmp_path / "run.raw", level), 1.94e6, 8, "test")
+
+
+# The decks write the AC's own operating point with setplot previous; the AC sweep itself must not pass.
+def test_plot_that_is_no_operating_point_fails(tmp_path):
+    rawfile.write(tmp_path / "ac.raw", ["frequency", "v(xdut.v1)", "v(xdut.v2)", "v(vout)", "v(vcm)"],
+                  [[1e5, 2e5], [1.5, 1.5], [1.5, 1.5], [1.5, 1.5], [1.5, 1.5]], plotname="AC Analysis")
+    with pytest.raises(spice.SimulationError):
+        spice.check_operating_point(rawfile.read(tmp_path / "ac.raw")[0], "test")
+
+
+def test_ac_operating_point_plot_passes(tmp_path):
+    rawfile.write(tmp_path / "op.raw", ["v(xdut.v1)", "v(xdut.v2)", "v(vout)", "v(vcm)"], [[1.5], [1.5], [1.5], [1.5]],
+                  plotname="AC Operating Point")
+    spice.check_operating_point(rawfile.read(tmp_path / "op.raw")[0], "test")
