@@ -5,7 +5,7 @@ alktrimbandpass
 
 alktrimbandpass is a second-order band-pass filter macro for IHP SG13G2 at 3.3 V. Its centre frequency is 0.97 MHz times the square root of a 3-bit code K from 1 to 7, with Q = sqrt(K) and unity gain at f0. A 5-bit capacitor trim, made once per die at code 4, holds f0 within 4 % over 3.0 V to 3.6 V and -40 C to 105 C at every process corner. The filter is a digitally controlled current conveyor, a plain CCII, two 20 kOhm rppd resistors and two trimmed cap_cmim banks, all sg13_hv MOS. K and TRIM are static lines decoded by transistor-level inverters, and the macro holds no clocked logic.
 
-Every figure below comes from the clean-clone CI run of commit 546898a, read from ``build/signoff/alktrimbandpass/spec`` and written here by ``python3 -m alktrim.datasheet build/signoff/alktrimbandpass/spec`` after ``signoff run signoff/alktrimbandpass.toml``. The figures come from ngspice runs of the transistor netlists, with the two mirror arrays extracted from their layouts wherever a bench holds them, and the results table gives each row's source. A figure marked "not in this run" was not produced by this run.
+Every figure below comes from the clean-clone CI run of commit 027072f (``.ci/run``, which makes ``signoff run signoff/alktrimbandpass.toml``), read from ``build/signoff/alktrimbandpass/spec`` and written here by ``python3 -m alktrim.datasheet build/signoff/alktrimbandpass/spec`` after ``signoff run signoff/alktrimbandpass.toml``. The figures come from ngspice runs of the transistor netlists, with the two mirror arrays extracted from their layouts wherever a bench holds them, and the results table gives each row's source. A figure marked "not in this run" was not produced by this run.
 
 Block diagram
 -------------
@@ -220,67 +220,69 @@ Results
 
 Each row holds its worst value over the corners, the supply and temperature points and the mismatch samples that it lists. "Extracted arrays" means the two mirror arrays ran from their extracted layouts and every other block from its schematic netlist, with junction areas and estimated wire loads. "Schematic" means every block ran from its schematic netlist.
 
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| row                      | kind          | figure                                                                                                                       | limit            | worst           | where                               | source           | status          |
-+==========================+===============+==============================================================================================================================+==================+=================+=====================================+==================+=================+
-| k_error                  | specification | \|K/code - 1\|, worst of codes 1 to 7, untrimmed, extracted mirror arrays with mismatch                                      | at most 3 %      | 1.115 %         | slow_cold sample 8                  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| rx                       | specification | X resistance, larger of the DCCCII and the plain CCII, transistors                                                           | at most 1000 ohm | 439.9 ohm       | slow_cold temp=105                  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| f0_trimmed               | specification | \|f0/1.94 MHz - 1\| at code 4, trimmed at 3.3 V and 27 C at the corner's process, extracted                                  | at most 4 %      | 2.545 %         | slow_cold temp=105 vdd=3.0          | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| ripple_rejection         | specification | 100 mV VDD ripple at 1.94 MHz against the in-band gain, code 4, extracted                                                    | at least 34 dB   | 46.61 dB        | fast_hot                            | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| thd                      | specification | THD at code 4 and f0 with a 200 mV peak input, transistors                                                                   | at most -40 dBc  | -62.51 dBc      | slow_cold                           | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| supply_current           | specification | supply current at code 7, transistors                                                                                        | at most 2 mA     | 1.39 mA         | tt                                  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| model_f0                 | specification | model f0 against the transistors at code 4                                                                                   | at most 3 %      | not in this run |                                     | model            | not in this run |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| f0_tracking_typical      | specification | \|f0(code) / (f0(4) sqrt(code/4)) - 1\|, worst of codes 1 to 7, transistors                                                  | at most 2 %      | 0.1226 %        | tt                                  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| f0_all_codes             | specification | \|f0(code) / (0.97 MHz sqrt(code)) - 1\|, worst of codes 1 to 7, after the trim at code 4                                    | at most 4 %      | 2.629 %         | slow_cold temp=105 vdd=3.0          | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| vcm_stability            | specification | phase margin of the VCM buffer loop with its real load                                                                       | at least 45 deg  | 87.86 deg       | fast_hot                            | schematic        | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| startup                  | specification | time from the start of a 10 us VDD ramp until VOUT stays within 10 mV of its final value, code 4                             | at most 200 us   | 46.46 us        | slow_cold                           | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| k_error_stretch          | stretch       | \|K/code - 1\| within 1%                                                                                                     | at most 1 %      | 1.115 %         | slow_cold sample 8                  | extracted arrays | missed          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| trim_yield               | stretch       | model-predicted share of dies within 2% of 0.97 MHz sqrt(code) after the trim                                                | at least 99 %    | not in this run |                                     | model            | not in this run |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| code_change_settle       | stretch       | time after a code 3 to 4 or 4 to 3 edge until VOUT stays within 10 mV of its final value, worse edge, printed only           | none             | not in this run |                                     | not in this run  | not in this run |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| q_tracking               | project       | \|Q(code) / sqrt(code) - 1\|, worst of codes 1 to 7, trim 16, transistors                                                    | at most 10 %     | 6.93 %          | slow_cold                           | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| inband_gain              | project       | \|gain at f0 - 1\| from the VIN source to VOUT, worst of codes 1 to 7, trim 16, transistors                                  | at most 10 %     | 6.79 %          | slow_cold                           | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| thd_vin_limits           | project       | THD at code 4 and f0, 200 mV peak, with VIN's DC at VCM - 50 mV and VCM + 50 mV                                              | at most -40 dBc  | -62.33 dBc      | slow_cold vin_dc=0.05               | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| k_error_swing            | project       | \|K/code - 1\| at codes 7 and 1 with Z at VCM + 0.55 V and VCM - 0.55 V, worst of the four, with mismatch                    | at most 3 %      | 1.106 %         | slow_cold sample 8                  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| ripple_ends              | project       | ripple rejection as in ripple_rejection, at the supply and temperature ends of every process corner                          | at least 34 dB   | 39.55 dB        | slow_cold temp=105 vdd=3.6          | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| ripple_mismatch          | project       | ripple rejection as in ripple_rejection, with mismatch, trimmed on each sample                                               | at least 34 dB   | 39.12 dB        | fast_hot temp=-40 vdd=3.0 sample 1  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| thd_vin_limits_mismatch  | project       | THD as in thd_vin_limits, with mismatch                                                                                      | at most -40 dBc  | -62.2 dBc       | slow_cold vin_dc=0.05 sample 3      | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| startup_end              | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the 10 us ramp start-up, 400 us                                      | at most 50 mV    | 3.486 mV        | slow_cold                           | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| startup_slow             | project       | time from IREF's arrival, 100 us after a 1 ms VDD ramp, until VOUT stays within 10 mV of its final value, code 4             | at most 200 us   | 9.013 us        | fast_hot                            | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| startup_slow_end         | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the slow start-up, 400 us after IREF                                 | at most 50 mV    | 3.486 mV        | slow_cold                           | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| recovery                 | project       | time from a code 0 to code 4 edge until VOUT stays within 10 mV of its final value                                           | at most 200 us   | 1.22 us         | fast_hot                            | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| recovery_end             | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| 300 us after the code edge                                                         | at most 50 mV    | 3.486 mV        | slow_cold                           | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| every_code_mismatch_slow | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                  | at most 4 %      | 2.806 %         | slow_cold temp=105 vdd=3.0 sample 1 | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| every_code_mismatch_fast | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                  | at most 4 %      | 2.046 %         | fast_hot temp=-40 vdd=3.6 sample 5  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
-| q_tracking_mismatch      | project       | \|Q(code) / sqrt(code) - 1\| with mismatch, worst of codes 1 to 7, trim 16; the post prints V1, V2 and VOUT offsets per code | at most 10 %     | 7.788 %         | slow_cold sample 2                  | extracted arrays | met             |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+-----------------+-------------------------------------+------------------+-----------------+
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| row                      | kind          | figure                                                                                                                       | limit            | worst         | where                               | source           | status       |
++==========================+===============+==============================================================================================================================+==================+===============+=====================================+==================+==============+
+| k_error                  | specification | \|K/code - 1\|, worst of codes 1 to 7, untrimmed, extracted mirror arrays with mismatch                                      | at most 3 %      | 1.115 %       | slow_cold sample 8                  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| rx                       | specification | X resistance, larger of the DCCCII and the plain CCII, transistors                                                           | at most 1000 ohm | 439.9 ohm     | slow_cold temp=105                  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| f0_trimmed               | specification | \|f0/1.94 MHz - 1\| at code 4, trimmed at 3.3 V and 27 C at the corner's process, extracted                                  | at most 4 %      | 2.545 %       | slow_cold temp=105 vdd=3.0          | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| ripple_rejection         | specification | 100 mV VDD ripple at 1.94 MHz against the in-band gain, code 4, extracted                                                    | at least 34 dB   | 46.61 dB      | fast_hot                            | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| thd                      | specification | THD at code 4 and f0 with a 200 mV peak input, transistors                                                                   | at most -40 dBc  | -62.51 dBc    | slow_cold                           | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| supply_current           | specification | supply current at code 7, transistors                                                                                        | at most 2 mA     | 1.39 mA       | tt                                  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| model_f0                 | specification | model f0 against the transistors at code 4                                                                                   | at most 3 %      | 0.259 %       | fast_hot                            | model            | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| f0_tracking_typical      | specification | \|f0(code) / (f0(4) sqrt(code/4)) - 1\|, worst of codes 1 to 7, transistors                                                  | at most 2 %      | 0.1226 %      | tt                                  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| f0_all_codes             | specification | \|f0(code) / (0.97 MHz sqrt(code)) - 1\|, worst of codes 1 to 7, after the trim at code 4                                    | at most 4 %      | 2.629 %       | slow_cold temp=105 vdd=3.0          | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| vcm_stability            | specification | phase margin of the VCM buffer loop with its real load                                                                       | at least 45 deg  | 87.86 deg     | fast_hot                            | schematic        | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| startup                  | specification | time from the start of a 10 us VDD ramp until VOUT stays within 10 mV of its final value, code 4                             | at most 200 us   | 46.46 us      | slow_cold                           | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| k_error_stretch          | stretch       | \|K/code - 1\| within 1%                                                                                                     | at most 1 %      | 1.115 %       | slow_cold sample 8                  | extracted arrays | missed       |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| trim_yield               | stretch       | model-predicted share of dies within 2% of 0.97 MHz sqrt(code) after the trim                                                | at least 99 %    | 6.36 %        | slow_cold                           | model            | missed       |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| code_change_settle       | stretch       | time after a code 3 to 4 or 4 to 3 edge until VOUT stays within 10 mV of its final value, worse edge, printed only           | none             | 0.5374 us     | slow_cold                           | extracted arrays | printed only |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| output_noise_estimate    | stretch       | output noise density at f0 from .noise, code 4, trim 16, an estimate, printed only                                           | none             | 355.7 nV/rtHz | slow_cold                           | extracted arrays | printed only |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| q_tracking               | project       | \|Q(code) / sqrt(code) - 1\|, worst of codes 1 to 7, trim 16, transistors                                                    | at most 10 %     | 6.93 %        | slow_cold                           | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| inband_gain              | project       | \|gain at f0 - 1\| from the VIN source to VOUT, worst of codes 1 to 7, trim 16, transistors                                  | at most 10 %     | 6.79 %        | slow_cold                           | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| thd_vin_limits           | project       | THD at code 4 and f0, 200 mV peak, with VIN's DC at VCM - 50 mV and VCM + 50 mV                                              | at most -40 dBc  | -62.33 dBc    | slow_cold vin_dc=0.05               | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| k_error_swing            | project       | \|K/code - 1\| at codes 7 and 1 with Z at VCM + 0.55 V and VCM - 0.55 V, worst of the four, with mismatch                    | at most 3 %      | 1.106 %       | slow_cold sample 8                  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| ripple_ends              | project       | ripple rejection as in ripple_rejection, at the supply and temperature ends of every process corner                          | at least 34 dB   | 39.55 dB      | slow_cold temp=105 vdd=3.6          | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| ripple_mismatch          | project       | ripple rejection as in ripple_rejection, with mismatch, trimmed on each sample                                               | at least 34 dB   | 39.12 dB      | fast_hot temp=-40 vdd=3.0 sample 1  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| thd_vin_limits_mismatch  | project       | THD as in thd_vin_limits, with mismatch                                                                                      | at most -40 dBc  | -62.2 dBc     | slow_cold vin_dc=0.05 sample 3      | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| startup_end              | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the 10 us ramp start-up, 400 us                                      | at most 50 mV    | 3.486 mV      | slow_cold                           | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| startup_slow             | project       | time from IREF's arrival, 100 us after a 1 ms VDD ramp, until VOUT stays within 10 mV of its final value, code 4             | at most 200 us   | 9.013 us      | fast_hot                            | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| startup_slow_end         | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the slow start-up, 400 us after IREF                                 | at most 50 mV    | 3.486 mV      | slow_cold                           | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| recovery                 | project       | time from a code 0 to code 4 edge until VOUT stays within 10 mV of its final value                                           | at most 200 us   | 1.22 us       | fast_hot                            | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| recovery_end             | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| 300 us after the code edge                                                         | at most 50 mV    | 3.486 mV      | slow_cold                           | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| every_code_mismatch_slow | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                  | at most 4 %      | 2.806 %       | slow_cold temp=105 vdd=3.0 sample 1 | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| every_code_mismatch_fast | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                  | at most 4 %      | 2.046 %       | fast_hot temp=-40 vdd=3.6 sample 5  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
+| q_tracking_mismatch      | project       | \|Q(code) / sqrt(code) - 1\| with mismatch, worst of codes 1 to 7, trim 16; the post prints V1, V2 and VOUT offsets per code | at most 10 %     | 7.788 %       | slow_cold sample 2                  | extracted arrays | met          |
++--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
 
 Figures per corner
 ------------------
@@ -310,9 +312,43 @@ Figures per corner
 Noise
 -----
 
-The noise bench is not in this run.
+Figures of the noise bench, from .noise on the whole filter (an estimate, because ngspice has no periodic noise analysis):
 
-The model's noise figure (model.noise_f0_nv_rthz) is not in this run.
++--------------------------------+---------+-----------+----------+
+| figure                         | tt      | slow_cold | fast_hot |
++================================+=========+===========+==========+
+| ideal_f0_mhz                   | 2.150   | 1.796     | 2.609    |
++--------------------------------+---------+-----------+----------+
+| ideal_out_noise_band_est_uvrms | 53.270  | 44.780    | 62.990   |
++--------------------------------+---------+-----------+----------+
+| ideal_out_noise_f0_est_nv_rthz | 41.610  | 38.290    | 44.610   |
++--------------------------------+---------+-----------+----------+
+| in_noise_band_est_uvrms        | 469.420 | 446.500   | 480.100  |
++--------------------------------+---------+-----------+----------+
+| in_noise_f0_est_nv_rthz        | 371.400 | 381.380   | 354.570  |
++--------------------------------+---------+-----------+----------+
+| noise_f0_mhz                   | 1.911   | 1.607     | 2.300    |
++--------------------------------+---------+-----------+----------+
+| noise_gain_f0                  | 0.949   | 0.933     | 0.989    |
++--------------------------------+---------+-----------+----------+
+| noise_over_ideal_f0_db         | 18.560  | 19.360    | 17.910   |
++--------------------------------+---------+-----------+----------+
+| out_noise_band_est_uvrms       | 445.400 | 416.400   | 474.980  |
++--------------------------------+---------+-----------+----------+
+| out_noise_f0_est_nv_rthz       | 352.390 | 355.670   | 350.790  |
++--------------------------------+---------+-----------+----------+
+
+Output noise density at f0 given by the model (an estimate):
+
++-----------+-----------------------+
+| point     | noise at f0 (nV/rtHz) |
++===========+=======================+
+| tt        | 352.5                 |
++-----------+-----------------------+
+| slow_cold | 356.0                 |
++-----------+-----------------------+
+| fast_hot  | 351.0                 |
++-----------+-----------------------+
 
 Output DC offset
 ----------------
@@ -362,56 +398,59 @@ Supply current
 
 Average supply current with VIN at DC at the corner's own supply, extracted arrays. An unselected DAC bit is steered to the opposite rail, so the current falls as the code rises. The specification bounds code 7 only, and code 0 lies outside the code range.
 
-+------+-----------------+
-| code | tt (mA)         |
-+======+=================+
-| 0    | not in this run |
-+------+-----------------+
-| 1    | not in this run |
-+------+-----------------+
-| 2    | not in this run |
-+------+-----------------+
-| 3    | not in this run |
-+------+-----------------+
-| 4    | not in this run |
-+------+-----------------+
-| 5    | not in this run |
-+------+-----------------+
-| 6    | not in this run |
-+------+-----------------+
-| 7    | not in this run |
-+------+-----------------+
++------+---------+
+| code | tt (mA) |
++======+=========+
+| 0    | 2.042   |
++------+---------+
+| 1    | 1.944   |
++------+---------+
+| 2    | 1.852   |
++------+---------+
+| 3    | 1.759   |
++------+---------+
+| 4    | 1.667   |
++------+---------+
+| 5    | 1.575   |
++------+---------+
+| 6    | 1.482   |
++------+---------+
+| 7    | 1.390   |
++------+---------+
 
 Code changes, start-up and recovery
 -----------------------------------
 
 The code lines are driven through 1 kOhm with 2 ns edges and VIN sits at DC. From code 3 to code 4 every K line toggles at once. At code 0 K is zero, the DC loop that holds V2 opens, and the Y inputs park V2 until a valid code returns.
 
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| figure                                                                        | tt              | slow_cold       | fast_hot        |
-+===============================================================================+=================+=================+=================+
-| code 3 to 4, peak of VOUT against its final value (mV)                        | not in this run | not in this run | not in this run |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| code 3 to 4, until VOUT stays within 10 mV (us)                               | not in this run | not in this run | not in this run |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| code 4 to 3, peak of VOUT against its final value (mV)                        | not in this run | not in this run | not in this run |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| code 4 to 3, until VOUT stays within 10 mV (us)                               | not in this run | not in this run | not in this run |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| VOUT at code 4 less VOUT at code 3 (mV)                                       | not in this run | not in this run | not in this run |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| start-up from a 10 us VDD ramp, until VOUT stays within 10 mV (us)            | 40.5            | 46.5            | 35.0            |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| larger of V2 and VOUT against VCM after start-up (mV)                         | 3.0             | 3.5             | 2.1             |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| 1 ms VDD ramp, IREF 100 us late, from IREF until VOUT stays within 10 mV (us) | 7.5             | 6.2             | 9.0             |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| V2 against VCM at code 0 (mV)                                                 | -454            | -239            | -697            |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
-| code 0 to code 4, until VOUT stays within 10 mV (us)                          | 1.20            | 1.11            | 1.22            |
-+-------------------------------------------------------------------------------+-----------------+-----------------+-----------------+
++-------------------------------------------------------------------------------+------+-----------+----------+
+| figure                                                                        | tt   | slow_cold | fast_hot |
++===============================================================================+======+===========+==========+
+| code 3 to 4, peak of VOUT against its final value (mV)                        | 36.7 | 27.7      | 44.4     |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| code 3 to 4, until VOUT stays within 10 mV (us)                               | 0.49 | 0.54      | 0.42     |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| code 4 to 3, peak of VOUT against its final value (mV)                        | 8.5  | 6.5       | 9.8      |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| code 4 to 3, until VOUT stays within 10 mV (us)                               | 0.00 | 0.00      | 0.00     |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| VOUT at code 4 less VOUT at code 3 (mV)                                       | 0.23 | 0.13      | 0.41     |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| start-up from a 10 us VDD ramp, until VOUT stays within 10 mV (us)            | 40.5 | 46.5      | 35.0     |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| larger of V2 and VOUT against VCM after start-up (mV)                         | 3.0  | 3.5       | 2.1      |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| 1 ms VDD ramp, IREF 100 us late, from IREF until VOUT stays within 10 mV (us) | 7.5  | 6.2       | 9.0      |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| V2 against VCM at code 0 (mV)                                                 | -454 | -239      | -697     |
++-------------------------------------------------------------------------------+------+-----------+----------+
+| code 0 to code 4, until VOUT stays within 10 mV (us)                          | 1.20 | 1.11      | 1.22     |
++-------------------------------------------------------------------------------+------+-----------+----------+
 
-The code change plot is not in this run.
+.. image:: datasheet_codestep.png
+   :alt: VOUT after the code edges
+
+VOUT against its final value after each edge, with 10 mV either side shaded.
 
 Layout of the mirror arrays
 ---------------------------

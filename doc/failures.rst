@@ -312,6 +312,8 @@ CI time
   guard now also fails a plot that is not an operating point. At tt the bandpass, noise, model and
   trim benches gave the same figures to the printed digits as before, and the bandpass bench's
   offsets at every code were the same.
+- Result: `.ci/run` on a clean clone of commit 027072f took 1421 s (spec check 1112 s, faults
+  251 s), and every row figure equals the run of d907fc8.
 
 Filter model
 ------------

@@ -77,9 +77,9 @@ so no logic bench, flow or logic fault is expected.
 ## Results
 
 All figures come from one `signoff run signoff/alktrimbandpass.toml`, the one that `.ci/run` made
-on a clean clone of commit 546898a (later commits change documents only). The mirror DAC arrays are simulated from their drawn layouts, extracted by Magic
+on a clean clone of commit 027072f (later commits change documents only). The mirror DAC arrays are simulated from their drawn layouts, extracted by Magic
 (capacitance only). Every other block is simulated from its schematic netlist with junction areas
-and estimated wire loads. None of the figures comes from the model, which is not built yet. "Worst" is the worst over the
+and estimated wire loads. The model's rows come from the model bench, whose block fits simulate the same netlists. "Worst" is the worst over the
 three corners (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs
 passives) and over each row's own supply, temperature or mismatch points.
 
@@ -95,9 +95,9 @@ passives) and over each row's own supply, temperature or mismatch points.
 | supply current at code 7 | at most 2 mA | 1.39 mA | tt (code 0: 2.04 mA, not bound) | extracted arrays |
 | VCM buffer phase margin | at least 45 deg | 87.9 deg | fast_hot | schematic |
 | start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | extracted arrays |
-| model f0 against the transistors | within 3 % | not measured | the model is not built | none |
+| model f0 against the transistors, code 4 | within 3 % | 0.26 % | fast_hot | model against extracted arrays |
 | stretch: \|K/code - 1\| | at most 1 % | 1.12 % (missed) | slow_cold, sample 8 | extracted arrays |
-| stretch: model trim yield within 2 % | at least 99 % | not measured | the model is not built | none |
+| stretch: model trim yield within 2 % | at least 99 % | 6.36 % (missed) | slow_cold (41.2 % tt, 40.1 % fast_hot) | model, 10,000 dies |
 
 Project rows of the same run:
 
@@ -116,11 +116,14 @@ Project rows of the same run:
 | V2 and VOUT from VCM after start-up | at most 50 mV | 3.5 mV | slow_cold |
 | start-up from a 1 ms ramp, IREF 100 us late | at most 200 us | 9.0 us | fast_hot |
 | recovery from code 0 to code 4 | at most 200 us | 1.22 us | fast_hot |
+| settling after a code 3 to 4 or 4 to 3 edge, printed only | none | 0.54 us | slow_cold |
+| output noise at f0, code 4, an estimate from .noise, printed only | none | 355.7 nV/rtHz | slow_cold |
 
 The drawn arrays have their own row in `signoff run signoff/dac_arrays.toml` (SIGNOFF PASS):
 |I(group) / (weight x I(reference)) - 1| of 2.58 % at most, against 3 %, over 30 samples at each
-corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both arrays. Both
-planted faults are caught, the steering lines exchanged (k_error) and the ties left out of one
+corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both arrays. All three
+planted faults are caught, the steering lines exchanged (k_error), the TRIM bus reversed on the C2
+bank (model_f0) and the ties left out of one
 side of dac_narray (drc, LU.b). `make crossings` was run once outside CI at five crossings of
 process, passives, supply and temperature, and every row was met there (doc/crossings.rst).
 
@@ -135,16 +138,19 @@ Budgets of the plan that the same run shows:
 | VCM output impedance at 1.94 MHz | 36 Ohm | 28 Ohm | 47 Ohm |
 | ripple at VOUT for 100 mV on VDD | 0.32 mV | 0.34 mV | 0.46 mV |
 
-The whole of `.ci/run` took 1437 s on 8 cores of an otherwise idle machine, of which the spec
-check of signoff/alktrimbandpass.toml took 1248 s and its planted fault 138 s.
+The whole of `.ci/run` took 1421 s on 8 cores of an otherwise idle machine, of which the spec
+check of signoff/alktrimbandpass.toml took 1112 s and its two planted faults 251 s.
 
 Headroom margins (VDS - VDSAT) of every device role at nine process and temperature points are in
 doc/sizing.rst, which `make sizing` writes from the schematic netlists. The rX of the rx bench sits
 there beside the square-law prediction, which comes out about 28 % low. The reference design saw
 the same bias (section 3 of the paper cited above: 465 Ohm predicted, 587 Ohm measured).
 
-Not met or not built yet, and listed in signoff/pending: the model with its row, its stretch row
-and its fault (the TRIM bus reversed on the C2 bank), the stretch row on K, and the datasheet.
+Not met, and listed in signoff/pending: the two stretch rows. K's 1 % is missed by 0.12 % at one
+sample, and the model's trim yield within 2 % is far from 99 % because f0 drifts by about 3 % from
+-40 C to 105 C after the trim, which the 4 % rows allow and 2 % does not. The noise estimates, the
+model and its fits are described in doc/noise.rst and doc/model.rst, and doc/datasheet.rst is written
+from this run by `make datasheet`.
 
 ## Commands
 
