@@ -270,7 +270,7 @@ PARTS = [
     ("buffer", "output buffer (its tl_input, cascode and cascode gate filter)", lambda n, v: (
         fork(n, "tl_input", "tl_input_out", "alktrimbandpass", "xout"), silence(n, "tl_input", "XM.*", v, "tl_input_out"),
         silence(n, "alktrimbandpass", "xmco|xrco", v))),
-    ("lead", "X_B lead capacitor xcl2 (MOS)", lambda n, v: silence(n, "alktrimbandpass", "xcl2", v)),
+    ("advance", "X_B phase-advance capacitor xcl2 (MOS)", lambda n, v: silence(n, "alktrimbandpass", "xcl2", v)),
     ("banks", "trim bank switches and keepers", lambda n, v: silence(n, "trim_bank", "XM.*", v)),
     ("bias", "bias block (MOS and rppd)", lambda n, v: silence(n, "bias", r"x\S*", v)),
     ("vcm", "VCM block (MOS and rppd)", lambda n, v: silence(n, "vcm", r"x\S*", v)),

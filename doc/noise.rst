@@ -28,7 +28,7 @@ Beside the filter, the same deck holds a reference filter with ideal conveyors, 
 fixture and not part of the macro. It keeps the kit's parts of the filter: R1 and R2 as the same
 rppd, both trim_bank instances at trim 16 and the 0.33 pF V1 balance capacitor. Each conveyor is
 V(X) = V(Y) and a current K I(X) out of Z (K = 1 for A, 4 for B), R2 returns to an ideal VDD/2,
-and the output is V2. The lead capacitors that cancel the conveyors' delay have nothing to cancel
+and the output is V2. The phase-advance capacitors that cancel the conveyors' delay have nothing to cancel
 there, so they are left out. The reference gets its own 1 kOhm source.
 
 .. list-table::
@@ -127,7 +127,7 @@ run, the deck and the post together, took 12 s to 17 s on one core at each corne
 The reference lands where the resistors put it. At tt, R1 and the 1 kOhm source reach V2 as the
 input does, and R2 reaches it as VCM does, with a gain near Q = 2. With 18.2 nV/rtHz from each
 20 kOhm resistor and 4.1 nV/rtHz from the source, that is sqrt(18.6^2 + 36.4^2) = 40.9 nV/rtHz,
-against 41.61 nV/rtHz from the bench. The reference has no rX, no Y and Z loads and no lead
+against 41.61 nV/rtHz from the bench. The reference has no rX, no Y and Z loads and no phase-advance
 capacitors, so its f0 sits about 12 % above that of the filter.
 
 Attribution
@@ -221,7 +221,7 @@ noise power at f0 and 29 % in the band. Only the DCCCII's mirror arrays, counted
 active units, make more (214.8 nV/rtHz). Their four reference units alone make 192.0 nV/rtHz, a
 little less than the two resistors at f0 and a little more in the band (246.4 uVrms against
 242.0 uVrms). The circuit is left as it is. The other compensation parts are small: the ripple
-cancelling resistor XRcancel makes 10.2 nV/rtHz, the MOS lead capacitor on X_B 1.0 nV/rtHz.
+cancelling resistor XRcancel makes 10.2 nV/rtHz, the MOS phase-advance capacitor on X_B 1.0 nV/rtHz.
 
 The lag resistors were 10 kOhm before, and ``doc/failures.rst`` records how halving them lowered
 the output noise at f0.

@@ -1,13 +1,11 @@
 import pathlib
 import re
-import shutil
 
 import numpy as np
 import pytest
 
 from alktrim import noise, rawfile, spice
 
-CASES = pathlib.Path(__file__).parent / "cases"
 BAND_WIDTH = noise.BAND[1] - noise.BAND[0]
 
 
@@ -192,7 +190,10 @@ def test_post_fails_on_a_missing_file(tmp_path, name):
 
 def test_post_fails_on_a_garbled_noise_file(tmp_path):
     folder = bench_folder(tmp_path)
-    shutil.copy(CASES / "noise_garbled.raw", folder / "noise.raw")
+    header = ["Title: alktrimbandpass output noise estimate", "Date: none", "Plotname: Noise Spectral Density Curves",
+              "Flags: real", "No. Variables: 3", "No. Points: two hundred", "Variables:",
+              "\t0\tfrequency\tfrequency", "\t1\tonoise_spectrum\tvoltage", "\t2\tinoise_spectrum\tvoltage", "Binary:"]
+    (folder / "noise.raw").write_bytes(("\n".join(header) + "\n").encode() + bytes(48))
     with pytest.raises(rawfile.RawFileError):
         noise.post(folder)
 
