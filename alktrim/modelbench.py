@@ -505,7 +505,6 @@ def main(argv=None):
         print(f"yield_share_{where}_pct = {100 * np.mean(worst <= model.LIMIT_PCT):.2f}")
     print(f"yield_worst_error_pct = {error.max():.4f}")
     print(f"yield_pct = {share:.2f}")
-    print(f"trim_yield {'met' if share >= 99 else 'not met'}: {share:.2f} % against 99 %")
     print(f"model_wall_s = {time.monotonic() - started:.1f}")
     return 0
 
