@@ -314,6 +314,9 @@ CI time
   offsets at every code were the same.
 - Result: `.ci/run` on a clean clone of commit 027072f took 1421 s (spec check 1112 s, faults
   251 s), and every row figure equals the run of d907fc8.
+- The same check on commit 46d91e5, which changes documents only, took 1690 s (spec check
+  1292 s), so the time spreads by about 20 % from run to run on this machine and the margin under
+  the 30 minutes is about 2 minutes at the slow end.
 
 Filter model
 ------------
