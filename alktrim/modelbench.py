@@ -78,12 +78,12 @@ def unit_size(cell, polarity):
 
 def ccii_unit_sizes():
     """Width and length of the CCII output mirror units (XMP3, XMN3), in um."""
-    text = (spice.ROOT / "spice" / "ccii.spice").read_text()
+    text = (spice.ROOT / "spice" / "alktrim_ccii.spice").read_text()
     sizes = {}
     for name, polarity in (("xmp3", "p"), ("xmn3", "n")):
         found = re.search(rf"(?im)^{name}\s+(?:\S+\s+){{4}}sg13_hv_\w+\s+w=(\S+)\s+l=(\S+)", text)
         if not found:
-            raise BlockError(f"no {name} in ccii")
+            raise BlockError(f"no {name} in alktrim_ccii")
         sizes[polarity] = number(found[1]) * 1e6, number(found[2]) * 1e6
     return sizes
 
@@ -91,7 +91,7 @@ def ccii_unit_sizes():
 # BLOCK DECK
 
 def _bias(tag):
-    return [f"IREF_{tag} vdd iref_{tag} 10u", f"Xbias_{tag} vdd 0 iref_{tag} nb_{tag} nc_{tag} bias"]
+    return [f"IREF_{tag} vdd iref_{tag} 10u", f"Xbias_{tag} vdd 0 iref_{tag} nb_{tag} nc_{tag} alktrim_bias"]
 
 
 def _code_lines(tag, code):
@@ -112,7 +112,7 @@ def _resistor_load(tag, part):
 
 
 def _dcccii(tag, code):
-    return _code_lines(tag, code) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} k0_{tag} k1_{tag} k2_{tag} nb_{tag} nc_{tag} dcccii"]
+    return _code_lines(tag, code) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} k0_{tag} k1_{tag} k2_{tag} nb_{tag} nc_{tag} alktrim_dcccii"]
 
 
 def _mapped(name, part, mapping, tag):
@@ -134,7 +134,7 @@ def fixtures(units):
     # PLAIN CCII
     # ax: AC current into X; az: AC voltage on Z; ay: AC voltage on Y with X loaded by R1
     def ccii(tag):
-        return _bias(tag) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} nb_{tag} nc_{tag} ccii"]
+        return _bias(tag) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} nb_{tag} nc_{tag} alktrim_ccii"]
 
     # The plain CCII, the output stage, the banks and the passives converge easily and share one deck.
     small = ccii("ax") + _held_y("ax") + ["I_ax 0 x_ax dc 0 ac 1", "VZ_ax z_ax 0 {vdd/2}"]
@@ -160,8 +160,8 @@ def fixtures(units):
     # Every unit keeps its operating point at every code, so code 0 serves.
     (wp, lp), (wn, ln) = units["p"], units["n"]
     decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + _resistor_load("bz0", passives["xr2"]) + [
-        "Xin_bz0 vdd 0 y_bz0 x_bz0 xp_bz0 xn_bz0 nb_bz0 nc_bz0 tl_input",
-        "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 nb_bz0 nc_bz0 mirror_dac",
+        "Xin_bz0 vdd 0 y_bz0 x_bz0 xp_bz0 xn_bz0 nb_bz0 nc_bz0 alktrim_tl_input",
+        "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 nb_bz0 nc_bz0 alktrim_mirror_dac",
         "VZ_bz0 z_bz0 0 dc {vdd/2} ac 1",
         f"XUP_bz0 dp_bz0 xp_bz0 vdd vdd sg13_hv_pmos w={wp:g}u l={lp:g}u ng=2 as={wp * 0.34:g}p ad={wp * 0.19:g}p "
         f"ps={2 * wp + 1.36:g}u pd={wp + 0.76:g}u",
@@ -183,7 +183,7 @@ def fixtures(units):
         levels = " ".join(f"tl{bit}_{tag}" for bit in range(5))
         for bit in range(5):
             lines += [f"VT{bit}_{tag} tl{bit}_{tag} 0 {{{(code >> bit) & 1}*vdd}}"]
-        lines += [f"VTOP_{tag} top_{tag} 0 dc {{vdd/2}} ac 1", f"XC_{tag} top_{tag} 0 vdd {levels} trim_bank"]
+        lines += [f"VTOP_{tag} top_{tag} 0 dc {{vdd/2}} ac 1", f"XC_{tag} top_{tag} 0 vdd {levels} alktrim_trim_bank"]
     for name in PASSIVES:
         nodes = [node.lower() for node in passives[name][0]]
         signals = [node for node in nodes if node not in RAILS and node != "vcm"]
@@ -362,7 +362,7 @@ def _size(parameters):
 
 
 def bank_sizes():
-    text = (spice.ROOT / "spice" / "trim_bank.spice").read_text()
+    text = (spice.ROOT / "spice" / "alktrim_trim_bank.spice").read_text()
     fixed = re.search(r"(?im)^xcfix\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text)
     unit = re.search(r"(?im)^xcu0_0\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text)
     if not fixed or not unit:
@@ -440,7 +440,7 @@ def main(argv=None):
     setup = spice.Setup(None if args.signoff else args.corner)
     started = time.monotonic()
 
-    units = {"p": unit_size("dac_parray", "pmos"), "n": unit_size("dac_narray", "nmos")}
+    units = {"p": unit_size("alktrim_dac_parray", "pmos"), "n": unit_size("alktrim_dac_narray", "nmos")}
     if args.sweep:
         temperature_sweep(setup, units, args.sweep)
         return 0

@@ -249,31 +249,31 @@ def _every_part(netlists, values, method="quiet"):
 PARTS = [
     ("r1", "R1 (rppd, 20 kOhm)", lambda n, v: silence(n, "alktrimbandpass", "xr1", v)),
     ("r2", "R2 (rppd, 20 kOhm)", lambda n, v: silence(n, "alktrimbandpass", "xr2", v)),
-    ("lag", "CCII gate-lag resistors XRgp, XRgn (rppd, 5 kOhm each)", lambda n, v: silence(n, "ccii", "XRg[pn]", v)),
-    ("lag_p", "of which XRgp alone", lambda n, v: silence(n, "ccii", "XRgp", v)),
-    ("lag_n", "of which XRgn alone", lambda n, v: silence(n, "ccii", "XRgn", v)),
+    ("lag", "CCII gate-lag resistors XRgp, XRgn (rppd, 5 kOhm each)", lambda n, v: silence(n, "alktrim_ccii", "XRg[pn]", v)),
+    ("lag_p", "of which XRgp alone", lambda n, v: silence(n, "alktrim_ccii", "XRgp", v)),
+    ("lag_n", "of which XRgn alone", lambda n, v: silence(n, "alktrim_ccii", "XRgn", v)),
     ("b_loop", "DCCCII translinear loop M1 to M4", lambda n, v: (
-        fork(n, "tl_input", "tl_input_b", "dcccii", "Xinput"), silence(n, "tl_input", "XM[1-4]", v, "tl_input_b"))),
+        fork(n, "alktrim_tl_input", "alktrim_tl_input_b", "alktrim_dcccii", "Xinput"), silence(n, "alktrim_tl_input", "XM[1-4]", v, "alktrim_tl_input_b"))),
     ("b_i0", "DCCCII I0 source, sink and gate bias", lambda n, v: (
-        fork(n, "tl_input", "tl_input_b", "dcccii", "Xinput"), silence(n, "tl_input", "XM[A-Z].*", v, "tl_input_b"))),
+        fork(n, "alktrim_tl_input", "alktrim_tl_input_b", "alktrim_dcccii", "Xinput"), silence(n, "alktrim_tl_input", "XM[A-Z].*", v, "alktrim_tl_input_b"))),
     ("arrays", "mirror arrays dac_parray and dac_narray", lambda n, v: (
-        silence(n, "dac_parray", r"x\S*", v), silence(n, "dac_narray", r"x\S*", v))),
+        silence(n, "alktrim_dac_parray", r"x\S*", v), silence(n, "alktrim_dac_narray", r"x\S*", v))),
     ("references", "of which the reference units of both arrays (XMref1, XMref2 of each)", lambda n, v: (
-        silence(n, "dac_parray", r"XMref\d", v), silence(n, "dac_narray", r"XMref\d", v))),
-    ("steer", "DAC cascodes, steering, code inverters and cascode bias", lambda n, v: silence(n, "dac_steer", "XM.*", v)),
-    ("cancel", "DAC ripple-cancelling resistor XRcancel (rppd, 235 kOhm)", lambda n, v: silence(n, "dac_steer", "XRcancel", v)),
+        silence(n, "alktrim_dac_parray", r"XMref\d", v), silence(n, "alktrim_dac_narray", r"XMref\d", v))),
+    ("steer", "DAC cascodes, steering, code inverters and cascode bias", lambda n, v: silence(n, "alktrim_dac_steer", "XM.*", v)),
+    ("cancel", "DAC ripple-cancelling resistor XRcancel (rppd, 235 kOhm)", lambda n, v: silence(n, "alktrim_dac_steer", "XRcancel", v)),
     ("a_loop", "CCII translinear loop M1 to M4", lambda n, v: (
-        fork(n, "tl_input", "tl_input_a", "ccii", "XIN"), silence(n, "tl_input", "XM[1-4]", v, "tl_input_a"))),
+        fork(n, "alktrim_tl_input", "alktrim_tl_input_a", "alktrim_ccii", "XIN"), silence(n, "alktrim_tl_input", "XM[1-4]", v, "alktrim_tl_input_a"))),
     ("a_i0", "CCII I0 source, sink and gate bias", lambda n, v: (
-        fork(n, "tl_input", "tl_input_a", "ccii", "XIN"), silence(n, "tl_input", "XM[A-Z].*", v, "tl_input_a"))),
-    ("a_mirrors", "CCII output mirrors and their cascode bias", lambda n, v: silence(n, "ccii", r"XM[PNB]\d", v)),
+        fork(n, "alktrim_tl_input", "alktrim_tl_input_a", "alktrim_ccii", "XIN"), silence(n, "alktrim_tl_input", "XM[A-Z].*", v, "alktrim_tl_input_a"))),
+    ("a_mirrors", "CCII output mirrors and their cascode bias", lambda n, v: silence(n, "alktrim_ccii", r"XM[PNB]\d", v)),
     ("buffer", "output buffer (its tl_input, cascode and cascode gate filter)", lambda n, v: (
-        fork(n, "tl_input", "tl_input_out", "alktrimbandpass", "xout"), silence(n, "tl_input", "XM.*", v, "tl_input_out"),
+        fork(n, "alktrim_tl_input", "alktrim_tl_input_out", "alktrimbandpass", "xout"), silence(n, "alktrim_tl_input", "XM.*", v, "alktrim_tl_input_out"),
         silence(n, "alktrimbandpass", "xmco|xrco", v))),
     ("advance", "X_B phase-advance capacitor xcl2 (MOS)", lambda n, v: silence(n, "alktrimbandpass", "xcl2", v)),
-    ("banks", "trim bank switches and keepers", lambda n, v: silence(n, "trim_bank", "XM.*", v)),
-    ("bias", "bias block (MOS and rppd)", lambda n, v: silence(n, "bias", r"x\S*", v)),
-    ("vcm", "VCM block (MOS and rppd)", lambda n, v: silence(n, "vcm", r"x\S*", v)),
+    ("banks", "trim bank switches and keepers", lambda n, v: silence(n, "alktrim_trim_bank", "XM.*", v)),
+    ("bias", "bias block (MOS and rppd)", lambda n, v: silence(n, "alktrim_bias", r"x\S*", v)),
+    ("vcm", "VCM block (MOS and rppd)", lambda n, v: silence(n, "alktrim_vcm", r"x\S*", v)),
 ]
 SUBSETS = {"lag_p", "lag_n", "references"}
 SOURCE_ROW = ("source", "bench source resistor, 1 kOhm (not part of the macro)")

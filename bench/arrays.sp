@@ -10,8 +10,8 @@ arrays: group to reference current ratio of both mirror DAC arrays
 .param vds_ref=0.39
 .param vds_bit=0.41
 
-.include ../spice/dac_parray.spice
-.include ../spice/dac_narray.spice
+.include ../spice/alktrim_dac_parray.spice
+.include ../spice/alktrim_dac_narray.spice
 
 * SUPPLY
 VDD vdd 0 {vdd}
@@ -20,7 +20,7 @@ VDD vdd 0 {vdd}
 * Every drain sits on a source at its operating voltage. The gate follows
 * the reference current through 1 MOhm, so that current stays within about
 * 0.3 uA of iref at every corner.
-Xparray vdd pg pref pd0 pd1 pd2 dac_parray
+Xparray vdd pg pref pd0 pd1 pd2 alktrim_dac_parray
 Vpref pref 0 {vdd-vsd_ref}
 Vpbase pbase 0 {vdd-0.85-1e6*iref}
 Hpgate pg pbase Vpref 1e6
@@ -29,7 +29,7 @@ Vpd1 pd1 0 {vdd-vsd_bit}
 Vpd2 pd2 0 {vdd-vsd_bit}
 
 * N ARRAY
-Xnarray 0 ng nref nd0 nd1 nd2 dac_narray
+Xnarray 0 ng nref nd0 nd1 nd2 alktrim_dac_narray
 Vnref nref 0 {vds_ref}
 Vnbase nbase 0 {0.85+1e6*iref}
 Hngate ng nbase Vnref 1e6

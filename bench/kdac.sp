@@ -7,21 +7,21 @@ kdac: DCCCII current gain K against the code
 .param zhi={vdd/2+0.55}
 .param zlo={vdd/2-0.55}
 
-.include ../spice/bias.spice
-.include ../spice/tl_input.spice
-.include ../spice/dac_parray.spice
-.include ../spice/dac_narray.spice
-.include ../spice/dac_steer.spice
-.include ../spice/mirror_dac.spice
-.include ../spice/dcccii.spice
+.include ../spice/alktrim_bias.spice
+.include ../spice/alktrim_tl_input.spice
+.include ../spice/alktrim_dac_parray.spice
+.include ../spice/alktrim_dac_narray.spice
+.include ../spice/alktrim_dac_steer.spice
+.include ../spice/alktrim_mirror_dac.spice
+.include ../spice/alktrim_dcccii.spice
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 
 * DEVICE UNDER TEST
-Xbias vdd 0 iref nb nc bias
-Xdut vdd 0 y x z k0 k1 k2 nb nc dcccii
+Xbias vdd 0 iref nb nc alktrim_bias
+Xdut vdd 0 y x z k0 k1 k2 nb nc alktrim_dcccii
 
 * Y AND X DRIVE
 VY ydrive 0 {zmid}

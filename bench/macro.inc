@@ -1,14 +1,14 @@
 * LEAF BLOCKS
-.include ../spice/tl_input.spice
-.include ../spice/dac_parray.spice
-.include ../spice/dac_narray.spice
-.include ../spice/dac_steer.spice
-.include ../spice/bias.spice
-.include ../spice/vcm.spice
-.include ../spice/trim_bank.spice
+.include ../spice/alktrim_tl_input.spice
+.include ../spice/alktrim_dac_parray.spice
+.include ../spice/alktrim_dac_narray.spice
+.include ../spice/alktrim_dac_steer.spice
+.include ../spice/alktrim_bias.spice
+.include ../spice/alktrim_vcm.spice
+.include ../spice/alktrim_trim_bank.spice
 
 * PARENT BLOCKS
-.include ../spice/mirror_dac.spice
-.include ../spice/dcccii.spice
-.include ../spice/ccii.spice
+.include ../spice/alktrim_mirror_dac.spice
+.include ../spice/alktrim_dcccii.spice
+.include ../spice/alktrim_ccii.spice
 .include ../spice/alktrimbandpass.spice

@@ -46,8 +46,8 @@ xai vini xai v2i ideal_ccii gain=1
 xbi v2i xbi v1i ideal_ccii gain=4
 xr1i xai v1i 0 rppd w=2u l=154.6u
 xr2i xbi vcmi 0 rppd w=2u l=154.6u
-xc1i v1i 0 vdd 0 0 0 0 vdd trim_bank
-xc2i v2i 0 vdd 0 0 0 0 vdd trim_bank
+xc1i v1i 0 vdd 0 0 0 0 vdd alktrim_trim_bank
+xc2i v2i 0 vdd 0 0 0 0 vdd alktrim_trim_bank
 xcv1i v1i 0 cap_cmim w=14.8u l=14.8u
 
 .control

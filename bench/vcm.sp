@@ -1,16 +1,16 @@
 VCM buffer: loop gain, offset, output impedance and supply rejection
 .param vdd=3.3
 
-.include ../spice/bias.spice
-.include ../spice/vcm.spice
+.include ../spice/alktrim_bias.spice
+.include ../spice/alktrim_vcm.spice
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd} ac 0
 IREF vdd iref 10u
-Xbias vdd 0 iref nb nc bias
+Xbias vdd 0 iref nb nc alktrim_bias
 
 * BUFFER WITH ITS LOAD
-Xvcm vdd 0 vcm nb nc vcm
+Xvcm vdd 0 vcm nb nc alktrim_vcm
 Cpin vcm 0 5p
 XR2 vcm xreturn 0 rppd w=1u l=76.9u
 Vreturn xreturn 0 {vdd/2}

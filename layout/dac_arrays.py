@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the mirror DAC arrays dac_parray and dac_narray into build/gds."""
+"""Draw the mirror DAC arrays alktrim_dac_parray and alktrim_dac_narray into build/gds."""
 
 import os
 import subprocess
@@ -40,8 +40,8 @@ NETS = {"R": "DREF", "A": "D0", "B": "D1", "C": "D2"}
 TRACKS = ["G", "DREF", "D0", "D1", "D2"]  # bottom to top in each channel, and spines outward
 
 ARRAYS = {
-    "dac_parray": {"device": "pmosHV", "w": "50u", "l": "0.8u", "rail": "VDD", "well": True},
-    "dac_narray": {"device": "nmosHV", "w": "28u", "l": "1.4u", "rail": "VSS", "well": False},
+    "alktrim_dac_parray": {"device": "pmosHV", "w": "50u", "l": "0.8u", "rail": "VDD", "well": True},
+    "alktrim_dac_narray": {"device": "nmosHV", "w": "28u", "l": "1.4u", "rail": "VSS", "well": False},
 }
 FINGERS = "2"
 

@@ -1,5 +1,5 @@
 """Picture of a drawn array for the docs, run as
-klayout -zz -r layout/png.py -rd gds=build/gds/dac_parray.gds -rd png=doc/dac_parray.png"""
+klayout -zz -r layout/png.py -rd gds=build/gds/alktrim_dac_parray.gds -rd png=doc/dac_parray.png"""
 
 import os
 

@@ -1,9 +1,9 @@
 .subckt alktrimbandpass VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4
 
 * CONVEYORS
-xa VDD VSS VIN xa v2 nb nc ccii                        ; plain CCII, Z_A drives V2
-xb VDD VSS v2 xb v1 K0 K1 K2 nb nc dcccii              ; Z_B = K times X_B current into V1
-xout VDD VSS v2 VOUT xpo VSS nb nc tl_input            ; V2 buffer, M3's drain on a cascode, M4's on VSS
+xa VDD VSS VIN xa v2 nb nc alktrim_ccii                        ; plain CCII, Z_A drives V2
+xb VDD VSS v2 xb v1 K0 K1 K2 nb nc alktrim_dcccii              ; Z_B = K times X_B current into V1
+xout VDD VSS v2 VOUT xpo VSS nb nc alktrim_tl_input            ; V2 buffer, M3's drain on a cascode, M4's on VSS
 
 * OUTPUT STAGE CASCODE
 * M3 of the buffer drives VOUT directly, so its drain must not follow VDD. The
@@ -19,8 +19,8 @@ xr1 xa v1 VSS rppd w=2u l=154.6u                       ; 20 kOhm at tt, 77 squar
 xr2 xb VCM VSS rppd w=2u l=154.6u                      ; R2 returns X_B to VCM
 
 * CAPACITOR BANKS
-xc1 v1 VSS VDD T0 T1 T2 T3 T4 trim_bank
-xc2 v2 VSS VDD T0 T1 T2 T3 T4 trim_bank
+xc1 v1 VSS VDD T0 T1 T2 T3 T4 alktrim_trim_bank
+xc2 v2 VSS VDD T0 T1 T2 T3 T4 alktrim_trim_bank
 xcv1 v1 VSS cap_cmim w=14.8u l=14.8u                   ; 0.33 pF, sets C1/C2 so Q and gain centre between slow_cold and fast_hot
 
 * LOOP DELAY COMPENSATION
@@ -32,8 +32,8 @@ xcl1 xa v2 cap_cmim w=11.3u l=11.3u                    ; 0.19 pF, X_A to V2, cou
 xcl2 VSS xb VSS VSS sg13_hv_nmos w=44.4u l=2u ng=5 as=12.79p ad=12.79p ps=56.56u pd=56.56u ; 0.375 pF, inverted by VCM at every corner
 
 * BIAS AND COMMON MODE
-xbias VDD VSS IREF nb nc bias
-xvcm VDD VSS VCM nb nc vcm
+xbias VDD VSS IREF nb nc alktrim_bias
+xvcm VDD VSS VCM nb nc alktrim_vcm
 
 * WIRE LOADS
 xwv1 v1 VSS cparasitic c=40f                           ; V1 spans Z_B, R1 and bank C1

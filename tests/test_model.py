@@ -342,8 +342,8 @@ def test_top_parts_are_read_and_a_missing_one_fails():
 
 
 def test_unit_sizes_are_read_from_the_arrays_and_the_ccii():
-    assert modelbench.unit_size("dac_parray", "pmos") == pytest.approx((50.0, 0.8))
-    assert modelbench.unit_size("dac_narray", "nmos") == pytest.approx((28.0, 1.4))
+    assert modelbench.unit_size("alktrim_dac_parray", "pmos") == pytest.approx((50.0, 0.8))
+    assert modelbench.unit_size("alktrim_dac_narray", "nmos") == pytest.approx((28.0, 1.4))
     sizes = modelbench.ccii_unit_sizes()
     assert sizes["p"] == pytest.approx((84.0, 0.7)) and sizes["n"] == pytest.approx((56.0, 1.4))
 

@@ -1,4 +1,4 @@
-.subckt dac_parray VDD G DREF D0 D1 D2
+.subckt alktrim_dac_parray VDD G DREF D0 D1 D2
 
 * Every unit is 50 um x 0.8 um in two fingers, 40 um^2 of gate, so the ratio
 * sigma holds at -40 C where gm/ID rises to about 9.8. 45 uA a unit puts it
@@ -54,4 +54,4 @@ XMdummy18 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.3
 XMdummy19 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
 XMdummy20 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
 
-.ends dac_parray
+.ends alktrim_dac_parray

@@ -1,4 +1,4 @@
-.subckt vcm VDD VSS VCM NB NC
+.subckt alktrim_vcm VDD VSS VCM NB NC
 
 * REFERENCE DIVIDER
 XRtop VDD DIV VSS rppd w=0.5u l=1923u ; 1 MOhm
@@ -42,4 +42,4 @@ XCw1 VCM VSS cparasitic c=50f
 XCw2 G VSS cparasitic c=10f
 XCw3 X VSS cparasitic c=10f
 XCw4 REF VSS cparasitic c=10f
-.ends vcm
+.ends alktrim_vcm

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF NB NC
+.subckt alktrim_bias VDD VSS IREF NB NC
 
 * REFERENCE DIODE
 * The 10 uA from IREF meets two cascoded sink units, so each copy of NB
@@ -35,4 +35,4 @@ XCnc NC VSS cap_cmim w=82u l=82u ; 10 pF, holds NC against the feeds of every bl
 XCw1 NB VSS cparasitic c=80f
 XCw2 NC VSS cparasitic c=80f
 XCw3 IREF VSS cparasitic c=20f
-.ends bias
+.ends alktrim_bias

@@ -1,4 +1,4 @@
-.subckt dac_steer VDD VSS XP XN Z K0 K1 K2 NB NC PREF P0 P1 P2 NREF N0 N1 N2
+.subckt alktrim_dac_steer VDD VSS XP XN Z K0 K1 K2 NB NC PREF P0 P1 P2 NREF N0 N1 N2
 
 * CASCODE GATE BIAS
 XMsink_0 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; eight sink units, 40 uA
@@ -130,4 +130,4 @@ XCw15 GND1 VSS cparasitic c=10f
 XCw16 GNZ2 VSS cparasitic c=15f
 XCw17 GND2 VSS cparasitic c=15f
 XCw18 CANCEL VSS cparasitic c=10f
-.ends dac_steer
+.ends alktrim_dac_steer

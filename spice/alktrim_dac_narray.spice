@@ -1,4 +1,4 @@
-.subckt dac_narray VSS G DREF D0 D1 D2
+.subckt alktrim_dac_narray VSS G DREF D0 D1 D2
 
 * Every unit is 28 um x 1.4 um in two fingers, 39 um^2 of gate like the PMOS
 * unit. With the larger A_VT of the NMOS that gives about 1.1 % of current
@@ -54,4 +54,4 @@ XMdummy18 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57
 XMdummy19 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XMdummy20 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 
-.ends dac_narray
+.ends alktrim_dac_narray

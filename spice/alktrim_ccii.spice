@@ -1,6 +1,6 @@
-.subckt ccii VDD VSS Y X Z NB NC
+.subckt alktrim_ccii VDD VSS Y X Z NB NC
 
-XIN VDD VSS Y X XP XN NB NC tl_input
+XIN VDD VSS Y X XP XN NB NC alktrim_tl_input
 
 * P MIRROR
 XMP1 P1 XP VDD VDD sg13_hv_pmos w=84u l=0.7u ng=4 as=30.24p ad=20.16p ps=129.9u pd=86.6u ; 90 uA, gm/ID 8, 59 um^2 against the Z_A offset, which lands on V1 through R1
@@ -49,4 +49,4 @@ XCw5 NCM VSS cparasitic c=10f
 XCw6 XPG VDD cparasitic c=10f
 XCw7 XNG VSS cparasitic c=10f
 
-.ends ccii
+.ends alktrim_ccii

@@ -1,4 +1,4 @@
-.subckt tl_input VDD VSS Y X XP XN NB NC
+.subckt alktrim_tl_input VDD VSS Y X XP XN NB NC
 
 * TRANSLINEAR LOOP
 XM1 A A Y Y sg13_hv_nmos w=75u l=1u ng=5 as=21.6p ad=21.6p ps=92.9u pd=92.9u ; 25 uA, gm/ID 17, L 1u as M3
@@ -99,4 +99,4 @@ XCw4 PG VDD cparasitic c=10f
 XCw5 PC VDD cparasitic c=10f
 XCw6 RD VSS cparasitic c=10f
 
-.ends tl_input
+.ends alktrim_tl_input

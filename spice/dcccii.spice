@@ -1,4 +1,0 @@
-.subckt dcccii VDD VSS Y X Z K0 K1 K2 NB NC
-Xinput VDD VSS Y X XP XN NB NC tl_input
-Xmirror VDD VSS XP XN Z K0 K1 K2 NB NC mirror_dac
-.ends dcccii
