@@ -43,7 +43,7 @@ ROLES = [
     ("CCII N mirror unit", "xdut.xa.xmn1", "nmos"),
     ("CCII P mirror cascode", "xdut.xa.xmp2", "pmos"),
     ("CCII N mirror cascode", "xdut.xa.xmn2", "nmos"),
-    ("Trim switch, bit 4", "xdut.xc1.xmsw4", "nmos"),
+    ("Trim switch, bit 4", "xdut.xnet.xmswa4", "nmos"),
     ("VCM follower", "xdut.xvcm.xmfol", "pmos"),
     ("VCM input pair", "xdut.xvcm.xmina", "pmos"),
 ]

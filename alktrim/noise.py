@@ -173,8 +173,8 @@ def quiet_library(folder):
 
 def rppd_values(setup, netlists):
     """Resistance of every rppd geometry in the netlists, at the corner, from an operating point with 10 mV across."""
-    geometries = sorted({_geometry(match[4]) for text in netlists.values() for match in map(INSTANCE.match, text.split("\n"))
-                         if match and match[3].lower() == "rppd"})
+    geometries = sorted({_geometry(_expanded(match[4], text)) for text in netlists.values()
+                         for match in map(INSTANCE.match, text.split("\n")) if match and match[3].lower() == "rppd"})
     lines = []
     for index, (width, length) in enumerate(geometries):
         lines += [f"Vtop{index} top{index} 0 1.66", f"Vbottom{index} bottom{index} 0 1.65",
@@ -185,6 +185,12 @@ def rppd_values(setup, netlists):
     if len(found) != len(geometries) or not all(10 < value < 1e8 for value in found):
         raise NoiseError(f"rppd values not read: {found} for {geometries}")
     return dict(zip(geometries, found))
+
+
+def _expanded(parameters, text):
+    """Sizes written as {name}, with the names set in .param lines of the same netlist."""
+    known = dict(re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", text))
+    return re.sub(r"\{(\w+)\}", lambda match: known.get(match[1], match[0]), parameters)
 
 
 def _geometry(parameters):
@@ -215,7 +221,8 @@ def silence(netlists, file, pattern, values, subckt=None, method="quiet"):
             lines[number] = f"{match[1]} {match[2]} {match[3]}_channel{match[4]}"
         elif match[3].lower() == "rppd":
             top, bottom = match[2].split()[:2]
-            lines[number] = f"R{match[1]} {top} {bottom} {values[_geometry(match[4])]:.7g} noisy={int(method == 'plain_noisy')}"
+            geometry = _geometry(_expanded(match[4], netlists[file]))
+            lines[number] = f"R{match[1]} {top} {bottom} {values[geometry]:.7g} noisy={int(method == 'plain_noisy')}"
         else:
             continue
         count += 1
@@ -247,8 +254,8 @@ def _every_part(netlists, values, method="quiet"):
 # before its devices are silenced. In tl_input, XM1 to XM4 form the translinear loop and every
 # other MOS belongs to the I0 source, sink, replica or gate bias.
 PARTS = [
-    ("r1", "R1 (rppd, 20 kOhm)", lambda n, v: silence(n, "alktrimbandpass", "xr1", v)),
-    ("r2", "R2 (rppd, 20 kOhm)", lambda n, v: silence(n, "alktrimbandpass", "xr2", v)),
+    ("r1", "R1's rppd segments (20 kOhm, its rhigh left noisy)", lambda n, v: silence(n, "alktrim_rc_network", r"XR1s\d", v)),
+    ("r2", "R2's rppd segments (20 kOhm, its rhigh left noisy)", lambda n, v: silence(n, "alktrim_rc_network", r"XR2s\d", v)),
     ("lag", "CCII gate-lag resistors XRgp, XRgn (rppd, 5 kOhm each)", lambda n, v: silence(n, "alktrim_ccii", "XRg[pn]", v)),
     ("lag_p", "of which XRgp alone", lambda n, v: silence(n, "alktrim_ccii", "XRgp", v)),
     ("lag_n", "of which XRgn alone", lambda n, v: silence(n, "alktrim_ccii", "XRgn", v)),
@@ -271,15 +278,15 @@ PARTS = [
         fork(n, "alktrim_tl_input", "alktrim_tl_input_out", "alktrimbandpass", "xout"), silence(n, "alktrim_tl_input", "XM.*", v, "alktrim_tl_input_out"),
         silence(n, "alktrimbandpass", "xmco|xrco", v))),
     ("advance", "X_B phase-advance capacitor xcl2 (MOS)", lambda n, v: silence(n, "alktrimbandpass", "xcl2", v)),
-    ("banks", "trim bank switches and keepers", lambda n, v: silence(n, "alktrim_trim_bank", "XM.*", v)),
+    ("banks", "trim bank switches and keepers", lambda n, v: silence(n, "alktrim_rc_network", "XM.*", v)),
     ("bias", "bias block (MOS and rppd)", lambda n, v: silence(n, "alktrim_bias", r"x\S*", v)),
     ("vcm", "VCM block (MOS and rppd)", lambda n, v: silence(n, "alktrim_vcm", r"x\S*", v)),
 ]
 SUBSETS = {"lag_p", "lag_n", "references"}
 SOURCE_ROW = ("source", "bench source resistor, 1 kOhm (not part of the macro)")
 CHECKS = [
-    ("plain_r", "R1 and R2 as plain resistors of the same value with noisy=0",
-     lambda n, v: silence(n, "alktrimbandpass", "xr[12]", v, method="plain"), False),
+    ("plain_r", "the rppd segments of R1 and R2 as plain resistors of the same value with noisy=0",
+     lambda n, v: silence(n, "alktrim_rc_network", r"XR[12]s\d", v, method="plain"), False),
     ("plain", "every rppd a plain resistor of the same value with its noise kept",
      lambda n, v: _every_part(n, v, method="plain_noisy"), False),
     ("channel", "every rppd noiseless and every MOS with only its channel noise off, source resistor noiseless",

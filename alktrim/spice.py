@@ -10,7 +10,7 @@ from . import measure, rawfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "alktrimbandpass.limits.toml"
-LEAVES = ["alktrim_tl_input", "alktrim_dac_parray", "alktrim_dac_narray", "alktrim_dac_steer", "alktrim_bias", "alktrim_vcm", "alktrim_trim_bank"]
+LEAVES = ["alktrim_tl_input", "alktrim_dac_parray", "alktrim_dac_narray", "alktrim_dac_steer", "alktrim_bias", "alktrim_vcm", "alktrim_rc_network"]
 PARENTS = ["alktrim_mirror_dac", "alktrim_dcccii", "alktrim_ccii", "alktrimbandpass"]
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|could not find a valid modelname")

@@ -5,7 +5,7 @@
 .include ../spice/alktrim_dac_steer.spice
 .include ../spice/alktrim_bias.spice
 .include ../spice/alktrim_vcm.spice
-.include ../spice/alktrim_trim_bank.spice
+.include ../spice/alktrim_rc_network.spice
 
 * PARENT BLOCKS
 .include ../spice/alktrim_mirror_dac.spice

@@ -29,7 +29,7 @@ Rt4 t4s t4 1k
 xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 
 * IDEAL-CONVEYOR REFERENCE
-* The same R1, R2, banks at trim 16 and V1 balance capacitor as the macro, with
+* The macro's own passive network at trim 16, with
 * each conveyor reduced to V(X) = V(Y) and a current K I(X) out of Z. It is a
 * bench fixture for the passive noise floor, not part of the macro, and its
 * output is V2 itself.
@@ -44,11 +44,7 @@ Vsigi sigi vcmi dc 0 ac 1
 Rsourcei sigi vini 1k
 xai vini xai v2i ideal_ccii gain=1
 xbi v2i xbi v1i ideal_ccii gain=4
-xr1i xai v1i 0 rppd w=2u l=154.6u
-xr2i xbi vcmi 0 rppd w=2u l=154.6u
-xc1i v1i 0 vdd 0 0 0 0 vdd alktrim_trim_bank
-xc2i v2i 0 vdd 0 0 0 0 vdd alktrim_trim_bank
-xcv1i v1i 0 cap_cmim w=14.8u l=14.8u
+xneti xai v1i xbi vcmi v2i 0 0 0 0 0 vdd 0 0 0 0 vdd alktrim_rc_network
 
 .control
 set num_threads=1

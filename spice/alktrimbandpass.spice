@@ -14,30 +14,33 @@ xwco xpo xpo VSS isolbox w=13u l=13.3u                 ; body at the source, cas
 xrco VDD gco VSS rppd w=0.5u l=1923u                   ; 1 MOhm, no DC current
 xcco gco VSS cap_cmim w=51.6u l=51.6u                  ; 4 pF
 
-* RESISTORS
-xr1 xa v1 VSS rppd w=2u l=154.6u                       ; 20 kOhm at tt, 77 squares
-xr2 xb VCM VSS rppd w=2u l=154.6u                      ; R2 returns X_B to VCM
+* PASSIVE NETWORK
+* R1, R2, both trim banks and the V1 balance capacitor are one drawn cell. Both
+* banks take the same TRIM bus.
+xnet xa v1 xb VCM v2 VSS T0 T1 T2 T3 T4 T0 T1 T2 T3 T4 alktrim_rc_network
 
-* CAPACITOR BANKS
-xc1 v1 VSS VDD T0 T1 T2 T3 T4 alktrim_trim_bank
-xc2 v2 VSS VDD T0 T1 T2 T3 T4 alktrim_trim_bank
-xcv1 v1 VSS cap_cmim w=14.8u l=14.8u                   ; 0.33 pF, sets C1/C2 so Q and gain centre between slow_cold and fast_hot
+* KEEPER WELLS
+* Each bank's five keepers share one n-well on its top plate. Magic extracts no
+* well junction, so the kit's ddnwpsub stands for each drawn well here, through
+* isolbox with its inner diode shorted.
+xwella v1 v1 VSS isolbox w=3.3u l=10.3u
+xwellb v2 v2 VSS isolbox w=3.3u l=10.3u
 
 * LOOP DELAY COMPENSATION
 * The mirror poles and the CCII's gate lag delay the loop by about 11 ns, which would raise Q by
 * up to 50 % at code 7. A lead capacitor on X_B adds K R2 C to the damping term and cancels it.
 * It is a MOS capacitor, not MIM, because the delay does not scale with the MIM corner. xcl1
 * puts the same lag back into the numerator only, so the phase at the peak stays near 0 deg.
-xcl1 xa v2 cap_cmim w=11.3u l=11.3u                    ; 0.19 pF, X_A to V2, counted twice on V2 through Z_A
-xcl2 VSS xb VSS VSS sg13_hv_nmos w=44.4u l=2u ng=5 as=12.79p ad=12.79p ps=56.56u pd=56.56u ; 0.375 pF, inverted by VCM at every corner
+xcl1 xa v2 cap_cmim w=10.82u l=10.82u                  ; 0.18 pF, X_A to V2, counted twice on V2 through Z_A
+xcl2 VSS xb VSS VSS sg13_hv_nmos w=40.74u l=2u ng=5 as=11.73p ad=11.73p ps=52.9u pd=52.9u ; 0.345 pF, inverted by VCM at every corner
 
 * BIAS AND COMMON MODE
 xbias VDD VSS IREF nb nc alktrim_bias
 xvcm VDD VSS VCM nb nc alktrim_vcm
 
 * WIRE LOADS
-xwv1 v1 VSS cparasitic c=40f                           ; V1 spans Z_B, R1 and bank C1
-xwv2 v2 VSS cparasitic c=50f                           ; V2 spans Z_A, Y_B, Y of the buffer and C2
+xwv1 v1 VSS cparasitic c=40f                           ; V1 from Z_B to the passive network
+xwv2 v2 VSS cparasitic c=50f                           ; V2 spans Z_A, Y_B, Y of the buffer and the network
 xwxa xa VSS cparasitic c=15f
 xwxb xb VSS cparasitic c=15f
 xwout VOUT VSS cparasitic c=20f

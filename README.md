@@ -180,7 +180,7 @@ from that run, and `make noise-attribution` makes each part of the filter noisel
 
 | path | contents |
 |---|---|
-| spice/ | one block a file, each subcircuit named with the prefix alktrim_: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, trim_bank (typed out by alktrim_trim_bank.py), and the top cell alktrimbandpass |
+| spice/ | one block a file, each subcircuit named with the prefix alktrim_: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, rc_network (R1, R2, both trim banks and the V1 balance capacitor), and the top cell alktrimbandpass |
 | layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/alktrim_dac_parray.gds and build/gds/alktrim_dac_narray.gds), and png.py, which makes the pictures in doc/ |
 | bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, noise (with the same filter on ideal conveyors beside it), and arrays for the drawn arrays alone |
 | alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the noise post-processing and attribution (noise.py), the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
