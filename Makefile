@@ -15,7 +15,7 @@ help:
 	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 24 min on 8 cores"
 	@echo "make pytest     the measurement tests; about 10 s on one core once build/venv exists"
 	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep on one core, longer with samples or supply and temperature points"
-	@echo "make layout     draws the mirror arrays into build/gds; about 2 s"
+	@echo "make layout     draws the mirror arrays and the passive network into build/gds; about 8 s"
 	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
 	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
 	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
@@ -70,6 +70,7 @@ datasheet: $(PYTHON)
 
 layout: $(PYTHON)
 	$(PYTHON) layout/dac_arrays.py
+	$(PYTHON) layout/rc_network.py
 
 clean:
 	rm -rf build
