@@ -17,8 +17,8 @@ NAME = "alktrim_rc_network"
 RES_WIDTH = 2.0          # rppd and rhigh
 SEGMENT_LENGTH = 38.45   # four rppd segments a resistor, 20.015 kOhm at tt with their contacts
 COMP_LENGTH = 2.47       # rhigh in series, 1.83 kOhm at tt, no slope of R + Rh + rX at 27 C
-UNIT_SIDE = 8.95         # 121.6 fF bank unit
-PLATE_SIDE = 38.49       # two a bank, with the spare unit 4.58 pF of fixed capacitance
+UNIT_SIDE = 9.10         # 125.7 fF bank unit, 3 % over the sizing for span against the extracted wiring
+PLATE_SIDE = 37.44       # two a bank; with the spare and the extracted wiring C(16) as in the sizing
 BALANCE_SIDE = 14.17     # 0.30 pF extra on V1
 SWITCH_WIDTH = 2.0       # a finger, one finger per unit
 SWITCH_LENGTH = 0.45
@@ -50,21 +50,25 @@ TEXTS = {METAL1: (8, 25), METAL2: (10, 25), TOPMETAL2: (134, 25)}
 # CAPACITOR ARRAY
 # Core columns alternate ABBAABBA (A for C1, B for C2), so both banks have
 # their column centroid on the array's centre line and each column carries
-# one top plate net, strapped on TopMetal2. Inside the A columns every bit
-# sits in point-symmetric pairs about the centre, so a linear gradient in
-# either direction cancels for each bit; each B unit sits beside its A twin
+# one top plate net, strapped on TopMetal2. The two outer A columns hold
+# bit 4 alone, so its bottom-plate tracks run under no other bit's plates;
+# a coupling between bit 4 and the lower bits would count at trim 16 and
+# not at trim 31, and shrink the upper span. The inner A columns hold bits
+# 0 to 3 in point-symmetric pairs about the centre, so a linear gradient in
+# either direction cancels for each bit. Each B unit sits beside its A twin
 # (columns 0/1, 3/2, 4/5, 7/6, same row), so both banks see the same
-# gradient bit by bit. Bit 0 has one unit a bank and takes the centre, the
+# gradient bit by bit. Bit 0 has one unit a bank and takes the centre; the
 # free place opposite it is the spare, part of the fixed capacitance.
-# Top row first, as drawn. s is the spare.
-A_HALF = [  # columns 0 and 3, rows 7 down to 0; columns 7 and 4 follow by symmetry
+# Rows 7 down to 0 of columns 0 and 3; columns 7 and 4 follow by symmetry,
+# and s is the spare.
+A_HALF = [
     ("4", "3"),
-    ("3", "4"),
-    ("4", "4"),
-    ("2", "0"),
-    ("2", "1"),
-    ("4", "4"),
-    ("3", "4"),
+    ("4", "2"),
+    ("4", "3"),
+    ("4", "0"),
+    ("4", "1"),
+    ("4", "3"),
+    ("4", "2"),
     ("4", "3"),
 ]
 TWIN = {0: 1, 3: 2, 4: 5, 7: 6}
@@ -90,7 +94,7 @@ def core_plan():
 
 # SWITCH ROW GEOMETRY (um), measured from the array side outward
 BUS_GAP = 2.0            # ring edge to the first bus
-BUS_PITCH = 0.8
+BUS_PITCH = 1.2          # 0.8 um between buses, to keep the bit-to-bit coupling low
 BUS_WIDTH = 0.4
 SWITCH_GAP = 1.5         # last bus to the gate bar
 SLOT_GAP = 2.0

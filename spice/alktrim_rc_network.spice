@@ -4,8 +4,8 @@
 .param res_w=2u            ; rppd and rhigh width, as before
 .param seg_l=38.45u        ; four rppd segments a resistor, 20.015 kOhm at tt with their contacts (one 154.6u strip gave 20.013 kOhm)
 .param comp_l=2.47u        ; rhigh in series, 1.83 kOhm at tt, so R + Rh + rX has no slope at 27 C between the resistor corners
-.param unit_side=8.95u     ; 121.6 fF unit, the old 9.34u unit scaled by 0.918 in capacitance with the resistors
-.param plate_side=38.49u   ; two plates and the spare unit give each bank's fixed 4.58 pF
+.param unit_side=9.1u      ; 125.7 fF unit, 3 % over the 0.918 scaling, so the extracted banks keep their 25 % span
+.param plate_side=37.44u   ; two a bank, with the spare and the extracted wiring C(16) as in the sizing (6.91 pF on V1)
 .param balance_side=14.17u ; 0.30 pF extra on V1, so Q and gain centre between slow_cold and fast_hot
 .param switch_w=2u         ; per unit, ng follows the unit count, so ron x C is the same for every bit
 
