@@ -356,3 +356,19 @@ trim point. The loss comes from the drift of f0 after the trim at the supply and
 (at slow_cold, 8.7 % of dies stay within 2 % at 3.0 V and 105 C), which is the design's drift and
 not mismatch. No attempt was made on the design for this row, and the model was not adjusted toward
 it.
+
+The passive network lost its upper trim span
+---------------------------------------------
+
+- Seen: the first drawn network, with the sizes of the rhigh sizing (unit 8.95 um, two plates of
+  38.49 um a bank), gave an upper span of C1 of 23.6 % at tt and 23.3 % at fast_hot in the span
+  bench on the extracted network, against 25 %. The schematic of the same cell gave 26.2 % at tt.
+- Cause: the bit-3 tracks ran under bit-4 plates and the bit-4 tracks under bit-3 plates, 55 fF
+  from bit 3 to bit 4 in each bank. That coupling counts at trim 16, where bit 4 is on and bit 3
+  is held at the top plate, and not at trim 31. With the bottom-plate wiring to VSS and about
+  90 fF of top-plate wiring, C(16) rose by 0.25 pF and C(31) - C(16) fell by about 0.13 pF.
+- Fix: bit 4 alone in the outer A and B columns, 0.8 um between the Metal3 bit buses, the unit
+  raised to 9.1 um (3 % more capacitance) and the fixed plates cut to 37.44 um, so that C(16)
+  sits where the sizing put it. The span bench on commit 619865d gave 26.3 % (tt), 26.5 %
+  (slow_cold) and 26.1 % (fast_hot), extracted.
+

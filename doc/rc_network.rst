@@ -1,0 +1,133 @@
+Passive network
+===============
+
+The cell ``alktrim_rc_network`` holds every passive part that sets f0: R1 from X_A to V1, R2 from
+X_B to VCM, the C1 bank on V1 with the V1 balance capacitor, and the C2 bank on V2. The netlist
+``spice/alktrim_rc_network.spice`` is written by hand and the layout by ``layout/rc_network.py``,
+so LVS compares two descriptions made apart. The top cell feeds both banks from one TRIM bus.
+
+.. image:: rc_network.png
+
+Ports
+-----
+
+=================== ===========================================================
+port                use
+=================== ===========================================================
+XA, V1              ends of R1
+XB, VCM             ends of R2
+V2                  top plate of the C2 bank
+VSS                 substrate ties, switch sources, bottom plates of the fixed parts
+TA0 to TA4          trim bits of the C1 bank, TA0 least significant
+TB0 to TB4          trim bits of the C2 bank, TB0 least significant
+=================== ===========================================================
+
+The cell needs no VDD. Each keeper has its well on its own bank's top plate.
+
+Devices
+-------
+
+Each size is a ``.param`` at the top of the netlist and a constant at the top of the layout
+script.
+
+================================ ======================================== =========================
+part                             size                                     value at tt
+================================ ======================================== =========================
+R1, R2, each                     four rppd segments, w 2 um, l 38.45 um   20.015 kOhm
+rhigh in series with each        w 2 um, l 2.47 um                        1.83 kOhm
+bank unit                        cap_cmim 9.1 um square                   125.7 fF
+bank fixed part, each bank       two plates 37.44 um square, one unit     4.34 pF
+V1 balance capacitor             cap_cmim 14.17 um square                 0.30 pF
+switch, bit k                    sg13_hv_nmos, 2^k fingers of 2 um, l 0.45 um
+keeper, bit k                    sg13_hv_pmos, w 0.3 um, l 0.5 um
+================================ ======================================== =========================
+
+The rhigh segment (tc1 -2300 ppm/K) cancels the slope of rppd and rX at 27 C. Its length and the
+capacitor scale of 0.918 come from the sizing of the temperature compensation. We then raised the
+unit by 3 % and trimmed the plates so that C(16) on the extracted network sits where that sizing
+put it, because the extracted wiring took about 1.5 % off the upper span (see
+``doc/failures.rst``).
+
+Layout
+------
+
+- The resistor row is D A B B A A B B A D in rppd strips on a 4 um pitch. Each resistor has two
+  segments on each side of the centre, so a gradient along the row moves R1 and R2 alike, and
+  Q follows R1/R2. The two rhigh segments and their dummies sit in a row below.
+- The capacitor units stand on a 12 um grid, 8 x 8 active places inside a ring of dummy units
+  whose plates are both on VSS. Columns alternate A B B A A B B A, so each column has one top-plate
+  net and a TopMetal2 strap. The outer A columns hold bit 4 alone, and the inner ones hold bits 0
+  to 3 in pairs that are point-symmetric about the centre. Each B unit sits beside its A twin in
+  the same row, so both banks see the same gradient for every bit. Bit 0 has one unit a bank and
+  takes the centre, and the place opposite it is a spare unit wired into the fixed part.
+- The fixed plates stand on both sides of the array, the C1 plates at the top near the V1 bus and
+  the C2 plates at the bottom near the V2 bus. Their ratio sets Q only, and the trim takes out
+  the rest.
+- Bottom plates reach Metal4 tracks under their own column and leave towards their bank's
+  switches, C1 above the array and C2 below. The switches of each bank sit in one row beside five
+  Metal3 bit buses, each keeper under its switch. The keepers of a bank share one n-well tied to the
+  top plate.
+- V1 and V2 run only on TopMetal2 and TopMetal1, over their own plates or over the VSS dummy ring.
+  No supply net runs over a top plate.
+- A ring of substrate ties surrounds the cell, and every port is labelled on metal in the top
+  cell.
+
+The resistors carry no DC current, so no IR drop enters the figures.
+
+Extraction
+----------
+
+Magic extracts rppd, rhigh and cap_cmim from the kit's PCells with their sizes. LVS drops the
+shorted dummies and matches the 99 devices of the netlist. Magic does not extract the junction of an
+n-well to the substrate. The two keeper wells (3.8 um x 54.73 um each) therefore stand in the top
+cell as the kit's isolbox with its inner diode shorted, at the drawn size, and the span bench places
+the same two beside the network.
+
+The extracted wiring adds about 92 fF from V1 and 70 fF from V2 to VSS, and 16 fF between V1 and
+V2, which face each other only where A and B columns stand side by side.
+
+Sign-off
+--------
+
+``signoff run signoff/rc_network.toml`` on commit 619865d passes DRC (the kit's main and maximal
+decks), LVS, the extraction and the row trim_span, and LVS catches the planted fault
+``tests/faults/rc_network_unit_open.patch``, which leaves one bit-4 unit of C2 without its via. The
+span bench ``bench/span.sp`` drives V1 and XA from one AC source, so R1 carries no signal, and reads
+each bank's capacitance at 1.94 MHz at trims 0, 16 and 31 on the extracted network. One corner takes
+about 3 s of CPU time.
+
+========== =========== =========== ============ ============ ============ ============
+corner     C1(16)      C2(16)      C1 below     C1 above     C2 below     C2 above
+========== =========== =========== ============ ============ ============ ============
+tt         6.923 pF    6.580 pF    28.5 %       26.3 %       30.2 %       27.6 %
+slow_cold  7.582 pF    7.209 pF    28.6 %       26.5 %       30.3 %       27.8 %
+fast_hot   6.260 pF    5.948 pF    28.4 %       26.1 %       30.1 %       27.4 %
+========== =========== =========== ============ ============ ============ ============
+
+The row takes the smallest, 26.1 % at fast_hot, against at least 25 %. C1's upper span is the
+smallest because C1 also carries the balance capacitor.
+
+Whole filter
+------------
+
+The bandpass bench at tt and trim 16 ran on commit 619865d, once on the schematic netlists of
+every block (``signoff sim signoff/alktrimbandpass.toml bandpass --corner tt --samples 0 -j 1
+--schematic``) and once without ``--schematic``, on the extracted network and mirror arrays.
+
+===== ============ ============ ======= ======= ============ ============
+code  f0 schem.    f0 extr.     Q sch.  Q ext.  gain sch.    gain ext.
+===== ============ ============ ======= ======= ============ ============
+1     0.9788 MHz   0.9534 MHz   0.940   0.941   0.928        0.934
+2     1.3828 MHz   1.3468 MHz   1.335   1.338   0.934        0.941
+3     1.6931 MHz   1.6489 MHz   1.644   1.649   0.941        0.948
+4     1.9546 MHz   1.9040 MHz   1.910   1.917   0.948        0.956
+5     2.1850 MHz   2.1279 MHz   2.149   2.159   0.955        0.965
+6     2.3931 MHz   2.3315 MHz   2.370   2.382   0.963        0.973
+7     2.5843 MHz   2.5173 MHz   2.579   2.594   0.972        0.983
+===== ============ ============ ======= ======= ============ ============
+
+f0 is 2.6 % lower on the extracted netlists at every code, which is the network's wiring (C1(16)
+and C2(16) are 2.7 % and 2.5 % higher than on the schematic, from the span bench at tt). Q and
+the gain at f0 rise by up to 0.6 % and 1.1 %. The worst figures of the three project rows at tt
+are f0 tracking 0.14 %, Q error 5.9 % and gain error 6.6 % extracted, against 0.16 %, 6.0 % and
+7.2 % on the schematic.

@@ -124,7 +124,11 @@ The drawn arrays have their own row in `signoff run signoff/dac_arrays.toml` (SI
 corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both arrays. All three
 planted faults are caught, the steering lines exchanged (k_error), the TRIM bus reversed on the C2
 bank (model_f0) and the ties left out of one
-side of dac_narray (drc, LU.b). `make crossings` was run once outside CI at five crossings of
+side of dac_narray (drc, LU.b). The drawn passive network (R1, R2 and both trim banks) has its own row in
+`signoff run signoff/rc_network.toml` on commit 619865d (SIGNOFF PASS): each bank spans at least
+26.1 % below and above its capacitance at trim 16 (fast_hot, extracted), against 25 %, and its
+planted fault, one bank unit left unconnected, is caught by LVS (doc/rc_network.rst).
+`make crossings` was run once outside CI at five crossings of
 process, passives, supply and temperature, and every row was met there (doc/crossings.rst).
 
 Budgets of the plan that the same run shows:
@@ -181,11 +185,11 @@ from that run, and `make noise-attribution` makes each part of the filter noisel
 | path | contents |
 |---|---|
 | spice/ | one block a file, each subcircuit named with the prefix alktrim_: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, rc_network (R1, R2, both trim banks and the V1 balance capacitor), and the top cell alktrimbandpass |
-| layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/alktrim_dac_parray.gds and build/gds/alktrim_dac_narray.gds), and png.py, which makes the pictures in doc/ |
-| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, noise (with the same filter on ideal conveyors beside it), and arrays for the drawn arrays alone |
+| layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/alktrim_dac_parray.gds and build/gds/alktrim_dac_narray.gds), rc_network.py, which draws the passive network (build/gds/alktrim_rc_network.gds), and png.py, which makes the pictures in doc/ |
+| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, noise (with the same filter on ideal conveyors beside it), arrays for the drawn arrays alone, and span for the trim span of the drawn passive network |
 | alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the noise post-processing and attribution (noise.py), the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
 | alktrimbandpass.inc | the include file for integration |
-| signoff/ | the configurations of the filter and of the drawn arrays, the locked limits, and the pending list |
-| doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, noise.rst and noise_attribution.rst, design_review.rst, failures.rst, sizing.rst, crossings.rst, and pictures of the two arrays |
+| signoff/ | the configurations of the filter, of the drawn arrays and of the drawn passive network, the locked limits, and the pending list |
+| doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, noise.rst and noise_attribution.rst, design_review.rst, failures.rst, sizing.rst, crossings.rst, rc_network.rst (the drawn passive network), and pictures of the two arrays and the network |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and not by CI |
 | tests/ | tests of the measurements and the trim search, and the planted faults (faults/) |
