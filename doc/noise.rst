@@ -25,8 +25,9 @@ density far from f0 grows without bound, so the input-referred total is the band
 over the in-band gain, the noise that a tone at f0 sees.
 
 Beside the filter, the same deck holds a reference filter with ideal conveyors, which is a bench
-fixture and not part of the macro. It keeps the kit's parts of the filter: R1 and R2 as the same
-rppd, both trim_bank instances at trim 16 and the 0.33 pF V1 balance capacitor. Each conveyor is
+fixture and not part of the macro. It keeps the kit's parts of the filter, an instance of the
+passive network alktrim_rc_network at trim 16 (R1, R2, both banks and the V1 balance capacitor),
+whose figures below predate the rhigh segments. Each conveyor is
 V(X) = V(Y) and a current K I(X) out of Z (K = 1 for A, 4 for B), R2 returns to an ideal VDD/2,
 and the output is V2. The phase-advance capacitors that cancel the conveyors' delay have nothing to cancel
 there, so they are left out. The reference gets its own 1 kOhm source.

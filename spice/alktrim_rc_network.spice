@@ -30,7 +30,7 @@ XCAspare V1 VSS cap_cmim w={unit_side} l={unit_side} ; the array's one free plac
 
 * C1 BIT 0
 XCA0_0 V1 BA0 cap_cmim w={unit_side} l={unit_side}
-XMswA0 BA0 TA0 VSS VSS sg13_hv_nmos w={1*switch_w} l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; finger pitch of the PCell
+XMswA0 BA0 TA0 VSS VSS sg13_hv_nmos w={1*switch_w} l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; junctions as the PCell draws them, 0.34 um end strips and 0.38 um inner ones
 XMkeepA0 V1 TA0 BA0 V1 sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; well at the top plate, so the plate meets no VDD junction
 
 * C1 BIT 1
