@@ -114,7 +114,6 @@ RHIGH_ROW = "DHHD"
 TIE_WIDTH = 0.8
 RING_MARGIN = 3.0
 VIA_SIZE = 0.19
-VIA_PITCH = 0.5
 CONT_SIZE = 0.16
 
 
@@ -189,6 +188,9 @@ class Network:
     def __init__(self):
         self.top = gdstk.Cell(NAME)
         self.cells = []
+        self.gate_ends = {}
+        self.vss_rails = []
+        self.left_ties = []
         self.unit = self.pcell("cmim", "rc_unit", UNIT_SIDE, UNIT_SIDE, 1)
         self.plate = self.pcell("cmim", "rc_plate", PLATE_SIDE, PLATE_SIDE, 1)
         self.balance = self.pcell("cmim", "rc_balance", BALANCE_SIDE, BALANCE_SIDE, 1)
@@ -309,7 +311,6 @@ class Network:
         # with its gate line on the left and its bottom-plate line on the right
         near = BUS_GAP + 5 * BUS_PITCH + SWITCH_GAP
         x = 6.0
-        self.gate_ends = getattr(self, "gate_ends", {})
         vss_rails = []
         top_rail = []
         for bit in range(5):
@@ -321,19 +322,10 @@ class Network:
             line_x = device_x + width + 0.9
             # active spans y(near + 2.7) .. y(near + 4.7) with the gate bar towards the array
             active_near = near + 2.7
-            if sign > 0:
-                self.place(cell, device_x, y(active_near))
-                bar = (y(active_near - 0.10), y(active_near - 0.70))
-                contact_y = y(active_near - 0.45)
-                far = y(active_near + 2.0)
-                into = 1
-            else:
-                self.place(cell, device_x, y(active_near), mirror=True)
-                bar = (y(active_near - 0.10), y(active_near - 0.70))
-                contact_y = y(active_near - 0.45)
-                far = y(active_near + 2.0)
-                into = -1
-            active = (y(active_near), far)
+            self.place(cell, device_x, y(active_near), mirror=sign < 0)
+            bar = (y(active_near - 0.10), y(active_near - 0.70))
+            contact_y = y(active_near - 0.45)
+            active = (y(active_near), y(active_near + 2.0))
             box(top, GATPOLY, device_x + 0.34, bar[0], device_x + 0.83 * (fingers - 1) + 0.79, bar[1])
             for finger in range(fingers):
                 fx = device_x + 0.565 + 0.83 * finger
@@ -349,7 +341,7 @@ class Network:
             for strip in range(fingers + 1):
                 sx = device_x + 0.15 + 0.83 * strip
                 if strip % 2 == 0:
-                    box(top, METAL1, sx - 0.08, active[1] - 0.1 * into, sx + 0.08, rail[0])
+                    box(top, METAL1, sx - 0.08, active[1] - 0.1 * sign, sx + 0.08, rail[0])
                 else:
                     box(top, METAL1, sx - 0.145, drain_y - 0.145, sx + 0.145, drain_y + 0.145)
                     square(top, VIA1, sx, drain_y, VIA_SIZE)
@@ -358,10 +350,7 @@ class Network:
             # keeper, gate under the gate line and source to the bottom-plate line
             keeper_near = active_near + 2.0 + KEEPER_DROP
             keeper_x = gate_x - 0.59
-            if sign > 0:
-                self.place(self.keeper, keeper_x, y(keeper_near))
-            else:
-                self.place(self.keeper, keeper_x, y(keeper_near), mirror=True)
+            self.place(self.keeper, keeper_x, y(keeper_near), mirror=sign < 0)
             k_active = (y(keeper_near), y(keeper_near + 0.3))
             k_mid = (k_active[0] + k_active[1]) / 2
             # gate poly towards the switch, contact, Metal1 pad, Via1
@@ -377,7 +366,7 @@ class Network:
             # drain strip (left) outward to the top-plate rail
             t_rail = (y(keeper_near + 0.3 + 1.0), y(keeper_near + 0.3 + 1.4))
             top_rail.append(t_rail)
-            box(top, METAL1, keeper_x + 0.07, k_active[1] - 0.05 * into, keeper_x + 0.23, t_rail[0])
+            box(top, METAL1, keeper_x + 0.07, k_active[1] - 0.05 * sign, keeper_x + 0.23, t_rail[0])
 
             # gate line from the switch bar out past the keeper to the edge
             end = y(keeper_near + 0.3 + 3.4)
@@ -390,9 +379,8 @@ class Network:
             x = line_x + LINE / 2 + SLOT_GAP
 
         right = x
-        self.row_right = max(getattr(self, "row_right", 0), right)
         rail = vss_rails[0]
-        self.vss_rails = getattr(self, "vss_rails", []) + [rail]
+        self.vss_rails.append(rail)
         box(top, METAL1, -0.6, rail[0], self.ring_right + 0.6, rail[1])
 
         # keeper well and its tie to the top plate
@@ -499,7 +487,7 @@ class Network:
             box(top, METAL1, loop - 0.3, tie_y - 0.3, loop + 0.3, tie_y + 0.3)
             square(top, VIA1, loop, tie_y, VIA_SIZE)
         box(top, METAL2, xs[0] - 1.75, tie_y - 0.3, xs[-1] + 1.75, tie_y + 0.3)
-        self.left_ties = [(xs[0] - 1.6, head_low)]
+        self.left_ties.append((xs[0] - 1.6, head_low))
 
         # rhigh row under strips 0 to 3
         rh_top = head_low - 1.2 - 2 * 1.0 - 2.0
