@@ -131,3 +131,9 @@ and C2(16) are 2.7 % and 2.5 % higher than on the schematic, from the span bench
 the gain at f0 rise by up to 0.6 % and 1.1 %. The worst figures of the three project rows at tt
 are f0 tracking 0.14 %, Q error 5.9 % and gain error 6.6 % extracted, against 0.16 %, 6.0 % and
 7.2 % on the schematic.
+
+The trim bench at tt on the same netlists (``signoff sim signoff/alktrimbandpass.toml trim
+--corner tt --samples 0 -j 1``, extracted network and mirror arrays, commit 2865855) trims to
+code 15 (crossing at 14.91) and then holds f0 within 0.43 % of its target at code 4 and within
+0.55 % at every code, at 3.0 V and 3.6 V and at -40 C and 105 C. The run took 11 minutes of CPU
+time.
