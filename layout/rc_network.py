@@ -16,7 +16,7 @@ NAME = "alktrim_rc_network"
 # SIZES (um)
 RES_WIDTH = 2.0          # rppd and rhigh
 SEGMENT_LENGTH = 38.45   # four rppd segments a resistor, 20.015 kOhm at tt with their contacts
-COMP_LENGTH = 2.47       # rhigh in series, 1.83 kOhm at tt, no slope of R + Rh + rX at 27 C
+COMP_LENGTH = 2.34       # rhigh in series, 1.74 kOhm at tt, R + Rh + rX flat between res_typ and res_wcs
 UNIT_SIDE = 9.10         # 125.7 fF bank unit, 3 % over the sizing for span against the extracted wiring
 PLATE_SIDE = 37.44       # two a bank; with the spare and the extracted wiring C(16) as in the sizing
 BALANCE_SIDE = 14.17     # 0.30 pF extra on V1
