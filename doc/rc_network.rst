@@ -34,7 +34,7 @@ script.
 part                             size                                     value at tt
 ================================ ======================================== =========================
 R1, R2, each                     four rppd segments, w 2 um, l 38.45 um   20.015 kOhm
-rhigh in series with each        w 2 um, l 2.47 um                        1.83 kOhm
+rhigh in series with each        w 2 um, l 2.34 um                        1.74 kOhm
 bank unit                        cap_cmim 9.1 um square                   125.7 fF
 bank fixed part, each bank       two plates 37.44 um square, one unit     4.34 pF
 V1 balance capacitor             cap_cmim 14.17 um square                 0.30 pF
@@ -89,7 +89,7 @@ V2, which face each other only where A and B columns stand side by side.
 Sign-off
 --------
 
-``signoff run signoff/rc_network.toml`` on commit 619865d passes DRC (the kit's main and maximal
+``signoff run signoff/rc_network.toml`` on commit b21c07c passes DRC (the kit's main and maximal
 decks), LVS, the extraction and the row trim_span, and LVS catches the planted fault
 ``tests/faults/rc_network_unit_open.patch``, which leaves one bit-4 unit of C2 without its via. The
 span bench ``bench/span.sp`` drives V1 and XA from one AC source, so R1 carries no signal, and reads
@@ -110,30 +110,30 @@ smallest because C1 also carries the balance capacitor.
 Whole filter
 ------------
 
-The bandpass bench at tt and trim 16 ran on commit 619865d, once on the schematic netlists of
+The bandpass bench at tt and trim 16 ran on commit b21c07c, once on the schematic netlists of
 every block (``signoff sim signoff/alktrimbandpass.toml bandpass --corner tt --samples 0 -j 1
 --schematic``) and once without ``--schematic``, on the extracted network and mirror arrays.
 
 ===== ============ ============ ======= ======= ============ ============
 code  f0 schem.    f0 extr.     Q sch.  Q ext.  gain sch.    gain ext.
 ===== ============ ============ ======= ======= ============ ============
-1     0.9788 MHz   0.9534 MHz   0.940   0.941   0.928        0.934
-2     1.3828 MHz   1.3468 MHz   1.335   1.338   0.934        0.941
-3     1.6931 MHz   1.6489 MHz   1.644   1.649   0.941        0.948
-4     1.9546 MHz   1.9040 MHz   1.910   1.917   0.948        0.956
-5     2.1850 MHz   2.1279 MHz   2.149   2.159   0.955        0.965
-6     2.3931 MHz   2.3315 MHz   2.370   2.382   0.963        0.973
-7     2.5843 MHz   2.5173 MHz   2.579   2.594   0.972        0.983
+1     0.9829 MHz   0.9573 MHz   0.941   0.941   0.928        0.934
+2     1.3885 MHz   1.3524 MHz   1.336   1.338   0.934        0.941
+3     1.7001 MHz   1.6558 MHz   1.645   1.650   0.941        0.949
+4     1.9627 MHz   1.9119 MHz   1.912   1.919   0.949        0.957
+5     2.1940 MHz   2.1367 MHz   2.152   2.162   0.957        0.966
+6     2.4030 MHz   2.3412 MHz   2.374   2.386   0.965        0.975
+7     2.5950 MHz   2.5277 MHz   2.584   2.599   0.974        0.985
 ===== ============ ============ ======= ======= ============ ============
 
 f0 is 2.6 % lower on the extracted netlists at every code, which is the network's wiring (C1(16)
 and C2(16) are 2.7 % and 2.5 % higher than on the schematic, from the span bench at tt). Q and
 the gain at f0 rise by up to 0.6 % and 1.1 %. The worst figures of the three project rows at tt
-are f0 tracking 0.14 %, Q error 5.9 % and gain error 6.6 % extracted, against 0.16 %, 6.0 % and
+are f0 tracking 0.14 %, Q error 5.9 % and gain error 6.6 % extracted, against 0.16 %, 5.9 % and
 7.2 % on the schematic.
 
 The trim bench at tt on the same netlists (``signoff sim signoff/alktrimbandpass.toml trim
---corner tt --samples 0 -j 1``, extracted network and mirror arrays, commit 2865855) trims to
-code 15 (crossing at 14.91) and then holds f0 within 0.43 % of its target at code 4 and within
-0.55 % at every code, at 3.0 V and 3.6 V and at -40 C and 105 C. The run took 11 minutes of CPU
+--corner tt --samples 0 -j 1``, extracted network and mirror arrays, commit b21c07c) trims to
+code 15 (crossing at 15.15) and then holds f0 within 0.48 % of its target at code 4 and within
+0.60 % at every code, at 3.0 V and 3.6 V and at -40 C and 105 C. The run took 11 minutes of CPU
 time.
