@@ -3,12 +3,16 @@
 * REFERENCE DIODE
 * The 10 uA from IREF meets two cascoded sink units, so each copy of NB
 * carries 5 uA at the same 0.2 V of VDS as the units in the other blocks.
-XRstrap IREF NB VSS rppd w=2u l=2u ; pin strap, 5 mV drop
-XMref1 REFMID NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, gm/ID 11
-XMref2 REFMID NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, gm/ID 11
-XMrefc1 NB NC REFMID VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 18
-XMrefc2 NB NC REFMID VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 18
-XMbypass NB NB REFMID VSS sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; off in operation, carries IREF while NC is low
+* The pin lands on the diode, and the strap to the gate line carries no DC
+* current. Keep the strap out of the pin's path, because a pin held only by
+* the current source behind it gives a singular matrix in the first
+* operating-point pass.
+XRstrap IREF NB VSS rppd w=2u l=2u ; diode to the gate line
+XMref1 REFMID IREF VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, gm/ID 11
+XMref2 REFMID IREF VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, gm/ID 11
+XMrefc1 IREF NC REFMID VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 18
+XMrefc2 IREF NC REFMID VSS sg13_hv_nmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; cascode unit, gm/ID 18
+XMbypass IREF IREF REFMID VSS sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; off in operation, carries IREF while NC is low
 
 * CASCODE GATE FEED
 * XMfeedup carries the feed while NC is still low, to avoid a zero-current
