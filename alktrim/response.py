@@ -63,3 +63,26 @@ def _worst(errors):
         raise ResponseError(f"no finite error to judge in {errors}")
     code = max(errors, key=errors.get)
     return code, float(errors[code])
+
+
+def band_edges(frequency, response):
+    """Largest gain of a wide pass band and the frequencies 3 dB below it: (gain, f_low, f_high).
+
+    The sweep must fall 3 dB below the largest gain at both ends.
+    """
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 5 or frequency.size != magnitude.size or np.any(np.diff(frequency) <= 0):
+        raise ResponseError("the sweep needs five or more rising frequencies, one gain each")
+    if not np.all(np.isfinite(magnitude)) or not np.all(magnitude > 0):
+        raise ResponseError("the sweep holds a gain that is zero or not finite")
+    db, logf = 20 * np.log10(magnitude), np.log10(frequency)
+    top = int(np.argmax(db))
+    level = db[top] - 3.0103
+    below, above = np.nonzero(db[:top] < level)[0], np.nonzero(db[top:] < level)[0]
+    if below.size == 0 or above.size == 0:
+        raise ResponseError("the sweep does not reach 3 dB below the largest gain on both sides")
+    low, high = below[-1], top + above[0]
+    f_low = 10 ** np.interp(level, [db[low], db[low + 1]], [logf[low], logf[low + 1]])
+    f_high = 10 ** np.interp(level, [db[high], db[high - 1]], [logf[high], logf[high - 1]])
+    return float(magnitude[top]), float(f_low), float(f_high)

@@ -4,9 +4,10 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import tomllib
 
-from . import measure, rawfile
+from . import measure, rawfile, response
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "alktrimbandpass.limits.toml"
@@ -64,15 +65,21 @@ class Setup:
 
     def run(self, name, body, vdd=None, temp=None):
         """Run one deck in this corner's folder; the log text, or SimulationError."""
-        deck = self.folder / f"{name}.sp"
+        deck, path = self.folder / f"{name}.sp", self.folder / f"{name}.log"
         deck.write_text(f"{name} at {self.name}\n" + self.header(vdd, temp) + body + "\n.end\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
-                              capture_output=True, text=True, timeout=1800)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                                  capture_output=True, text=True, timeout=1800)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on this machine's PATH") from None
+        except subprocess.TimeoutExpired as expired:
+            path.write_text(_text(expired.stdout) + _text(expired.stderr))
+            raise SimulationError(f"ngspice ran out of time on {deck}; read {path}") from None
         log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        path.write_text(log)
         if done.returncode != 0 or ERRORS.search(log):
             found = ERRORS.search(log)
-            raise SimulationError(f"{deck}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {name}.log")
+            raise SimulationError(f"ngspice failed on {deck} ({found[0] if found else f'exit {done.returncode}'}); read {path}")
         return log
 
 
@@ -102,15 +109,39 @@ def check_settled(plot, frequency, cycles, where):
         raise SimulationError(f"{where}: V2 averages {offset:+.3f} V from VCM over the measured cycles")
 
 
+def _text(output):
+    return output.decode(errors="replace") if isinstance(output, bytes) else output or ""
+
+
 def _corner(name):
-    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+    entries = tomllib.loads(LIMITS.read_text())["corner"]
+    for entry in entries:
         if entry["name"] == name:
             return entry
-    raise SystemExit(f"no corner {name} in {LIMITS}")
+    names = ", ".join(entry["name"] for entry in entries)
+    raise SimulationError(f"no corner {name} in {LIMITS.relative_to(ROOT)}; the corners are {names}")
+
+
+def kit_folder():
+    """The kit's ngspice folder under PDK_ROOT; a missing kit is a SimulationError."""
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (folder / "models").is_dir():
+        raise SimulationError(f"the ihp-sg13g2 kit is not under PDK_ROOT ({root}): {folder / 'models'} is missing")
+    return folder
+
+
+def main_guard(main, argv=None):
+    """Run a command's main, turning a simulation failure into one line on stderr and exit status 1."""
+    try:
+        return main(argv)
+    except (SimulationError, rawfile.RawFileError, measure.MeasureError, response.ResponseError) as error:
+        print(f"{pathlib.Path(sys.argv[0]).stem or 'alktrim'}: {error}", file=sys.stderr)
+        return 1
 
 
 def local_models(entry):
-    folder = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    folder = kit_folder() / "models"
     process = entry["process"]
     sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
                 "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}",
@@ -120,7 +151,7 @@ def local_models(entry):
 
 
 def _local_environment(folder):
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = kit_folder() / "osdi"
     init = folder / "spiceinit"
     init.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
@@ -128,17 +159,21 @@ def _local_environment(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2")
 
 
-def bench(code, trim, vdd_source="dc {vdd}", signal="0", load="2p"):
+def bench(code, trim, vdd_source="dc {vdd}", signal="0", load="2p", iref=10e-6, source=1e3):
     """The filter in its test fixture: VIN rides on the VCM pin through 1 kOhm, 2 pF on VOUT, static code lines.
 
     The code and trim levels are parameters (k0_level and so on), so a deck can change them with alterparam
-    and reset, which solves a fresh operating point for each code.
+    and reset, which solves a fresh operating point for each code. iref (A) and source (Ohm) change the
+    fixture for the interface bench, and a source of 0 is a plain wire.
     """
+    if not iref > 0 or not source >= 0:
+        raise ValueError(f"the fixture needs a positive IREF and a source resistance of 0 or more, not {iref} and {source}")
     levels = [(code >> bit) & 1 for bit in range(3)] + [(trim >> bit) & 1 for bit in range(5)]
     names = ["k0", "k1", "k2", "t0", "t1", "t2", "t3", "t4"]
     lines = [f".param {' '.join(f'{name}_level={level}' for name, level in zip(names, levels))}",
-             f"VDD vdd 0 {vdd_source}", "Vref vref 0 {vdd}", "IREF vref iref 10u", "Efollow mid 0 vcm 0 1",
-             f"Vsig sig mid {signal}", "Rsource sig vin 1k", f"Cload vout 0 {load}"]
+             f"VDD vdd 0 {vdd_source}", "Vref vref 0 {vdd}", f"IREF vref iref {iref:g}", "Efollow mid 0 vcm 0 1",
+             f"Vsig sig mid {signal}", f"Rsource sig vin {source:g}" if source else "Vsource sig vin 0",
+             f"Cload vout 0 {load}"]
     for name in names:
         lines += [f"V{name} {name}s 0 {{{name}_level*vdd}}", f"R{name} {name}s {name} 1k"]
     lines.append("xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass")
