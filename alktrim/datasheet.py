@@ -19,6 +19,7 @@ CONFIG = ROOT / "signoff" / "alktrimbandpass.toml"
 LIMITS = ROOT / "signoff" / "alktrimbandpass.limits.toml"
 TOP = ROOT / "spice" / "alktrimbandpass.spice"
 INSTANCE = ROOT / "doc" / "instance.sp"
+DEFAULT_RUN = "build/signoff/alktrimbandpass/spec"
 NOT_RUN = "not in this run"
 CODES = range(1, 8)
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -102,8 +103,10 @@ def read_values(path):
 class Run:
     def __init__(self, folder, limits=LIMITS):
         self.folder = pathlib.Path(folder)
-        if not self.folder.is_dir():
-            raise DatasheetError(f"{self.folder} is not a folder")
+        if not (self.folder / "values.csv").is_file():
+            raise DatasheetError(f"{self.folder} holds no signoff run (no values.csv). The datasheet needs the spec "
+                                 f"folder of a run of {CONFIG.relative_to(ROOT)}, which "
+                                 f"'signoff run {CONFIG.relative_to(ROOT)}' leaves in {DEFAULT_RUN}")
         self.values = read_values(self.folder / "values.csv")
         self.corners = [corner["name"] for corner in tomllib.loads(pathlib.Path(limits).read_text())["corner"]]
         self._figures = {}
