@@ -90,14 +90,22 @@ VIA_PITCH = 0.50
 #   54 to 64 uV (N) at the foot of the units.
 # - Worst unit, rows 1 and 4: 82 + 57 = 0.14 mV (P), 53 + 64 = 0.12 mV (N),
 #   under 0.2 mV. The spread between units is 0.05 mV (P) and
-#   0.04 mV (N), 0.04 % of unit current at gm/ID 8, and the rows are
-#   symmetric about the centre, so every group sees the same mean drop.
+#   0.04 mV (N), 0.04 % of unit current at gm/ID 8.
+# - The groups do not see the same mean drop. R and A sit in rows 2 and 3
+#   and mostly in the middle columns, C has six of its eight units in rows
+#   1 and 4 and six at the outer columns. Taking each unit's drop as the
+#   ring drop of its row plus the ladder at its two source plates, the
+#   group means are R and A 96 uV, B 114 uV, C 123 uV (P), and R and A
+#   88 uV, B 98 uV, C 103 uV (N). C is 27 uV (P) and 15 uV (N) further from
+#   the rail than R, which lowers its current against the reference by
+#   0.02 % and 0.01 % at gm/ID 8.
 # - Inside a unit, each 1.46 um source plate is shared by two columns and
 #   carries up to 45 uA along the finger: 52 uV (P, 25 um) and 29 uV (N,
 #   14 um) at the far end, plus 5 uV (P) and 10 uV (N) in the contacts.
 #   Units beside a dummy column share their plate with a unit that carries
 #   nothing and see half of it. The 26 uV (P) of difference moves a ratio by
-#   0.02 %.
+#   0.02 %. It falls on C (six units at the outer columns) and B (two), so it
+#   works against the rail difference above.
 
 
 def snap(value):
