@@ -12,7 +12,7 @@ import tomllib
 
 import numpy as np
 
-from . import judge, rawfile, search, trim
+from . import interface, judge, noise, rawfile, search, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "alktrimbandpass.toml"
@@ -26,6 +26,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 LOGS = ("run.log", "post.log", "command.log")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 VALUE = re.compile(r"^-?[0-9]")
+EXTRACTED = re.compile(r"(?m)^\*\s*(\S+), extracted by Magic\s*$")
 F0_UNIT_MHZ = 0.97
 RESPONSE_PNG = "datasheet_response.png"
 CODESTEP_PNG = "datasheet_codestep.png"
@@ -143,15 +144,22 @@ class Run:
         point = self.point(bench, corner, sample, **conditions)
         return None if point is None else self.figures(point).get(name)
 
-    def source(self, bench):
-        """Model, or the netlists that the bench simulated, from the cells that signoff handed it."""
-        if bench == "model":
-            return "model"
+    def extracted(self, bench):
+        """The cells that the bench ran from their extracted layouts, from the cells that signoff handed it; None if none was handed."""
         for point in self.points(bench):
             cells = point.folder / "cells.spice"
             if cells.is_file():
-                return "extracted arrays" if "extracted by Magic" in cells.read_text() else "schematic"
-        return NOT_RUN
+                return sorted(set(EXTRACTED.findall(cells.read_text())))
+        return None
+
+    def source(self, bench):
+        """Model, or the netlists that the bench simulated."""
+        if bench == "model":
+            return "model"
+        cells = self.extracted(bench)
+        if cells is None:
+            return NOT_RUN
+        return "extracted " + ", ".join(cells) if cells else "schematic"
 
 
 # FIGURES
@@ -244,9 +252,9 @@ def results_section(run):
         lines.append([row["name"], kind, row["about"], limit_text(row), f"{value:.4g} {row.get('unit', '')}", where,
                       run.source(bench), status])
     text = ("Each row holds its worst value over the corners, the supply and temperature points and the mismatch "
-            "samples that it lists. \"Extracted arrays\" means the two mirror arrays ran from their extracted "
-            "layouts and every other block from its schematic netlist, with junction areas and estimated wire "
-            "loads. \"Schematic\" means every block ran from its schematic netlist.\n\n")
+            "samples that it lists. The source names the cells that the row's bench ran from their extracted "
+            "layouts in this run. Every other block ran from its schematic netlist, with junction areas and "
+            "estimated wire loads, and \"schematic\" means that no cell was extracted.\n\n")
     return text + table(["row", "kind", "figure", "limit", "worst", "where", "source", "status"], lines)
 
 
@@ -295,31 +303,44 @@ def q_section(run):
                   "gain fast_hot"], lines)
 
 
-def response_plot(run, out):
-    """Gain of VOUT against the VIN source at every code, trim 16, one panel per corner; False when the run lacks it."""
+def trimmed_point(run, corner):
+    """The trim bench's point without mismatch at the corner's own supply and temperature, else its first one."""
+    entry = next(entry for entry in tomllib.loads(LIMITS.read_text())["corner"] if entry["name"] == corner)
+    own = {"temp": float(entry["temp"]), "vdd": float(entry["vdd"])}
+    points = [point for point in run.points("trim") if point.corner == corner and not point.sample]
+    return next((point for point in points if point.conditions == own), points[0] if points else None)
+
+
+def response_plot(run, out, name):
+    """Gain of VOUT against the VIN source at every code after the trim, one panel per corner; False when the run lacks it."""
     import matplotlib
     import matplotlib.ticker
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    panels = [(corner, run.point("bandpass", corner)) for corner in CORNERS]
+    panels = [(corner, trimmed_point(run, corner)) for corner in CORNERS]
     if not any(point for _, point in panels):
         return False
-    figure, axes = pyplot.subplots(1, len(panels), figsize=(9, 2.8), sharey=True)
+    figure, axes = pyplot.subplots(1, len(panels), figsize=(9, 3.1), sharey=True)
     for axis, (corner, point) in zip(axes, panels):
-        axis.set_title(corner, fontsize=9)
         axis.grid(True, which="both", linewidth=0.3)
         axis.set_xlabel("frequency (MHz)", fontsize=8)
         axis.tick_params(labelsize=7)
         if point is None:
+            axis.set_title(corner, fontsize=8)
             axis.text(0.5, 0.5, NOT_RUN, ha="center", transform=axis.transAxes)
             continue
+        trim_code = run.figures(point).get("trim_code")
+        if trim_code is None:
+            raise DatasheetError(f"{point.folder}: the trim bench printed no trim_code")
+        axis.set_title(f"{point.label}, trim {int(trim_code)}", fontsize=8)
         for code in CODES:
             plot = rawfile.read(point.folder / f"response{code}.raw")[0]
             frequency = rawfile.vector(plot, "frequency").real
             source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
             gain = 20 * np.log10(np.abs(rawfile.vector(plot, "v(vout)") / source))
-            axis.semilogx(frequency / 1e6, gain, linewidth=0.8, label=f"code {code}")
+            line, = axis.semilogx(frequency / 1e6, gain, linewidth=0.8, label=f"code {code}")
+            axis.axvline(F0_UNIT_MHZ * math.sqrt(code), color=line.get_color(), linewidth=0.5, linestyle=":")
         axis.set_xlim(0.3, 8)
         axis.set_ylim(-20, 3)
         axis.set_xticks([0.5, 1, 2, 5], ["0.5", "1", "2", "5"])
@@ -327,6 +348,7 @@ def response_plot(run, out):
     axes[0].set_ylabel("VOUT / VIN source (dB)", fontsize=8)
     handles, labels = next(axis for axis in axes if axis.lines).get_legend_handles_labels()
     figure.legend(handles, labels, fontsize=7, loc="center right")
+    figure.suptitle(name, fontsize=7)
     figure.tight_layout(rect=(0, 0, 0.9, 1))
     figure.savefig(out / RESPONSE_PNG, dpi=80)
     pyplot.close(figure)
@@ -433,7 +455,7 @@ def transient_section(run):
     return table(["figure"] + list(CORNERS), lines)
 
 
-def codestep_plot(run, out):
+def codestep_plot(run, out, name):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -459,6 +481,7 @@ def codestep_plot(run, out):
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("VOUT - final (mV)", fontsize=8)
     axes[1].legend(fontsize=7)
+    figure.suptitle(name, fontsize=7)
     figure.tight_layout()
     figure.savefig(out / CODESTEP_PNG, dpi=80)
     pyplot.close(figure)
@@ -480,12 +503,32 @@ def corner_figures_section(run):
     return table(["figure"] + list(CORNERS), lines)
 
 
+BAND_TEXT = f"{noise.BAND[0] / 1e6:g} MHz to {noise.BAND[1] / 1e6:g} MHz"
+NOISE_FIGURES = {
+    "noise_f0_mhz": ("f0 of the filter in the noise bench (MHz)", 3),
+    "noise_gain_f0": ("gain at f0", 3),
+    "out_noise_f0_est_nv_rthz": ("output noise density at f0 (nV/rtHz)", 1),
+    "out_noise_band_est_uvrms": (f"output noise from {BAND_TEXT} (uVrms)", 1),
+    "in_noise_f0_est_nv_rthz": ("noise density at f0 referred to the input (nV/rtHz)", 1),
+    "in_noise_band_est_uvrms": (f"noise from {BAND_TEXT} referred to the input (uVrms)", 1),
+    "ideal_f0_mhz": ("f0 of the same R and C on ideal conveyors (MHz)", 3),
+    "ideal_out_noise_f0_est_nv_rthz": ("ideal conveyors, output noise density at f0 (nV/rtHz)", 1),
+    "ideal_out_noise_band_est_uvrms": (f"ideal conveyors, output noise from {BAND_TEXT} (uVrms)", 1),
+    "noise_over_ideal_f0_db": ("noise density at f0 above the ideal conveyors' (dB)", 1),
+}
+
+
 def noise_section(run):
     parts = []
     points = run.points("noise")
     if points:
-        names = sorted({name for point in points for name in run.figures(point)})
-        lines = [[name] + [number(run.figures(point).get(name), 3) for point in points] for name in names]
+        for point in points:
+            unnamed = sorted(set(run.figures(point)) - set(NOISE_FIGURES))
+            if unnamed:
+                raise DatasheetError(f"{point.folder}: the noise bench printed {', '.join(unnamed)}, "
+                                     "which NOISE_FIGURES does not name")
+        lines = [[text] + [number(run.figures(point).get(name), digits) for point in points]
+                 for name, (text, digits) in NOISE_FIGURES.items()]
         parts.append("Figures of the noise bench, from .noise on the whole filter (an estimate, because ngspice "
                      "has no periodic noise analysis):\n\n" + table(["figure"] + [point.label for point in points], lines))
     else:
@@ -498,6 +541,49 @@ def noise_section(run):
     else:
         parts.append(f"The model's noise figure (model.noise_f0_nv_rthz) is {NOT_RUN}.\n")
     return "\n".join(parts)
+
+
+CASE_TEXT = {
+    "nominal": "IREF 10 uA, 1 kOhm source, 2 pF (the trim's own)",
+    "iref_9ua": "IREF 9 uA",
+    "iref_11ua": "IREF 11 uA",
+    "source_0_ohm": "VIN source of 0 Ohm",
+    "load_5pf": "5 pF on VOUT",
+}
+
+
+def interface_points(run):
+    return [run.point("interface", corner) for corner in CORNERS]
+
+
+def interface_section(run):
+    points = interface_points(run)
+    if not any(points):
+        return f"The interface bench is {NOT_RUN}.\n"
+
+    def figure(name, digits):
+        return [number(None if point is None else run.figures(point).get(name), digits) for point in points]
+
+    lines = [["trim code at 10 uA", ""] + figure("trim_code", 0)]
+    for case in interface.CASES:
+        text = CASE_TEXT[case]
+        lines += [[text, "f0 (MHz)"] + figure(f"f0_{case}_mhz", 3), [text, "Q"] + figure(f"q_{case}", 3),
+                  [text, "gain at f0"] + figure(f"gain_{case}", 3),
+                  [text, "IREF pin (V)"] + figure(f"iref_pin_{case}_v", 3)]
+    lines += [["largest change against the trim's own conditions", "f0 (%)"] + figure("f0_shift_pct", 2),
+              ["largest change against the trim's own conditions", "Q (%)"] + figure("q_shift_pct", 2),
+              ["largest change against the trim's own conditions", "gain (%)"] + figure("gain_shift_pct", 2)]
+    code_zero = [["VOUT - VCM (mV)"] + figure("code0_vout_offset_mv", 0),
+                 ["V2 - VCM (mV)"] + figure("code0_v2_offset_mv", 0),
+                 ["largest gain from the VIN source to VOUT"] + figure("code0_gain", 3),
+                 ["lower 3 dB frequency (kHz)"] + figure("code0_f_low_khz", 1),
+                 ["upper 3 dB frequency (MHz)"] + figure("code0_f_high_mhz", 3)]
+    return ("The interface bench trims each corner once at 10 uA, 3.3 V and 27 C, then runs code 4 at the corner's "
+            f"own supply and temperature with one pin condition changed at a time ({run.source('interface')}).\n\n"
+            + table(["condition", "figure"] + list(CORNERS), lines)
+            + "\nAt code 0 K is zero, the DC loop that holds V2 is open and the Y inputs park V2 below VCM. The "
+            "filter then passes the input as a wide band with no peak, and VOUT sits below VCM by the amounts "
+            "below (same bench, same trim).\n\n" + table(["code 0"] + list(CORNERS), code_zero))
 
 
 def arrays_section(run):
@@ -527,17 +613,34 @@ def pins_section(run):
     high = f"VDD/2 {max(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
     thd = [value for row, _, value in run.values if row in ("thd", "thd_vin_limits", "thd_vin_limits_mismatch")]
     thd_text = f"THD at most {max(thd):.1f} dBc" if thd else f"THD {NOT_RUN}"
+    points = [point for point in interface_points(run) if point is not None]
+    pins = [run.figures(point).get("iref_pin_nominal_v") for point in points]
+    pins = [value for value in pins if value is not None]
+    typical = run.figure("interface", "iref_pin_nominal_v", "tt")
+    shifts = [run.figures(point).get("f0_shift_pct") for point in points]
+    shift = max((value for value in shifts if value is not None), default=None)
+    if points:
+        iref = ["IREF", "reference current into the macro", "9 uA", "10 uA", "11 uA",
+                f"f0 at code 4 moves {number(shift, 2)} % at most, see Interface"]
+        source = ["VIN", "source impedance", "0", "1 kOhm", "1 kOhm", "the gain counts from the source, see Interface"]
+        load = ["VOUT", "load capacitance", "", "2 pF", "5 pF", "5 pF in the interface bench, 2 pF elsewhere"]
+    else:
+        iref = ["IREF", "reference current into the macro", "", "10 uA", "", "tolerance not simulated"]
+        source = ["VIN", "source impedance", "", "1 kOhm", "1 kOhm", "the gain counts from the source"]
+        load = ["VOUT", "load capacitance", "", "2 pF", "2 pF", "every bench loads 2 pF"]
     lines = [
         ["VDD", "supply", "3.0 V", "3.3 V", "3.6 V", "range of the corners"],
         ["VSS", "ground", "", "0 V", "", ""],
-        ["IREF", "reference current into the macro", "", "10 uA", "", "tolerance not simulated"],
+        iref,
+        ["IREF", "pin voltage at 10 uA", f"{min(pins):.3f} V" if pins else NOT_RUN, number(typical, 3, "V"),
+         f"{max(pins):.3f} V" if pins else NOT_RUN, "over the three corners"],
         ["VIN", "input, DC level", "VCM - 50 mV", "VCM", "VCM + 50 mV", "THD run at both ends at slow_cold"],
         ["VIN", "input, swing at f0", "", "", "200 mV peak", f"{thd_text}, larger swings not simulated"],
-        ["VIN", "source impedance", "", "1 kOhm", "1 kOhm", "the gain counts from the source"],
+        source,
         ["VCM", "output, DC level", low, "VDD/2", high, "over the three corners"],
         ["VCM", "load capacitance", "", "", "5 pF", "no DC load"],
         ["VOUT", "output, DC level", "", "VCM + offset", "", "offset per code below"],
-        ["VOUT", "load capacitance", "", "2 pF", "2 pF", "every bench loads 2 pF"],
+        load,
         ["VOUT", "load resistance", "", "", "", "no DC load, a resistive load is not simulated"],
         ["K0 to K2", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
         ["T0 to T4", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
@@ -546,6 +649,29 @@ def pins_section(run):
              "gives the smallest capacitance and the highest f0. Every bench drives VIN through 1 kOhm, feeds exactly "
              "10 uA into IREF and drives K and TRIM from 0 V or VDD through 1 kOhm with 2 ns edges.\n\n")
     return notes + table(["pin", "use", "min", "typ", "max", "note"], lines)
+
+
+def not_simulated(run):
+    if any(interface_points(run)):
+        items = ["IREF outside 9 uA to 11 uA, and any IREF but 10 uA during the trim.",
+                 "A resistive load on VOUT, or more than 5 pF.",
+                 "The switching thresholds and input capacitance of K0 to K2 and T0 to T4.",
+                 "Input swings above 200 mV peak, and a VIN source impedance above 1 kOhm."]
+    else:
+        items = ["A tolerance on IREF, because every bench feeds 10 uA.",
+                 "A resistive load on VOUT, or more than 2 pF.",
+                 "The switching thresholds and input capacitance of K0 to K2 and T0 to T4.",
+                 "Input swings above 200 mV peak, and a VIN source impedance other than 1 kOhm."]
+    return "".join(f"- {item}\n" for item in items)
+
+
+def extracted_text(run):
+    benches = sorted(path.name for path in run.folder.iterdir() if path.is_dir())
+    cells = sorted({cell for bench in benches for cell in run.extracted(bench) or []})
+    if not cells:
+        return "Every block ran from its schematic netlist."
+    return (f"{' and '.join(cells) if len(cells) < 3 else ', '.join(cells)} ran from their extracted layouts "
+            "wherever a bench holds them, and the results table gives each row's source.")
 
 
 # DOCUMENT
@@ -568,8 +694,8 @@ def write(run, out, name):
     out.mkdir(parents=True, exist_ok=True)
     folder = display_path(run.folder)
     pins = pin_order()
-    plotted = response_plot(run, out)
-    stepped = codestep_plot(run, out)
+    plotted = response_plot(run, out, name)
+    stepped = codestep_plot(run, out, name)
 
     # A plot that this run cannot draw must not survive from an earlier one
     for drawn, png in ((plotted, RESPONSE_PNG), (stepped, CODESTEP_PNG)):
@@ -588,14 +714,15 @@ def write(run, out, name):
         "lines decoded by transistor-level inverters, and the macro holds no clocked logic.\n",
         f"Every figure below comes from {name}, read from ``{folder}`` and written here by "
         f"``python3 -m alktrim.datasheet {folder}`` after ``signoff run signoff/alktrimbandpass.toml``. "
-        "The figures come from ngspice runs of the transistor netlists, with the two mirror arrays extracted "
-        "from their layouts wherever a bench holds them, and the results table gives each row's source. "
-        f"A figure marked \"{NOT_RUN}\" was not produced by this run.\n",
+        "The figures come from ngspice runs of the transistor netlists. " + extracted_text(run) +
+        f" A figure marked \"{NOT_RUN}\" was not produced by this run.\n",
         "Block diagram\n-------------\n",
         "::\n\n" + "\n".join("   " + line for line in DIAGRAM.splitlines()) + "\n",
         "With R' = R + rX, f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi and Q = sqrt(K C1 R1' / (C2 R2')).\n",
         "Pins\n----\n",
         pins_section(run),
+        "Interface\n---------\n",
+        interface_section(run),
         "Integration\n-----------\n",
         f"The subcircuit is ``alktrimbandpass``, with the pins in this order: ``{' '.join(pins)}``. "
         "``alktrimbandpass.inc`` at the top of the project includes every block netlist by a path relative to "
@@ -611,8 +738,10 @@ def write(run, out, name):
         f0_section(run),
         "Q and gain at f0, trim code 16:\n",
         q_section(run),
-        (f".. image:: {RESPONSE_PNG}\n   :alt: response at codes 1 to 7 at the three corners\n\n"
-         "Gain from the VIN source to VOUT at codes 1 to 7, trim code 16, extracted arrays.\n") if plotted
+        (f".. image:: {RESPONSE_PNG}\n   :alt: trimmed response at codes 1 to 7 at the three corners\n\n"
+         "Gain from the VIN source to VOUT at codes 1 to 7 after the trim, from the trim bench "
+         f"({run.source('trim')}). Each panel gives the point and its trim code, and the dotted lines mark "
+         "0.97 MHz times the square root of each code.\n") if plotted
         else f"The response plots are {NOT_RUN}.\n",
         "Trim\n----\n",
         f"The trim is made once per die at code {trim.TRIM_CODE_K}, {trim.TRIM_VDD:g} V and {trim.TRIM_TEMP:g} C. "
@@ -639,7 +768,7 @@ def write(run, out, name):
         "Output DC offset\n----------------\n",
         offsets_section(run),
         "Supply current\n--------------\n",
-        "Average supply current with VIN at DC at the corner's own supply, extracted arrays. An unselected DAC bit is steered to "
+        f"Average supply current with VIN at DC at the corner's own supply ({run.source('idd')}). An unselected DAC bit is steered to "
         "the opposite rail, so the current falls as the code rises. The specification bounds code 7 only, and code 0 "
         "lies outside the code range.\n",
         idd_section(run),
@@ -659,10 +788,7 @@ def write(run, out, name):
         ".. image:: dac_parray.png\n   :alt: dac_parray\n   :width: 45 %\n\n"
         ".. image:: dac_narray.png\n   :alt: dac_narray\n   :width: 45 %\n",
         "Not simulated\n-------------\n",
-        "- A tolerance on IREF, because every bench feeds 10 uA.\n"
-        "- A resistive load on VOUT, or more than 2 pF.\n"
-        "- The switching thresholds and input capacitance of K0 to K2 and T0 to T4.\n"
-        "- Input swings above 200 mV peak, and a VIN source impedance other than 1 kOhm.\n",
+        not_simulated(run),
     ]
     (out / "datasheet.rst").write_text("\n".join(sections))
 

@@ -31,7 +31,7 @@ def run_folder(tmp_path):
     folder = tmp_path / "spec"
     shutil.copytree(CASE, folder)
     for code in range(1, 8):
-        write_response(folder / "bandpass" / "tt" / f"response{code}.raw", 0.97e6 * math.sqrt(code))
+        write_response(folder / "trim" / "tt_temp_-40_vdd_3.0" / f"response{code}.raw", 0.97e6 * math.sqrt(code))
     return folder
 
 
@@ -139,7 +139,7 @@ def test_pin_order_comes_from_the_netlist():
 
 def test_results_take_the_worst_and_judge_it(written):
     text, _ = written
-    assert cells(text, "supply_current")[4:8] == ["1.39 mA", "tt", "extracted arrays", "met"]
+    assert cells(text, "supply_current")[4:8] == ["1.39 mA", "tt", "extracted dac_parray", "met"]
     assert cells(text, "thd")[4:6] == ["-62.5 dBc", "slow_cold"]
     assert cells(text, "ripple_rejection")[4:8] == ["33.5 dB", "fast_hot", datasheet.NOT_RUN, "missed"]
     assert cells(text, "model_f0")[4:8] == [datasheet.NOT_RUN, "", "model", datasheet.NOT_RUN]
@@ -193,7 +193,7 @@ def test_plot_of_an_earlier_run_is_removed(run_folder, tmp_path):
 
 
 def test_missing_response_fails(run_folder, tmp_path):
-    (run_folder / "bandpass" / "tt" / "response4.raw").unlink()
+    (run_folder / "trim" / "tt_temp_-40_vdd_3.0" / "response4.raw").unlink()
     with pytest.raises(SystemExit):
         datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
 
@@ -208,3 +208,104 @@ def test_garbled_log_fails(run_folder, tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         datasheet.main([str(tmp_path / "absent"), "--out", str(tmp_path / "doc")])
+
+
+# SOURCES FROM THE RUN
+
+@pytest.mark.parametrize("text,expected", [
+    ("* The cells of bench idd\n* alktrim_dac_parray, extracted by Magic\n.subckt alktrim_dac_parray A\n.ends\n"
+     "* alktrim_dac_narray, extracted by Magic\n.subckt alktrim_dac_narray A\n.ends\n* alktrim_bias\n",
+     "extracted alktrim_dac_narray, alktrim_dac_parray"),
+    ("* The cells of bench idd\n* alktrim_bias\n.subckt alktrim_bias A\n.ends\n", "schematic"),
+])
+def test_source_names_the_extracted_cells(run_folder, text, expected):
+    (run_folder / "idd" / "tt" / "cells.spice").write_text(text)
+    assert datasheet.Run(run_folder).source("idd") == expected
+
+
+def test_source_of_a_bench_without_cells_is_not_in_this_run(run_folder):
+    (run_folder / "idd" / "tt" / "cells.spice").unlink()
+    assert datasheet.Run(run_folder).source("idd") == datasheet.NOT_RUN
+    assert datasheet.Run(run_folder).source("noise") == datasheet.NOT_RUN
+
+
+def test_captions_take_the_source_from_the_run(written):
+    text, _ = written
+    assert "extracted arrays" not in text
+    assert "(extracted dac_parray)" in section(text, "Supply current")
+    assert "dac_parray ran from their extracted layouts" in text
+
+
+# TRIMMED RESPONSES
+
+@pytest.mark.parametrize("order", [["slow_cold_temp_105_vdd_3.0", "slow_cold_temp_-40_vdd_3.0"],
+                                   ["slow_cold_temp_-40_vdd_3.0", "slow_cold_temp_105_vdd_3.0"]])
+def test_trimmed_point_at_the_corners_own_conditions(run_folder, order):
+    for name in order:
+        (run_folder / "trim" / name).mkdir()
+    assert datasheet.trimmed_point(datasheet.Run(run_folder), "slow_cold").name == "slow_cold_temp_-40_vdd_3.0"
+
+
+def test_trimmed_point_without_own_conditions_is_the_first_without_mismatch(run_folder):
+    (run_folder / "trim" / "tt_temp_105_vdd_3.6").mkdir()
+    run = datasheet.Run(run_folder)
+    assert datasheet.trimmed_point(run, "tt").name == "tt_temp_-40_vdd_3.0"
+    assert datasheet.trimmed_point(run, "slow_cold") is None
+    assert datasheet.trimmed_point(run, "fast_hot") is None
+
+
+# NOISE
+
+def write_noise(folder, extra=""):
+    folder.mkdir(parents=True)
+    names = list(datasheet.NOISE_FIGURES)
+    (folder / "post.log").write_text("".join(f"{name} = {index + 1.25}\n" for index, name in enumerate(names)) + extra)
+
+
+def test_noise_table_has_plain_names(run_folder, tmp_path):
+    write_noise(run_folder / "noise" / "tt")
+    datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
+    text = section((tmp_path / "doc" / "datasheet.rst").read_text(), "Noise")
+    assert "output noise density at f0 (nV/rtHz)" in text
+    assert cells(text, "output noise from 0.1 MHz to 20 MHz (uVrms)")[1] == "4.2"
+    assert cells(text, "f0 of the filter in the noise bench (MHz)")[1] == "1.250"
+    assert not any(name in text for name in datasheet.NOISE_FIGURES)
+
+
+def test_an_unnamed_noise_figure_fails(run_folder, tmp_path):
+    write_noise(run_folder / "noise" / "tt", "noise_new_figure = 3\n")
+    with pytest.raises(SystemExit, match="noise_new_figure"):
+        datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
+
+
+# INTERFACE
+
+def test_every_interface_case_has_a_name():
+    from alktrim import interface
+    assert list(datasheet.CASE_TEXT) == list(interface.CASES)
+
+
+def test_interface_figures_per_corner(written):
+    text = section(written[0], "Interface")
+    assert cells(text, "IREF 9 uA")[1:5] == ["f0 (MHz)", "1.930", datasheet.NOT_RUN, datasheet.NOT_RUN]
+    assert cells(text, "trim code at 10 uA")[2] == "15"
+    assert cells(text, "VOUT - VCM (mV)")[1:3] == ["-450", datasheet.NOT_RUN]
+    assert cells(text, "lower 3 dB frequency (kHz)")[1] == "8.5"
+
+
+def test_pins_carry_the_interface_figures(written):
+    text = section(written[0], "Pins")
+    iref = [line for line in text.splitlines() if line.startswith("| IREF")]
+    assert [cell.strip() for cell in iref[0].strip("|").split("|")][2:6] == ["9 uA", "10 uA", "11 uA",
+                                                                             "f0 at code 4 moves 1.50 % at most, see Interface"]
+    assert [cell.strip() for cell in iref[1].strip("|").split("|")][2:5] == ["0.727 V", "0.727 V", "0.727 V"]
+    assert "more than 5 pF" in section(written[0], "Not simulated")
+
+
+def test_pins_without_the_interface_bench(run_folder, tmp_path):
+    shutil.rmtree(run_folder / "interface")
+    datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
+    text = (tmp_path / "doc" / "datasheet.rst").read_text()
+    assert "tolerance not simulated" in section(text, "Pins")
+    assert "The interface bench is not in this run." in text
+    assert "more than 2 pF" in section(text, "Not simulated")
