@@ -728,9 +728,15 @@ def write(run, out, name):
         "``alktrimbandpass.inc`` at the top of the project includes every block netlist by a path relative to "
         "itself, so a deck anywhere can include it by its own path. ngspice looks for a relative path in the "
         "working directory first and then beside the including file, so a folder ``spice/`` holding files of "
-        "the same names beside the simulation would be read instead. The kit's models and OSDI devices come from "
-        "the caller. The deck below (``doc/instance.sp``) runs code 4 at trim code 15 from any folder, and the "
-        "test ``tests/test_include.py`` runs it from a temporary folder.\n",
+        "the same names beside the simulation would be read instead. Every subcircuit below the top cell "
+        "carries the prefix ``alktrim_``, so a chip deck's own cells of the short block names (bias, vcm, ccii) "
+        "leave the macro alone.\n",
+        "The kit's models and OSDI devices come from the caller, through the kit's "
+        "``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`` in the working directory or in the folder "
+        "named by ``SPICE_USERINIT_DIR``. That file builds its paths from ``PDK``, which must be set to "
+        "``ihp-sg13g2``. The deck below (``doc/instance.sp``) runs code 4 at trim code 15 from any folder, and the "
+        "test ``tests/test_include.py`` runs it from a temporary folder, beside a chip deck's cells of the short "
+        "names and with ngspice's default operating-point start.\n",
         "::\n\n" + "\n".join("   " + line if line else "" for line in instance.splitlines()) + "\n",
         "Corners\n-------\n",
         corners_section(),

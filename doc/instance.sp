@@ -1,6 +1,7 @@
 alktrimbandpass instance at code 4 and trim code 15
-* Needs the kit's .spiceinit (OSDI devices and the model search path), with PDK_ROOT and
-* PDK=ihp-sg13g2 set.
+* Needs the kit's .spiceinit (OSDI devices and the model search path), which is
+* $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, in the working directory or in the
+* folder named by SPICE_USERINIT_DIR, with PDK_ROOT set and PDK=ihp-sg13g2.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
