@@ -582,8 +582,8 @@ def interface_section(run):
             f"own supply and temperature with one pin condition changed at a time ({run.source('interface')}).\n\n"
             + table(["condition", "figure"] + list(CORNERS), lines)
             + "\nAt code 0 K is zero, the DC loop that holds V2 is open and the Y inputs park V2 below VCM. The "
-            "filter then passes the input as a wide band with no peak, and VOUT sits below VCM by the amounts "
-            "below (same bench, same trim).\n\n" + table(["code 0"] + list(CORNERS), code_zero))
+            "filter then passes the input as a low-pass with no peak, which the parked Y inputs also block at a few "
+            "kHz, and VOUT sits below VCM by the amounts below (same bench, same trim).\n\n" + table(["code 0"] + list(CORNERS), code_zero))
 
 
 def arrays_section(run):
@@ -646,8 +646,8 @@ def pins_section(run):
         ["T0 to T4", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
     ]
     notes = ("K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks, and trim code 0 "
-             "gives the smallest capacitance and the highest f0. Every bench drives VIN through 1 kOhm, feeds exactly "
-             "10 uA into IREF and drives K and TRIM from 0 V or VDD through 1 kOhm with 2 ns edges.\n\n")
+             "gives the smallest capacitance and the highest f0. Every bench but the interface bench drives VIN through "
+             "1 kOhm, feeds exactly 10 uA into IREF and drives K and TRIM from 0 V or VDD through 1 kOhm with 2 ns edges.\n\n")
     return notes + table(["pin", "use", "min", "typ", "max", "note"], lines)
 
 
