@@ -37,12 +37,12 @@ f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi, Q = sqrt(K) and the gain at f0 is 1.
 | pin | use |
 |---|---|
 | VDD, VSS | 3.0 V to 3.6 V |
-| IREF | 10 uA into the macro |
-| VIN | input, DC within 50 mV of VCM, source impedance up to 1 kOhm |
+| IREF | 10 uA into the macro, 9 uA to 11 uA simulated |
+| VIN | input, DC within 50 mV of VCM, source impedance 0 to 1 kOhm |
 | VCM | VDD/2 output for biasing the input source, up to 5 pF, no DC load |
-| VOUT | output, up to 2 pF |
-| K[2:0] | static 3.3 V CMOS, K = code, 1 to 7 |
-| TRIM[4:0] | static 3.3 V CMOS, shared by both banks, 0 gives the highest f0 |
+| VOUT | output, 2 pF in every bench, 5 pF in the interface bench, no DC load |
+| K[2:0] | static 3.3 V CMOS, K = code, 1 to 7, K0 least significant |
+| TRIM[4:0] | static 3.3 V CMOS, shared by both banks, T0 least significant, 0 gives the highest f0 |
 
 ## Integration
 
@@ -51,6 +51,10 @@ The subcircuit is `alktrimbandpass`, with its pins in this order:
 ```
 VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4
 ```
+
+K0 and T0 are the least significant bits, so K = 4 K2 + 2 K1 + K0 and the trim code is
+16 T4 + 8 T3 + 4 T2 + 2 T1 + T0. Every subcircuit below the top cell carries the prefix `alktrim_`,
+so a chip deck's own cells named bias, vcm or ccii leave the macro alone.
 
 `alktrimbandpass.inc`, at the top of the project, includes every block netlist by a path relative to
 itself, so a deck in any folder includes it by its own path after the kit's models:
@@ -65,34 +69,101 @@ xfilter vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
 ```
 
 ngspice tries a relative path in the working directory before the including file's folder, so a
-folder `spice/` holding files of the same names beside the simulation would be read instead. The
-kit's `.spiceinit` supplies the OSDI devices and the model search path. doc/instance.sp is a whole
-deck at code 4 and trim code 15, and tests/test_include.py runs it from a temporary folder.
-doc/datasheet.rst gives the pin limits, the code-to-f0 table, the trim procedure, the supply
-current per code, the glitch after a code change and the results of one signoff run.
+folder `spice/` holding files of the same names beside the simulation would be read instead.
+
+### Kit setup for a deck outside the project
+
+The kit's `.spiceinit` loads the OSDI devices (PSP and r3_cmc) and sets the model search path. It is
+`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`, and it builds its paths from `$PDK_ROOT` and
+`$PDK`, so `PDK` must be set to `ihp-sg13g2` (this machine sets it to another kit by default).
+ngspice reads `.spiceinit` from the working directory, or from the folder named by
+`SPICE_USERINIT_DIR`:
+
+```
+export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+# or: export SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
+ngspice -b deck.sp
+```
+
+doc/instance.sp is a whole deck at code 4 and trim code 15. tests/test_include.py runs it from a
+temporary folder, beside a chip deck's own cells of the short names (tests/cases/chip_cells.spice),
+and once with ngspice's default operating-point start. The test fails if f0 moves, if ngspice
+reports a redefined subcircuit, or if it prints a singular matrix.
+
+### Pin conditions
+
+We measured the pin conditions with the interface bench, a command bench that trims each corner
+once at 10 uA, 3.3 V and 27 C, then runs code 4 at the corner's own supply and temperature with one
+condition changed at a time. The figures below come from
+`signoff sim signoff/alktrimbandpass.toml interface --corner CORNER --samples 0 -j 1` on commits
+b0bb51c (tt) and 0997286, which hold the same netlists as 9665a97, with the mirror arrays extracted
+and every other block from its schematic netlist.
+The bench takes about 2.5 CPU minutes at tt, 2.1 at slow_cold and 2.2 at fast_hot, on one core.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim code | 15 | 5 | 29 |
+| f0 at code 4, 10 uA, 1 kOhm source, 2 pF | 1.942 MHz | 1.949 MHz | 1.909 MHz |
+| f0 with IREF at 9 uA and 11 uA | 1.940, 1.944 MHz | 1.947, 1.951 MHz | 1.905, 1.911 MHz |
+| f0 with a 0 Ohm source, with 5 pF on VOUT | 1.942, 1.942 MHz | 1.949, 1.949 MHz | 1.908, 1.908 MHz |
+| largest change of f0, Q and gain | 0.13 %, 1.22 %, 1.22 % | 0.09 %, 1.15 %, 1.15 % | 0.17 %, 1.34 %, 1.33 % |
+| IREF pin voltage at 10 uA (9 uA, 11 uA) | 0.727 V (0.718, 0.736) | 0.817 V (0.809, 0.825) | 0.621 V (0.611, 0.630) |
+
+IREF moves Q and gain more than f0. Q rises by 1.1 % to 1.3 % at 9 uA and falls by 1.0 % to
+1.1 % at 11 uA. The source impedance and the extra load move no figure by more than 0.7 %.
+
+### Code 0
+
+Code 0 lies outside the code range. K is zero there, the DC loop that holds V2 opens, and the Y
+inputs park V2 and VOUT below VCM. The supply current is the highest of all codes, because every
+unselected DAC bit is steered to the opposite rail. The signal still passes, as a low-pass with no
+peak that the parked Y inputs also block below a few kHz. Recovery to code 4 takes 1.22 us at
+most (the recovery row below).
+
+| figure at code 0 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VOUT - VCM | -451 mV | -238 mV | -692 mV |
+| supply current (code 7) | 2.04 mA (1.39 mA) | 1.99 mA (1.36 mA) | 2.10 mA (1.43 mA) |
+| gain from the VIN source to VOUT, 3 dB band | 0.93, 6.8 kHz to 1.04 MHz | 0.92, 7.1 kHz to 1.06 MHz | 0.93, 8.3 kHz to 1.03 MHz |
+
+VOUT and the band come from the same interface runs. The supply current comes from
+`signoff sim signoff/alktrimbandpass.toml idd --corner CORNER --samples 0 -j 1` on commits 752ca89
+and d0ca27f (the netlists of 9665a97), extracted arrays, at the corner's own supply and temperature.
+
+Not simulated: the switching thresholds and input capacitance of K and TRIM, a resistive load on
+VOUT, a VIN source impedance above 1 kOhm, and an IREF other than 10 uA during the trim.
 
 The macro has no clocked logic. K and TRIM are static lines decoded by transistor-level inverters,
 so no logic bench, flow or logic fault is expected.
 
 ## Results
 
-All figures come from one `signoff run signoff/alktrimbandpass.toml`, the one that `.ci/run` made
-on a clean clone of commit 027072f (later commits change documents only). The mirror DAC arrays are simulated from their drawn layouts, extracted by Magic
-(capacitance only). Every other block is simulated from its schematic netlist with junction areas
-and estimated wire loads. The model's rows come from the model bench, whose block fits simulate the same netlists. "Worst" is the worst over the
-three corners (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs
-passives) and over each row's own supply, temperature or mismatch points.
+The figures of this section come from one `signoff run signoff/alktrimbandpass.toml`, the one that
+`.ci/run` made on a clean clone of commit 027072f. Later commits gave every subcircuit below the top
+cell the prefix alktrim_, changed printed labels, and moved the bias cell's IREF pin onto its
+reference diode. The last lowers the IREF pin by the strap's 3 mV and leaves NB, NC and the supply
+current unchanged to six digits at the three corners (operating point, schematic), so no figure
+below was run again. The figures of the integration section name their own runs.
+
+"Extracted arrays" means that the mirror DAC arrays ran from their drawn layouts, extracted by Magic
+(capacitance only), and every other block from its schematic netlist with junction areas and
+estimated wire loads. "Schematic" means that the bench holds no array. The model's rows come from the
+model bench, whose block fits simulate the same netlists. "Worst" is the worst over the corners that
+a row runs at (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs
+passives) and over its own supply, temperature or mismatch points. Supply current and f0 tracking
+run at tt alone.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | \|K/code - 1\|, codes 1 to 7, 30 mismatch samples per corner | at most 3 % | 1.12 % | slow_cold, sample 8 | extracted arrays |
-| rX, larger of the two conveyors | at most 1 kOhm | 440 Ohm | slow_cold at 105 C | schematic |
+| rX, larger of the two conveyors | at most 1 kOhm | 440 Ohm | slow_cold at 105 C | extracted arrays |
 | f0 at code 4 after trim, against 1.94 MHz | within 4 % | 2.54 % | slow_cold process at 105 C, 3.0 V | extracted arrays |
 | f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 2.63 % | slow_cold process at 105 C, 3.0 V | extracted arrays |
 | f0 tracking of sqrt(code), untrimmed | within 2 % | 0.12 % | tt | extracted arrays |
 | ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 46.6 dB | fast_hot | extracted arrays |
 | THD at code 4 and f0, 200 mV peak | at most -40 dBc | -62.5 dBc | slow_cold | extracted arrays |
-| supply current at code 7 | at most 2 mA | 1.39 mA | tt (code 0: 2.04 mA, not bound) | extracted arrays |
+| supply current at code 7 | at most 2 mA | 1.39 mA | tt, the row's only corner (code 0: 2.04 mA, not bound) | extracted arrays |
 | VCM buffer phase margin | at least 45 deg | 87.9 deg | fast_hot | schematic |
 | start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | extracted arrays |
 | model f0 against the transistors, code 4 | within 3 % | 0.26 % | fast_hot | model against extracted arrays |
@@ -171,10 +242,10 @@ extracted netlists. `make trim` runs on the schematic netlists of every block, t
 `.ci/run` installs the system packages and runs `make test`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, and
 the list is printed by CI. While designing, `make sim BENCH=bandpass CORNER=tt` runs one bench at one
-corner, `make sizing` writes doc/sizing.rst, and `make crossings` runs the crossings once, outside
-CI. `make datasheet RUN=build/signoff/alktrimbandpass/spec` writes doc/datasheet.rst and its plots
-from that run, and `make noise-attribution` makes each part of the filter noiseless in turn at tt
-(doc/noise_attribution.rst).
+corner (BENCH=interface for the pin conditions), `make sizing` writes doc/sizing.rst, and
+`make crossings` runs the crossings once, outside CI. `make datasheet RUN=build/signoff/alktrimbandpass/spec`
+writes doc/datasheet.rst and its plots from that run, and `make noise-attribution` makes each part of
+the filter noiseless in turn at tt (doc/noise_attribution.rst).
 
 ## Files
 
@@ -183,7 +254,7 @@ from that run, and `make noise-attribution` makes each part of the filter noisel
 | spice/ | one block a file, each subcircuit named with the prefix alktrim_: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, trim_bank (typed out by alktrim_trim_bank.py), and the top cell alktrimbandpass |
 | layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/alktrim_dac_parray.gds and build/gds/alktrim_dac_narray.gds), and png.py, which makes the pictures in doc/ |
 | bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, noise (with the same filter on ideal conveyors beside it), and arrays for the drawn arrays alone |
-| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the noise post-processing and attribution (noise.py), the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
+| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), the interface bench (interface.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the noise post-processing and attribution (noise.py), the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
 | alktrimbandpass.inc | the include file for integration |
 | signoff/ | the configurations of the filter and of the drawn arrays, the locked limits, and the pending list |
 | doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, noise.rst and noise_attribution.rst, design_review.rst, failures.rst, sizing.rst, crossings.rst, and pictures of the two arrays |
