@@ -95,8 +95,17 @@ Smaller failures
 ----------------
 
 - The bias block first took NB behind a 2 um rppd strap as a pure gate node, and the rppd model gave
-  an operating point with NB at -3e16 V. The diode now sits on NB and IREF reaches it through the
-  strap.
+  an operating point with NB at -3e16 V. The diode then sat on NB and IREF reached it through the
+  strap, which left the IREF pin held by its current source alone. Every operating point that did not
+  start with gmin stepping printed a singular matrix at the strap's inner node
+  (n.xfilter.xbias.xrstrap.nr1#i1) and recovered by gmin stepping. The pin now sits on the diode and
+  NB is behind the strap again. NB, NC and the supply current did not move (six digits, operating
+  point at the three corners), and the pin fell by the strap's drop, 2.7 mV to 3.2 mV. The -3e16 V
+  point did not return in 36 operating points (three corners, codes 0, 1, 4 and 7, three option sets
+  from none to gear with noopiter, schematic) nor in startup, startup_slow, recovery, rx, vcm and kdac
+  at the three corners (``signoff sim signoff/alktrimbandpass.toml startup startup_slow recovery rx
+  vcm kdac --samples 0`` on a525c0d, extracted arrays), whose figures match the results in the
+  README. tests/test_include.py fails on a singular matrix and on a wrong f0.
 - Steering n-wells tied to the cascode drains forward-biased the off switch when Z stood above the
   dump node (770 uA into Z at code 1 with Z at VDD/2 + 0.55 V, kdac). The wells went to VDD, and
   the later cascode-pair steering has no such switch.
