@@ -212,3 +212,72 @@ come from the project configuration's own rows.
        output noise power together, below the DCCCII's mirror arrays as a group (214.8 nV/rtHz).
        Halving them again moved Q at fast_hot out of its row (doc/failures.rst), so this stays.
      - noise bench and its printed-only row; ``make noise-attribution`` (doc/noise.rst).
+
+Review of the built specification
+---------------------------------
+
+The built macro was read again and used as an integrator would, from the README, in a deck of its
+own. The rows below are the integration findings. Figures name their runs, and the netlists are
+those of 9665a97 with the mirror arrays extracted unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 36 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run or test
+   * - E4
+     - Subcircuit names (bias, vcm, ccii, tl_input, trim_bank) were global, and a chip deck's own
+       ``.subckt vcm`` replaced the macro's with only a warning.
+     - medium (integration)
+     - Every subcircuit below the top cell carries the prefix alktrim\_.
+     - tests/test_include.py runs doc/instance.sp beside tests/cases/chip_cells.spice (bias, vcm and
+       ccii of a chip deck) and fails if f0 or the peak gain moves or ngspice reports a redefined
+       subcircuit. A chip cell named alktrim_vcm must be reported, which checks the check.
+   * - E5
+     - Every operating point without gmin stepping first printed a singular matrix at the bias
+       cell's rppd strap (n.xfilter.xbias.xrstrap.nr1#i1): the IREF pin was held by its current
+       source alone.
+     - low
+     - The pin sits on the reference diode and the strap feeds the gate line NB. NB, NC and the
+       supply current did not move, and the pin fell by the strap's 2.7 mV to 3.2 mV (0.727 V at
+       tt, 0.817 V at slow_cold, 0.621 V at fast_hot).
+     - tests/test_include.py fails on "singular matrix" in the instance deck's log, with and
+       without noopiter.
+   * - E6
+     - The README labelled rX "schematic" though the rx bench simulates the extracted arrays,
+       called 1.39 mA the worst of three corners though the row runs at tt, and said that later
+       commits changed documents only.
+     - low
+     - The README says which corners a row runs at and what changed after the run. The datasheet
+       names each row's source from the cells that the run marks as extracted.
+     - reading; tests/test_datasheet.py
+   * - E7
+     - The IR-drop comment of the array script said that every group sees the same mean drop.
+     - low
+     - The comment gives the group means from the script's placement and rails: C sits 27 uV (P)
+       and 15 uV (N) further from the rail than R and A, 0.02 % and 0.01 % of current.
+     - reading (layout/dac_arrays.py)
+   * - E8
+     - The README did not say that the kit's .spiceinit needs PDK=ihp-sg13g2, where it lives, which
+       bits are least significant, what code 0 does, or the IREF pin voltage. IREF tolerance,
+       source impedance and a larger load were not simulated.
+     - medium (integration)
+     - README integration section. An interface bench trims once at 10 uA, then runs code 4 with
+       IREF at 9 and 11 uA, a 0 Ohm source and 5 pF on VOUT, and code 0. f0 moves 0.17 % at most,
+       Q and gain 1.34 % at most. At code 0 VOUT sits 238 mV (slow_cold) to 692 mV (fast_hot) below
+       VCM, and the supply current is the highest, 2.10 mA at fast_hot (idd).
+     - interface bench at the three corners, printed-only row interface_f0_shift and the
+       datasheet's interface section; tests/test_interface.py
+   * - E11
+     - The datasheet's response plot was untrimmed (trim 16), so slow_cold and fast_hot sat about
+       18 % off target, the plots named no run, and the noise table printed raw figure names.
+     - low (record)
+     - The response plot reads the trim bench's own sweeps (response1.raw to response7.raw in each
+       point folder) at the corner's supply and temperature where the trim bench ran there, names
+       the point and its trim code, and marks the targets. Every plot carries the run's name, and
+       the noise table gives plain names.
+     - tests/test_datasheet.py
