@@ -13,8 +13,8 @@ RUN_NAME ?=
 help:
 	@echo "make trim       production trim at CORNER (tt), f0, Q and gain at every code, held to the locked rows; about 2 min on one core"
 	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 24 min on 8 cores"
-	@echo "make pytest     the measurement tests; about 10 s on one core once build/venv exists"
-	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep on one core, longer with samples or supply and temperature points"
+	@echo "make pytest     the measurement tests, with four short ngspice runs of the instance deck; about 35 s once build/venv exists"
+	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep, 2.5 min for interface, on one core, longer with samples or supply and temperature points"
 	@echo "make layout     draws the mirror arrays into build/gds; about 2 s"
 	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
 	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
