@@ -1,6 +1,7 @@
 """The filter at code 4 after one trim, with the pin conditions that an integrator may change."""
 
 import argparse
+import math
 import sys
 
 from . import rawfile, response, spice, trim
@@ -49,7 +50,10 @@ def worst_shift_pct(nominal, by_case):
     if not nominal > 0 or not by_case:
         raise response.ResponseError(f"no shift can be taken against {nominal} over {by_case}")
     shifts = {case: 100 * abs(value / nominal - 1) for case, value in by_case.items()}
-    return response._worst(shifts)
+    if not all(math.isfinite(shift) for shift in shifts.values()):
+        raise response.ResponseError(f"a case holds no finite value: {by_case}")
+    case = max(shifts, key=shifts.get)
+    return case, shifts[case]
 
 
 def main(argv=None):

@@ -309,3 +309,17 @@ def test_pins_without_the_interface_bench(run_folder, tmp_path):
     assert "tolerance not simulated" in section(text, "Pins")
     assert "The interface bench is not in this run." in text
     assert "more than 2 pF" in section(text, "Not simulated")
+
+
+def test_every_plot_names_the_run(run_folder, tmp_path, monkeypatch):
+    import matplotlib.figure
+    titles = []
+    save = matplotlib.figure.Figure.savefig
+
+    def savefig(figure, *args, **kwargs):
+        titles.append(figure._suptitle.get_text() if figure._suptitle else "")
+        return save(figure, *args, **kwargs)
+
+    monkeypatch.setattr(matplotlib.figure.Figure, "savefig", savefig)
+    datasheet.main([str(run_folder), "--run", "the case run", "--out", str(tmp_path / "doc")])
+    assert titles == ["the case run"]
