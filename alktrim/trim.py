@@ -34,8 +34,8 @@ def production_trim(setup):
     return search.search(lambda trim: tone_phase(setup, trim))
 
 
-def sweep(setup, trim, codes, name="response"):
-    """AC response VOUT/VIN source at each code: {code: (f0, Q, gain)}."""
+def sweep(setup, trim, codes, name="response", vdd=None, temp=None):
+    """AC response VOUT/VIN source at each code: {code: (f0, Q, gain)}, at the corner's supply and temperature or at the ones given."""
     body = spice.bench(codes[0], trim, signal="dc 0 ac 1")
     control = ["set filetype=binary"]
     for code in codes:
@@ -45,7 +45,7 @@ def sweep(setup, trim, codes, name="response"):
         # keepopinfo leaves the AC's own operating point in the plot before it, so no second op is solved
         control += ["reset", "ac dec 400 200k 10meg", f"write {name}{code}.raw v(vout) v(sig) v(mid)",
                     "setplot previous", f"write {name}{code}op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)"]
-    setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n")
+    setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n", vdd, temp)
     found, offsets = {}, {}
     for code in codes:
         point = rawfile.read(setup.folder / f"{name}{code}op.raw")[0]
