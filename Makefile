@@ -7,7 +7,7 @@ CORNER ?= tt
 RUN ?= build/signoff/alktrimbandpass/spec
 RUN_NAME ?=
 
-.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep clean
+.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep runtime clean
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
@@ -21,6 +21,7 @@ help:
 	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
 	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, outside CI; about 2 min a corner on one core"
 	@echo "make datasheet  doc/datasheet.rst and its plots from the run in RUN; about 2 s"
+	@echo "make runtime    runs and CPU minutes of each bench in RUN, for the table in the README; about 1 s"
 	@echo "make clean      removes build/"
 
 $(PYTHON):
@@ -70,6 +71,9 @@ datasheet: $(PYTHON)
 
 layout: $(PYTHON)
 	$(PYTHON) layout/dac_arrays.py
+
+runtime: $(PYTHON)
+	$(PYTHON) -m alktrim.runtime $(RUN)
 
 clean:
 	rm -rf build
