@@ -217,8 +217,7 @@ Review of the built specification
 ---------------------------------
 
 The built macro was read again and used as an integrator would, from the README, in a deck of its
-own. The rows below are the integration findings. Figures name their runs, and the netlists are
-those of 9665a97 with the mirror arrays extracted unless a row says otherwise.
+own. The rows below are the integration findings, and each figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +243,7 @@ those of 9665a97 with the mirror arrays extracted unless a row says otherwise.
      - low
      - The pin sits on the reference diode and the strap feeds the gate line NB. NB, NC and the
        supply current did not move, and the pin fell by the strap's 2.7 mV to 3.2 mV (0.727 V at
-       tt, 0.817 V at slow_cold, 0.621 V at fast_hot).
+       tt, 0.817 V at slow_cold, 0.621 V at fast_hot; operating points of 9665a97, schematic).
      - tests/test_include.py fails on "singular matrix" in the instance deck's log, with and
        without noopiter.
    * - E6
@@ -267,9 +266,10 @@ those of 9665a97 with the mirror arrays extracted unless a row says otherwise.
        source impedance and a larger load were not simulated.
      - medium (integration)
      - README integration section. An interface bench trims once at 10 uA, then runs code 4 with
-       IREF at 9 and 11 uA, a 0 Ohm source and 5 pF on VOUT, and code 0. f0 moves 0.17 % at most,
-       Q and gain 1.34 % at most. At code 0 VOUT sits 238 mV (slow_cold) to 692 mV (fast_hot) below
-       VCM, and the supply current is the highest, 2.10 mA at fast_hot (idd).
+       IREF at 9 and 11 uA, a 0 Ohm source and 5 pF on VOUT, and code 0. On 190835c (schematic)
+       f0 moves 0.16 % at most, Q and gain 1.42 % at most. At code 0 VOUT sits 238 mV (slow_cold)
+       to 692 mV (fast_hot) below VCM, and the supply current is the highest, 2.10 mA at fast_hot
+       (idd).
      - interface bench at the three corners, printed-only row interface_f0_shift and the
        datasheet's interface section; tests/test_interface.py
    * - E11

@@ -96,22 +96,22 @@ reports a redefined subcircuit, or if it prints a singular matrix.
 We measured the pin conditions with the interface bench, a command bench that trims each corner
 once at 10 uA, 3.3 V and 27 C, then runs code 4 at the corner's own supply and temperature with one
 condition changed at a time. The figures below come from
-`signoff sim signoff/alktrimbandpass.toml interface --corner CORNER --samples 0 -j 1` on commits
-b0bb51c (tt) and 0997286, which hold the same netlists as 9665a97, with the mirror arrays extracted
-and every other block from its schematic netlist.
-The bench takes about 2.5 CPU minutes at tt, 2.1 at slow_cold and 2.2 at fast_hot, on one core.
+`signoff sim signoff/alktrimbandpass.toml interface --corner CORNER --samples 0 -j 1 --schematic` on
+commit 190835c, with every block from its schematic netlist, because the passive network cell has no
+layout yet. The bench takes about 2.1 CPU minutes at tt, 2.3 at slow_cold and 1.8 at fast_hot, on
+one core.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| trim code | 15 | 5 | 29 |
-| f0 at code 4, 10 uA, 1 kOhm source, 2 pF | 1.942 MHz | 1.949 MHz | 1.909 MHz |
-| f0 with IREF at 9 uA and 11 uA | 1.940, 1.944 MHz | 1.947, 1.951 MHz | 1.905, 1.911 MHz |
-| f0 with a 0 Ohm source, with 5 pF on VOUT | 1.942, 1.942 MHz | 1.949, 1.949 MHz | 1.908, 1.908 MHz |
-| largest change of f0, Q and gain | 0.13 %, 1.22 %, 1.22 % | 0.09 %, 1.15 %, 1.15 % | 0.17 %, 1.34 %, 1.33 % |
+| trim code | 15 | 5 | 30 |
+| f0 at code 4, 10 uA, 1 kOhm source, 2 pF | 1.951 MHz | 1.918 MHz | 1.931 MHz |
+| f0 with IREF at 9 uA and 11 uA | 1.949, 1.953 MHz | 1.916, 1.919 MHz | 1.928, 1.934 MHz |
+| f0 with a 0 Ohm source, with 5 pF on VOUT | 1.951, 1.951 MHz | 1.918, 1.918 MHz | 1.931, 1.931 MHz |
+| largest change of f0, Q and gain | 0.11 %, 1.28 %, 1.27 % | 0.08 %, 1.17 %, 1.18 % | 0.16 %, 1.42 %, 1.40 % |
 | IREF pin voltage at 10 uA (9 uA, 11 uA) | 0.727 V (0.718, 0.736) | 0.817 V (0.809, 0.825) | 0.621 V (0.611, 0.630) |
 
-IREF moves Q and gain more than f0. Q rises by 1.1 % to 1.3 % at 9 uA and falls by 1.0 % to
-1.1 % at 11 uA. The source impedance and the extra load move no figure by more than 0.7 %.
+IREF moves Q and gain more than f0. Q rises by 1.2 % to 1.4 % at 9 uA and falls by 1.0 % to
+1.2 % at 11 uA. The source impedance and the extra load move no figure by more than 0.8 %.
 
 ### Code 0
 
@@ -125,11 +125,11 @@ most (the recovery row below).
 |---|---|---|---|
 | VOUT - VCM | -451 mV | -238 mV | -692 mV |
 | supply current (code 7) | 2.04 mA (1.39 mA) | 1.99 mA (1.36 mA) | 2.10 mA (1.43 mA) |
-| gain from the VIN source to VOUT, 3 dB band | 0.93, 6.8 kHz to 1.04 MHz | 0.92, 7.1 kHz to 1.06 MHz | 0.93, 8.3 kHz to 1.03 MHz |
+| gain from the VIN source to VOUT, 3 dB band | 0.92, 7.4 kHz to 1.06 MHz | 0.91, 7.7 kHz to 1.05 MHz | 0.92, 8.9 kHz to 1.04 MHz |
 
 VOUT and the band come from the same interface runs. The supply current comes from
-`signoff sim signoff/alktrimbandpass.toml idd --corner CORNER --samples 0 -j 1` on commits 752ca89
-and d0ca27f (the netlists of 9665a97), extracted arrays, at the corner's own supply and temperature.
+`signoff sim signoff/alktrimbandpass.toml idd --corner CORNER --samples 0 -j 1 --schematic` on the
+same commit, at the corner's own supply and temperature.
 
 Not simulated: the switching thresholds and input capacitance of K and TRIM, a resistive load on
 VOUT, a VIN source impedance above 1 kOhm, and an IREF other than 10 uA during the trim.
@@ -140,11 +140,13 @@ so no logic bench, flow or logic fault is expected.
 ## Results
 
 The figures of this section come from one `signoff run signoff/alktrimbandpass.toml`, the one that
-`.ci/run` made on a clean clone of commit 027072f. Later commits gave every subcircuit below the top
-cell the prefix alktrim_, changed printed labels, and moved the bias cell's IREF pin onto its
-reference diode. The last lowers the IREF pin by the strap's 3 mV and leaves NB, NC and the supply
-current unchanged to six digits at the three corners (operating point, schematic), so no figure
-below was run again. The figures of the integration section name their own runs.
+`.ci/run` made on a clean clone of commit 027072f. Later commits changed the netlists, so the figures
+below are those of 027072f until the next clean-clone run replaces them. Every subcircuit below the
+top cell gained the prefix alktrim_, the bias cell's IREF pin moved onto its reference diode, and R1,
+R2, both trim banks and the V1 balance capacitor became one cell, alktrim_rc_network. The pin move
+alone lowers the IREF pin by the strap's 3 mV and leaves NB, NC and the supply current unchanged to
+six digits at the three corners (operating point, schematic). The figures of the integration
+section name their own runs.
 
 "Extracted arrays" means that the mirror DAC arrays ran from their drawn layouts, extracted by Magic
 (capacitance only), and every other block from its schematic netlist with junction areas and
