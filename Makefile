@@ -7,20 +7,21 @@ CORNER ?= tt
 RUN ?= build/signoff/alktrimbandpass/spec
 RUN_NAME ?=
 
-.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep clean
+.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep runtime clean
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
 	@echo "make trim       production trim at CORNER (tt), f0, Q and gain at every code, held to the locked rows; about 2 min on one core"
 	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 24 min on 8 cores"
-	@echo "make pytest     the measurement tests; about 10 s on one core once build/venv exists"
-	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep on one core, longer with samples or supply and temperature points"
+	@echo "make pytest     the measurement tests, with four short ngspice runs of the instance deck; about 35 s once build/venv exists"
+	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep, 2.5 min for interface, on one core, longer with samples or supply and temperature points"
 	@echo "make layout     draws the mirror arrays and the passive network into build/gds; about 8 s"
 	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
 	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
 	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
 	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, outside CI; about 2 min a corner on one core"
 	@echo "make datasheet  doc/datasheet.rst and its plots from the run in RUN; about 2 s"
+	@echo "make runtime    runs and CPU minutes of each bench in RUN, for the table in the README; about 1 s"
 	@echo "make clean      removes build/"
 
 $(PYTHON):
@@ -71,6 +72,9 @@ datasheet: $(PYTHON)
 layout: $(PYTHON)
 	$(PYTHON) layout/dac_arrays.py
 	$(PYTHON) layout/rc_network.py
+
+runtime: $(PYTHON)
+	$(PYTHON) -m alktrim.runtime $(RUN)
 
 clean:
 	rm -rf build
