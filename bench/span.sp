@@ -16,8 +16,8 @@ Vv2 v2 0 dc {vdd/2} ac 1
 Vmid mid 0 {vdd/2}
 Xnet xa v1 mid mid v2 0 t0 t1 t2 t3 t4 t0 t1 t2 t3 t4 alktrim_rc_network
 * keeper wells as the top cell places them, since Magic extracts no well junction
-Xwella v1 v1 0 isolbox w=3.8u l=54.73u
-Xwellb v2 v2 0 isolbox w=3.8u l=54.73u
+Xwella v1 v1 0 isolbox w=3.8u l=39.44u
+Xwellb v2 v2 0 isolbox w=3.8u l=39.44u
 .ends span_fixture
 
 Xtrim0 vdd 0 0 0 0 0 span_fixture

@@ -79,7 +79,7 @@ Extraction
 
 Magic extracts rppd, rhigh and cap_cmim from the kit's PCells with their sizes. LVS drops the
 shorted dummies and matches the 99 devices of the netlist. Magic does not extract the junction of an
-n-well to the substrate. The two keeper wells (3.8 um x 54.73 um each) therefore stand in the top
+n-well to the substrate. The two keeper wells (3.8 um x 39.44 um each) therefore stand in the top
 cell as the kit's isolbox with its inner diode shorted, at the drawn size, and the span bench places
 the same two beside the network.
 

@@ -350,6 +350,7 @@ class Network:
             # keeper, gate under the gate line and source to the bottom-plate line
             keeper_near = active_near + 2.0 + KEEPER_DROP
             keeper_x = gate_x - 0.59
+            keeper_right = keeper_x + 1.18
             self.place(self.keeper, keeper_x, y(keeper_near), mirror=sign < 0)
             k_active = (y(keeper_near), y(keeper_near + 0.3))
             k_mid = (k_active[0] + k_active[1]) / 2
@@ -378,7 +379,6 @@ class Network:
             box(top, METAL3, line_x - 0.2, bus[bit] - 0.2, line_x + 0.2, bus[bit] + 0.2)
             x = line_x + LINE / 2 + SLOT_GAP
 
-        right = x
         rail = vss_rails[0]
         self.vss_rails.append(rail)
         box(top, METAL1, -0.6, rail[0], self.ring_right + 0.6, rail[1])
@@ -387,8 +387,10 @@ class Network:
         keeper_near = near + 2.7 + 2.0 + KEEPER_DROP
         t_rail = top_rail[0]
         well = (y(keeper_near - 1.1), y(keeper_near + 0.3 + 2.4))
-        # the tie runs under the whole rail, so every keeper has one close by (LU.a)
-        tie_x = (2.0, right - SLOT_GAP + 1.0)
+        # The tie runs under the whole rail, so every keeper has one close by
+        # (LU.a). The well stops 2 um past the last keeper, because its junction
+        # to the substrate loads the top plate.
+        tie_x = (2.0, keeper_right + 1.0)
         box(top, NWELL, tie_x[0] - 1.0, well[0], tie_x[1] + 1.0, well[1])
         box(top, THICK_OXIDE, tie_x[0] - 1.0, well[0], tie_x[1] + 1.0, well[1])
         tie = (t_rail[0] + t_rail[1]) / 2

@@ -23,8 +23,8 @@ xnet xa v1 xb VCM v2 VSS T0 T1 T2 T3 T4 T0 T1 T2 T3 T4 alktrim_rc_network
 * Each bank's five keepers share one n-well on its top plate. Magic extracts no
 * well junction, so the kit's ddnwpsub stands for each drawn well here, through
 * isolbox with its inner diode shorted.
-xwella v1 v1 VSS isolbox w=3.8u l=54.73u
-xwellb v2 v2 VSS isolbox w=3.8u l=54.73u
+xwella v1 v1 VSS isolbox w=3.8u l=39.44u
+xwellb v2 v2 VSS isolbox w=3.8u l=39.44u
 
 * LOOP DELAY COMPENSATION
 * The mirror poles and the CCII's gate lag delay the loop by about 11 ns, which would raise Q by
