@@ -83,13 +83,13 @@ n-well to the substrate. The two keeper wells (3.8 um x 39.44 um each) therefore
 cell as the kit's isolbox with its inner diode shorted, at the drawn size, and the span bench places
 the same two beside the network.
 
-The extracted wiring adds about 92 fF from V1 and 70 fF from V2 to VSS, and 16 fF between V1 and
+The extracted wiring adds about 92 fF from V1 and 69 fF from V2 to VSS, and 16 fF between V1 and
 V2, which face each other only where A and B columns stand side by side.
 
 Sign-off
 --------
 
-``signoff run signoff/rc_network.toml`` on commit b21c07c passes DRC (the kit's main and maximal
+``signoff run signoff/rc_network.toml`` on commit c9054e6 passes DRC (the kit's main and maximal
 decks), LVS, the extraction and the row trim_span, and LVS catches the planted fault
 ``tests/faults/rc_network_unit_open.patch``, which leaves one bit-4 unit of C2 without its via. The
 span bench ``bench/span.sp`` drives V1 and XA from one AC source, so R1 carries no signal, and reads
@@ -99,37 +99,37 @@ about 3 s of CPU time.
 ========== =========== =========== ============ ============ ============ ============
 corner     C1(16)      C2(16)      C1 below     C1 above     C2 below     C2 above
 ========== =========== =========== ============ ============ ============ ============
-tt         6.923 pF    6.580 pF    28.5 %       26.3 %       30.2 %       27.6 %
-slow_cold  7.582 pF    7.209 pF    28.6 %       26.5 %       30.3 %       27.8 %
-fast_hot   6.260 pF    5.948 pF    28.4 %       26.1 %       30.1 %       27.4 %
+tt         6.909 pF    6.567 pF    28.5 %       26.4 %       30.2 %       27.6 %
+slow_cold  7.569 pF    7.196 pF    28.7 %       26.5 %       30.3 %       27.8 %
+fast_hot   6.247 pF    5.935 pF    28.4 %       26.2 %       30.1 %       27.5 %
 ========== =========== =========== ============ ============ ============ ============
 
-The row takes the smallest, 26.1 % at fast_hot, against at least 25 %. C1's upper span is the
+The row takes the smallest, 26.2 % at fast_hot, against at least 25 %. C1's upper span is the
 smallest because C1 also carries the balance capacitor.
 
 Whole filter
 ------------
 
-The bandpass bench at tt and trim 16 ran on commit b21c07c, once on the schematic netlists of
+The bandpass bench at tt and trim 16 ran on commit c9054e6, once on the schematic netlists of
 every block (``signoff sim signoff/alktrimbandpass.toml bandpass --corner tt --samples 0 -j 1
 --schematic``) and once without ``--schematic``, on the extracted network and mirror arrays.
 
 ===== ============ ============ ======= ======= ============ ============
 code  f0 schem.    f0 extr.     Q sch.  Q ext.  gain sch.    gain ext.
 ===== ============ ============ ======= ======= ============ ============
-1     0.9829 MHz   0.9573 MHz   0.941   0.941   0.928        0.934
-2     1.3885 MHz   1.3524 MHz   1.336   1.338   0.934        0.941
-3     1.7001 MHz   1.6558 MHz   1.645   1.650   0.941        0.949
-4     1.9627 MHz   1.9119 MHz   1.912   1.919   0.949        0.957
-5     2.1940 MHz   2.1367 MHz   2.152   2.162   0.957        0.966
-6     2.4030 MHz   2.3412 MHz   2.374   2.386   0.965        0.975
-7     2.5950 MHz   2.5277 MHz   2.584   2.599   0.974        0.985
+1     0.9845 MHz   0.9591 MHz   0.940   0.941   0.928        0.934
+2     1.3908 MHz   1.3549 MHz   1.336   1.338   0.934        0.941
+3     1.7029 MHz   1.6588 MHz   1.645   1.650   0.941        0.949
+4     1.9659 MHz   1.9154 MHz   1.912   1.919   0.949        0.957
+5     2.1977 MHz   2.1406 MHz   2.152   2.162   0.957        0.966
+6     2.4070 MHz   2.3455 MHz   2.374   2.386   0.965        0.975
+7     2.5993 MHz   2.5324 MHz   2.584   2.599   0.974        0.985
 ===== ============ ============ ======= ======= ============ ============
 
 f0 is 2.6 % lower on the extracted netlists at every code, which is the network's wiring (C1(16)
 and C2(16) are 2.7 % and 2.5 % higher than on the schematic, from the span bench at tt). Q and
 the gain at f0 rise by up to 0.6 % and 1.1 %. The worst figures of the three project rows at tt
-are f0 tracking 0.14 %, Q error 5.9 % and gain error 6.6 % extracted, against 0.16 %, 5.9 % and
+are f0 tracking 0.14 %, Q error 5.9 % and gain error 6.6 % extracted, against 0.16 %, 6.0 % and
 7.2 % on the schematic.
 
 The trim bench at tt on the same netlists (``signoff sim signoff/alktrimbandpass.toml trim

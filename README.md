@@ -198,8 +198,8 @@ corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both a
 planted faults are caught, the steering lines exchanged (k_error), the TRIM bus reversed on the C2
 bank (model_f0) and the ties left out of one
 side of dac_narray (drc, LU.b). The drawn passive network (R1, R2 and both trim banks) has its own row in
-`signoff run signoff/rc_network.toml` on commit b21c07c (SIGNOFF PASS): each bank spans at least
-26.1 % below and above its capacitance at trim 16 (fast_hot, extracted), against 25 %, and its
+`signoff run signoff/rc_network.toml` on commit c9054e6 (SIGNOFF PASS): each bank spans at least
+26.2 % below and above its capacitance at trim 16 (fast_hot, extracted), against 25 %, and its
 planted fault, one bank unit left unconnected, is caught by LVS (doc/rc_network.rst).
 `make crossings` was run once outside CI at five crossings of
 process, passives, supply and temperature, and every row was met there (doc/crossings.rst).
