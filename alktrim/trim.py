@@ -31,7 +31,7 @@ def tone_phase(setup, trim):
 
 
 def production_trim(setup):
-    return search.search(lambda trim: tone_phase(setup, trim))
+    return search.search(lambda trim: tone_phase(setup, trim), search.AIM)
 
 
 def sweep(setup, trim, codes, name="response", vdd=None, temp=None):
@@ -71,6 +71,7 @@ def main(argv=None):
     print(f"trim_code = {result.code}")
     print(f"trim_last_phase_deg = {result.last_phase:.4f}")
     print(f"trim_crossing_code = {result.crossing:.3f}")
+    print(f"trim_aim_codes = {result.aim:.3f}")
     print(f"trim_out_of_range = {({'low': -1, 'high': 1}).get(result.out_of_range, 0)}")
     if result.out_of_range:
         print(f"trim: zero phase lies beyond the {result.out_of_range} end of the trim range", file=sys.stderr)
