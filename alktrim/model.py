@@ -81,6 +81,8 @@ class Parameters:
     c_wire_xa: float
     c_wire_xb: float
     temp: float = 27.0  # C
+    r1_high: float = 0.0  # ohm, the rhigh segment within r1
+    r2_high: float = 0.0
 
 
 # TERMS
@@ -271,13 +273,13 @@ def refine_peak(parameters, code, trim, start, steps=(0.01, 0.003, 0.001, 0.0003
     return np.exp(logf)
 
 
-def trim_population(parameters, codes=range(search.TOP_CODE + 1)):
+def trim_population(parameters, codes=range(search.TOP_CODE + 1), aim=()):
     """The tester's search on every die: trim codes, and the count of dies whose crossing lay out of range."""
     phases = np.array([tone_phase_deg(parameters, TRIM_CODE_K, trim) for trim in codes])
     phases = phases.reshape(len(codes), -1)
     trims, outside = np.zeros(phases.shape[1], int), 0
     for die in range(phases.shape[1]):
-        result = search.search(lambda trim: float(phases[trim, die]))
+        result = search.search(lambda trim: float(phases[trim, die]), aim)
         trims[die] = result.code
         outside += bool(result.out_of_range)
     return trims, outside
@@ -297,6 +299,17 @@ def share_within(f0, codes, limit_pct=LIMIT_PCT):
     return 100.0 * np.count_nonzero(good) / good.size, error
 
 
+def drift_centre(f0, codes):
+    """Middle of the f0 errors of one die over points and codes, in per cent, against its error at code 4 at
+    the first point (the trim point). f0 has the shape (points, codes)."""
+    f0 = np.asarray(f0, float)
+    if f0.ndim != 2 or f0.shape[1] != len(codes) or TRIM_CODE_K not in codes or not np.all(np.isfinite(f0)):
+        raise ModelError(f"f0 table of shape {f0.shape} does not fit the codes {list(codes)}")
+    error = f0 / (response.UNIT_F0 * np.sqrt(np.asarray(codes, float))) - 1
+    drift = 100 * (error - error[0, list(codes).index(TRIM_CODE_K)])
+    return float((drift.max() + drift.min()) / 2)
+
+
 @dataclasses.dataclass
 class Mismatch:
     """One standard deviation of each local variation."""
@@ -310,16 +323,22 @@ class Mismatch:
     c_unit: float       # relative, one bank unit
     c_v1: float
     c_lead_a: float
+    r_high: float = 0.0     # relative, the rhigh segment of R1 or R2
+    die_high: float = 0.0   # relative, rhigh sheet resistance from die to die
+    die_ppd: float = 0.0    # relative, rppd sheet resistance from die to die
 
 
 UNITS_REFERENCE, UNITS_BIT = 2, (2, 4, 8)
 
 
 def draw(mismatch, count, seed):
-    """Fixed-seed local variations of count dies, as plain numbers that every supply and temperature point shares."""
+    """Fixed-seed variations of count dies, as plain numbers that every supply and temperature point shares.
+
+    The rhigh draws come last, so the other variations of a seed are those of a network without rhigh.
+    """
     generator = np.random.default_rng(seed)
     units = UNITS_REFERENCE + sum(UNITS_BIT)
-    return {
+    draws = {
         "vt_p": generator.normal(0, mismatch.vt_p_unit, (count, units)),
         "vt_n": generator.normal(0, mismatch.vt_n_unit, (count, units)),
         "vt_ccii": generator.normal(0, 1, (count, 4)) * [mismatch.vt_p_ccii, mismatch.vt_p_ccii,
@@ -330,6 +349,11 @@ def draw(mismatch, count, seed):
         "c_v1": generator.normal(0, mismatch.c_v1, count),
         "c_lead_a": generator.normal(0, mismatch.c_lead_a, count),
     }
+    draws["r_high"] = generator.normal(0, 1, (count, 2)) * mismatch.r_high
+    # rhigh against rppd from die to die, the same on R1 and R2
+    high, ppd = generator.normal(0, mismatch.die_high, count), generator.normal(0, mismatch.die_ppd, count)
+    draws["ratio"] = (1 + high) / (1 + ppd) - 1
+    return draws
 
 
 def group_errors(vt, gm_id):
@@ -351,6 +375,11 @@ def population(parameters, draws, gm_id_p, gm_id_n):
     ccii = draws["vt_ccii"]
     ccii_error = (gm_id_p * (ccii[:, 1] - ccii[:, 0]) + gm_id_n * (ccii[:, 3] - ccii[:, 2])) / 2
 
+    def resistor(total, high, side):
+        # local draws on each segment, and the die's rhigh to rppd ratio on the rhigh part
+        return ((total - high) * (1 + draws["r"][:, side])
+                + high * (1 + draws["r_high"][:, side]) * (1 + draws["ratio"]))
+
     def bank(nominal, side):
         return Bank(nominal.c_fixed * (1 + draws["c_fixed"][:, side]),
                     [c * (1 + draws["c_bits"][:, side, bit]) for bit, c in enumerate(nominal.c_bits)])
@@ -360,7 +389,7 @@ def population(parameters, draws, gm_id_p, gm_id_n):
         conveyor_a=dataclasses.replace(p.conveyor_a, gain=p.conveyor_a.gain * (1 + ccii_error)),
         dac=dataclasses.replace(p.dac, k_bits=k_bits),
         bank1=bank(p.bank1, 0), bank2=bank(p.bank2, 1),
-        r1=p.r1 * (1 + draws["r"][:, 0]), r2=p.r2 * (1 + draws["r"][:, 1]),
+        r1=resistor(p.r1, p.r1_high, 0), r2=resistor(p.r2, p.r2_high, 1),
         c_v1=p.c_v1 * (1 + draws["c_v1"]), c_lead_a=p.c_lead_a * (1 + draws["c_lead_a"]))
 
 

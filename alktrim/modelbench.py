@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from . import model, rawfile, response, spice, trim
+from . import model, rawfile, response, search, spice, trim
 
 REFERENCE_FREQUENCY = model.TRIM_TONE
 TRIM_CODE = 16
@@ -29,7 +29,12 @@ UNIT_VDS = 0.35
 A_VT = {"n": 7e-3, "p": 4.5e-3}
 
 TOP = spice.ROOT / "spice" / "alktrimbandpass.spice"
-PASSIVES = ["xr1", "xr2", "xcv1", "xcl1", "xcl2", "xwv1", "xwv2", "xwxa", "xwxb"]
+NETWORK_CELL = "alktrim_rc_network"
+NETWORK = spice.ROOT / "spice" / f"{NETWORK_CELL}.spice"
+PASSIVES = ["xcl1", "xcl2", "xwv1", "xwv2", "xwxa", "xwxb", "xwella", "xwellb"]
+# Parts of the network simulated alone: the balance capacitor at V1 and the rhigh segment of each resistor
+NETWORK_PARTS = ["xcv1", "xr1h", "xr2h"]
+NETWORK_SIGNALS = ["xa", "v1", "xb", "vcm", "v2"]
 OUTPUT_STAGE = ["xout", "xmco", "xwco", "xrco", "xcco", "xwout"]
 RAILS = {"vdd": "vdd", "vss": "0"}
 SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -51,20 +56,68 @@ def number(text):
 
 def top_parts(names, text=None):
     """The instance lines of the top cell with the given names, as (name, nodes, model, parameters)."""
-    text = TOP.read_text() if text is None else text
-    body = re.search(r"(?ims)^\.subckt\s+alktrimbandpass\b(.*?)^\.ends", text)
+    return cell_parts("alktrimbandpass", names, TOP.read_text() if text is None else text)
+
+
+def network_parts(names, text=None):
+    return cell_parts(NETWORK_CELL, names, NETWORK.read_text() if text is None else text)
+
+
+def cell_parts(cell, names, text):
+    found = {name: part for name, part in cell_instances(cell, text).items() if name in names}
+    if missing := [name for name in names if name not in found]:
+        raise BlockError(f"{cell} lacks {', '.join(missing)}")
+    return found
+
+
+def cell_instances(cell, text):
+    """Every instance line of a subcircuit as (nodes, model, parameters), with its own .param values put
+    into every {expression}."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", text)
     if not body:
-        raise BlockError("no alktrimbandpass subcircuit in the top cell")
+        raise BlockError(f"no {cell} subcircuit in its netlist")
+    values = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", body[1]):
+        values.update((name.lower(), number(value)) for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line.split(";")[0]))
     found = {}
     for line in body[1].splitlines():
         words = line.split(";")[0].split()
-        if words and words[0].lower() in names:
+        if words and words[0][0].lower() == "x":
             first_parameter = next((i for i, word in enumerate(words) if "=" in word), len(words))
-            found[words[0].lower()] = (words[1:first_parameter - 1], words[first_parameter - 1],
-                                       " ".join(words[first_parameter:]))
-    if missing := [name for name in names if name not in found]:
-        raise BlockError(f"the top cell lacks {', '.join(missing)}")
+            parameters = " ".join(_resolved(word, values) for word in words[first_parameter:])
+            found[words[0].lower()] = (words[1:first_parameter - 1], words[first_parameter - 1], parameters)
     return found
+
+
+def _resolved(word, values):
+    """key={expression} with the subcircuit's parameters put in, as key=number; other words unchanged."""
+    def evaluate(found):
+        expression = re.sub(r"[a-z_]\w*", lambda name: repr(values[name[0]]) if name[0] in values else name[0],
+                            found[1].lower())
+        if not re.fullmatch(r"[0-9.e+\-*/() ]+", expression):
+            raise BlockError(f"'{found[0]}' holds names that the subcircuit does not define")
+        return f"{eval(expression):.6g}"
+    return re.sub(r"\{([^}]*)\}", evaluate, word)
+
+
+def network_ports(text=None):
+    """Signal ports of the network by role, and the five trim ports of each bank from bit 0 up.
+
+    The trim ports are told apart by their own names (TA0 to TA4 for the bank at V1, TB0 to TB4
+    for the bank at V2), never by the top cell's wiring, so the model's banks do not follow a wiring
+    fault of the top cell.
+    """
+    text = NETWORK.read_text() if text is None else text
+    found = re.search(rf"(?im)^\.subckt\s+{NETWORK_CELL}\s+(.+)$", text)
+    if not found:
+        raise BlockError(f"no {NETWORK_CELL} subcircuit in its netlist")
+    ports = found[1].split()
+    names = [port.lower() for port in ports]
+    trims = {bank: [f"t{letter}{bit}" for bit in range(5)] for bank, letter in ((1, "a"), (2, "b"))}
+    expected = NETWORK_SIGNALS + ["vss"] + trims[1] + trims[2]
+    if sorted(names) != sorted(expected):
+        raise BlockError(f"{NETWORK_CELL} has the ports {' '.join(ports)}, not {' '.join(expected)}")
+    return names, trims
 
 
 def unit_size(cell, polarity):
@@ -105,10 +158,27 @@ def _held_y(tag):
     return [f"VY_{tag} yd_{tag} 0 {{vdd/2}}", f"RY_{tag} yd_{tag} y_{tag} 1k"]
 
 
-def _resistor_load(tag, part):
-    """X to an AC ground through a copy of the filter's resistor; the far end current is read in VR."""
-    _, model_name, parameters = part
-    return [f"XR_{tag} x_{tag} r_{tag} 0 {model_name} {parameters}", f"VR_{tag} r_{tag} 0 {{vdd/2}}"]
+def _network(tag, nodes, trims=(0, 0)):
+    """One network instance: the given ports on the given nodes, every other signal port held at VDD/2 and
+    the trim ports of bank 1 and bank 2 at their codes."""
+    ports, trim_ports = network_ports()
+    lines, mapping = [], dict(vss="0")
+    for port in NETWORK_SIGNALS:
+        if port not in nodes:
+            mapping[port] = f"h{port}_{tag}"
+            lines.append(f"VH{port}_{tag} h{port}_{tag} 0 {{vdd/2}}")
+    for bank, code in zip((1, 2), trims):
+        for bit, port in enumerate(trim_ports[bank]):
+            mapping[port] = f"{port}_{tag}"
+            lines.append(f"V{port}_{tag} {port}_{tag} 0 {{{(code >> bit) & 1}*vdd}}")
+    mapping.update(nodes)
+    return [f"XN_{tag} {' '.join(mapping[port] for port in ports)} {NETWORK_CELL}"] + lines
+
+
+def _resistor_load(tag, side):
+    """X to an AC ground through the network's R1 (side 1) or R2 (side 2); the far end current is read in VR."""
+    near, far = ("xa", "v1") if side == 1 else ("xb", "vcm")
+    return _network(tag, {near: f"x_{tag}", far: f"r_{tag}"}) + [f"VR_{tag} r_{tag} 0 {{vdd/2}}"]
 
 
 def _dcccii(tag, code):
@@ -127,7 +197,7 @@ def fixtures(units):
     A deck per fixture keeps each operating point small: ngspice's gmin stepping costs grow faster
     than the circuit, so one deck holding every fixture took several times longer.
     """
-    passives = top_parts(PASSIVES)
+    passives = top_parts(PASSIVES) | network_parts(NETWORK_PARTS)
     stage = top_parts(OUTPUT_STAGE)
     decks = {}
 
@@ -138,8 +208,8 @@ def fixtures(units):
 
     # The plain CCII, the output stage, the banks and the passives converge easily and share one deck.
     small = ccii("ax") + _held_y("ax") + ["I_ax 0 x_ax dc 0 ac 1", "VZ_ax z_ax 0 {vdd/2}"]
-    small += ccii("az") + _held_y("az") + _resistor_load("az", passives["xr1"]) + ["VZ_az z_az 0 dc {vdd/2} ac 1"]
-    small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", passives["xr1"]) + ["VZ_ay z_ay 0 {vdd/2}"]
+    small += ccii("az") + _held_y("az") + _resistor_load("az", 1) + ["VZ_az z_az 0 dc {vdd/2} ac 1"]
+    small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", 1) + ["VZ_ay z_ay 0 {vdd/2}"]
 
     # DCCCII
     # bx: X drive at codes 1, 2 and 4; bz: Z drive at codes 0 and 4; by: Y drive at code 4
@@ -149,17 +219,17 @@ def fixtures(units):
                       + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 {{vdd/2}}"])
     for code in DAC_CODES[1:]:
         tag = f"bz{code}"
-        decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag) + _resistor_load(tag, passives["xr2"])
+        decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag) + _resistor_load(tag, 2)
                       + [f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 1"])
     decks["by"] = (_bias("by") + _dcccii("by", 4) + ["VY_by y_by 0 dc {vdd/2} ac 1"]
-                   + _resistor_load("by", passives["xr2"]) + ["VZ_by z_by 0 {vdd/2}"])
+                   + _resistor_load("by", 2) + ["VZ_by z_by 0 {vdd/2}"])
 
     # MIRROR UNITS AT CODE 0
     # The code 0 Z fixture is built from the DCCCII's two parts, so a copy of one P and one N array
     # unit can hang on XP and XN and give its gm and current at the mirror's own gate voltage.
     # Every unit keeps its operating point at every code, so code 0 serves.
     (wp, lp), (wn, ln) = units["p"], units["n"]
-    decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + _resistor_load("bz0", passives["xr2"]) + [
+    decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + _resistor_load("bz0", 2) + [
         "Xin_bz0 vdd 0 y_bz0 x_bz0 xp_bz0 xn_bz0 nb_bz0 nc_bz0 alktrim_tl_input",
         "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 nb_bz0 nc_bz0 alktrim_mirror_dac",
         "VZ_bz0 z_bz0 0 dc {vdd/2} ac 1",
@@ -175,18 +245,24 @@ def fixtures(units):
     small += (_bias("ob") + [_mapped(name, stage[name], mapping, "ob") for name in OUTPUT_STAGE]
               + ["VY_ob y_ob 0 dc {vdd/2} ac 1", "Cload_ob out_ob 0 2p"])
 
-    # TRIM BANK AND TOP CELL PASSIVES
-    # Passives: the first signal net is driven, a second one or VCM is held; rails stay rails.
+    # NETWORK
+    # Each resistor driven at its X end, the far end held; each bank driven at its node at its own trim
+    # ports, the other nodes held
     lines = small
+    for side, (near, far) in ((1, ("xa", "v1")), (2, ("xb", "vcm"))):
+        tag = f"nr{side}"
+        lines += _network(tag, {near: f"pa_{tag}", far: f"pb_{tag}"})
+        lines += [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1", f"VPB_{tag} pb_{tag} 0 {{vdd/2}}"]
     for code in BANK_CODES:
-        tag = f"t{code}"
-        levels = " ".join(f"tl{bit}_{tag}" for bit in range(5))
-        for bit in range(5):
-            lines += [f"VT{bit}_{tag} tl{bit}_{tag} 0 {{{(code >> bit) & 1}*vdd}}"]
-        lines += [f"VTOP_{tag} top_{tag} 0 dc {{vdd/2}} ac 1", f"XC_{tag} top_{tag} 0 vdd {levels} alktrim_trim_bank"]
-    for name in PASSIVES:
+        for bank, node, trims in ((1, "v1", (code, 0)), (2, "v2", (0, code))):
+            tag = f"nc{bank}t{code}"
+            lines += _network(tag, {node: f"pa_{tag}"}, trims) + [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1"]
+
+    # PARTS ALONE
+    # The first signal net is driven, a second one or VCM is held; rails stay rails.
+    for name in PASSIVES + NETWORK_PARTS:
         nodes = [node.lower() for node in passives[name][0]]
-        signals = [node for node in nodes if node not in RAILS and node != "vcm"]
+        signals = list(dict.fromkeys(node for node in nodes if node not in RAILS and node != "vcm"))
         mapping = dict(RAILS, vcm=f"pb_{name}")
         mapping[signals[0]] = f"pa_{name}"
         if len(signals) > 1:
@@ -199,8 +275,9 @@ def fixtures(units):
 
 
 SAVED = {"small": (["i(vz_ax)", "v(x_ax)", "i(vz_az)", "i(vy_ay)", "v(x_ay)", "i(vz_ay)", "i(vr_ay)",
-                    "v(out_ob)", "i(vy_ob)"] + [f"i(vtop_t{code})" for code in BANK_CODES]
-                   + [f"i(vpa_{name})" for name in PASSIVES] + ["i(vpb_xr1)", "i(vpb_xr2)"]),
+                    "v(out_ob)", "i(vy_ob)", "i(vpa_nr1)", "i(vpb_nr1)", "i(vpa_nr2)", "i(vpb_nr2)"]
+                   + [f"i(vpa_nc{bank}t{code})" for bank in (1, 2) for code in BANK_CODES]
+                   + [f"i(vpa_{name})" for name in PASSIVES + NETWORK_PARTS] + ["i(vpb_xr1h)", "i(vpb_xr2h)"]),
          "by": ["i(vz_by)", "i(vy_by)", "v(x_by)", "i(vr_by)"]}
 SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})"] for code in (1, 2, 4)})
 SAVED.update({f"bz{code}": [f"i(vz_bz{code})"] for code in DAC_CODES})
@@ -284,16 +361,17 @@ def fit(op, low, tone, temp):
                               c_x=_within("c_x", c_x, -1e-12, 5e-12))
 
     passives = {}
-    for name in PASSIVES:
+    for name in PASSIVES + NETWORK_PARTS:
         driven = -_value(tone, f"i(vpa_{name})")
         passives[name] = _within(f"{name} capacitance", driven.imag / omega, 0, 5e-12)
-    resistors = {}
-    for name in ("xr1", "xr2"):
-        resistors[name] = _within(f"{name} resistance", 1 / _value(low, f"i(vpb_{name})").real, 1e3, 1e6)
-        passives[name] = _within(f"{name} end capacitance", passives[name], 0, 1e-12)
+    resistors, ends, high = {}, {}, {}
+    for side in (1, 2):
+        resistors[side] = _within(f"R{side} resistance", 1 / _value(low, f"i(vpb_nr{side})").real, 1e3, 1e6)
+        ends[side] = _within(f"R{side} end capacitance", -_value(tone, f"i(vpa_nr{side})").imag / omega, 0, 1e-12)
+        high[side] = _within(f"rhigh of R{side}", 1 / _value(low, f"i(vpb_xr{side}h)").real, 0, resistors[side])
 
-    a = conveyor("x_ax", "az", "ay", passives["xr1"])
-    b = conveyor("x_bx4", "bz4", "by", passives["xr2"])
+    a = conveyor("x_ax", "az", "ay", ends[1])
+    b = conveyor("x_bx4", "bz4", "by", ends[2])
 
     k_bits = [_within(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
               for bit in range(3)]
@@ -304,9 +382,14 @@ def fit(op, low, tone, temp):
                     g_z_bits=[(z_codes[4][0] - z_codes[0][0]) * (1 << bit) / 4 for bit in range(3)],
                     c_z_bits=[(z_codes[4][1] - z_codes[0][1]) * (1 << bit) / 4 for bit in range(3)])
 
-    bank = {code: _within(f"bank at trim {code}", -_value(tone, f"i(vtop_t{code})").imag / omega, 1e-12, 30e-12)
-            for code in BANK_CODES}
-    bits = [_within(f"trim bit {bit}", bank[1 << bit] - bank[0], 0, 10e-12) for bit in range(5)]
+    # Everything at V1 in the network is bank 1 but xcv1 and R1's end capacitance
+    c_v1 = _within("xcv1", passives["xcv1"], 0, 5e-12)
+    banks = []
+    for bank, offset in ((1, c_v1 + ends[1]), (2, 0.0)):
+        node = {code: _within(f"bank {bank} at trim {code}", -_value(tone, f"i(vpa_nc{bank}t{code})").imag / omega - offset,
+                              1e-12, 30e-12) for code in BANK_CODES}
+        bits = [_within(f"bank {bank} trim bit {bit}", node[1 << bit] - node[0], 0, 10e-12) for bit in range(5)]
+        banks.append(model.Bank(node[0], bits))
 
     stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
     buffer = model.Buffer(gain=_within("buffer gain", abs(stage_low), 0.5, 1.5),
@@ -315,11 +398,12 @@ def fit(op, low, tone, temp):
 
     parameters = model.Parameters(
         conveyor_a=a, conveyor_b=b, dac=dac,
-        bank1=model.Bank(bank[0], bits), bank2=model.Bank(bank[0], list(bits)), buffer=buffer,
-        r1=resistors["xr1"], r2=resistors["xr2"], c_r1=passives["xr1"], c_r2=passives["xr2"],
-        c_v1=_within("xcv1", passives["xcv1"], 0, 5e-12), c_lead_a=_within("xcl1", passives["xcl1"], 0, 5e-12),
+        bank1=banks[0], bank2=banks[1], buffer=buffer,
+        r1=resistors[1], r2=resistors[2], r1_high=high[1], r2_high=high[2], c_r1=ends[1], c_r2=ends[2],
+        c_v1=c_v1, c_lead_a=_within("xcl1", passives["xcl1"], 0, 5e-12),
         c_lead_b=_within("xcl2", passives["xcl2"], 0, 5e-12),
-        c_wire_v1=passives["xwv1"], c_wire_v2=passives["xwv2"], c_wire_xa=passives["xwxa"], c_wire_xb=passives["xwxb"],
+        c_wire_v1=passives["xwv1"] + passives["xwella"], c_wire_v2=passives["xwv2"] + passives["xwellb"],
+        c_wire_xa=passives["xwxa"], c_wire_xb=passives["xwxb"],
         temp=temp)
 
     gm_id = {}
@@ -334,26 +418,51 @@ def fit(op, low, tone, temp):
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 
-def kit_mismatch(units, r_size, cap_sizes):
-    """Standard deviations of the local variations, from the kit's model files and A_VT."""
+def _segment_sigma(section, sizes):
+    """Relative local deviation of resistor segments in series, one kind, from the smm_ parameters of its kit model."""
+    smm = {}
+    for key in ("rsh", "w", "l"):
+        found = re.search(rf"(?m)^\+\s*smm_{key}\s*=\s*([0-9.e-]+)", section)
+        if not found:
+            raise BlockError(f"the kit model lacks smm_{key}")
+        smm[key] = float(found[1])
+    squares = np.array([length / width for width, length in sizes])
+    sigma = np.array([np.sqrt((smm["rsh"] / 100 / np.sqrt(width * length)) ** 2 + (smm["w"] / np.sqrt(length) / width) ** 2
+                              + (smm["l"] / np.sqrt(width) / length) ** 2) for width, length in sizes])
+    return float(np.sqrt(np.sum((sigma * squares) ** 2)) / np.sum(squares))
+
+
+def kit_mismatch(units, segments, cap_areas):
+    """Standard deviations of the local variations, from the kit's model files and A_VT, and the die-to-die
+    deviations of the rhigh and rppd sheet resistances from its statistical library.
+
+    segments holds the (width, length) of every segment of one resistor by kind, in um, and cap_areas the
+    area of each capacitor in um^2.
+    """
     folder = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
     resistors = (folder / "resistors_mod.lib").read_text()
-    section = re.search(r"(?is)\.subckt\s+rppd\b(.*?)\.ends", resistors)
+    statistics = (folder / "resistors_stat.lib").read_text()
     capacitors = (folder / "capacitors_mod_mismatch.lib").read_text()
     area = re.search(r"cap_carea_mm='agauss\(1,\s*([0-9.e-]+)", capacitors)
-    if not section or not area:
-        raise BlockError(f"the kit's rppd or cap_cmim mismatch parameters are not where they were in {folder}")
-    smm = {key: float(re.search(rf"(?m)^\+\s*smm_{key}\s*=\s*([0-9.e-]+)", section[1])[1]) for key in ("rsh", "w", "l")}
-    width, length = r_size
-    r_sigma = np.sqrt((smm["rsh"] / 100 / np.sqrt(width * length)) ** 2 + (smm["w"] / np.sqrt(length) / width) ** 2
-                      + (smm["l"] / np.sqrt(width) / length) ** 2)
-    c_sigma = {name: float(area[1]) / np.sqrt(w * l) for name, (w, l) in cap_sizes.items()}
+    sigmas = re.search(r"(?m)^\.param\s+num_sigmas\s*=\s*([0-9.]+)", statistics)
+    local, spread = {}, {}
+    for kind in ("rppd", "rhigh"):
+        section = re.search(rf"(?is)\.subckt\s+{kind}\b(.*?)\.ends", resistors)
+        draw = re.search(rf"mc_rsh_{kind}\s*=\s*'gauss\(\s*rsh_{kind}_norm\s*,\s*([0-9.e-]+)\s*,\s*num_sigmas\s*\)'",
+                         statistics)
+        if not section or not draw or not sigmas:
+            raise BlockError(f"the kit's {kind} parameters are not where they were in {folder}")
+        local[kind] = _segment_sigma(section[1], segments[kind])
+        spread[kind] = float(draw[1]) / float(sigmas[1])
+    if not area:
+        raise BlockError(f"the kit's cap_cmim mismatch parameter is not where it was in {folder}")
+    c_sigma = {name: float(area[1]) / np.sqrt(value) for name, value in cap_areas.items()}
     ccii = ccii_unit_sizes()
     return model.Mismatch(
         vt_p_unit=A_VT["p"] / np.sqrt(np.prod(units["p"])), vt_n_unit=A_VT["n"] / np.sqrt(np.prod(units["n"])),
         vt_p_ccii=A_VT["p"] / np.sqrt(np.prod(ccii["p"])), vt_n_ccii=A_VT["n"] / np.sqrt(np.prod(ccii["n"])),
-        r1=r_sigma, r2=r_sigma, c_fixed=c_sigma["fixed"], c_unit=c_sigma["unit"], c_v1=c_sigma["xcv1"],
-        c_lead_a=c_sigma["xcl1"])
+        r1=local["rppd"], r2=local["rppd"], c_fixed=c_sigma["fixed"], c_unit=c_sigma["unit"], c_v1=c_sigma["xcv1"],
+        c_lead_a=c_sigma["xcl1"], r_high=local["rhigh"], die_high=spread["rhigh"], die_ppd=spread["rppd"])
 
 
 def _size(parameters):
@@ -361,13 +470,22 @@ def _size(parameters):
     return found["w"], found["l"]
 
 
-def bank_sizes():
-    text = (spice.ROOT / "spice" / "alktrim_trim_bank.spice").read_text()
-    fixed = re.search(r"(?im)^xcfix\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text)
-    unit = re.search(r"(?im)^xcu0_0\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text)
-    if not fixed or not unit:
-        raise BlockError("trim_bank lacks XCfix or XCu0_0")
-    return _size(fixed[1]), _size(unit[1])
+def network_sizes(text=None):
+    """R1's segments by kind, and the areas of the fixed part and of one unit of the bank at V1 and of xcv1.
+
+    R1's segments are the rppd and rhigh instances whose names begin with XR1; the fixed part is every
+    cap_cmim from V1 to VSS but xcv1.
+    """
+    parts = cell_instances(NETWORK_CELL, NETWORK.read_text() if text is None else text)
+    segments = {kind: [_size(parameters) for name, (_, model_name, parameters) in parts.items()
+                       if name.startswith("xr1") and model_name.lower() == kind] for kind in ("rppd", "rhigh")}
+    fixed = [np.prod(_size(parameters)) for name, (nodes, model_name, parameters) in parts.items()
+             if model_name.lower() == "cap_cmim" and [node.lower() for node in nodes] == ["v1", "vss"] and name != "xcv1"]
+    if not all(segments.values()) or not fixed or "xca0_0" not in parts or "xcv1" not in parts:
+        raise BlockError(f"{NETWORK_CELL} lacks R1's rppd or rhigh segments, the fixed part at V1, XCA0_0 or XCv1")
+    areas = {"fixed": float(np.sum(fixed)), "unit": float(np.prod(_size(parts["xca0_0"][2]))),
+             "xcv1": float(np.prod(_size(parts["xcv1"][2])))}
+    return segments, areas
 
 
 # WHOLE FILTER
@@ -390,7 +508,7 @@ def filter_noise(setup, frequency):
 def print_parameters(parameters, gm_id, suffix=""):
     p, a, b = parameters, parameters.conveyor_a, parameters.conveyor_b
     rows = {
-        "rX_a_ohm": a.r_x, "rX_b_ohm": b.r_x, "r1_ohm": p.r1, "r2_ohm": p.r2,
+        "rX_a_ohm": a.r_x, "rX_b_ohm": b.r_x, "r1_ohm": p.r1, "r2_ohm": p.r2, "r1_high_ohm": p.r1_high, "r2_high_ohm": p.r2_high,
         "follow_a": a.follow, "follow_b": b.follow, "follow_delay_a_ns": a.follow_delay * 1e9,
         "follow_delay_b_ns": b.follow_delay * 1e9, "k_a": a.gain,
         "k_bit0": p.dac.k_bits[0], "k_bit1": p.dac.k_bits[1], "k_bit2": p.dac.k_bits[2],
@@ -404,6 +522,8 @@ def print_parameters(parameters, gm_id, suffix=""):
         "buffer_gain": p.buffer.gain, "buffer_pole_ns": p.buffer.pole * 1e9,
         "bank_fixed_pf": p.bank1.c_fixed * 1e12, "bank_lsb_ff": p.bank1.c_bits[0] * 1e15,
         "bank_trim16_pf": float(p.bank1.capacitance(TRIM_CODE)) * 1e12,
+        "bank2_fixed_pf": p.bank2.c_fixed * 1e12, "bank2_lsb_ff": p.bank2.c_bits[0] * 1e15,
+        "bank2_trim16_pf": float(p.bank2.capacitance(TRIM_CODE)) * 1e12,
         "c1_node_pf": float(model.c1_node(p, TRIM_CODE)) * 1e12, "c2_node_pf": float(model.c2_node(p, TRIM_CODE)) * 1e12,
         "cv1_ff": p.c_v1 * 1e15, "cl1_ff": p.c_lead_a * 1e15, "cl2_ff": p.c_lead_b * 1e15,
         "gm_id_p_unit": gm_id["p"], "gm_id_n_unit": gm_id["n"],
@@ -412,10 +532,25 @@ def print_parameters(parameters, gm_id, suffix=""):
         print(f"{name}{suffix} = {value:.5g}")
 
 
+def drift_aim(nominal, points):
+    """The nominal die's zero-phase crossing, the f0 step of one code there, the centre of its f0 drift over
+    the points and codes, and the aim in codes that puts f0 at the trim point on that centre."""
+    trim_point = nominal[points[0]]
+    result = search.search(lambda trim: float(model.tone_phase_deg(trim_point, model.TRIM_CODE_K, trim)))
+    code = min(result.code, search.TOP_CODE - 1)
+    step = 100 * (model.peak(trim_point, model.TRIM_CODE_K, code)[0] / model.peak(trim_point, model.TRIM_CODE_K, code + 1)[0] - 1)
+    f0 = [[model.peak(nominal[point], code_k, result.code)[0] for code_k in CODES] for point in points]
+    centre = model.drift_centre(f0, CODES)
+    error = np.array(f0) / (response.UNIT_F0 * np.sqrt(np.array(CODES, float))) - 1
+    drift = 100 * (error - error[0, CODES.index(model.TRIM_CODE_K)])
+    return {"crossing": result.crossing, "step": step, "centre": centre, "codes": centre / step,
+            "low": drift.min(axis=1), "high": drift.max(axis=1)}
+
+
 def temperature_sweep(setup, units, path):
     """f0 at every code against temperature at the corner's supply, after the tester's trim of the model."""
     nominal = fit(*run_blocks(setup, *TRIM_POINT, units, "sweep_trim"), TRIM_POINT[1])[0]
-    trims, outside = model.trim_population(nominal)
+    trims, outside = model.trim_population(nominal, aim=search.AIM)
     lines = [f"# model f0 in MHz at {setup.name}, {setup.vdd:g} V, trim code {trims[0]} from the tester's search at "
              f"{TRIM_POINT[0]:g} V and {TRIM_POINT[1]:g} C" + (", crossing out of range" if outside else ""),
              "# written by python3 -m alktrim.modelbench --sweep; error against 0.97 MHz sqrt(code) in per cent",
@@ -479,19 +614,30 @@ def main(argv=None):
     for index, point in enumerate([TRIM_POINT] + END_POINTS):
         if point not in fits:
             fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}"), point[1])
-    passives = top_parts(PASSIVES)
-    fixed, unit = bank_sizes()
-    mismatch = kit_mismatch(units, _size(passives["xr1"][2]),
-                            {"fixed": fixed, "unit": unit, "xcv1": _size(passives["xcv1"][2]),
-                             "xcl1": _size(passives["xcl1"][2])})
+    segments, areas = network_sizes()
+    areas["xcl1"] = float(np.prod(_size(top_parts(["xcl1"])["xcl1"][2])))
+    mismatch = kit_mismatch(units, segments, areas)
     print(f"sigma_vt_p_unit_mv = {mismatch.vt_p_unit * 1e3:.4f}")
     print(f"sigma_vt_n_unit_mv = {mismatch.vt_n_unit * 1e3:.4f}")
     print(f"sigma_r_pct = {mismatch.r1 * 100:.4f}")
+    print(f"sigma_r_high_pct = {mismatch.r_high * 100:.4f}")
+    print(f"sigma_die_high_pct = {mismatch.die_high * 100:.4f}")
+    print(f"sigma_die_ppd_pct = {mismatch.die_ppd * 100:.4f}")
     print(f"sigma_bank_unit_pct = {mismatch.c_unit * 100:.4f}")
+    judged = [TRIM_POINT] + END_POINTS
+    aim = drift_aim({point: fits[point][0] for point in judged}, judged)
+    print(f"aim_crossing_code = {aim['crossing']:.3f}")
+    print(f"aim_step_pct = {aim['step']:.4f}")
+    print(f"aim_centre_pct = {aim['centre']:.4f}")
+    print(f"aim_codes = {aim['codes']:.3f}")
+    print(f"aim_table_codes = {search.aim_at(aim['crossing'], search.AIM):.3f}")
+    for index, (vdd, temp) in enumerate(judged):
+        where = f"{vdd:g}v_{'m' if temp < 0 else ''}{abs(temp):g}c"
+        print(f"drift_low_{where}_pct = {aim['low'][index]:.4f}")
+        print(f"drift_high_{where}_pct = {aim['high'][index]:.4f}")
     draws = model.draw(mismatch, args.dies, YIELD_SEED)
     dies = {point: model.population(fits[point][0], draws, fits[point][1]["p"], fits[point][1]["n"]) for point in fits}
-    trims, outside = model.trim_population(dies[TRIM_POINT])
-    judged = [TRIM_POINT] + END_POINTS
+    trims, outside = model.trim_population(dies[TRIM_POINT], aim=search.AIM)
     f0 = np.array([[model.population_f0(dies[point], fits[point][0], code, trims) for code in CODES] for point in judged])
     share, error = model.share_within(f0, CODES)
     print(f"yield_dies = {args.dies}")

@@ -1,4 +1,6 @@
 import dataclasses
+import os
+import pathlib
 
 import numpy as np
 import pytest
@@ -192,7 +194,7 @@ def test_group_errors_against_the_reference():
 
 
 def test_trim_and_f0_on_a_toy_population():
-    """Banks of 5 pF plus 0.125 pF a code put 1.94 MHz at trim code 18.3; every die must trim to 18."""
+    """Banks of 5 pF plus 0.125 pF a code put 1.94 MHz at trim code 25.63; every die must trim to 26."""
     unit = 0.125e-12
     target = 2 / (2 * np.pi * R * model.TRIM_TONE)
     crossing = (target - 5e-12) / unit
@@ -232,13 +234,63 @@ def test_draws_are_fixed_by_the_seed_and_scaled_by_sigma():
     assert np.std(first["c_bits"][:, 0, 4]) == pytest.approx(0.001 / 4, rel=0.03)
 
 
+def test_rhigh_draws_come_last_and_follow_the_kit_spreads():
+    plain = model.Mismatch(1e-3, 2e-3, 0, 0, 0.01, 0.01, 0, 0.001, 0, 0)
+    rhigh = dataclasses.replace(plain, r_high=0.0229, die_high=0.0833, die_ppd=0.033)
+    first, second = model.draw(plain, 20000, 7), model.draw(rhigh, 20000, 7)
+    assert all(np.array_equal(first[key], second[key]) for key in first if key not in ("r_high", "ratio"))
+    assert np.std(second["r_high"][:, 1]) == pytest.approx(0.0229, rel=0.03)
+    assert np.std(second["ratio"]) == pytest.approx(np.hypot(0.0833, 0.033), rel=0.03)
+    assert not np.any(first["ratio"]) and not np.any(first["r_high"])
+
+
+def test_ratio_moves_only_the_rhigh_part_of_both_resistors():
+    nominal = dataclasses.replace(ideal_parameters(), r1=21.8e3, r2=21.9e3, r1_high=1.8e3, r2_high=1.9e3)
+    draws = model.draw(model.Mismatch(0, 0, 0, 0, 0, 0, 0, 0, 0, 0), 3, 1)
+    draws["ratio"] = np.array([0.0, 0.1, -0.2])
+    draws["r"] = np.array([[0.0, 0.0], [0.0, 0.0], [0.01, 0.0]])
+    dies = model.population(nominal, draws, 10.0, 10.0)
+    assert dies.r1 == pytest.approx([21.8e3, 21.98e3, 20e3 * 1.01 + 1.8e3 * 0.8])
+    assert dies.r2 == pytest.approx([21.9e3, 22.09e3, 21.9e3 - 0.2 * 1.9e3])
+
+
+def test_drift_centre_against_code_4_at_the_trim_point():
+    codes = [1, 4]
+    target = response.UNIT_F0 * np.sqrt(np.array(codes, float))
+    f0 = np.array([target * [1.002, 1.001], target * [0.994, 0.996], target * [1.003, 1.004]])
+    # errors against code 4 at the trim point run from -0.7 % to +0.3 %
+    assert model.drift_centre(f0, codes) == pytest.approx(-0.2, abs=1e-9)
+    assert model.drift_centre(f0[[0, 2, 1]], codes) == pytest.approx(-0.2, abs=1e-9)
+    assert model.drift_centre(f0 * 1.01, codes) == pytest.approx(-0.2, rel=0.02)
+
+
+@pytest.mark.parametrize("table, codes", [(np.ones((2, 3)), [1, 4]), (np.ones((2, 2)), [1, 2]),
+                                          (np.full((2, 2), np.nan), [1, 4])])
+def test_drift_centre_refuses_a_garbled_table(table, codes):
+    with pytest.raises(model.ModelError):
+        model.drift_centre(table, codes)
+
+
+def test_trim_population_takes_the_aim():
+    """The toy population of the test below, whose crossing lies at code 25.63, aimed either way."""
+    unit = 0.125e-12
+    nominal = ideal_parameters(c_fixed=5e-12, c_bits=[unit * 2 ** bit for bit in range(5)])
+    parameters = dataclasses.replace(nominal, r1=np.full(2, R), r2=np.full(2, R))
+    assert (2 / (2 * np.pi * R * model.TRIM_TONE) - 5e-12) / unit == pytest.approx(25.63, abs=0.01)
+    assert list(model.trim_population(parameters)[0]) == [26, 26]
+    assert list(model.trim_population(parameters, aim=[(0.0, -0.3)])[0]) == [25, 25]
+    assert list(model.trim_population(parameters, aim=[(0.0, 0.3)])[0]) == [26, 26]
+
+
 # BLOCK RESULTS
 
 TRUE = {"r_x": 300.0, "follow": 0.995, "follow_delay": 0.6e-9, "gain_a": 1.002, "delay_a": 5e-9, "delay_b": 4e-9, "k_bits": [1.01, 2.02, 3.98],
         "g_z": 1e-6, "c_z": 100e-15, "g_z_bits": [1e-7, 2e-7, 4e-7], "c_z_bits": [5e-15, 10e-15, 20e-15],
-        "g_y": 1e-9, "c_y": 400e-15, "c_x": 50e-15, "r": 20e3, "c_r": 18e-15, "bank": 5e-12, "lsb": 129e-15,
-        "buffer": 0.995, "pole": 1.2e-9, "caps": {"xcv1": 330e-15, "xcl1": 190e-15, "xcl2": 400e-15,
-                                                   "xwv1": 40e-15, "xwv2": 50e-15, "xwxa": 15e-15, "xwxb": 15e-15}}
+        "g_y": 1e-9, "c_y": 400e-15, "c_x": 50e-15, "r": 21.8e3, "r_high": 1.83e3, "c_r": 18e-15,
+        "bank": 5e-12, "bank2": 5.2e-12, "lsb": 129e-15, "lsb2": 127e-15,
+        "buffer": 0.995, "pole": 1.2e-9, "caps": {"xcv1": 300e-15, "xcl1": 190e-15, "xcl2": 400e-15,
+                                                   "xwv1": 40e-15, "xwv2": 50e-15, "xwxa": 15e-15, "xwxb": 15e-15,
+                                                   "xwella": 30e-15, "xwellb": 31e-15}}
 
 
 def block_plots():
@@ -271,13 +323,18 @@ def block_plots():
         put("i(vz_bz4)", -(TRUE["g_z"] + TRUE["g_z_bits"][2] + s * (TRUE["c_z"] + TRUE["c_z_bits"][2])))
         put("v(out_ob)", TRUE["buffer"] / (1 + s * TRUE["pole"]))
         put("i(vy_ob)", -(TRUE["g_y"] + s * TRUE["c_y"]))
+        # V1 also carries xcv1, R1's end and 1/R1 to the held X_A
         for code in modelbench.BANK_CODES:
-            put(f"i(vtop_t{code})", -s * (TRUE["bank"] + TRUE["lsb"] * code))
+            put(f"i(vpa_nc1t{code})", -(1 / TRUE["r"] + s * (TRUE["bank"] + TRUE["lsb"] * code + TRUE["caps"]["xcv1"]
+                                                           + TRUE["c_r"])))
+            put(f"i(vpa_nc2t{code})", -s * (TRUE["bank2"] + TRUE["lsb2"] * code))
         for name, value in TRUE["caps"].items():
             put(f"i(vpa_{name})", -s * value)
-        for name in ("xr1", "xr2"):
-            put(f"i(vpa_{name})", -(1 / TRUE["r"] + s * TRUE["c_r"]))
-            put(f"i(vpb_{name})", 1 / TRUE["r"])
+        for side in (1, 2):
+            put(f"i(vpa_nr{side})", -(1 / TRUE["r"] + s * TRUE["c_r"]))
+            put(f"i(vpb_nr{side})", 1 / TRUE["r"])
+            put(f"i(vpa_xr{side}h)", -(1 / TRUE["r_high"] + s * 2e-15))
+            put(f"i(vpb_xr{side}h)", 1 / TRUE["r_high"])
     op = {"unit_p_ids": np.array([-45e-6]), "unit_p_gm": np.array([8 * 45e-6]),
           "unit_n_ids": np.array([45e-6]), "unit_n_gm": np.array([9 * 45e-6])}
     return ({"name": "op", "vectors": op}, {"name": "low", "vectors": low}, {"name": "tone", "vectors": tone})
@@ -298,7 +355,11 @@ def test_fit_recovers_every_block_term():
     assert parameters.dac.g_z_bits == pytest.approx(TRUE["g_z_bits"])
     assert parameters.dac.c_z_bits == pytest.approx(TRUE["c_z_bits"])
     assert float(parameters.bank1.capacitance(16)) == pytest.approx(TRUE["bank"] + 16 * TRUE["lsb"])
+    assert float(parameters.bank2.capacitance(16)) == pytest.approx(TRUE["bank2"] + 16 * TRUE["lsb2"])
+    assert parameters.c_v1 == pytest.approx(TRUE["caps"]["xcv1"])
     assert parameters.r1 == pytest.approx(TRUE["r"]) and parameters.c_r1 == pytest.approx(TRUE["c_r"])
+    assert parameters.r2_high == pytest.approx(TRUE["r_high"])
+    assert parameters.c_wire_v2 == pytest.approx(TRUE["caps"]["xwv2"] + TRUE["caps"]["xwellb"])
     assert parameters.c_lead_b == pytest.approx(TRUE["caps"]["xcl2"])
     assert parameters.buffer.pole == pytest.approx(TRUE["pole"], rel=1e-6)
     assert gm_id == pytest.approx({"p": 8.0, "n": 9.0})
@@ -312,7 +373,7 @@ def test_missing_block_result_fails():
 
 
 @pytest.mark.parametrize("name, value", [("v(x_ax)", float("nan")), ("v(x_ax)", -300.0), ("i(vz_bx1)", 1.0),
-                                         ("i(vtop_t16)", 0.0)])
+                                         ("i(vpa_nc2t16)", 0.0), ("i(vpb_xr1h)", 1e-6)])
 def test_garbled_block_result_fails(name, value):
     op, low, tone = block_plots()
     low["vectors"][name] = np.array([complex(value)])
@@ -348,12 +409,25 @@ def test_unit_sizes_are_read_from_the_arrays_and_the_ccii():
     assert sizes["p"] == pytest.approx((84.0, 0.7)) and sizes["n"] == pytest.approx((56.0, 1.4))
 
 
+SEGMENTS = {"rppd": [(2.0, 38.65)] * 4, "rhigh": [(2.0, 2.47)]}
+AREAS = {"fixed": 2 * 38.49 ** 2 + 8.95 ** 2, "unit": 8.95 ** 2, "xcv1": 14.17 ** 2, "xcl1": 10.82 ** 2}
+
+
 def test_kit_mismatch_of_the_filter_resistors_and_bank_units():
     units = {"p": (50.0, 0.8), "n": (28.0, 1.4)}
-    mismatch = modelbench.kit_mismatch(units, (2.0, 154.6), {"fixed": (57.62, 57.62), "unit": (9.34, 9.34),
-                                                              "xcv1": (14.8, 14.8), "xcl1": (11.3, 11.3)})
-    assert mismatch.r1 == pytest.approx(9.44e-4, rel=0.01)
-    assert mismatch.c_unit == pytest.approx(0.01 / 9.34, rel=1e-6)
+    mismatch = modelbench.kit_mismatch(units, SEGMENTS, AREAS)
+    # Four rppd segments of a quarter of the length: the sheet and width terms of one 154.6 um strip,
+    # and twice its length term
+    single = modelbench.kit_mismatch(units, {"rppd": [(2.0, 154.6)], "rhigh": [(2.0, 2.47)]}, AREAS)
+    assert single.r1 == pytest.approx(9.44e-4, rel=0.01)
+    assert mismatch.r1 == pytest.approx(np.sqrt(single.r1 ** 2 + 3 * (0.01 / np.sqrt(2) / 154.6) ** 2), rel=1e-3)
+    # rhigh: 5 % over sqrt(2 x 2.47 um^2), with 10 nm of width and of length
+    assert mismatch.r_high == pytest.approx(np.sqrt(0.05 ** 2 / 4.94 + (0.01 / np.sqrt(2.47) / 2) ** 2
+                                                    + (0.01 / np.sqrt(2) / 2.47) ** 2), rel=1e-6)
+    assert mismatch.r_high == pytest.approx(0.0229, rel=0.01)
+    assert (mismatch.die_high, mismatch.die_ppd) == pytest.approx((0.0833, 0.033))
+    assert mismatch.c_unit == pytest.approx(0.01 / 8.95, rel=1e-6)
+    assert mismatch.c_fixed == pytest.approx(0.01 / np.sqrt(AREAS["fixed"]), rel=1e-6)
     assert mismatch.vt_p_unit == pytest.approx(4.5e-3 / np.sqrt(40), rel=1e-6)
     assert mismatch.vt_n_unit == pytest.approx(7e-3 / np.sqrt(39.2), rel=1e-6)
 
@@ -361,4 +435,84 @@ def test_kit_mismatch_of_the_filter_resistors_and_bank_units():
 def test_kit_mismatch_without_the_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(OSError):
-        modelbench.kit_mismatch({"p": (1, 1), "n": (1, 1)}, (2.0, 154.6), {})
+        modelbench.kit_mismatch({"p": (1, 1), "n": (1, 1)}, SEGMENTS, {})
+
+
+def test_kit_mismatch_without_the_rhigh_spread_fails(monkeypatch, tmp_path):
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / modelbench.MODELS
+    copy = tmp_path / modelbench.MODELS
+    copy.mkdir(parents=True)
+    for name in ("resistors_mod.lib", "capacitors_mod_mismatch.lib"):
+        (copy / name).write_text((kit / name).read_text())
+    (copy / "resistors_stat.lib").write_text((kit / "resistors_stat.lib").read_text().replace("mc_rsh_rhigh", "mc_rsh_rh"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(modelbench.BlockError):
+        modelbench.kit_mismatch({"p": (1, 1), "n": (1, 1)}, SEGMENTS, AREAS)
+
+
+# NETWORK CELL
+
+NETWORK = """.subckt alktrim_rc_network XA V1 XB VCM V2 VSS TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2 TB3 TB4
+.param res_w=2u seg_l=38.65u
+.param comp_l=2.47u
+.param plate_side=38.49u unit_side=8.95u
+XR1h XA r1a VSS rhigh w={res_w} l={comp_l}
+XR1s1 r1a r1b VSS rppd w={res_w} l={seg_l}
+XR1s2 r1b V1 VSS rppd w={res_w} l={seg_l}
+XR2h XB r2a VSS rhigh w={res_w} l={comp_l}
+XR2s1 r2a VCM VSS rppd w={res_w} l={2*seg_l}
+XCAfix1 V1 VSS cap_cmim w={plate_side} l={plate_side}
+XCAfix2 V1 VSS cap_cmim w={plate_side} l={plate_side}
+XCAspare V1 VSS cap_cmim w={unit_side} l={unit_side} ; part of the fixed capacitance
+XCA0_0 V1 BA0 cap_cmim w={unit_side} l={unit_side}
+XCB0_0 V2 BB0 cap_cmim w={unit_side} l={unit_side}
+XCv1 V1 VSS cap_cmim w=14.17u l=14.17u
+.ends alktrim_rc_network
+"""
+
+
+def test_network_ports_by_role_and_trim_bit():
+    ports, trims = modelbench.network_ports(NETWORK)
+    assert ports[:5] == ["xa", "v1", "xb", "vcm", "v2"]
+    assert trims[1] == ["ta0", "ta1", "ta2", "ta3", "ta4"] and trims[2][4] == "tb4"
+    shuffled = NETWORK.replace("XA V1 XB VCM V2 VSS TA0", "TB0 XA V1 XB VCM V2 VSS TA0").replace("TA4 TB0", "TA4")
+    assert modelbench.network_ports(shuffled)[1] == trims
+
+
+@pytest.mark.parametrize("ports", ["XA V1 XB VCM V2 VSS TA0 TA1 TA2 TA3 TA4",
+                                   "XA V1 XB VCM V2 VSS T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4",
+                                   "XA V1 XB VCM V2 VSS VDD TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2 TB3 TB4"])
+def test_network_with_other_ports_fails(ports):
+    with pytest.raises(modelbench.BlockError):
+        modelbench.network_ports(NETWORK.replace(NETWORK.splitlines()[0].split(None, 2)[2], ports))
+
+
+def test_network_instance_sets_each_bank_from_its_own_ports(monkeypatch, tmp_path):
+    (tmp_path / "network.spice").write_text(NETWORK)
+    monkeypatch.setattr(modelbench, "NETWORK", tmp_path / "network.spice")
+    lines = modelbench._network("t", {"v2": "pa_t"}, trims=(0, 5))
+    instance = lines[0].split()
+    assert instance[0] == "XN_t" and instance[-1] == modelbench.NETWORK_CELL
+    assert instance[1:7] == ["hxa_t", "hv1_t", "hxb_t", "hvcm_t", "pa_t", "0"]
+    levels = {line.split()[0]: line.split()[3] for line in lines[1:] if line.startswith("Vt")}
+    assert [levels[f"Vtb{bit}_t"] for bit in range(5)] == ["{1*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}"]
+    assert all(levels[f"Vta{bit}_t"] == "{0*vdd}" for bit in range(5))
+
+
+def test_network_parts_take_the_cell_parameters():
+    parts = modelbench.network_parts(["xr1h", "xr2s1", "xcv1"], NETWORK)
+    assert parts["xr1h"] == (["XA", "r1a", "VSS"], "rhigh", "w=2e-06 l=2.47e-06")
+    assert modelbench._size(parts["xr2s1"][2]) == pytest.approx((2.0, 77.3))
+    assert modelbench._size(parts["xcv1"][2]) == pytest.approx((14.17, 14.17))
+    with pytest.raises(modelbench.BlockError):
+        modelbench.network_parts(["xr1h"], NETWORK.replace("{comp_l}", "{comp_length}"))
+
+
+def test_network_sizes_and_a_missing_unit_fails():
+    segments, areas = modelbench.network_sizes(NETWORK)
+    assert segments == {"rppd": [pytest.approx((2.0, 38.65))] * 2, "rhigh": [pytest.approx((2.0, 2.47))]}
+    assert areas == pytest.approx({"fixed": 2 * 38.49 ** 2 + 8.95 ** 2, "unit": 8.95 ** 2, "xcv1": 14.17 ** 2})
+    with pytest.raises(modelbench.BlockError):
+        modelbench.network_sizes(NETWORK.replace("XCA0_0", "XCA0_1"))
+    with pytest.raises(modelbench.BlockError):
+        modelbench.network_sizes(NETWORK.replace("XR1h XA r1a VSS rhigh", "XR1h XA r1a VSS rppd"))
