@@ -299,15 +299,25 @@ def share_within(f0, codes, limit_pct=LIMIT_PCT):
     return 100.0 * np.count_nonzero(good) / good.size, error
 
 
-def drift_centre(f0, codes):
-    """Middle of the f0 errors of one die over points and codes, in per cent, against its error at code 4 at
-    the first point (the trim point). f0 has the shape (points, codes)."""
+DRIFT_SHARE = 1.0  # per cent of dies left out at each side of the drift band
+
+
+def drift(f0, codes):
+    """f0 error of every point and code against the same die's error at code 4 at the first point (the
+    trim point), in per cent. f0 has the shape (points, codes) or (points, codes, dies)."""
     f0 = np.asarray(f0, float)
-    if f0.ndim != 2 or f0.shape[1] != len(codes) or TRIM_CODE_K not in codes or not np.all(np.isfinite(f0)):
+    if f0.ndim not in (2, 3) or f0.shape[1] != len(codes) or TRIM_CODE_K not in codes or not np.all(np.isfinite(f0)):
         raise ModelError(f"f0 table of shape {f0.shape} does not fit the codes {list(codes)}")
-    error = f0 / (response.UNIT_F0 * np.sqrt(np.asarray(codes, float))) - 1
-    drift = 100 * (error - error[0, list(codes).index(TRIM_CODE_K)])
-    return float((drift.max() + drift.min()) / 2)
+    target = response.UNIT_F0 * np.sqrt(np.asarray(codes, float)).reshape((1, -1) + (1,) * (f0.ndim - 2))
+    error = f0 / target - 1
+    return 100 * (error - error[:1, list(codes).index(TRIM_CODE_K)])
+
+
+def drift_band(f0, codes, share=DRIFT_SHARE):
+    """Lowest and highest drift over points and codes that hold all but share per cent of the dies at each side."""
+    values = drift(f0, codes).reshape(len(f0), len(codes), -1)
+    return (float(np.percentile(values.min(axis=(0, 1)), share)),
+            float(np.percentile(values.max(axis=(0, 1)), 100 - share)))
 
 
 @dataclasses.dataclass

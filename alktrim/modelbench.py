@@ -532,19 +532,16 @@ def print_parameters(parameters, gm_id, suffix=""):
         print(f"{name}{suffix} = {value:.5g}")
 
 
-def drift_aim(nominal, points):
-    """The nominal die's zero-phase crossing, the f0 step of one code there, the centre of its f0 drift over
-    the points and codes, and the aim in codes that puts f0 at the trim point on that centre."""
+def nominal_drift(nominal, points):
+    """The nominal die's zero-phase crossing, the f0 step of one code there in per cent, and its lowest and
+    highest drift over the codes at each point."""
     trim_point = nominal[points[0]]
     result = search.search(lambda trim: float(model.tone_phase_deg(trim_point, model.TRIM_CODE_K, trim)))
     code = min(result.code, search.TOP_CODE - 1)
     step = 100 * (model.peak(trim_point, model.TRIM_CODE_K, code)[0] / model.peak(trim_point, model.TRIM_CODE_K, code + 1)[0] - 1)
     f0 = [[model.peak(nominal[point], code_k, result.code)[0] for code_k in CODES] for point in points]
-    centre = model.drift_centre(f0, CODES)
-    error = np.array(f0) / (response.UNIT_F0 * np.sqrt(np.array(CODES, float))) - 1
-    drift = 100 * (error - error[0, CODES.index(model.TRIM_CODE_K)])
-    return {"crossing": result.crossing, "step": step, "centre": centre, "codes": centre / step,
-            "low": drift.min(axis=1), "high": drift.max(axis=1)}
+    values = model.drift(f0, CODES)
+    return {"crossing": result.crossing, "step": step, "low": values.min(axis=1), "high": values.max(axis=1)}
 
 
 def temperature_sweep(setup, units, path):
@@ -625,21 +622,25 @@ def main(argv=None):
     print(f"sigma_die_ppd_pct = {mismatch.die_ppd * 100:.4f}")
     print(f"sigma_bank_unit_pct = {mismatch.c_unit * 100:.4f}")
     judged = [TRIM_POINT] + END_POINTS
-    aim = drift_aim({point: fits[point][0] for point in judged}, judged)
-    print(f"aim_crossing_code = {aim['crossing']:.3f}")
-    print(f"aim_step_pct = {aim['step']:.4f}")
-    print(f"aim_centre_pct = {aim['centre']:.4f}")
-    print(f"aim_codes = {aim['codes']:.3f}")
-    print(f"aim_table_codes = {search.aim_at(aim['crossing'], search.AIM):.3f}")
+    nominal = nominal_drift({point: fits[point][0] for point in judged}, judged)
+    print(f"aim_crossing_code = {nominal['crossing']:.3f}")
+    print(f"aim_step_pct = {nominal['step']:.4f}")
+    print(f"aim_table_codes = {search.aim_at(nominal['crossing'], search.AIM):.3f}")
     for index, (vdd, temp) in enumerate(judged):
         where = f"{vdd:g}v_{'m' if temp < 0 else ''}{abs(temp):g}c"
-        print(f"drift_low_{where}_pct = {aim['low'][index]:.4f}")
-        print(f"drift_high_{where}_pct = {aim['high'][index]:.4f}")
+        print(f"drift_low_{where}_pct = {nominal['low'][index]:.4f}")
+        print(f"drift_high_{where}_pct = {nominal['high'][index]:.4f}")
     draws = model.draw(mismatch, args.dies, YIELD_SEED)
     dies = {point: model.population(fits[point][0], draws, fits[point][1]["p"], fits[point][1]["n"]) for point in fits}
     trims, outside = model.trim_population(dies[TRIM_POINT], aim=search.AIM)
     f0 = np.array([[model.population_f0(dies[point], fits[point][0], code, trims) for code in CODES] for point in judged])
     share, error = model.share_within(f0, CODES)
+    # The aim that would centre this population's drift band, for the tester's table
+    low, high = model.drift_band(f0, CODES)
+    print(f"aim_band_low_pct = {low:.4f}")
+    print(f"aim_band_high_pct = {high:.4f}")
+    print(f"aim_centre_pct = {(low + high) / 2:.4f}")
+    print(f"aim_codes = {(low + high) / 2 / nominal['step']:.3f}")
     print(f"yield_dies = {args.dies}")
     print(f"yield_trim_code_low = {trims.min()}")
     print(f"yield_trim_code_high = {trims.max()}")

@@ -6,10 +6,10 @@ import math
 BITS = 5
 TOP_CODE = 2 ** BITS - 1
 
-# Aim of the last rounding step, in codes added to the zero-phase crossing, against the crossing
-# itself. Each point is the model's centre of the f0 drift over supply, temperature and code at one
-# process corner, placed at that corner's crossing; between points the aim is interpolated.
-AIM = ()
+# Aim of the last rounding step, in codes added to the zero-phase crossing. Each point is the
+# model's centre of the f0 drift band over supply, temperature and code at one process corner, in
+# codes of that corner, placed at its crossing; between points the aim is interpolated.
+AIM = ((5.24, -0.11), (15.70, -0.09), (30.10, -0.08))  # slow_cold, tt, fast_hot
 
 
 @dataclasses.dataclass

@@ -3,21 +3,21 @@
 * SIZES
 .param res_w=2u            ; rppd and rhigh width, as before
 .param seg_l=38.45u        ; four rppd segments a resistor, 20.015 kOhm at tt with their contacts (one 154.6u strip gave 20.013 kOhm)
-.param comp_l=2.47u        ; rhigh in series, 1.83 kOhm at tt, so R + Rh + rX has no slope at 27 C between the resistor corners
+.param comp_l=2.34u        ; rhigh in series, 1.74 kOhm at tt, so R + Rh + rX has no slope between res_typ and res_wcs, where one trim code is largest
 .param unit_side=8.95u     ; 121.6 fF unit, the old 9.34u unit scaled by 0.918 in capacitance with the resistors
 .param plate_side=38.49u   ; two plates and the spare unit give each bank's fixed 4.58 pF
 .param balance_side=14.17u ; 0.30 pF extra on V1, so Q and gain centre between slow_cold and fast_hot
 .param switch_w=2u         ; per unit, ng follows the unit count, so ron x C is the same for every bit
 
 * R1, XA TO V1
-XR1h XA r1a VSS rhigh w={res_w} l={comp_l}
+XR1h XA r1a VSS rhigh w={res_w} l={comp_l} ; -4.00 Ohm/K at 27 C against +3.36 (rppd) and +0.78 (rX), +0.14 Ohm/K left
 XR1s1 r1a r1b VSS rppd w={res_w} l={seg_l}
 XR1s2 r1b r1c VSS rppd w={res_w} l={seg_l}
 XR1s3 r1c r1d VSS rppd w={res_w} l={seg_l}
 XR1s4 r1d V1 VSS rppd w={res_w} l={seg_l}
 
 * R2, XB TO VCM
-XR2h XB r2a VSS rhigh w={res_w} l={comp_l}
+XR2h XB r2a VSS rhigh w={res_w} l={comp_l} ; -18.7 ppm/K of R' left at slow_cold (wcs), +37.6 ppm/K at fast_hot (bcs)
 XR2s1 r2a r2b VSS rppd w={res_w} l={seg_l}
 XR2s2 r2b r2c VSS rppd w={res_w} l={seg_l}
 XR2s3 r2c r2d VSS rppd w={res_w} l={seg_l}

@@ -254,21 +254,29 @@ def test_ratio_moves_only_the_rhigh_part_of_both_resistors():
     assert dies.r2 == pytest.approx([21.9e3, 22.09e3, 21.9e3 - 0.2 * 1.9e3])
 
 
-def test_drift_centre_against_code_4_at_the_trim_point():
+def test_drift_against_code_4_at_the_trim_point():
     codes = [1, 4]
     target = response.UNIT_F0 * np.sqrt(np.array(codes, float))
     f0 = np.array([target * [1.002, 1.001], target * [0.994, 0.996], target * [1.003, 1.004]])
-    # errors against code 4 at the trim point run from -0.7 % to +0.3 %
-    assert model.drift_centre(f0, codes) == pytest.approx(-0.2, abs=1e-9)
-    assert model.drift_centre(f0[[0, 2, 1]], codes) == pytest.approx(-0.2, abs=1e-9)
-    assert model.drift_centre(f0 * 1.01, codes) == pytest.approx(-0.2, rel=0.02)
+    assert np.allclose(model.drift(f0, codes), [[0.1, 0.0], [-0.7, -0.5], [0.2, 0.3]], atol=1e-9)
+    assert model.drift_band(f0[:, :, None], codes) == pytest.approx((-0.7, 0.3), abs=1e-9)
+
+
+def test_drift_band_leaves_out_the_share_at_each_side():
+    """Dies whose code 4 drifts by -k/100 % at the second point, k = 0 to 100, and by +k/50 % at the third."""
+    codes = [4]
+    steps = np.arange(101)
+    f0 = response.UNIT_F0 * 2 * np.stack([np.ones(101), 1 - steps * 1e-4, 1 + steps * 2e-4])[:, None, :]
+    assert model.drift_band(f0, codes, share=0.0) == pytest.approx((-1.0, 2.0), abs=1e-6)
+    assert model.drift_band(f0, codes, share=10.0) == pytest.approx((-0.9, 1.8), abs=1e-6)
+    assert model.drift_band(f0[[0, 2, 1]], codes, share=10.0) == pytest.approx((-0.9, 1.8), abs=1e-6)
 
 
 @pytest.mark.parametrize("table, codes", [(np.ones((2, 3)), [1, 4]), (np.ones((2, 2)), [1, 2]),
-                                          (np.full((2, 2), np.nan), [1, 4])])
-def test_drift_centre_refuses_a_garbled_table(table, codes):
+                                          (np.full((2, 2), np.nan), [1, 4]), (np.ones(4), [4])])
+def test_drift_refuses_a_garbled_table(table, codes):
     with pytest.raises(model.ModelError):
-        model.drift_centre(table, codes)
+        model.drift(table, codes)
 
 
 def test_trim_population_takes_the_aim():
