@@ -330,6 +330,18 @@ def response_plot(run, out):
     return True
 
 
+def aim_text():
+    """The aim of the last rounding step, from the search's own table."""
+    if not search.AIM:
+        return "The aim is zero, so the code nearest the estimate is taken.\n"
+    rows = [[f"{crossing:.2f}", f"{aim:+.2f}"] for crossing, aim in sorted(search.AIM)]
+    return ("The aim is interpolated at the estimate in the table below and held at its end points. Each point "
+            "is the centre of the model's f0 drift over supply, temperature and code for one process corner, "
+            "placed at that corner's zero-phase code, so f0 at the trim point is left slightly above the tone and "
+            "the drift over the operating range is centred on it. The tester uses nothing but its phase "
+            "readings.\n\n" + table(["zero-phase code", "aim (codes)"], rows))
+
+
 def trim_section(run):
     readings = []
     example = next((point for point in run.points("trim") if point.corner == "tt" and not point.sample), None)
@@ -622,8 +634,10 @@ def write(run, out, name):
         f"positive. That makes {search.BITS} measurements.\n"
         "- Estimate the zero-phase code from the last reading and the slope between the two readings nearest "
         "zero. A phase that rises with the code means a reversed bus or sign, and the trim stops.\n"
-        "- Round up by one code if the estimate lies half a code or more above the code found, and clamp to 0 "
-        f"and {search.TOP_CODE}. An estimate beyond -0.5 or {search.TOP_CODE + 0.5:g} is reported as out of range.\n",
+        "- Hold the estimate between the code found and the next code, add the aim, take the nearest code "
+        f"and clamp to 0 and {search.TOP_CODE}. An estimate beyond -0.5 or {search.TOP_CODE + 0.5:g} is reported "
+        "as out of range.\n",
+        aim_text(),
         "One code moves f0 by about 1.3 % to 2 %. The routine is ``alktrim/trim.py`` with the search in "
         "``alktrim/search.py``, and ``make trim`` runs it at tt.\n",
         trim_section(run),

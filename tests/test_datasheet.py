@@ -208,3 +208,12 @@ def test_garbled_log_fails(run_folder, tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         datasheet.main([str(tmp_path / "absent"), "--out", str(tmp_path / "doc")])
+
+
+def test_trim_aim_table_follows_the_search(monkeypatch):
+    monkeypatch.setattr(datasheet.search, "AIM", ((29.84, -0.08), (5.24, -0.11)))
+    text = datasheet.aim_text()
+    assert cells(text, "5.24") == ["5.24", "-0.11"]
+    assert text.index("5.24") < text.index("29.84")
+    monkeypatch.setattr(datasheet.search, "AIM", ())
+    assert "zero" in datasheet.aim_text()
