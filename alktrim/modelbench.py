@@ -641,6 +641,10 @@ def main(argv=None):
     print(f"aim_band_high_pct = {high:.4f}")
     print(f"aim_centre_pct = {(low + high) / 2:.4f}")
     print(f"aim_codes = {(low + high) / 2 / nominal['step']:.3f}")
+    # The same band at the trim point alone: the codes against code 4, mostly K mismatch
+    low, high = model.drift_band(f0[:1], CODES)
+    print(f"band_trim_point_low_pct = {low:.4f}")
+    print(f"band_trim_point_high_pct = {high:.4f}")
     print(f"yield_dies = {args.dies}")
     print(f"yield_trim_code_low = {trims.min()}")
     print(f"yield_trim_code_high = {trims.max()}")
