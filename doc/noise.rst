@@ -130,6 +130,70 @@ input does, and R2 reaches it as VCM does, with a gain near Q = 2. With 18.2 nV/
 against 41.61 nV/rtHz from the bench. The reference has no rX, no Y and Z loads and no phase-advance
 capacitors, so its f0 sits about 12 % above that of the filter.
 
+With the rhigh segments
+-----------------------
+
+Each of R1 and R2 now carries a 1.74 kOhm rhigh segment (tt) in series with its 20 kOhm of rppd,
+and every capacitor of C1 and C2 shrank with R' to hold f0, so the filter's impedances are about
+8.5 % higher. The table compares ``signoff sim signoff/alktrimbandpass.toml noise --corner CORNER
+--samples 0 --schematic`` on commit 520eab8 (before the passive network) with the same command on
+commit ea46416. Every block is simulated from its schematic netlist in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, after
+     - slow_cold, before
+     - slow_cold, after
+     - fast_hot, before
+     - fast_hot, after
+   * - f0 (MHz)
+     - 1.9112
+     - 1.9276
+     - 1.6072
+     - 1.5813
+     - 2.2998
+     - 2.3755
+   * - output spot noise at f0 (nV/rtHz)
+     - 354.70
+     - 379.80
+     - 357.37
+     - 391.32
+     - 353.95
+     - 372.87
+   * - output noise, 0.1 MHz to 20 MHz (uVrms)
+     - 447.0
+     - 482.81
+     - 417.61
+     - 456.43
+     - 477.07
+     - 510.53
+   * - input-referred spot noise at f0 (nV/rtHz)
+     - 371.64
+     - 402.91
+     - 381.78
+     - 425.28
+     - 354.49
+     - 375.07
+   * - reference spot noise at f0 (nV/rtHz)
+     - 41.61
+     - 43.70
+     - 38.29
+     - 40.73
+     - 44.61
+     - 46.26
+
+The output spot noise at f0 rises by 7.1 % (tt), 9.5 % (slow_cold) and 5.3 % (fast_hot). Most of it
+is the conveyors' current noise, which reaches VOUT through impedances that grew with R'. The
+rhigh segment makes thermal noise of 4kT/R at its own temperature: in .noise, the segment alone, an
+rppd alone and the two in series read within 0.01 % of sqrt(4kTR) at res_typ, res_bcs and res_wcs
+and at -40 C, 27 C and 105 C (the kit's noise follows the temperature only when a .control loop
+sets both ``set temp`` and ``option temp``). The reference filter, whose noise is that of the
+passives, rises by 5.0 %, 6.4 % and 3.7 %. At slow_cold the rhigh segment is a larger share of R
+(rhigh moves by +25 % at res_wcs, rppd by +10 %), and f0 at trim 16 moved 1.6 % down.
+
 Attribution
 -----------
 
@@ -233,4 +297,4 @@ Not run
 - The noise bench runs at code 4 and trim 16 only, with no mismatch and no supply or temperature
   points beyond the corners' own.
 - Noise below 0.1 MHz, where the flicker noise of the mirrors rises, is not integrated.
-- The model is not built, so no model figure of noise exists yet.
+- The model's noise figure is one fitted current at V2 (doc/model.rst), an estimate at f0 only.
