@@ -349,10 +349,47 @@ arrays extracted.
 - Fix: a follower delay on each conveyor. The shortfall at code 7 fell to 1.5 % (tt), 1.0 %
   (slow_cold) and 2.7 % (fast_hot), and f0_error_pct moved by 0.02 % at most.
 
-The stretch row trim_yield (at least 99 % of dies within 2 % of 0.97 MHz sqrt(code) at every code,
-supply and temperature point, after a trim at 3.3 V and 27 C) is missed at every corner: 41.15 %
-(tt), 6.36 % (slow_cold) and 40.08 % (fast_hot), on commit e27ef43. Every die is within 2 % at the
-trim point. The loss comes from the drift of f0 after the trim at the supply and temperature ends
-(at slow_cold, 8.7 % of dies stay within 2 % at 3.0 V and 105 C), which is the design's drift and
-not mismatch. No attempt was made on the design for this row, and the model was not adjusted toward
-it.
+f0 drifted over temperature after the trim
+------------------------------------------
+
+The stretch row trim_yield asks for at least 99 % of dies within 2 % of 0.97 MHz sqrt(code) at every
+code, supply and temperature point, after a trim at 3.3 V and 27 C. Its figure comes from the model
+bench (doc/model.rst), and every figure below is a model figure on the schematic netlists unless
+it says otherwise.
+
+- Seen: 41.15 % (tt), 6.36 % (slow_cold) and 40.08 % (fast_hot) on commit e27ef43 (extracted
+  arrays). Every die was within 2 % at the trim point, and f0 at code 4 fell by about 3 % from
+  -40 C to 105 C after the trim at every corner.
+- Cause: rppd's tc1 of +170 ppm/K moves R by 2.5 % over the range and rX adds about 0.6 %, both in
+  the same direction.
+- Attempt 1, an rhigh segment (tc1 -2300 ppm/K) in series with each resistor, sized so that R + Rh +
+  rX has no slope at 27 C at the middle of the resistor corners: 2 um x 2.47 um, 1.83 kOhm at tt,
+  leaving -29 ppm/K of R' at res_wcs and +29 ppm/K at res_bcs (ngspice, the resistors alone, with rX
+  from the rx bench at -40 C, 27 C and 105 C). Every capacitor of C1 and C2 and both lead capacitors
+  shrank by 0.918 with R'. ``python3 -m alktrim.modelbench --corner CORNER --dies 2000`` on commit
+  20d5a61 gave 100.00 % (tt), 94.60 % (slow_cold) and 100.00 % (fast_hot). At slow_cold the dies lost
+  were at 3.0 V and -40 C, where the drift band of the nominal die ran from -0.64 % to -0.50 %, and
+  one trim code there is 2.0 % of f0 against 1.3 % at fast_hot.
+- Attempt 2, the same network with the tester's last rounding step aimed at the centre of the
+  nominal die's drift band (-0.11 codes at slow_cold, -0.10 at tt, -0.16 at fast_hot, the search's
+  aim table set to these points on the same commit): 98.70 % at slow_cold with 2,000 dies. Half of
+  one 2.0 % code and half of the drift band, widened by the die-to-die rhigh ratio and the K
+  mismatch, still came to more than 2 % for about 1 % of the dies.
+- Attempt 3, kept: rhigh at 2 um x 2.34 um (1.74 kOhm at tt), so that R' has no slope between
+  res_typ and res_wcs (+6.5 ppm/K at tt, -18.7 ppm/K at res_wcs, +37.6 ppm/K at res_bcs), which
+  gives the slow corner, with its larger trim code, the smaller drift, and the aim taken from the
+  drift band that holds all but 1 % of the dies at each side. ``signoff sim
+  signoff/alktrimbandpass.toml model --corner CORNER --samples 0 --schematic`` (10,000 dies) gave
+  100 % (tt), 99.46 % (slow_cold) and 99.73 % (fast_hot) on commit be195d5, and 100.00 %, 99.42 % and
+  99.75 % on commit ea46416 with the lead capacitor below.
+- Seen with attempt 3: q_tracking at fast_hot read 9.90 % against 10 % (bandpass bench, schematic,
+  be195d5), up from 7.67 % before the network (commit 520eab8, same bench).
+- Cause: the lead capacitor xcl2 had shrunk by 8.2 % with R' at tt, but with the 2.34 um segment R2
+  grows by only 7.2 % at res_bcs, and f0 at trim 16 at fast_hot rose by 3.3 %, so the lead fell short
+  at fast_hot. With xcl2 back at 44.4 um, Q's error moved to 5.97 % (fast_hot) and 9.53 % (slow_cold).
+- Fix: xcl2 at 42.3 um, between the two, gave q_tracking of 8.25 % (slow_cold) and 8.19 %
+  (fast_hot), and inband_gain of 8.29 % and 6.97 % (bandpass bench, schematic, ea46416).
+
+Every figure of the row is a model figure on the schematic netlists, because the passive network
+is not drawn yet, and the yield rests on the model's drift with supply and temperature, whose f0
+agrees with the transistors' within 0.5 % at every code.

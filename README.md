@@ -7,8 +7,9 @@ over supply (3.0 V to 3.6 V) and temperature (-40 C to 105 C) at every process c
 
 The filter is built on a digitally controlled second-generation current conveyor (DCCCII). Its X
 input is a CMOS translinear loop whose resistance rX follows its bias current, and a binary
-current-steering mirror DAC behind it sets the Z-to-X gain K. A plain CCII, two 20 kOhm rppd
-resistors and two trimmed cap_cmim banks complete the filter. Everything is sg13_hv MOS,
+current-steering mirror DAC behind it sets the Z-to-X gain K. A plain CCII, two resistors of 20 kOhm
+rppd, each with a 1.74 kOhm rhigh segment whose negative temperature coefficient cancels most of
+the slope of R + rX, and two trimmed cap_cmim banks complete the filter. Everything is sg13_hv MOS,
 hand-written SPICE. The design follows the DCCCII band-pass of "A CMOS digitally controlled
 second-generation current conveyor and its application to a digitally programmable band-pass
 filter" (sections 2.1 and 2.2), moved to a single supply.
