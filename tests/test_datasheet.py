@@ -323,3 +323,12 @@ def test_every_plot_names_the_run(run_folder, tmp_path, monkeypatch):
     monkeypatch.setattr(matplotlib.figure.Figure, "savefig", savefig)
     datasheet.main([str(run_folder), "--run", "the case run", "--out", str(tmp_path / "doc")])
     assert titles == ["the case run"]
+
+
+def test_trim_aim_table_follows_the_search(monkeypatch):
+    monkeypatch.setattr(datasheet.search, "AIM", ((29.84, -0.08), (5.24, -0.11)))
+    text = datasheet.aim_text()
+    assert cells(text, "5.24") == ["5.24", "-0.11"]
+    assert text.index("5.24") < text.index("29.84")
+    monkeypatch.setattr(datasheet.search, "AIM", ())
+    assert "zero" in datasheet.aim_text()
