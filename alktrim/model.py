@@ -47,10 +47,14 @@ class Dac:
 class Bank:
     c_fixed: float      # F, bank at trim code 0
     c_bits: list        # F, added by each trim bit
+    coupling: tuple = ()  # F at every trim code, what the bank reads beyond the sum of its bits
 
     def capacitance(self, trim):
         trim = np.asarray(trim)
-        return self.c_fixed + sum(c * ((trim >> bit) & 1) for bit, c in enumerate(self.c_bits))
+        value = self.c_fixed + sum(c * ((trim >> bit) & 1) for bit, c in enumerate(self.c_bits))
+        if len(self.coupling):
+            value = value + np.asarray(self.coupling)[trim]
+        return value
 
 
 @dataclasses.dataclass
@@ -392,7 +396,8 @@ def population(parameters, draws, gm_id_p, gm_id_n):
 
     def bank(nominal, side):
         return Bank(nominal.c_fixed * (1 + draws["c_fixed"][:, side]),
-                    [c * (1 + draws["c_bits"][:, side, bit]) for bit, c in enumerate(nominal.c_bits)])
+                    [c * (1 + draws["c_bits"][:, side, bit]) for bit, c in enumerate(nominal.c_bits)],
+                    nominal.coupling)
 
     return dataclasses.replace(
         p,

@@ -1,6 +1,7 @@
 """Model of the band-pass fitted from block runs, checked against the whole filter at one corner."""
 
 import argparse
+import itertools
 import os
 import pathlib
 import re
@@ -14,7 +15,11 @@ from . import model, rawfile, response, search, spice, trim
 REFERENCE_FREQUENCY = model.TRIM_TONE
 TRIM_CODE = 16
 CODES = list(range(1, 8))
-BANK_CODES = (0, 1, 2, 4, 8, 16)
+# Code 0, each bit alone and each pair of bits. The bottom-plate lines of two bits couple wherever one
+# is on and the other off, and a capacitance network of switched nets is exactly pairwise, so these 16
+# codes give the bank at all 32.
+BANK_CODES = (0,) + tuple(1 << bit for bit in range(5)) + tuple(
+    (1 << low) | (1 << high) for low, high in itertools.combinations(range(5), 2))
 # Z admittance at codes 0 and 4 only: a run at codes 1, 2 and 4 gave bit terms within 0.1 % of weight
 # times the code 4 term for conductance, and capacitance terms of a few fF on a 7.6 pF node.
 DAC_CODES = (0, 4)
@@ -389,7 +394,11 @@ def fit(op, low, tone, temp):
         node = {code: _within(f"bank {bank} at trim {code}", -_value(tone, f"i(vpa_nc{bank}t{code})").imag / omega - offset,
                               1e-12, 30e-12) for code in BANK_CODES}
         bits = [_within(f"bank {bank} trim bit {bit}", node[1 << bit] - node[0], 0, 10e-12) for bit in range(5)]
-        banks.append(model.Bank(node[0], bits))
+        pair = {(low, high): node[(1 << low) | (1 << high)] - node[1 << low] - node[1 << high] + node[0]
+                for low, high in itertools.combinations(range(5), 2)}
+        coupling = tuple(sum(value for (low, high), value in pair.items() if (code >> low) & 1 and (code >> high) & 1)
+                         for code in range(32))
+        banks.append(model.Bank(node[0], bits, coupling))
 
     stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
     buffer = model.Buffer(gain=_within("buffer gain", abs(stage_low), 0.5, 1.5),
@@ -505,6 +514,12 @@ def filter_noise(setup, frequency):
 
 # REPORT
 
+def _largest(values):
+    """The entry of largest magnitude, with its sign; zero for none."""
+    values = np.asarray(values, float)
+    return float(values[np.argmax(np.abs(values))]) if values.size else 0.0
+
+
 def print_parameters(parameters, gm_id, suffix=""):
     p, a, b = parameters, parameters.conveyor_a, parameters.conveyor_b
     rows = {
@@ -524,6 +539,7 @@ def print_parameters(parameters, gm_id, suffix=""):
         "bank_trim16_pf": float(p.bank1.capacitance(TRIM_CODE)) * 1e12,
         "bank2_fixed_pf": p.bank2.c_fixed * 1e12, "bank2_lsb_ff": p.bank2.c_bits[0] * 1e15,
         "bank2_trim16_pf": float(p.bank2.capacitance(TRIM_CODE)) * 1e12,
+        "bank_coupling_ff": _largest(p.bank1.coupling) * 1e15, "bank2_coupling_ff": _largest(p.bank2.coupling) * 1e15,
         "c1_node_pf": float(model.c1_node(p, TRIM_CODE)) * 1e12, "c2_node_pf": float(model.c2_node(p, TRIM_CODE)) * 1e12,
         "cv1_ff": p.c_v1 * 1e15, "cl1_ff": p.c_lead_a * 1e15, "cl2_ff": p.c_lead_b * 1e15,
         "gm_id_p_unit": gm_id["p"], "gm_id_n_unit": gm_id["n"],

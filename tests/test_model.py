@@ -69,6 +69,14 @@ def test_zero_delay_leaves_the_gain():
     assert np.degrees(np.angle(lag)) == pytest.approx(-360 * 2e6 * 5e-9)
 
 
+def test_bank_adds_its_coupling_at_each_code():
+    coupling = np.zeros(32)
+    coupling[12], coupling[3] = -54e-15, 20e-15
+    bank = model.Bank(5e-12, [0.1e-12 * 2 ** bit for bit in range(5)], tuple(coupling))
+    assert [float(bank.capacitance(trim)) for trim in (3, 4, 12)] == pytest.approx([5.32e-12, 5.4e-12, 6.146e-12])
+    assert bank.capacitance(np.array([12, 3])) == pytest.approx([6.146e-12, 5.32e-12])
+
+
 def test_bank_adds_each_selected_bit():
     bank = model.Bank(5e-12, [0.1e-12 * 2 ** bit for bit in range(5)])
     assert [float(bank.capacitance(trim)) for trim in (0, 1, 16, 31)] == pytest.approx(
@@ -295,7 +303,7 @@ def test_trim_population_takes_the_aim():
 TRUE = {"r_x": 300.0, "follow": 0.995, "follow_delay": 0.6e-9, "gain_a": 1.002, "delay_a": 5e-9, "delay_b": 4e-9, "k_bits": [1.01, 2.02, 3.98],
         "g_z": 1e-6, "c_z": 100e-15, "g_z_bits": [1e-7, 2e-7, 4e-7], "c_z_bits": [5e-15, 10e-15, 20e-15],
         "g_y": 1e-9, "c_y": 400e-15, "c_x": 50e-15, "r": 21.8e3, "r_high": 1.83e3, "c_r": 18e-15,
-        "bank": 5e-12, "bank2": 5.2e-12, "lsb": 129e-15, "lsb2": 127e-15,
+        "bank": 5e-12, "bank2": 5.2e-12, "lsb": 129e-15, "lsb2": 127e-15, "coupling2": -54e-15,
         "buffer": 0.995, "pole": 1.2e-9, "caps": {"xcv1": 300e-15, "xcl1": 190e-15, "xcl2": 400e-15,
                                                    "xwv1": 40e-15, "xwv2": 50e-15, "xwxa": 15e-15, "xwxb": 15e-15,
                                                    "xwella": 30e-15, "xwellb": 31e-15}}
@@ -335,7 +343,9 @@ def block_plots():
         for code in modelbench.BANK_CODES:
             put(f"i(vpa_nc1t{code})", -(1 / TRUE["r"] + s * (TRUE["bank"] + TRUE["lsb"] * code + TRUE["caps"]["xcv1"]
                                                            + TRUE["c_r"])))
-            put(f"i(vpa_nc2t{code})", -s * (TRUE["bank2"] + TRUE["lsb2"] * code))
+            # bank 2's bit 2 and bit 3 lines couple: 54 fF less whenever both are on
+            both = TRUE["coupling2"] if (code >> 2) & 1 and (code >> 3) & 1 else 0.0
+            put(f"i(vpa_nc2t{code})", -s * (TRUE["bank2"] + TRUE["lsb2"] * code + both))
         for name, value in TRUE["caps"].items():
             put(f"i(vpa_{name})", -s * value)
         for side in (1, 2):
@@ -371,6 +381,14 @@ def test_fit_recovers_every_block_term():
     assert parameters.c_lead_b == pytest.approx(TRUE["caps"]["xcl2"])
     assert parameters.buffer.pole == pytest.approx(TRUE["pole"], rel=1e-6)
     assert gm_id == pytest.approx({"p": 8.0, "n": 9.0})
+
+
+@pytest.mark.parametrize("code,coupled", [(12, True), (15, True), (4, False), (11, False), (28, True), (16, False)])
+def test_fit_keeps_the_coupling_of_every_code(code, coupled):
+    parameters, _ = modelbench.fit(*block_plots(), 27.0)
+    expected = TRUE["bank2"] + code * TRUE["lsb2"] + (TRUE["coupling2"] if coupled else 0.0)
+    assert float(parameters.bank2.capacitance(code)) == pytest.approx(expected, rel=1e-9)
+    assert float(parameters.bank1.capacitance(code)) == pytest.approx(TRUE["bank"] + code * TRUE["lsb"], rel=1e-9)
 
 
 def test_missing_block_result_fails():
