@@ -72,6 +72,22 @@ A_HALF = [
     ("4", "3"),
 ]
 TWIN = {0: 1, 3: 2, 4: 5, 7: 6}
+
+# BOTTOM-PLATE CHANNELS
+# A track under another bit's plate couples the two bits, and that coupling
+# counts only while one of them is on, so the bank stops being binary. The
+# inner bits leave their plates on Metal5 stubs into channels between the
+# columns instead, where their Metal3 tracks run under no plate, between
+# shield lines. The channels are symmetric about the centre, so every
+# centroid stays put. The shields alternate VSS and the bank's top plate, so
+# that each track has one of each beside it and its length moves its bit's
+# weight little.
+# after core column: bank, track order left to right
+CHANNELS = {1: ("B", "0123"), 3: ("A", "0123"), 5: ("B", "321")}
+CHANNEL_WIDTH = 12.2     # Metal5 to Metal5
+CHANNEL_STEP = 1.35      # shield to track, 1.0 um of Metal3 space
+STUB_WIDTH = 0.4
+STUB_OFFSET = 1.5        # stubs from the two sides of a channel on different heights
 PLATE_GAP = 2.0          # MIM to MIM, so the plates' TopMetal1 clears the dummy ring's
 PITCH = 12.0             # unit MIM pitch, 3.05 um of MIM space and 1.85 um of Metal5 space
 CORE = 8
@@ -94,8 +110,17 @@ def core_plan():
 
 # SWITCH ROW GEOMETRY (um), measured from the array side outward
 BUS_GAP = 2.0            # ring edge to the first bus
-BUS_PITCH = 1.2          # 0.8 um between buses, to keep the bit-to-bit coupling low
+BUS_PITCH = 2.4          # a shield line between neighbouring buses
 BUS_WIDTH = 0.4
+SHIELD_WIDTH = 0.3
+SPINE_X = 3.0            # Metal4 spine of the VSS bus shields, over the dummy column
+LEVELS = {"A": "40123", "B": "43210"}  # bus of each level, from the array outward
+# Shields between the levels, P on the top plate and S on VSS. C1 has the
+# plate beside its bit-4 bus, to make up for that bit's long run on VSS.
+SHIELDS = {"A": "PSPS", "B": "SPSP"}
+# Switch slots left to right and the left edge of the first. Bit 4 stays
+# last, so the keeper well keeps its drawn length.
+SLOTS = {"A": ("01234", 58.2), "B": ("01234", 36.0)}
 SWITCH_GAP = 1.5         # last bus to the gate bar
 SLOT_GAP = 2.0
 KEEPER_DROP = 4.5        # switch active to keeper active
@@ -214,11 +239,14 @@ class Network:
         cells = core_plan()
         self.x0, self.y0 = 0.0, 0.0
         size = CORE + 2
-        self.ring_right = (size - 1) * PITCH + UNIT_SIDE
-        self.ring_top = self.ring_right
+        # columns part at the channels
+        extra = CHANNEL_WIDTH - (PITCH - UNIT_SIDE - 1.2)
+        columns = [self.x0 + i * PITCH + extra * sum(1 for c in CHANNELS if c + 1 < i) for i in range(size)]
+        self.ring_right = columns[-1] + UNIT_SIDE
+        self.ring_top = (size - 1) * PITCH + UNIT_SIDE
 
         def origin(i, j):
-            return self.x0 + i * PITCH, self.y0 + j * PITCH
+            return columns[i], self.y0 + j * PITCH
 
         for i in range(size):
             for j in range(size):
@@ -228,16 +256,18 @@ class Network:
         # dummy ring: Metal5 and TopMetal1 joined all round, on VSS
         edge = 0.6
         low, high = -edge, self.ring_right + edge
-        for a, b in ((low, low + UNIT_SIDE + 2 * edge), (high - UNIT_SIDE - 2 * edge, high)):
+        for a, b in ((low, low + UNIT_SIDE + 2 * edge), (self.ring_top - UNIT_SIDE - edge, self.ring_top + edge)):
             box(top, METAL5, low, a, high, b)
-            box(top, METAL5, a, low, b, high)
+        for a, b in ((low, low + UNIT_SIDE + 2 * edge), (high - UNIT_SIDE - 2 * edge, high)):
+            box(top, METAL5, a, low, b, self.ring_top + edge)
         mid = UNIT_SIDE / 2
         for k in range(size - 1):
             for i, j, di, dj in ((k, 0, 1, 0), (k, size - 1, 1, 0), (0, k, 0, 1), (size - 1, k, 0, 1)):
                 x, y = origin(i, j)
                 if di:
-                    box(top, TOPMETAL1, x + UNIT_SIDE - 0.5, y + mid - 1.0, x + PITCH + 0.5, y + mid + 1.0)
-                    square(top, TOPVIA1, x + (UNIT_SIDE + PITCH) / 2, y + mid, 0.42)
+                    following = origin(i + 1, j)[0]
+                    box(top, TOPMETAL1, x + UNIT_SIDE - 0.5, y + mid - 1.0, following + 0.5, y + mid + 1.0)
+                    square(top, TOPVIA1, (x + UNIT_SIDE + following) / 2, y + mid, 0.42)
                 else:
                     box(top, TOPMETAL1, x + mid - 1.0, y + UNIT_SIDE - 0.5, x + mid + 1.0, y + PITCH + 0.5)
                     square(top, TOPVIA1, x + mid, y + (UNIT_SIDE + PITCH) / 2, 0.42)
@@ -256,31 +286,66 @@ class Network:
                 y0, y1 = self.bus_y["B"], origin(0, CORE)[1] + mid + 1.5
             box(top, TOPMETAL2, x - strap / 2, y0, x + strap / 2, y1)
 
-        # bottom plates: Metal4 tracks under each column, one a bit, leaving
-        # the array towards the bank's own switches
+        # bit 4: Metal4 tracks under its own columns, leaving the array
+        # towards the bank's own switches
         self.tracks = {"A": {}, "B": {}}
+        self.plate_risers = {"A": [], "B": []}
         for c in range(CORE):
-            bank = cells[c, 0][0]
-            bits = sorted({cells[c, r][1] for r in range(CORE)})
-            x_left = origin(c + 1, 0)[0]
-            for t, bit in enumerate(bits):
-                x = x_left + 0.7 + t * 1.8
-                rows = [r for r in range(CORE) if cells[c, r][1] == bit]
-                for r in rows:
-                    square(top, VIA4, x, origin(0, r + 1)[1] + mid, VIA_SIZE)
-                if bank == "A":
-                    start = origin(0, min(rows) + 1)[1] + mid - 0.5
-                    end = self.bus_y["A"] if bit == "s" else None
-                else:
-                    start = origin(0, max(rows) + 1)[1] + mid + 0.5
-                    end = self.bus_y["B"] if bit == "s" else None
-                if bit == "s":
-                    # the spare's plate goes to the dummy ring's Metal5 (VSS)
-                    beyond = end + (0.3 if bank == "A" else -0.3)
-                    box(top, METAL4, x - 0.3, start, x + 0.3, beyond)
-                    square(top, VIA4, x, end, VIA_SIZE)
+            bank, bit = cells[c, 0]
+            if bit != "4":
+                continue
+            x = origin(c + 1, 0)[0] + 0.7
+            rows = [r for r in range(CORE) if cells[c, r][1] == bit]
+            for r in rows:
+                square(top, VIA4, x, origin(0, r + 1)[1] + mid, VIA_SIZE)
+            if bank == "A":
+                start = origin(0, min(rows) + 1)[1] + mid - 0.5
+            else:
+                start = origin(0, max(rows) + 1)[1] + mid + 0.5
+            self.tracks[bank].setdefault(4, []).append((x, start))
+
+        # bits 0 to 3 and the spare: channels
+        bottom, summit = origin(0, 0)[1] + mid, origin(0, size - 1)[1] + mid
+        for after, (bank, order) in CHANNELS.items():
+            left_edge = origin(after + 1, 0)[0] + UNIT_SIDE + 0.6
+            centre = left_edge + CHANNEL_WIDTH / 2
+            shields = [centre + (k - 4) * CHANNEL_STEP for k in range(0, 9, 2)]
+            slot = {bit: centre + (2 * k - 3) * CHANNEL_STEP for k, bit in enumerate(order)}
+            sign = 1 if bank == "A" else -1
+            exit_y = self.ring_top + 0.1 if bank == "A" else -0.1
+            for k, x in enumerate(shields):
+                if k % 2:
+                    # top plate, out of the array to the bus shields
+                    far = bottom if bank == "A" else summit
+                    box(top, METAL3, x - SHIELD_WIDTH / 2, far, x + SHIELD_WIDTH / 2, exit_y + sign * 0.2)
+                    square(top, VIA3, x, exit_y, VIA_SIZE)
+                    self.plate_risers[bank].append((x, exit_y - sign * 0.3))
                     continue
-                self.tracks[bank].setdefault(int(bit), []).append((x, start))
+                box(top, METAL3, x - SHIELD_WIDTH / 2, bottom, x + SHIELD_WIDTH / 2, summit)
+                stack(top, x, bottom, 3, 5)
+                stack(top, x, summit, 3, 5)
+
+            # stubs from the plates on both sides
+            reach = {}
+            for c, side in ((after, 1), (after + 1, -1)):
+                if cells[c, 0] == (bank, "4"):
+                    continue
+                plate_edge = left_edge if side > 0 else left_edge + CHANNEL_WIDTH
+                for r in range(CORE):
+                    bit = cells[c, r][1]
+                    y = origin(0, r + 1)[1] + mid + side * STUB_OFFSET
+                    # the spare's plate goes to the nearest shield (VSS)
+                    x = slot[bit] if bit != "s" else shields[0 if side > 0 else -1]
+                    box(top, METAL5, plate_edge - side * 0.3, y - STUB_WIDTH / 2, x, y + STUB_WIDTH / 2)
+                    stack(top, x, y, 3, 5)
+                    reach.setdefault(bit, []).append(y)
+
+            # tracks out of the array, up for A and down for B
+            for bit, x in slot.items():
+                far = min(reach[bit]) if bank == "A" else max(reach[bit])
+                box(top, METAL3, x - BUS_WIDTH / 2, far - sign * 0.3, x + BUS_WIDTH / 2, exit_y + sign * 0.2)
+                square(top, VIA3, x, exit_y, VIA_SIZE)
+                self.tracks[bank].setdefault(int(bit), []).append((x, exit_y - sign * 0.3))
         return cells
 
     # SWITCHES, KEEPERS, BUSES
@@ -296,30 +361,56 @@ class Network:
         def y(offset):
             return edge + sign * offset
 
-        # buses, bit 4 nearest the array
+        # slots
+        order, x = SLOTS[bank]
+        start_x = x
+        slots = {}
+        for bit in map(int, order):
+            fingers = 2**bit
+            device_x = x + 1.4
+            line_x = device_x + 0.83 * fingers + 0.3 + 0.9
+            slots[bit] = (x, line_x)
+            x = line_x + LINE / 2 + SLOT_GAP
+
+        # buses, each only as long as its tracks and switch need
         bus = {}
-        for bit in range(5):
-            centre = y(BUS_GAP + (4 - bit) * BUS_PITCH + BUS_WIDTH / 2)
+        for level, bit in enumerate(map(int, LEVELS[bank])):
+            centre = y(BUS_GAP + level * BUS_PITCH + BUS_WIDTH / 2)
             bus[bit] = centre
-            box(top, METAL3, -0.6, centre - BUS_WIDTH / 2, self.ring_right + 0.6, centre + BUS_WIDTH / 2)
+            xs = [x for x, _ in self.tracks[bank][bit]] + [slots[bit][1]]
+            box(top, METAL3, min(xs) - 0.3, centre - BUS_WIDTH / 2, max(xs) + 0.3, centre + BUS_WIDTH / 2)
         for bit, tracks in self.tracks[bank].items():
             for x, start in tracks:
                 box(top, METAL4, x - 0.3, start, x + 0.3, bus[bit] + sign * 0.2)
                 square(top, VIA3, x, bus[bit], VIA_SIZE)
 
+        # shields between the buses; a Metal4 spine takes the VSS ones down to
+        # the dummy ring, and the top-plate ones meet the keeper well's stack
+        shield_ys = [y(BUS_GAP + (level + 0.5) * BUS_PITCH + BUS_WIDTH / 2) for level in range(4)]
+        vss_ys = [centre for centre, net in zip(shield_ys, SHIELDS[bank]) if net == "S"]
+        plate_ys = [centre for centre, net in zip(shield_ys, SHIELDS[bank]) if net == "P"]
+        for centre in shield_ys:
+            box(top, METAL3, SPINE_X - 0.3, centre - SHIELD_WIDTH / 2, self.ring_right + 0.6, centre + SHIELD_WIDTH / 2)
+        box(top, METAL4, SPINE_X - 0.3, self.bus_y[bank], SPINE_X + 0.3, vss_ys[-1] + sign * 0.3)
+        stack(top, SPINE_X, self.bus_y[bank], 4, 5)
+        for centre in vss_ys:
+            square(top, VIA3, SPINE_X, centre, VIA_SIZE)
+        for x, start in self.plate_risers[bank]:
+            box(top, METAL4, x - 0.3, start, x + 0.3, plate_ys[0] + sign * 0.2)
+            square(top, VIA3, x, plate_ys[0], VIA_SIZE)
+
         # switches: active from y(switch) outward; each slot holds a switch
         # with its gate line on the left and its bottom-plate line on the right
         near = BUS_GAP + 5 * BUS_PITCH + SWITCH_GAP
-        x = 6.0
         vss_rails = []
         top_rail = []
-        for bit in range(5):
+        keepers = []
+        for bit in map(int, order):
+            x, line_x = slots[bit]
             fingers = 2**bit
             cell = self.switches[bit]
             gate_x = x + 0.2
             device_x = x + 1.4
-            width = 0.83 * fingers + 0.3
-            line_x = device_x + width + 0.9
             # active spans y(near + 2.7) .. y(near + 4.7) with the gate bar towards the array
             active_near = near + 2.7
             self.place(cell, device_x, y(active_near), mirror=sign < 0)
@@ -350,7 +441,7 @@ class Network:
             # keeper, gate under the gate line and source to the bottom-plate line
             keeper_near = active_near + 2.0 + KEEPER_DROP
             keeper_x = gate_x - 0.59
-            keeper_right = keeper_x + 1.18
+            keepers.append(keeper_x + 1.18)
             self.place(self.keeper, keeper_x, y(keeper_near), mirror=sign < 0)
             k_active = (y(keeper_near), y(keeper_near + 0.3))
             k_mid = (k_active[0] + k_active[1]) / 2
@@ -377,7 +468,6 @@ class Network:
             box(top, METAL2, line_x - LINE / 2, k_mid + sign * 0.3, line_x + LINE / 2, bus[bit] - sign * 0.2)
             square(top, VIA2, line_x, bus[bit], VIA_SIZE)
             box(top, METAL3, line_x - 0.2, bus[bit] - 0.2, line_x + 0.2, bus[bit] + 0.2)
-            x = line_x + LINE / 2 + SLOT_GAP
 
         rail = vss_rails[0]
         self.vss_rails.append(rail)
@@ -390,7 +480,7 @@ class Network:
         # The tie runs under the whole rail, so every keeper has one close by
         # (LU.a). The well stops 2 um past the last keeper, because its junction
         # to the substrate loads the top plate.
-        tie_x = (2.0, keeper_right + 1.0)
+        tie_x = (start_x - 4.0, max(keepers) + 1.0)
         box(top, NWELL, tie_x[0] - 1.0, well[0], tie_x[1] + 1.0, well[1])
         box(top, THICK_OXIDE, tie_x[0] - 1.0, well[0], tie_x[1] + 1.0, well[1])
         tie = (t_rail[0] + t_rail[1]) / 2
@@ -399,11 +489,12 @@ class Network:
         box(top, METAL1, tie_x[0], tie - 0.3, tie_x[1], tie + 0.3)
 
         # the rail climbs to TopMetal2 left of the well and meets the bus
-        stack_x = -3.0
+        stack_x = start_x - 9.0
         box(top, METAL1, stack_x, tie - 0.2, tie_x[0], tie + 0.2)
         stack(top, stack_x, tie, 1, 7)
+        for centre in plate_ys:
+            stack(top, stack_x, centre, 3, 7)
         box(top, TOPMETAL2, stack_x - 1.1, tie, stack_x + 1.1, self.bus_y[bank])
-        box(top, TOPMETAL2, stack_x - 1.1, self.bus_y[bank] - 3.0, 0.0, self.bus_y[bank] + 3.0)
 
     # FIXED PLATES
     def plates(self):
