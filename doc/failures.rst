@@ -418,3 +418,23 @@ The passive network lost its upper trim span
   sits where the sizing put it. The span bench on commit 619865d gave 26.3 % (tt), 26.5 %
   (slow_cold) and 26.1 % (fast_hot), extracted.
 
+
+The extracted trim banks were not binary
+----------------------------------------
+
+- Seen: on commit 96db0a4 the extracted network at tt, read at all 32 trim codes, gave steps from
+  0.815 to 1.21 lsb in C1 and from 0.805 to 1.22 lsb in C2, and C at some codes stood up to 147 fF
+  (C1) and 156 fF (C2) away from C(0) plus the increments of its bits taken one at a time, about
+  1.2 lsb of 122 fF.
+- Cause: the bottom-plate nets of different bits were coupled by 73 fF in all in each bank (27 fF
+  between bits 2 and 3), and such a coupling counts only while one of the two bits is on. The
+  Metal4 tracks of bits 0 to 3 ran side by side under the inner columns and under the plates of
+  other bits, and the five Metal3 bit buses ran beside each other over the whole array. The buses
+  on VSS also weighed most on the smallest bits.
+- Fix: bits 0 to 3 leave their plates on Metal5 stubs into three channels between the columns,
+  where their Metal3 tracks run under no plate between shield lines, and the shields alternate VSS
+  and the bank's top plate. Each bit bus is only as long as its tracks and switch need, with a
+  shield line between neighbouring buses. On commit c11404e (extracted, tt) the steps lie between
+  0.978 and 1.044 lsb in C1 and between 0.964 and 1.056 lsb in C2, the superposition error is at
+  most 10.8 fF and 12.7 fF, and the couplings between bits add up to 5.4 fF and 6.4 fF. C(16) moved
+  by +0.4 % and +0.8 %, and trim_span rose to 26.5 % (fast_hot).

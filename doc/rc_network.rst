@@ -63,10 +63,14 @@ Layout
 - The fixed plates stand on both sides of the array, the C1 plates at the top near the V1 bus and
   the C2 plates at the bottom near the V2 bus. Their ratio sets Q only, and the trim takes out
   the rest.
-- Bottom plates reach Metal4 tracks under their own column and leave towards their bank's
-  switches, C1 above the array and C2 below. The switches of each bank sit in one row beside five
-  Metal3 bit buses, each keeper under its switch. The keepers of a bank share one n-well tied to the
-  top plate.
+- The bit-4 bottom plates reach Metal4 tracks under their own columns. Bits 0 to 3 never run
+  under another bit's plate. They leave their plates on Metal5 stubs into three channels between
+  the columns (one for the inner A columns, one beside each inner B column, symmetric about the
+  centre), where their Metal3 tracks run between shield lines. The shields alternate VSS and the
+  bank's top plate, so a track's length moves its bit's weight little.
+- The tracks leave towards their bank's switches, C1 above the array and C2 below. Each bit bus is
+  only as long as its tracks and switch need, with a shield line between neighbouring buses. Each
+  keeper sits under its switch, and the keepers of a bank share one n-well tied to the top plate.
 - V1 and V2 run only on TopMetal2 and TopMetal1, over their own plates or over the VSS dummy ring.
   No supply net runs over a top plate.
 - A ring of substrate ties surrounds the cell, and every port is labelled on metal in the top
@@ -83,13 +87,16 @@ n-well to the substrate. The two keeper wells (3.8 um x 39.44 um each) therefore
 cell as the kit's isolbox with its inner diode shorted, at the drawn size, and the span bench places
 the same two beside the network.
 
-The extracted wiring adds about 92 fF from V1 and 69 fF from V2 to VSS, and 16 fF between V1 and
-V2, which face each other only where A and B columns stand side by side.
+On commit c11404e the extracted wiring adds about 124 fF from V1 and 114 fF from V2 to VSS, most of
+it from the channel shields, and 16 fF between V1 and V2, which face each other only where A and B
+columns stand side by side. The largest coupling left between two bottom-plate nets of one bank is
+3 fF (bits 2 and 3, plate edges in neighbouring rows), and all of them add up to 5.4 fF in C1 and
+6.4 fF in C2.
 
 Sign-off
 --------
 
-``signoff run signoff/rc_network.toml`` on commit c9054e6 passes DRC (the kit's main and maximal
+``signoff run signoff/rc_network.toml`` on commit c11404e passes DRC (the kit's main and maximal
 decks), LVS, the extraction and the row trim_span, and LVS catches the planted fault
 ``tests/faults/rc_network_unit_open.patch``, which leaves one bit-4 unit of C2 without its via. The
 span bench ``bench/span.sp`` drives V1 and XA from one AC source, so R1 carries no signal, and reads
@@ -99,13 +106,27 @@ about 3 s of CPU time.
 ========== =========== =========== ============ ============ ============ ============
 corner     C1(16)      C2(16)      C1 below     C1 above     C2 below     C2 above
 ========== =========== =========== ============ ============ ============ ============
-tt         6.909 pF    6.567 pF    28.5 %       26.4 %       30.2 %       27.6 %
-slow_cold  7.569 pF    7.196 pF    28.7 %       26.5 %       30.3 %       27.8 %
-fast_hot   6.247 pF    5.935 pF    28.4 %       26.2 %       30.1 %       27.5 %
+tt         6.937 pF    6.619 pF    28.4 %       26.6 %       29.7 %       27.8 %
+slow_cold  7.596 pF    7.248 pF    28.5 %       26.8 %       29.8 %       28.0 %
+fast_hot   6.275 pF    5.987 pF    28.3 %       26.5 %       29.5 %       27.7 %
 ========== =========== =========== ============ ============ ============ ============
 
-The row takes the smallest, 26.2 % at fast_hot, against at least 25 %. C1's upper span is the
-smallest because C1 also carries the balance capacitor.
+The row takes the smallest, 26.5 % at fast_hot, against at least 25 %. C1's upper span is the
+smallest because C1 also carries the balance capacitor. C(16) sits 0.4 % (C1) and 0.8 % (C2) above
+commit c9054e6, so the trim crossings stay where they were.
+
+The same extracted netlist at tt, read at all 32 codes with the span bench's fixture, gives the
+linearity of each bank. The superposition error compares C at each code with C(0) plus the
+increments of its bits taken one at a time, and the lsb is (C(31) - C(0)) / 31.
+
+====== ========= ================= ======================
+bank   lsb       steps             superposition error
+====== ========= ================= ======================
+C1     123.2 fF  0.978 to 1.044    at most 10.8 fF
+C2     122.8 fF  0.964 to 1.056    at most 12.7 fF
+====== ========= ================= ======================
+
+Every step is a rise, so both banks are monotonic.
 
 Whole filter
 ------------
