@@ -8,8 +8,9 @@ TOP_CODE = 2 ** BITS - 1
 
 # Aim of the last rounding step, in codes added to the zero-phase crossing. Each point is the
 # model's centre of the f0 drift band over supply, temperature and code at one process corner, in
-# codes of that corner, placed at its crossing; between points the aim is interpolated.
-AIM = ((5.24, -0.11), (15.70, -0.09), (30.10, -0.08))  # slow_cold, tt, fast_hot
+# codes of that corner, placed at its crossing; between points the aim is interpolated. The points
+# come from the model bench on the extracted passive network.
+AIM = ((4.91, -0.12), (15.04, -0.09), (29.03, -0.09))  # slow_cold, tt, fast_hot
 
 
 @dataclasses.dataclass
