@@ -19,7 +19,7 @@ help:
 	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
 	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
 	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
-	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, outside CI; about 2 min a corner on one core"
+	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, extracted, outside CI; about 6 min on 3 cores"
 	@echo "make datasheet  doc/datasheet.rst and its plots from the run in RUN; about 2 s"
 	@echo "make runtime    runs and CPU minutes of each bench in RUN, for the table in the README; about 1 s"
 	@echo "make clean      removes build/"
@@ -56,11 +56,10 @@ crossings: $(PYTHON) layout
 noise-attribution: $(PYTHON)
 	$(PYTHON) -m alktrim.noise attribution
 
-# Outside CI: model f0 against temperature at every code, at each corner, on the schematic netlists
-model-sweep: $(PYTHON)
-	@for corner in tt slow_cold fast_hot; do \
-		$(PYTHON) -m alktrim.modelbench --corner $$corner --sweep build/model_sweep_$$corner.txt || exit 1; \
-	done
+# Outside CI: model f0 against temperature at every code, at each corner, on the extracted
+# arrays and passive network; the tables land in build/model_sweep/spec/model_sweep/CORNER/
+model-sweep: $(PYTHON) layout
+	signoff sim signoff/alktrimbandpass.toml model_sweep --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/model_sweep
 
 sizing: $(PYTHON)
 	$(PYTHON) -m alktrim.gmid sweep

@@ -560,6 +560,14 @@ def nominal_drift(nominal, points):
     return {"crossing": result.crossing, "step": step, "low": values.min(axis=1), "high": values.max(axis=1)}
 
 
+def span_pct(values):
+    """Highest over lowest of a set of positive figures, less one, in per cent."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"a span needs two or more positive figures, not {values.tolist()}")
+    return 100 * (values.max() / values.min() - 1)
+
+
 def temperature_sweep(setup, units, path):
     """f0 at every code against temperature at the corner's supply, after the tester's trim of the model."""
     nominal = fit(*run_blocks(setup, *TRIM_POINT, units, "sweep_trim"), TRIM_POINT[1])[0]
@@ -568,13 +576,20 @@ def temperature_sweep(setup, units, path):
              f"{TRIM_POINT[0]:g} V and {TRIM_POINT[1]:g} C" + (", crossing out of range" if outside else ""),
              "# written by python3 -m alktrim.modelbench --sweep; error against 0.97 MHz sqrt(code) in per cent",
              "temp_c " + " ".join(f"f0_k{code}" for code in CODES) + " worst_error_pct"]
+    code4, worst_all = [], 0.0
     for index, temp in enumerate(SWEEP_TEMPERATURES):
         parameters = fit(*run_blocks(setup, setup.vdd, temp, units, f"sweep{index}"), temp)[0]
         f0 = [model.peak(parameters, code, int(trims[0]))[0] for code in CODES]
         worst = max(100 * abs(value / (response.UNIT_F0 * np.sqrt(code)) - 1) for code, value in zip(CODES, f0))
         lines.append(f"{temp:g} " + " ".join(f"{value / 1e6:.5f}" for value in f0) + f" {worst:.3f}")
         print(lines[-1])
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+        code4.append(f0[CODES.index(model.TRIM_CODE_K)])
+        worst_all = max(worst_all, worst)
+    # a relative table path is taken in the corner's run folder, so corners run side by side keep their own
+    (setup.folder / path).write_text("\n".join(lines) + "\n")
+    print(f"sweep_trim_code = {int(trims[0])}")
+    print(f"sweep_f0_k4_span_pct = {span_pct(code4):.4f}")
+    print(f"sweep_worst_error_pct = {worst_all:.4f}")
 
 
 def main(argv=None):

@@ -542,3 +542,16 @@ def test_network_sizes_and_a_missing_unit_fails():
         modelbench.network_sizes(NETWORK.replace("XCA0_0", "XCA0_1"))
     with pytest.raises(modelbench.BlockError):
         modelbench.network_sizes(NETWORK.replace("XR1h XA r1a VSS rhigh", "XR1h XA r1a VSS rppd"))
+
+
+# TEMPERATURE SWEEP
+
+@pytest.mark.parametrize("values", [[1.94e6, 1.90e6, 1.92e6], [1.90e6, 1.92e6, 1.94e6]])
+def test_span_is_highest_over_lowest_in_either_order(values):
+    assert modelbench.span_pct(values) == pytest.approx(100 * (1.94 / 1.90 - 1))
+
+
+@pytest.mark.parametrize("values", [[], [1.9e6], [1.9e6, float("nan")], [1.9e6, 0.0]])
+def test_span_of_a_garbled_sweep_fails(values):
+    with pytest.raises(ValueError):
+        modelbench.span_pct(values)
