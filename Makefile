@@ -12,7 +12,7 @@ RUN_NAME ?=
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
 	@echo "make trim       production trim at CORNER (tt), f0, Q and gain at every code, held to the locked rows; about 2 min on one core"
-	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 24 min on 8 cores"
+	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 26 min on 8 cores"
 	@echo "make pytest     the measurement tests, with four short ngspice runs of the instance deck; about 35 s once build/venv exists"
 	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep, 2.5 min for interface, on one core, longer with samples or supply and temperature points"
 	@echo "make layout     draws the mirror arrays and the passive network into build/gds; about 8 s"

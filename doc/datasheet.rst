@@ -5,7 +5,7 @@ alktrimbandpass
 
 alktrimbandpass is a second-order band-pass filter macro for IHP SG13G2 at 3.3 V. Its centre frequency is 0.97 MHz times the square root of a 3-bit code K from 1 to 7, with Q = sqrt(K) and unity gain at f0. A 5-bit capacitor trim, made once per die at code 4, holds f0 within 4 % over 3.0 V to 3.6 V and -40 C to 105 C at every process corner. The filter is a digitally controlled current conveyor, a plain CCII, two 20 kOhm rppd resistors and two trimmed cap_cmim banks, all sg13_hv MOS. K and TRIM are static lines decoded by transistor-level inverters, and the macro holds no clocked logic.
 
-Every figure below comes from the clean-clone CI run of commit 027072f (``.ci/run``, which makes ``signoff run signoff/alktrimbandpass.toml``), read from ``build/signoff/alktrimbandpass/spec`` and written here by ``python3 -m alktrim.datasheet build/signoff/alktrimbandpass/spec`` after ``signoff run signoff/alktrimbandpass.toml``. The figures come from ngspice runs of the transistor netlists, with the two mirror arrays extracted from their layouts wherever a bench holds them, and the results table gives each row's source. A figure marked "not in this run" was not produced by this run.
+Every figure below comes from the clean-clone CI run of commit fcc7b21, read from ``build/signoff/alktrimbandpass/spec`` and written here by ``python3 -m alktrim.datasheet build/signoff/alktrimbandpass/spec`` after ``signoff run signoff/alktrimbandpass.toml``. The figures come from ngspice runs of the transistor netlists. alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network ran from their extracted layouts wherever a bench holds them, and the results table gives each row's source. A figure marked "not in this run" was not produced by this run.
 
 Block diagram
 -------------
@@ -27,7 +27,7 @@ With R' = R + rX, f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi and Q = sqrt(K C1 R1' / 
 Pins
 ----
 
-K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks, and trim code 0 gives the smallest capacitance and the highest f0. Every bench drives VIN through 1 kOhm, feeds exactly 10 uA into IREF and drives K and TRIM from 0 V or VDD through 1 kOhm with 2 ns edges.
+K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks, and trim code 0 gives the smallest capacitance and the highest f0. Every bench but the interface bench drives VIN through 1 kOhm, feeds exactly 10 uA into IREF and drives K and TRIM from 0 V or VDD through 1 kOhm with 2 ns edges.
 
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 | pin      | use                              | min           | typ          | max           | note                                               |
@@ -36,13 +36,15 @@ K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 | VSS      | ground                           |               | 0 V          |               |                                                    |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
-| IREF     | reference current into the macro |               | 10 uA        |               | tolerance not simulated                            |
+| IREF     | reference current into the macro | 9 uA          | 10 uA        | 11 uA         | f0 at code 4 moves 0.16 % at most, see Interface   |
++----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
+| IREF     | pin voltage at 10 uA             | 0.621 V       | 0.727 V      | 0.817 V       | over the three corners                             |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 | VIN      | input, DC level                  | VCM - 50 mV   | VCM          | VCM + 50 mV   | THD run at both ends at slow_cold                  |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
-| VIN      | input, swing at f0               |               |              | 200 mV peak   | THD at most -62.2 dBc, larger swings not simulated |
+| VIN      | input, swing at f0               |               |              | 200 mV peak   | THD at most -62.1 dBc, larger swings not simulated |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
-| VIN      | source impedance                 |               | 1 kOhm       | 1 kOhm        | the gain counts from the source                    |
+| VIN      | source impedance                 | 0             | 1 kOhm       | 1 kOhm        | the gain counts from the source, see Interface     |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 | VCM      | output, DC level                 | VDD/2 -1.5 mV | VDD/2        | VDD/2 +0.3 mV | over the three corners                             |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
@@ -50,7 +52,7 @@ K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 | VOUT     | output, DC level                 |               | VCM + offset |               | offset per code below                              |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
-| VOUT     | load capacitance                 |               | 2 pF         | 2 pF          | every bench loads 2 pF                             |
+| VOUT     | load capacitance                 |               | 2 pF         | 5 pF          | 5 pF in the interface bench, 2 pF elsewhere        |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 | VOUT     | load resistance                  |               |              |               | no DC load, a resistive load is not simulated      |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
@@ -59,16 +61,92 @@ K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks
 | T0 to T4 | static CMOS input                | 0 V (low)     |              | VDD (high)    | threshold not simulated                            |
 +----------+----------------------------------+---------------+--------------+---------------+----------------------------------------------------+
 
+Interface
+---------
+
+The interface bench trims each corner once at 10 uA, 3.3 V and 27 C, then runs code 4 at the corner's own supply and temperature with one pin condition changed at a time (extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network).
+
++--------------------------------------------------+--------------+-------+-----------+----------+
+| condition                                        | figure       | tt    | slow_cold | fast_hot |
++==================================================+==============+=======+===========+==========+
+| trim code at 10 uA                               |              | 15    | 5         | 29       |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 10 uA, 1 kOhm source, 2 pF (the trim's own) | f0 (MHz)     | 1.937 | 1.915     | 1.934    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 10 uA, 1 kOhm source, 2 pF (the trim's own) | Q            | 1.901 | 1.842     | 1.998    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 10 uA, 1 kOhm source, 2 pF (the trim's own) | gain at f0   | 0.947 | 0.923     | 0.988    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 10 uA, 1 kOhm source, 2 pF (the trim's own) | IREF pin (V) | 0.727 | 0.817     | 0.621    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 9 uA                                        | f0 (MHz)     | 1.935 | 1.913     | 1.931    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 9 uA                                        | Q            | 1.924 | 1.863     | 2.026    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 9 uA                                        | gain at f0   | 0.958 | 0.933     | 1.001    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 9 uA                                        | IREF pin (V) | 0.718 | 0.809     | 0.611    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 11 uA                                       | f0 (MHz)     | 1.939 | 1.916     | 1.937    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 11 uA                                       | Q            | 1.881 | 1.824     | 1.976    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 11 uA                                       | gain at f0   | 0.937 | 0.914     | 0.977    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| IREF 11 uA                                       | IREF pin (V) | 0.736 | 0.825     | 0.630    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| VIN source of 0 Ohm                              | f0 (MHz)     | 1.937 | 1.915     | 1.934    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| VIN source of 0 Ohm                              | Q            | 1.899 | 1.841     | 1.996    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| VIN source of 0 Ohm                              | gain at f0   | 0.946 | 0.922     | 0.987    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| VIN source of 0 Ohm                              | IREF pin (V) | 0.727 | 0.817     | 0.621    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| 5 pF on VOUT                                     | f0 (MHz)     | 1.937 | 1.915     | 1.934    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| 5 pF on VOUT                                     | Q            | 1.914 | 1.854     | 2.013    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| 5 pF on VOUT                                     | gain at f0   | 0.953 | 0.928     | 0.995    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| 5 pF on VOUT                                     | IREF pin (V) | 0.727 | 0.817     | 0.621    |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| largest change against the trim's own conditions | f0 (%)       | 0.11  | 0.08      | 0.16     |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| largest change against the trim's own conditions | Q (%)        | 1.22  | 1.13      | 1.36     |
++--------------------------------------------------+--------------+-------+-----------+----------+
+| largest change against the trim's own conditions | gain (%)     | 1.21  | 1.14      | 1.34     |
++--------------------------------------------------+--------------+-------+-----------+----------+
+
+At code 0 K is zero, the DC loop that holds V2 is open and the Y inputs park V2 below VCM. The filter then passes the input as a low-pass with no peak, which the parked Y inputs also block at a few kHz, and VOUT sits below VCM by the amounts below (same bench, same trim).
+
++------------------------------------------+-------+-----------+----------+
+| code 0                                   | tt    | slow_cold | fast_hot |
++==========================================+=======+===========+==========+
+| VOUT - VCM (mV)                          | -451  | -238      | -692     |
++------------------------------------------+-------+-----------+----------+
+| V2 - VCM (mV)                            | -454  | -239      | -697     |
++------------------------------------------+-------+-----------+----------+
+| largest gain from the VIN source to VOUT | 0.917 | 0.912     | 0.919    |
++------------------------------------------+-------+-----------+----------+
+| lower 3 dB frequency (kHz)               | 7.3   | 7.6       | 8.8      |
++------------------------------------------+-------+-----------+----------+
+| upper 3 dB frequency (MHz)               | 1.051 | 1.049     | 1.047    |
++------------------------------------------+-------+-----------+----------+
+
 Integration
 -----------
 
-The subcircuit is ``alktrimbandpass``, with the pins in this order: ``VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4``. ``alktrimbandpass.inc`` at the top of the project includes every block netlist by a path relative to itself, so a deck anywhere can include it by its own path. ngspice looks for a relative path in the working directory first and then beside the including file, so a folder ``spice/`` holding files of the same names beside the simulation would be read instead. The kit's models and OSDI devices come from the caller. The deck below (``doc/instance.sp``) runs code 4 at trim code 15 from any folder, and the test ``tests/test_include.py`` runs it from a temporary folder.
+The subcircuit is ``alktrimbandpass``, with the pins in this order: ``VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4``. ``alktrimbandpass.inc`` at the top of the project includes every block netlist by a path relative to itself, so a deck anywhere can include it by its own path. ngspice looks for a relative path in the working directory first and then beside the including file, so a folder ``spice/`` holding files of the same names beside the simulation would be read instead. Every subcircuit below the top cell carries the prefix ``alktrim_``, so a chip deck's own cells of the short block names (bias, vcm, ccii) leave the macro alone.
+
+The kit's models and OSDI devices come from the caller, through the kit's ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`` in the working directory or in the folder named by ``SPICE_USERINIT_DIR``. That file builds its paths from ``PDK``, which must be set to ``ihp-sg13g2``. The deck below (``doc/instance.sp``) runs code 4 at trim code 15 from any folder, and the test ``tests/test_include.py`` runs it from a temporary folder, beside a chip deck's cells of the short names and with ngspice's default operating-point start.
 
 ::
 
    alktrimbandpass instance at code 4 and trim code 15
-   * Needs the kit's .spiceinit (OSDI devices and the model search path), with PDK_ROOT and
-   * PDK=ihp-sg13g2 set.
+   * Needs the kit's .spiceinit (OSDI devices and the model search path), which is
+   * $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, in the working directory or in the
+   * folder named by SPICE_USERINIT_DIR, with PDK_ROOT set and PDK=ihp-sg13g2.
    .lib cornerMOShv.lib mos_tt
    .lib cornerRES.lib res_typ
    .lib cornerCAP.lib cap_typ
@@ -126,48 +204,48 @@ Centre frequency by code
 
 The untrimmed columns come from the bandpass bench at trim code 16 at each corner's own supply and temperature. The trimmed columns cover the 22 points of the trim bench: each process trimmed at 3.3 V and 27 C, then run at the ends of the supply and temperature range, with and without mismatch samples.
 
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
-| code | target (MHz) | tt, trim 16 | slow_cold, trim 16 | fast_hot, trim 16 | trimmed, lowest to highest (MHz) | trimmed, worst error                         |
-+======+==============+=============+====================+===================+==================================+==============================================+
-| 1    | 0.970        | 0.957       | 0.805              | 1.152             | 0.945 to 0.990                   | 2.58 % (slow_cold temp=105 vdd=3.0 sample 4) |
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
-| 2    | 1.372        | 1.352       | 1.137              | 1.627             | 1.334 to 1.395                   | 2.76 % (slow_cold temp=105 vdd=3.0 sample 1) |
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
-| 3    | 1.680        | 1.655       | 1.392              | 1.992             | 1.634 to 1.710                   | 2.74 % (slow_cold temp=105 vdd=3.0 sample 1) |
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
-| 4    | 1.940        | 1.911       | 1.607              | 2.300             | 1.887 to 1.973                   | 2.71 % (slow_cold temp=105 vdd=3.0 sample 4) |
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
-| 5    | 2.169        | 2.136       | 1.796              | 2.570             | 2.109 to 2.206                   | 2.76 % (slow_cold temp=105 vdd=3.0 sample 4) |
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
-| 6    | 2.376        | 2.340       | 1.968              | 2.815             | 2.310 to 2.416                   | 2.77 % (slow_cold temp=105 vdd=3.0 sample 1) |
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
-| 7    | 2.566        | 2.527       | 2.125              | 3.039             | 2.494 to 2.610                   | 2.81 % (slow_cold temp=105 vdd=3.0 sample 1) |
-+------+--------------+-------------+--------------------+-------------------+----------------------------------+----------------------------------------------+
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
+| code | target (MHz) | tt, trim 16 | slow_cold, trim 16 | fast_hot, trim 16 | trimmed, lowest to highest (MHz) | trimmed, worst error                        |
++======+==============+=============+====================+===================+==================================+=============================================+
+| 1    | 0.970        | 0.954       | 0.786              | 1.173             | 0.959 to 0.986                   | 1.60 % (fast_hot temp=-40 vdd=3.6 sample 3) |
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
+| 2    | 1.372        | 1.348       | 1.110              | 1.656             | 1.354 to 1.391                   | 1.40 % (fast_hot temp=-40 vdd=3.6 sample 3) |
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
+| 3    | 1.680        | 1.651       | 1.358              | 2.027             | 1.658 to 1.704                   | 1.39 % (fast_hot temp=-40 vdd=3.6 sample 3) |
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
+| 4    | 1.940        | 1.906       | 1.568              | 2.341             | 1.915 to 1.967                   | 1.38 % (fast_hot temp=-40 vdd=3.6 sample 3) |
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
+| 5    | 2.169        | 2.130       | 1.753              | 2.616             | 2.140 to 2.198                   | 1.36 % (fast_hot temp=-40 vdd=3.6 sample 3) |
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
+| 6    | 2.376        | 2.334       | 1.921              | 2.866             | 2.346 to 2.408                   | 1.36 % (fast_hot temp=-40 vdd=3.6 sample 3) |
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
+| 7    | 2.566        | 2.521       | 2.074              | 3.093             | 2.533 to 2.601                   | 1.33 % (fast_hot temp=-40 vdd=3.6 sample 3) |
++------+--------------+-------------+--------------------+-------------------+----------------------------------+---------------------------------------------+
 
 Q and gain at f0, trim code 16:
 
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
 | code | sqrt(code) | Q tt  | Q slow_cold | Q fast_hot | gain tt | gain slow_cold | gain fast_hot |
 +======+============+=======+=============+============+=========+================+===============+
-| 1    | 1.000      | 0.944 | 0.942       | 0.953      | 0.935   | 0.935          | 0.938         |
+| 1    | 1.000      | 0.939 | 0.935       | 0.949      | 0.929   | 0.927          | 0.934         |
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
-| 2    | 1.414      | 1.338 | 1.327       | 1.368      | 0.939   | 0.934          | 0.954         |
+| 2    | 1.414      | 1.331 | 1.317       | 1.367      | 0.935   | 0.927          | 0.953         |
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
-| 3    | 1.732      | 1.644 | 1.622       | 1.703      | 0.944   | 0.933          | 0.971         |
+| 3    | 1.732      | 1.638 | 1.610       | 1.708      | 0.941   | 0.926          | 0.974         |
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
-| 4    | 2.000      | 1.906 | 1.869       | 2.001      | 0.949   | 0.933          | 0.989         |
+| 4    | 2.000      | 1.902 | 1.855       | 2.014      | 0.947   | 0.926          | 0.996         |
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
-| 5    | 2.236      | 2.140 | 2.087       | 2.278      | 0.954   | 0.933          | 1.009         |
+| 5    | 2.236      | 2.138 | 2.071       | 2.302      | 0.954   | 0.926          | 1.020         |
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
-| 6    | 2.449      | 2.353 | 2.282       | 2.541      | 0.959   | 0.932          | 1.028         |
+| 6    | 2.449      | 2.355 | 2.265       | 2.579      | 0.961   | 0.926          | 1.044         |
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
-| 7    | 2.646      | 2.554 | 2.462       | 2.798      | 0.965   | 0.933          | 1.050         |
+| 7    | 2.646      | 2.560 | 2.444       | 2.854      | 0.969   | 0.927          | 1.071         |
 +------+------------+-------+-------------+------------+---------+----------------+---------------+
 
 .. image:: datasheet_response.png
-   :alt: response at codes 1 to 7 at the three corners
+   :alt: trimmed response at codes 1 to 7 at the three corners
 
-Gain from the VIN source to VOUT at codes 1 to 7, trim code 16, extracted arrays.
+Gain from the VIN source to VOUT at codes 1 to 7 after the trim, from the trim bench (extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network). Each panel gives the point and its trim code, and the dotted lines mark 0.97 MHz times the square root of each code.
 
 Trim
 ----
@@ -177,7 +255,19 @@ The trim is made once per die at code 4, 3.3 V and 27 C. One measurement applies
 - Start from trim code 0.
 - For bit 4 down to bit 0, set the bit, measure, and keep the bit if the phase is positive. That makes 5 measurements.
 - Estimate the zero-phase code from the last reading and the slope between the two readings nearest zero. A phase that rises with the code means a reversed bus or sign, and the trim stops.
-- Round up by one code if the estimate lies half a code or more above the code found, and clamp to 0 and 31. An estimate beyond -0.5 or 31.5 is reported as out of range.
+- Hold the estimate between the code found and the next code, add the aim, take the nearest code and clamp to 0 and 31. An estimate beyond -0.5 or 31.5 is reported as out of range.
+
+The aim is interpolated at the estimate in the table below and held at its end points. Each point is the centre of the model's f0 drift over supply, temperature and code for one process corner, placed at that corner's zero-phase code, so f0 at the trim point is left slightly above the tone and the drift over the operating range is centred on it. The tester uses nothing but its phase readings.
+
++-----------------+-------------+
+| zero-phase code | aim (codes) |
++=================+=============+
+| 4.91            | -0.12       |
++-----------------+-------------+
+| 15.04           | -0.09       |
++-----------------+-------------+
+| 29.03           | -0.09       |
++-----------------+-------------+
 
 One code moves f0 by about 1.3 % to 2 %. The routine is ``alktrim/trim.py`` with the search in ``alktrim/search.py``, and ``make trim`` runs it at tt.
 
@@ -186,15 +276,15 @@ The 5 readings of the trim at tt in this run:
 +------+-----------------+-------------+----------+
 | step | trim code tried | phase (deg) | bit kept |
 +======+=================+=============+==========+
-| 1    | 16              | -3.536      | no       |
+| 1    | 16              | -4.193      | no       |
 +------+-----------------+-------------+----------+
-| 2    | 8               | +24.317     | yes      |
+| 2    | 8               | +24.246     | yes      |
 +------+-----------------+-------------+----------+
-| 3    | 12              | +10.557     | yes      |
+| 3    | 12              | +10.084     | yes      |
 +------+-----------------+-------------+----------+
-| 4    | 14              | +3.456      | yes      |
+| 4    | 14              | +2.829      | yes      |
 +------+-----------------+-------------+----------+
-| 5    | 15              | -0.063      | no       |
+| 5    | 15              | -0.721      | no       |
 +------+-----------------+-------------+----------+
 
 Over process, the trim code spans 5 to 29 of the 0 to 31 range.
@@ -204,85 +294,87 @@ Trim codes over process and mismatch. Every point of one process and sample shar
 +----------------+------------------+-------+------------+----------------------------+
 | process corner | mismatch         | trims | trim codes | zero-phase crossing (code) |
 +================+==================+=======+============+============================+
-| tt             | no mismatch      | 1     | 15         | 14.98                      |
+| tt             | no mismatch      | 1     | 15         | 14.80                      |
 +----------------+------------------+-------+------------+----------------------------+
-| slow_cold      | no mismatch      | 1     | 5          | 4.81                       |
+| slow_cold      | no mismatch      | 1     | 5          | 4.70                       |
 +----------------+------------------+-------+------------+----------------------------+
-| slow_cold      | mismatch samples | 5     | 5          | 4.71 to 4.94               |
+| slow_cold      | mismatch samples | 5     | 4, 5       | 4.44 to 4.81               |
 +----------------+------------------+-------+------------+----------------------------+
 | fast_hot       | no mismatch      | 1     | 29         | 28.74                      |
 +----------------+------------------+-------+------------+----------------------------+
-| fast_hot       | mismatch samples | 5     | 29         | 28.59 to 28.94             |
+| fast_hot       | mismatch samples | 5     | 28, 29     | 28.40 to 28.89             |
 +----------------+------------------+-------+------------+----------------------------+
 
 Results
 -------
 
-Each row holds its worst value over the corners, the supply and temperature points and the mismatch samples that it lists. "Extracted arrays" means the two mirror arrays ran from their extracted layouts and every other block from its schematic netlist, with junction areas and estimated wire loads. "Schematic" means every block ran from its schematic netlist.
+Each row holds its worst value over the corners, the supply and temperature points and the mismatch samples that it lists. The source names the cells that the row's bench ran from their extracted layouts in this run. Every other block ran from its schematic netlist, with junction areas and estimated wire loads, and "schematic" means that no cell was extracted.
 
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| row                      | kind          | figure                                                                                                                       | limit            | worst         | where                               | source           | status       |
-+==========================+===============+==============================================================================================================================+==================+===============+=====================================+==================+==============+
-| k_error                  | specification | \|K/code - 1\|, worst of codes 1 to 7, untrimmed, extracted mirror arrays with mismatch                                      | at most 3 %      | 1.115 %       | slow_cold sample 8                  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| rx                       | specification | X resistance, larger of the DCCCII and the plain CCII, transistors                                                           | at most 1000 ohm | 439.9 ohm     | slow_cold temp=105                  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| f0_trimmed               | specification | \|f0/1.94 MHz - 1\| at code 4, trimmed at 3.3 V and 27 C at the corner's process, extracted                                  | at most 4 %      | 2.545 %       | slow_cold temp=105 vdd=3.0          | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| ripple_rejection         | specification | 100 mV VDD ripple at 1.94 MHz against the in-band gain, code 4, extracted                                                    | at least 34 dB   | 46.61 dB      | fast_hot                            | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| thd                      | specification | THD at code 4 and f0 with a 200 mV peak input, transistors                                                                   | at most -40 dBc  | -62.51 dBc    | slow_cold                           | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| supply_current           | specification | supply current at code 7, transistors                                                                                        | at most 2 mA     | 1.39 mA       | tt                                  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| model_f0                 | specification | model f0 against the transistors at code 4                                                                                   | at most 3 %      | 0.259 %       | fast_hot                            | model            | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| f0_tracking_typical      | specification | \|f0(code) / (f0(4) sqrt(code/4)) - 1\|, worst of codes 1 to 7, transistors                                                  | at most 2 %      | 0.1226 %      | tt                                  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| f0_all_codes             | specification | \|f0(code) / (0.97 MHz sqrt(code)) - 1\|, worst of codes 1 to 7, after the trim at code 4                                    | at most 4 %      | 2.629 %       | slow_cold temp=105 vdd=3.0          | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| vcm_stability            | specification | phase margin of the VCM buffer loop with its real load                                                                       | at least 45 deg  | 87.86 deg     | fast_hot                            | schematic        | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| startup                  | specification | time from the start of a 10 us VDD ramp until VOUT stays within 10 mV of its final value, code 4                             | at most 200 us   | 46.46 us      | slow_cold                           | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| k_error_stretch          | stretch       | \|K/code - 1\| within 1%                                                                                                     | at most 1 %      | 1.115 %       | slow_cold sample 8                  | extracted arrays | missed       |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| trim_yield               | stretch       | model-predicted share of dies within 2% of 0.97 MHz sqrt(code) after the trim                                                | at least 99 %    | 6.36 %        | slow_cold                           | model            | missed       |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| code_change_settle       | stretch       | time after a code 3 to 4 or 4 to 3 edge until VOUT stays within 10 mV of its final value, worse edge, printed only           | none             | 0.5374 us     | slow_cold                           | extracted arrays | printed only |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| output_noise_estimate    | stretch       | output noise density at f0 from .noise, code 4, trim 16, an estimate, printed only                                           | none             | 355.7 nV/rtHz | slow_cold                           | extracted arrays | printed only |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| q_tracking               | project       | \|Q(code) / sqrt(code) - 1\|, worst of codes 1 to 7, trim 16, transistors                                                    | at most 10 %     | 6.93 %        | slow_cold                           | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| inband_gain              | project       | \|gain at f0 - 1\| from the VIN source to VOUT, worst of codes 1 to 7, trim 16, transistors                                  | at most 10 %     | 6.79 %        | slow_cold                           | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| thd_vin_limits           | project       | THD at code 4 and f0, 200 mV peak, with VIN's DC at VCM - 50 mV and VCM + 50 mV                                              | at most -40 dBc  | -62.33 dBc    | slow_cold vin_dc=0.05               | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| k_error_swing            | project       | \|K/code - 1\| at codes 7 and 1 with Z at VCM + 0.55 V and VCM - 0.55 V, worst of the four, with mismatch                    | at most 3 %      | 1.106 %       | slow_cold sample 8                  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| ripple_ends              | project       | ripple rejection as in ripple_rejection, at the supply and temperature ends of every process corner                          | at least 34 dB   | 39.55 dB      | slow_cold temp=105 vdd=3.6          | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| ripple_mismatch          | project       | ripple rejection as in ripple_rejection, with mismatch, trimmed on each sample                                               | at least 34 dB   | 39.12 dB      | fast_hot temp=-40 vdd=3.0 sample 1  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| thd_vin_limits_mismatch  | project       | THD as in thd_vin_limits, with mismatch                                                                                      | at most -40 dBc  | -62.2 dBc     | slow_cold vin_dc=0.05 sample 3      | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| startup_end              | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the 10 us ramp start-up, 400 us                                      | at most 50 mV    | 3.486 mV      | slow_cold                           | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| startup_slow             | project       | time from IREF's arrival, 100 us after a 1 ms VDD ramp, until VOUT stays within 10 mV of its final value, code 4             | at most 200 us   | 9.013 us      | fast_hot                            | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| startup_slow_end         | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the slow start-up, 400 us after IREF                                 | at most 50 mV    | 3.486 mV      | slow_cold                           | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| recovery                 | project       | time from a code 0 to code 4 edge until VOUT stays within 10 mV of its final value                                           | at most 200 us   | 1.22 us       | fast_hot                            | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| recovery_end             | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| 300 us after the code edge                                                         | at most 50 mV    | 3.486 mV      | slow_cold                           | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| every_code_mismatch_slow | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                  | at most 4 %      | 2.806 %       | slow_cold temp=105 vdd=3.0 sample 1 | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| every_code_mismatch_fast | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                  | at most 4 %      | 2.046 %       | fast_hot temp=-40 vdd=3.6 sample 5  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
-| q_tracking_mismatch      | project       | \|Q(code) / sqrt(code) - 1\| with mismatch, worst of codes 1 to 7, trim 16; the post prints V1, V2 and VOUT offsets per code | at most 10 %     | 7.788 %       | slow_cold sample 2                  | extracted arrays | met          |
-+--------------------------+---------------+------------------------------------------------------------------------------------------------------------------------------+------------------+---------------+-------------------------------------+------------------+--------------+
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| row                      | kind          | figure                                                                                                                                           | limit            | worst       | where                               | source                                                               | status       |
++==========================+===============+==================================================================================================================================================+==================+=============+=====================================+======================================================================+==============+
+| k_error                  | specification | \|K/code - 1\|, worst of every code, untrimmed, extracted mirror arrays with mismatch                                                            | at most 3 %      | 1.115 %     | slow_cold sample 8                  | extracted alktrim_dac_narray, alktrim_dac_parray                     | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| rx                       | specification | X resistance, larger of the DCCCII and the plain CCII, transistors                                                                               | at most 1000 ohm | 439.9 ohm   | slow_cold temp=105                  | extracted alktrim_dac_narray, alktrim_dac_parray                     | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| f0_trimmed               | specification | \|f0/1.94 MHz - 1\| at code 4, trimmed at 3.3 V and 27 C at the corner's process, extracted                                                      | at most 4 %      | 1.294 %     | slow_cold temp=-40 vdd=3.0          | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| ripple_rejection         | specification | 100 mV VDD ripple at 1.94 MHz against the in-band gain, code 4, extracted                                                                        | at least 34 dB   | 45.42 dB    | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| thd                      | specification | THD at code 4 and f0 with a 200 mV peak input, transistors                                                                                       | at most -40 dBc  | -62.4 dBc   | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| supply_current           | specification | supply current at code 7, transistors                                                                                                            | at most 2 mA     | 1.39 mA     | tt                                  | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| model_f0                 | specification | model f0 against the transistors at code 4                                                                                                       | at most 3 %      | 0.2888 %    | fast_hot                            | model                                                                | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| f0_tracking_typical      | specification | \|f0(code) / (f0(4) sqrt(code/4)) - 1\|, worst of every code, transistors                                                                        | at most 2 %      | 0.1275 %    | tt                                  | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| f0_all_codes             | specification | \|f0(code) / (0.97 MHz sqrt(code)) - 1\|, worst of every code, after the trim at code 4                                                          | at most 4 %      | 1.319 %     | slow_cold temp=-40 vdd=3.0          | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| vcm_stability            | specification | phase margin of the VCM buffer loop with its real load                                                                                           | at least 45 deg  | 87.86 deg   | fast_hot                            | schematic                                                            | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| startup                  | specification | time from the start of a 10 us VDD ramp until VOUT stays within 10 mV of its final value, code 4                                                 | at most 200 us   | 46.47 us    | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| k_error_stretch          | stretch       | \|K/code - 1\| within 1%                                                                                                                         | at most 1 %      | 1.115 %     | slow_cold sample 8                  | extracted alktrim_dac_narray, alktrim_dac_parray                     | missed       |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| trim_yield               | stretch       | model-predicted share of dies within 2% of 0.97 MHz sqrt(code) after the trim                                                                    | at least 99 %    | 99.15 %     | slow_cold                           | model                                                                | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| code_change_settle       | stretch       | time after a code 3 to 4 or 4 to 3 edge until VOUT stays within 10 mV of its final value, worse edge, printed only                               | none             | 0.5635 us   | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | printed only |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| output_noise_estimate    | stretch       | output noise density at f0 from .noise, code 4, trim 16, an estimate, printed only                                                               | none             | 392 nV/rtHz | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | printed only |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| interface_f0_shift       | stretch       | \|f0 / f0 at 10 uA, 1 kOhm and 2 pF - 1\| at code 4 after one trim, worst of IREF at 9 and 11 uA, a 0 Ohm source and 5 pF on VOUT, printed only  | none             | 0.1575 %    | fast_hot                            | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | printed only |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| q_tracking               | project       | \|Q(code) / sqrt(code) - 1\|, worst of codes 1 to 7, trim 16, transistors                                                                        | at most 10 %     | 7.868 %     | fast_hot                            | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| inband_gain              | project       | \|gain at f0 - 1\| from the VIN source to VOUT, worst of codes 1 to 7, trim 16, transistors                                                      | at most 10 %     | 7.407 %     | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| thd_vin_limits           | project       | THD at code 4 and f0, 200 mV peak, with VIN's DC at VCM - 50 mV and VCM + 50 mV                                                                  | at most -40 dBc  | -62.29 dBc  | slow_cold vin_dc=0.05               | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| k_error_swing            | project       | \|K/code - 1\| at codes 7 and 1 with Z at VCM + 0.55 V and VCM - 0.55 V, worst of the four, with mismatch                                        | at most 3 %      | 1.106 %     | slow_cold sample 8                  | extracted alktrim_dac_narray, alktrim_dac_parray                     | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| ripple_ends              | project       | ripple rejection as in ripple_rejection, worst of the four supply and temperature ends of every process corner, after one trim at 3.3 V and 27 C | at least 34 dB   | 38.35 dB    | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| ripple_mismatch          | project       | ripple rejection as in ripple_rejection, with mismatch, trimmed on each sample                                                                   | at least 34 dB   | 38.84 dB    | fast_hot temp=-40 vdd=3.0 sample 1  | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| thd_vin_limits_mismatch  | project       | THD as in thd_vin_limits, with mismatch                                                                                                          | at most -40 dBc  | -62.07 dBc  | slow_cold vin_dc=0.05 sample 3      | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| startup_end              | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the 10 us ramp start-up, 400 us                                                          | at most 50 mV    | 3.775 mV    | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| startup_slow             | project       | time from IREF's arrival, 100 us after a 1 ms VDD ramp, until VOUT stays within 10 mV of its final value, code 4                                 | at most 200 us   | 9.014 us    | fast_hot                            | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| startup_slow_end         | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| at the end of the slow start-up, 400 us after IREF                                                     | at most 50 mV    | 3.775 mV    | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| recovery                 | project       | time from a code 0 to code 4 edge until VOUT stays within 10 mV of its final value                                                               | at most 200 us   | 1.208 us    | tt                                  | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| recovery_end             | project       | larger of \|V2 - VCM\| and \|VOUT - VCM\| 300 us after the code edge                                                                             | at most 50 mV    | 3.775 mV    | slow_cold                           | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| every_code_mismatch_slow | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                                      | at most 4 %      | 1.074 %     | slow_cold temp=105 vdd=3.0 sample 5 | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| every_code_mismatch_fast | project       | f0_all_codes with mismatch, each sample trimmed at 3.3 V and 27 C as a tester trims its die                                                      | at most 4 %      | 1.603 %     | fast_hot temp=-40 vdd=3.6 sample 3  | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
+| q_tracking_mismatch      | project       | \|Q(code) / sqrt(code) - 1\| with mismatch, worst of codes 1 to 7, trim 16; the post prints V1, V2 and VOUT offsets per code                     | at most 10 %     | 8.563 %     | slow_cold sample 23                 | extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network | met          |
++--------------------------+---------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------+-------------+-------------------------------------+----------------------------------------------------------------------+--------------+
 
 Figures per corner
 ------------------
@@ -302,11 +394,11 @@ Figures per corner
 +------------------------------------------------------------+-------+-----------+----------+
 | trim code                                                  | 15    | 5         | 29       |
 +------------------------------------------------------------+-------+-----------+----------+
-| ripple at VOUT for 100 mV on VDD at 1.94 MHz, trimmed (mV) | 0.32  | 0.34      | 0.46     |
+| ripple at VOUT for 100 mV on VDD at 1.94 MHz, trimmed (mV) | 0.41  | 0.49      | 0.49     |
 +------------------------------------------------------------+-------+-----------+----------+
-| ripple rejection against the in-band gain (dB)             | 49.4  | 48.8      | 46.6     |
+| ripple rejection against the in-band gain (dB)             | 47.2  | 45.4      | 46.2     |
 +------------------------------------------------------------+-------+-----------+----------+
-| THD at code 4 and f0, 200 mV peak (dBc)                    | -64.0 | -62.5     | -63.3    |
+| THD at code 4 and f0, 200 mV peak (dBc)                    | -63.9 | -62.4     | -63.5    |
 +------------------------------------------------------------+-------+-----------+----------+
 
 Noise
@@ -314,40 +406,40 @@ Noise
 
 Figures of the noise bench, from .noise on the whole filter (an estimate, because ngspice has no periodic noise analysis):
 
-+--------------------------------+---------+-----------+----------+
-| figure                         | tt      | slow_cold | fast_hot |
-+================================+=========+===========+==========+
-| ideal_f0_mhz                   | 2.150   | 1.796     | 2.609    |
-+--------------------------------+---------+-----------+----------+
-| ideal_out_noise_band_est_uvrms | 53.270  | 44.780    | 62.990   |
-+--------------------------------+---------+-----------+----------+
-| ideal_out_noise_f0_est_nv_rthz | 41.610  | 38.290    | 44.610   |
-+--------------------------------+---------+-----------+----------+
-| in_noise_band_est_uvrms        | 469.420 | 446.500   | 480.100  |
-+--------------------------------+---------+-----------+----------+
-| in_noise_f0_est_nv_rthz        | 371.400 | 381.380   | 354.570  |
-+--------------------------------+---------+-----------+----------+
-| noise_f0_mhz                   | 1.911   | 1.607     | 2.300    |
-+--------------------------------+---------+-----------+----------+
-| noise_gain_f0                  | 0.949   | 0.933     | 0.989    |
-+--------------------------------+---------+-----------+----------+
-| noise_over_ideal_f0_db         | 18.560  | 19.360    | 17.910   |
-+--------------------------------+---------+-----------+----------+
-| out_noise_band_est_uvrms       | 445.400 | 416.400   | 474.980  |
-+--------------------------------+---------+-----------+----------+
-| out_noise_f0_est_nv_rthz       | 352.390 | 355.670   | 350.790  |
-+--------------------------------+---------+-----------+----------+
++--------------------------------------------------------------+-------+-----------+----------+
+| figure                                                       | tt    | slow_cold | fast_hot |
++==============================================================+=======+===========+==========+
+| f0 of the filter in the noise bench (MHz)                    | 1.906 | 1.568     | 2.341    |
++--------------------------------------------------------------+-------+-----------+----------+
+| gain at f0                                                   | 0.947 | 0.926     | 0.996    |
++--------------------------------------------------------------+-------+-----------+----------+
+| output noise density at f0 (nV/rtHz)                         | 380.6 | 392.0     | 372.7    |
++--------------------------------------------------------------+-------+-----------+----------+
+| output noise from 0.1 MHz to 20 MHz (uVrms)                  | 480.5 | 455.1     | 506.9    |
++--------------------------------------------------------------+-------+-----------+----------+
+| noise density at f0 referred to the input (nV/rtHz)          | 401.8 | 423.4     | 374.2    |
++--------------------------------------------------------------+-------+-----------+----------+
+| noise from 0.1 MHz to 20 MHz referred to the input (uVrms)   | 507.2 | 491.4     | 508.9    |
++--------------------------------------------------------------+-------+-----------+----------+
+| f0 of the same R and C on ideal conveyors (MHz)              | 2.165 | 1.769     | 2.684    |
++--------------------------------------------------------------+-------+-----------+----------+
+| ideal conveyors, output noise density at f0 (nV/rtHz)        | 44.0  | 41.0      | 46.7     |
++--------------------------------------------------------------+-------+-----------+----------+
+| ideal conveyors, output noise from 0.1 MHz to 20 MHz (uVrms) | 56.2  | 47.3      | 66.4     |
++--------------------------------------------------------------+-------+-----------+----------+
+| noise density at f0 above the ideal conveyors' (dB)          | 18.7  | 19.6      | 18.0     |
++--------------------------------------------------------------+-------+-----------+----------+
 
 Output noise density at f0 given by the model (an estimate):
 
 +-----------+-----------------------+
 | point     | noise at f0 (nV/rtHz) |
 +===========+=======================+
-| tt        | 352.5                 |
+| tt        | 380.6                 |
 +-----------+-----------------------+
-| slow_cold | 356.0                 |
+| slow_cold | 392.4                 |
 +-----------+-----------------------+
-| fast_hot  | 351.0                 |
+| fast_hot  | 372.8                 |
 +-----------+-----------------------+
 
 Output DC offset
@@ -358,19 +450,19 @@ VOUT - VCM at DC without mismatch (mV), trim 16:
 +------+-----+-----------+----------+
 | code | tt  | slow_cold | fast_hot |
 +======+=====+===========+==========+
-| 1    | 0.9 | 1.8       | -1.5     |
+| 1    | 0.9 | 1.9       | -1.6     |
 +------+-----+-----------+----------+
-| 2    | 2.3 | 2.5       | 0.9      |
+| 2    | 2.5 | 2.8       | 0.9      |
 +------+-----+-----------+----------+
-| 3    | 2.8 | 2.8       | 1.7      |
+| 3    | 3.0 | 3.1       | 1.8      |
 +------+-----+-----------+----------+
-| 4    | 3.0 | 3.0       | 2.1      |
+| 4    | 3.2 | 3.2       | 2.2      |
 +------+-----+-----------+----------+
-| 5    | 3.1 | 3.0       | 2.4      |
+| 5    | 3.4 | 3.3       | 2.5      |
 +------+-----+-----------+----------+
-| 6    | 3.2 | 3.1       | 2.5      |
+| 6    | 3.5 | 3.4       | 2.7      |
 +------+-----+-----------+----------+
-| 7    | 3.3 | 3.1       | 2.6      |
+| 7    | 3.5 | 3.4       | 2.8      |
 +------+-----+-----------+----------+
 
 With mismatch, 30 samples at slow_cold (mV), trim 16:
@@ -378,30 +470,30 @@ With mismatch, 30 samples at slow_cold (mV), trim 16:
 +------+-----------+------------+------------------------+------------+------------+
 | code | VOUT mean | VOUT sigma | VOUT lowest to highest | largest V1 | largest V2 |
 +======+===========+============+========================+============+============+
-| 1    | 1.0       | 38.3       | -68.3 to 76.6          | 81.3       | 77.4       |
+| 1    | 1.1       | 42.6       | -75.5 to 84.9          | 89.7       | 85.7       |
 +------+-----------+------------+------------------------+------------+------------+
-| 2    | 4.8       | 22.5       | -36.6 to 54.1          | 81.4       | 54.7       |
+| 2    | 5.3       | 25.1       | -41.1 to 59.9          | 89.8       | 60.6       |
 +------+-----------+------------+------------------------+------------+------------+
-| 3    | 3.6       | 19.0       | -34.3 to 47.1          | 81.5       | 47.7       |
+| 3    | 4.0       | 21.2       | -38.2 to 52.3          | 90.0       | 52.9       |
 +------+-----------+------------+------------------------+------------+------------+
-| 4    | 1.5       | 17.7       | -34.5 to 41.6          | 81.4       | 42.2       |
+| 4    | 1.8       | 19.7       | -38.1 to 46.2          | 89.9       | 46.8       |
 +------+-----------+------------+------------------------+------------+------------+
-| 5    | 1.5       | 16.5       | -27.5 to 40.0          | 81.5       | 40.5       |
+| 5    | 1.7       | 18.3       | -30.4 to 44.3          | 90.0       | 44.9       |
 +------+-----------+------------+------------------------+------------+------------+
-| 6    | 2.7       | 15.3       | -23.0 to 38.6          | 81.5       | 39.1       |
+| 6    | 3.0       | 17.0       | -25.5 to 42.8          | 89.9       | 43.3       |
 +------+-----------+------------+------------------------+------------+------------+
-| 7    | 2.5       | 15.0       | -24.8 to 37.8          | 81.5       | 38.3       |
+| 7    | 2.8       | 16.7       | -27.5 to 41.9          | 90.0       | 42.5       |
 +------+-----------+------------+------------------------+------------+------------+
 
 Supply current
 --------------
 
-Average supply current with VIN at DC at the corner's own supply, extracted arrays. An unselected DAC bit is steered to the opposite rail, so the current falls as the code rises. The specification bounds code 7 only, and code 0 lies outside the code range.
+Average supply current with VIN at DC at the corner's own supply (extracted alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network). An unselected DAC bit is steered to the opposite rail, so the current falls as the code rises. The specification bounds code 7 only, and code 0 lies outside the code range.
 
 +------+---------+
 | code | tt (mA) |
 +======+=========+
-| 0    | 2.042   |
+| 0    | 2.043   |
 +------+---------+
 | 1    | 1.944   |
 +------+---------+
@@ -426,25 +518,25 @@ The code lines are driven through 1 kOhm with 2 ns edges and VIN sits at DC. Fro
 +-------------------------------------------------------------------------------+------+-----------+----------+
 | figure                                                                        | tt   | slow_cold | fast_hot |
 +===============================================================================+======+===========+==========+
-| code 3 to 4, peak of VOUT against its final value (mV)                        | 36.7 | 27.7      | 44.4     |
+| code 3 to 4, peak of VOUT against its final value (mV)                        | 39.7 | 30.1      | 47.9     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
-| code 3 to 4, until VOUT stays within 10 mV (us)                               | 0.49 | 0.54      | 0.42     |
+| code 3 to 4, until VOUT stays within 10 mV (us)                               | 0.49 | 0.56      | 0.42     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
-| code 4 to 3, peak of VOUT against its final value (mV)                        | 8.5  | 6.5       | 9.8      |
+| code 4 to 3, peak of VOUT against its final value (mV)                        | 9.2  | 7.1       | 10.6     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
-| code 4 to 3, until VOUT stays within 10 mV (us)                               | 0.00 | 0.00      | 0.00     |
+| code 4 to 3, until VOUT stays within 10 mV (us)                               | 0.00 | 0.00      | 0.16     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
-| VOUT at code 4 less VOUT at code 3 (mV)                                       | 0.23 | 0.13      | 0.41     |
+| VOUT at code 4 less VOUT at code 3 (mV)                                       | 0.25 | 0.15      | 0.43     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
 | start-up from a 10 us VDD ramp, until VOUT stays within 10 mV (us)            | 40.5 | 46.5      | 35.0     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
-| larger of V2 and VOUT against VCM after start-up (mV)                         | 3.0  | 3.5       | 2.1      |
+| larger of V2 and VOUT against VCM after start-up (mV)                         | 3.2  | 3.8       | 2.2      |
 +-------------------------------------------------------------------------------+------+-----------+----------+
 | 1 ms VDD ramp, IREF 100 us late, from IREF until VOUT stays within 10 mV (us) | 7.5  | 6.2       | 9.0      |
 +-------------------------------------------------------------------------------+------+-----------+----------+
 | V2 against VCM at code 0 (mV)                                                 | -454 | -239      | -697     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
-| code 0 to code 4, until VOUT stays within 10 mV (us)                          | 1.20 | 1.11      | 1.22     |
+| code 0 to code 4, until VOUT stays within 10 mV (us)                          | 1.21 | 1.14      | 1.20     |
 +-------------------------------------------------------------------------------+------+-----------+----------+
 
 .. image:: datasheet_codestep.png
@@ -466,10 +558,6 @@ From ``build/signoff/dac_arrays``, the same run's drawn arrays:
 +----------------------------------------------------------------------------+----------------------+
 | worst \|I(group) / (weight x I(reference)) - 1\|, extracted, with mismatch | 2.58 % (at most 3 %) |
 +----------------------------------------------------------------------------+----------------------+
-| dac_parray area                                                            | 7024 um2             |
-+----------------------------------------------------------------------------+----------------------+
-| dac_narray area                                                            | 5310 um2             |
-+----------------------------------------------------------------------------+----------------------+
 
 .. image:: dac_parray.png
    :alt: dac_parray
@@ -482,7 +570,7 @@ From ``build/signoff/dac_arrays``, the same run's drawn arrays:
 Not simulated
 -------------
 
-- A tolerance on IREF, because every bench feeds 10 uA.
-- A resistive load on VOUT, or more than 2 pF.
+- IREF outside 9 uA to 11 uA, and any IREF but 10 uA during the trim.
+- A resistive load on VOUT, or more than 5 pF.
 - The switching thresholds and input capacitance of K0 to K2 and T0 to T4.
-- Input swings above 200 mV peak, and a VIN source impedance other than 1 kOhm.
+- Input swings above 200 mV peak, and a VIN source impedance above 1 kOhm.

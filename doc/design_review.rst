@@ -217,7 +217,8 @@ Review of the built specification
 ---------------------------------
 
 The built macro was read again and used as an integrator would, from the README, in a deck of its
-own. The rows below are the integration findings, and each figure names its run.
+own. The rows below are the findings of that reading and of the integration trial, and each figure
+names its run. E2 and E3 belong to the 4-bit arrays and stay open until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +229,35 @@ own. The rows below are the integration findings, and each figure names its run.
      - severity
      - fix
      - run or test
+   * - E1
+     - After the trim at 27 C, f0 at code 4 fell by about 3 % from -40 C to 105 C at every corner
+       (rppd's +170 ppm/K and rX), and the model's yield within 2 % was 6.36 % at slow_cold.
+     - high for the stretch row trim_yield
+     - An rhigh segment of 2 um x 2.34 um (1.74 kOhm at tt) in series with each resistor, so that
+       R + Rh + rX has no slope between res_typ and res_wcs, and C1, C2 and the lead capacitors
+       scaled with R'. The model fits the rhigh part of R, draws its local mismatch and the die's
+       rhigh to rppd ratio, and the tester's last rounding step aims at the centre of the drift.
+       After the trim, f0 at code 4 stays within 0.32 % (tt), 0.35 % (slow_cold) and 0.62 %
+       (fast_hot) over -40 C to 105 C (model sweep, extracted), and trim_yield is 99.99 % (tt),
+       99.15 % (slow_cold) and 99.95 % (fast_hot) (model bench, extracted, the clean-clone CI run
+       of commit fcc7b21).
+     - model bench (trim_yield) at the three corners in CI; ``make model-sweep`` (doc/model.rst);
+       trim rows
+   * - E2
+     - The array units are two long fingers, so the P array is 37 um x 190 um, and bit 2 sits on the
+       outer ring, where a curved gradient along the long axis falls mostly on it.
+     - medium
+     - Open. Near-square units and arrays within 2:1 come with the 4-bit arrays, which are not
+       drawn yet (signoff/pending, fourth_k_bit).
+     - a gradient run with the 4-bit arrays, not made yet
+   * - E3
+     - Supply current rises as the code falls (code 0 draws the most), because an unselected group
+       sends its P half to VSS and its N half from VDD.
+     - medium
+     - Open. An unselected group that carries no current comes with the fourth K bit, not built
+       yet. Today's figures: 1.39 mA at code 7 and 2.04 mA at code 0 at tt (idd, extracted, the
+       clean-clone CI run of commit fcc7b21).
+     - idd at every code and corner, with the fourth bit
    * - E4
      - Subcircuit names (bias, vcm, ccii, tl_input, trim_bank) were global, and a chip deck's own
        ``.subckt vcm`` replaced the macro's with only a warning.
@@ -272,6 +302,22 @@ own. The rows below are the integration findings, and each figure names its run.
        (idd).
      - interface bench at the three corners, printed-only row interface_f0_shift and the
        datasheet's interface section; tests/test_interface.py
+   * - E9
+     - The pending reason of k_error_stretch repeated the plan's estimate of ten times the unit area.
+     - low (record)
+     - The reason gives the measured figures: kdac with 30 samples at tt (extracted arrays), K at
+       code 1 has a sigma of 0.386 % and a mean of +0.115 %, so 3 sigma within 1 % needs about 1.34
+       times the unit area (1.7 times with the mean).
+     - kdac with samples; signoff/pending
+   * - E10
+     - The clean-clone CI took 1,618 s, and trim and psrr took about 60 % of it, because every
+       supply and temperature end trimmed the same die again.
+     - medium (CI)
+     - The project's row ripple_ends reads the bench psrr_ends, which trims once at 3.3 V and 27 C
+       and then measures the ripple at each end of the process. The locked rows keep their points.
+       The README tables the CPU minutes of every bench. The clean-clone CI run of commit fcc7b21
+       took 1527 s on 8 cores.
+     - the clean-clone CI run; tests/test_psrr.py, tests/test_runtime.py
    * - E11
      - The datasheet's response plot was untrimmed (trim 16), so slow_cold and fast_hot sat about
        18 % off target, the plots named no run, and the noise table printed raw figure names.
@@ -281,3 +327,60 @@ own. The rows below are the integration findings, and each figure names its run.
        the point and its trim code, and marks the targets. Every plot carries the run's name, and
        the noise table gives plain names.
      - tests/test_datasheet.py
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the later work (fourth K bit, independent Q, standby, the rhigh segments, the drawn
+passive network) was read against the built circuit and its figures. F1 to F3 belong to the fourth
+K bit and the Q control, which are not built yet, so they stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 36 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run or test
+   * - F1
+     - The measured Q/sqrt(K) trend of codes 1 to 7, extended, puts Q about 24 % high at code 15 at
+       fast_hot and 8.5 % low at slow_cold, because the delay left after compensation grows with K.
+     - high
+     - Open, with the fourth K bit: 32 units with the pole counted on the real gate load, and a
+       compensation that tracks the mirror delay for codes 8 to 15.
+     - bandpass at every code and Q code at the three corners, not made yet
+   * - F2
+     - An unselected group whose P and N halves return in series still draws its current, and the
+       code-15 budget started from 1.28 mA and not from the measured 1.39 mA.
+     - high
+     - Open, with the fourth K bit: no current in an unselected group, and the unit current or Iq
+       cut so that code 15 aims at 2 mA.
+     - idd at every code and corner, not made yet
+   * - F3
+     - The input range of 200 mV sqrt(K)/Q reaches 400 mV at q = 0.5, past the Y and X windows at
+       slow_cold, and V1 swings 0.8 V peak at code 15.
+     - high
+     - Open, with the Q control: input range min(200 mV, 200 mV sqrt(K)/Q, 0.55 V / sqrt(1 + Q^2)).
+     - thd at code 15 and at the Q ends at slow_cold, not made yet
+   * - F4
+     - The post-trim budget closed at tt only: one code is 1.96 % at ss, rhigh's +-25 % corners
+       against rppd's +-10 % leave slope at the resistor corners, supply costs about 0.35 %, and the
+       model drew no die-to-die rhigh to rppd ratio.
+     - high for the stretch row trim_yield
+     - Rh sized for no slope between res_typ and res_wcs, so the slow corner with its largest code
+       drifts least; the model draws rhigh (8.33 %) and rppd (3.3 %) sheet resistance apart for
+       each die from the kit's statistical library; the last rounding step aims at the centre of
+       the drift that the model predicts, from a table of three points; the budget per corner is in
+       doc/model.rst. trim_yield: 99.99 %, 99.15 % and 99.95 % at tt, slow_cold and fast_hot (the
+       clean-clone CI run of commit fcc7b21, extracted).
+     - model bench at the three corners in CI; ``make model-sweep``; tests/test_search.py
+   * - F5
+     - CI stood at 1,618 s of its 30 minutes, and more codes and drawn cells each add to it.
+     - high (CI)
+     - One trim per process in the project's end rows (psrr_ends), the long sweeps as make targets
+       outside CI (model-sweep, crossings, noise-attribution), and a table of CPU minutes per bench
+       in the README. Benches share no results and write no cache, so the trim codes are not reused
+       across benches. The clean-clone CI run of commit fcc7b21 took 1527 s on 8 cores.
+     - the clean-clone CI run

@@ -399,9 +399,31 @@ it says otherwise.
 - Fix: xcl2 at 42.3 um, between the two, gave q_tracking of 8.25 % (slow_cold) and 8.19 %
   (fast_hot), and inband_gain of 8.29 % and 6.97 % (bandpass bench, schematic, ea46416).
 
-Every figure of the row is a model figure on the schematic netlists, because the passive network
-is not drawn yet, and the yield rests on the model's drift with supply and temperature, whose f0
-agrees with the transistors' within 0.5 % at every code.
+These figures of the row are model figures on the schematic netlists, from before the passive
+network was drawn. The yield rests on the model's drift with supply and temperature, whose f0 agrees
+with the transistors' within 0.5 % at every code. The figures on the drawn network follow.
+
+The model read the drawn banks as a sum of their bits
+-----------------------------------------------------
+
+- Seen: with the drawn network in place (commit 96db0a4, model bench at tt, extracted network and
+  arrays), trim_yield fell to 97.26 % at tt, and only 99.20 % of the dies were within 2 % even at
+  3.3 V and 27 C. The model's nominal die crossed zero phase at trim code 14.49, while the trim
+  bench on the same netlists found 15.25 for the transistors, although the two agreed on f0 at trim
+  16 within 0.22 %.
+- Cause: the model built each bank from code 0 and each bit alone. The extracted banks were not
+  binary (see the next note), and C at code 15 stood 133 fF (C1) and 132 fF (C2) below the sum of
+  its bits, so the model put the crossing 0.8 code low and its dies were trimmed one code off.
+- Fix, in the model: each bank is read at code 0, at each bit and at each pair of bits (16 codes),
+  and the coupling of every pair is added wherever both bits are on. A capacitance network of
+  switched nets is exactly pairwise, and on the extracted network of 96db0a4 the pairs rebuilt all
+  32 codes within 0.33 fF. The crossing moved to 15.46 and trim_yield to 100.00 % at tt (commit
+  985d1c0, extracted). At slow_cold the same model gave 98.81 % and at fast_hot 99.98 %, with one
+  code's step at the crossing of 1.92 % at tt, 0.3 % more than on the schematic, from the larger
+  step at code 15 to 16.
+- Fix, in the layout: the next note. With both banks binary (commit c11404e) and the trim aim table
+  taken from these extracted runs, the model bench gave 99.99 % (tt), 99.15 % (slow_cold) and
+  99.95 % (fast_hot), extracted, on commit fcc7b21.
 
 The passive network lost its upper trim span
 ---------------------------------------------

@@ -53,10 +53,11 @@ and rX come from the 1 kHz point, capacitances and delays from the 1.94 MHz poin
      - ``buffer_gain``, ``buffer_pole_ns``, ``cy_buffer_ff``
      - the output stage and its cascode as in the top cell, Y driven, 2 pF load
    * - each trim bank
-     - ``bank_fixed_pf``, ``bank_lsb_ff``, ``bank_trim16_pf``, ``bank2_fixed_pf`` and so on
-     - ``alktrim_rc_network`` with V1 (or V2) driven, every other node held at VDD/2, at codes 0, 1,
-       2, 4, 8 and 16 on that bank's own trim ports; xcv1 and R1's end capacitance are taken out of
-       bank 1
+     - ``bank_fixed_pf``, ``bank_lsb_ff``, ``bank_trim16_pf``, ``bank_coupling_ff``,
+       ``bank2_fixed_pf`` and so on
+     - ``alktrim_rc_network`` with V1 (or V2) driven, every other node held at VDD/2, at code 0, at
+       each bit alone and at each pair of bits on that bank's own trim ports; xcv1 and R1's end
+       capacitance are taken out of bank 1
    * - R1 and R2 with their end capacitance
      - ``r1_ohm``, ``r2_ohm``
      - ``alktrim_rc_network`` with X_A (or X_B) driven and V1 (or VCM) held, the far-end current read
@@ -78,6 +79,14 @@ fault in the top cell's trim wiring moves the transistors' f0 and not the model'
 every listed cell comes from ``$SIGNOFF_NETLIST`` (drawn cells extracted) and the levels above it
 from their schematic files.
 
+A bank is its capacitance at code 0, the increment of each bit, and the coupling of each pair of
+bits, which counts wherever both bits of the pair are on. The bottom-plate lines of two bits couple
+only while one is on and the other off, and a network of capacitors between switched nets is exactly
+pairwise, so the 16 codes give the bank at all 32 (within 0.33 fF on the extracted network of commit
+96db0a4, against all 32 codes read directly). The model built from the bits alone put the crossing
+0.8 code low on that network (doc/failures.rst). ``bank_coupling_ff`` prints the largest coupling
+term of a bank.
+
 A fit that cannot run fails the bench: a missing vector, a value that is not finite, an rX, K, bank
 or resistor outside a physical range, or a unit current or gm/ID out of range.
 
@@ -91,10 +100,10 @@ fitted term, f0, Q and gain of the model and of the transistors at every code, a
 ``f0_error_pct`` = \|f0(model) / f0(transistors) - 1\| x 100 at code 4, which the specification's
 row model_f0 holds within 3 % at every corner.
 
-The figures below come from that command with ``--schematic`` at each corner on commit ea46416,
-every block from its schematic netlist (the passive network is not drawn yet). The whole bench took
-139 s (tt), 141 s (slow_cold) and 131 s (fast_hot) of wall time (``model_wall_s``) on a machine
-shared with other runs.
+The figures below come from that bench in the clean-clone CI run of commit fcc7b21, with the mirror
+arrays and the passive network extracted and every other block from its schematic netlist. The
+whole bench took 259 s (tt), 253 s (slow_cold) and 249 s (fast_hot) of wall time (``model_wall_s``),
+with CI's other benches on the remaining cores.
 
 .. list-table::
    :header-rows: 1
@@ -104,29 +113,29 @@ shared with other runs.
      - slow_cold
      - fast_hot
    * - f0 at code 4, transistors
-     - 1.9276 MHz
-     - 1.5813 MHz
-     - 2.3755 MHz
+     - 1.9061 MHz
+     - 1.5685 MHz
+     - 2.3408 MHz
    * - f0 at code 4, model
-     - 1.9316 MHz
-     - 1.5843 MHz
-     - 2.3819 MHz
+     - 1.9103 MHz
+     - 1.5716 MHz
+     - 2.3475 MHz
    * - f0_error_pct (limit 3 %)
-     - 0.21 %
-     - 0.19 %
-     - 0.27 %
+     - 0.22 %
+     - 0.20 %
+     - 0.29 %
    * - largest f0 difference, codes 1 to 7
-     - 0.34 % (code 7)
-     - 0.29 % (code 7)
-     - 0.46 % (code 7)
+     - 0.36 % (code 7)
+     - 0.30 % (code 7)
+     - 0.50 % (code 7)
    * - Q at code 7, transistors and model
-     - 2.551, 2.481
-     - 2.427, 2.379
-     - 2.862, 2.741
+     - 2.560, 2.449
+     - 2.444, 2.358
+     - 2.854, 2.682
    * - gain at f0 at code 7, transistors and model
-     - 0.962, 0.934
-     - 0.917, 0.898
-     - 1.070, 1.024
+     - 0.969, 0.922
+     - 0.927, 0.890
+     - 1.071, 1.002
    * - rX of A
      - 360 Ohm
      - 324 Ohm
@@ -136,9 +145,9 @@ shared with other runs.
      - 24.31 kOhm, 2.504 kOhm
      - 19.40 kOhm, 1.103 kOhm
    * - mirror delay of A and B
-     - 5.17 ns, 4.29 ns
-     - 5.45 ns, 3.93 ns
-     - 5.01 ns, 4.84 ns
+     - 5.17 ns, 4.00 ns
+     - 5.45 ns, 3.68 ns
+     - 5.01 ns, 4.50 ns
    * - follower delay of A
      - 0.60 ns
      - 0.54 ns
@@ -148,16 +157,22 @@ shared with other runs.
      - 4.006
      - 4.015
    * - bank 1 at trim 16
-     - 6.542 pF
-     - 7.190 pF
-     - 5.894 pF
+     - 6.596 pF
+     - 7.227 pF
+     - 5.964 pF
+   * - largest coupling term of bank 1 and bank 2
+     - -10.8 fF, -12.7 fF
+     - -10.8 fF, -12.7 fF
+     - -10.8 fF, -12.7 fF
 
 The model's f0 agrees within 0.5 % at every code. Its Q and gain fall short of the transistors' by
-up to 4.3 % at code 7 (fast_hot), and the shortfall grows with the code. Each delay is one figure
-fitted at 1.94 MHz, and the two conveyors are reduced to the terms above, so a loop lag that grows
-faster than a pure delay above 2 MHz is not in the model. R1 and bank 1 are the network's own: the
-rhigh segment is 7 % to 10 % of R1, and the rhigh part of R1 at slow_cold is 2.27 times that at
-fast_hot, against 1.22 times for the rppd part.
+up to 6.0 % and 6.5 % at code 7 (fast_hot), and the shortfall grows with the code. Each delay is one
+figure fitted at 1.94 MHz, and the two conveyors are reduced to the terms above, so a loop lag that
+grows faster than a pure delay above 2 MHz is not in the model. R1 and bank 1 are the network's own:
+the rhigh segment is 6 % to 10 % of R1, and the rhigh part of R1 at slow_cold is 2.27 times that at
+fast_hot, against 1.22 times for the rppd part. On the schematic netlists (commit ea46416) the Q
+shortfall at code 7 was 4.3 % at fast_hot. The extracted network moves the fitted delay of B by
+0.3 ns, and nothing else in the fits by more than the wiring.
 
 Noise estimate
 --------------
@@ -176,17 +191,19 @@ mirror and lag resistor, so it is an estimate at f0 and not a spectrum.
      - slow_cold
      - fast_hot
    * - ``noise_f0_nv_rthz``, output density at f0 from .noise
-     - 380.2 nV/rtHz
-     - 391.4 nV/rtHz
-     - 373.3 nV/rtHz
+     - 380.6 nV/rtHz
+     - 392.4 nV/rtHz
+     - 372.8 nV/rtHz
    * - ``noise_passive_floor_nv_rthz``, R1 and R2 alone
-     - 39.3 nV/rtHz
-     - 35.8 nV/rtHz
-     - 43.9 nV/rtHz
+     - 39.0 nV/rtHz
+     - 35.6 nV/rtHz
+     - 43.4 nV/rtHz
    * - ``noise_excess_v2_pa_rthz``, fitted current at V2
-     - 17.1 pA/rtHz
-     - 16.1 pA/rtHz
-     - 17.8 pA/rtHz
+     - 17.2 pA/rtHz
+     - 16.2 pA/rtHz
+     - 18.0 pA/rtHz
+
+These are the model bench's figures in the CI run of commit fcc7b21 (extracted arrays and network).
 
 R1 and R2 include their rhigh segments, whose thermal noise is 4kT/R at the corner's temperature
 like that of the rppd (checked in .noise for the segment alone, the rppd alone and the two in
@@ -240,46 +257,49 @@ temperature. rX, the delays and the admittances are not varied.
      - slow_cold
      - fast_hot
    * - trim codes found
-     - 14 to 17
-     - 3 to 7
-     - 28 to 31
+     - 13 to 17
+     - 3 to 6
+     - 27 to 31
    * - crossing beyond code 31.5 (clamped to 31)
      - none
      - none
-     - 47 dies
+     - none
    * - share within 2 % at 3.3 V, 27 C
      - 100.00 %
      - 100.00 %
-     - 99.99 %
+     - 100.00 %
    * - share within 2 % at 3.0 V, -40 C
      - 100.00 %
-     - 99.42 %
-     - 99.94 %
+     - 99.17 %
+     - 100.00 %
    * - share within 2 % at 3.0 V, 105 C
      - 100.00 %
-     - 100.00 %
+     - 99.98 %
      - 100.00 %
    * - share within 2 % at 3.6 V, -40 C
-     - 100.00 %
-     - 99.98 %
-     - 99.75 %
+     - 99.99 %
+     - 99.97 %
+     - 99.95 %
    * - share within 2 % at 3.6 V, 105 C
      - 100.00 %
      - 100.00 %
      - 100.00 %
    * - worst die, worst code and point
-     - 1.94 %
-     - 2.38 %
-     - 2.60 %
+     - 2.04 %
+     - 2.72 %
+     - 2.09 %
    * - ``yield_pct`` (stretch row, at least 99 %)
-     - 100.00 %, met
-     - 99.42 %, met
-     - 99.75 %, met
+     - 99.99 %, met
+     - 99.15 %, met
+     - 99.95 %, met
 
-These figures come from the model bench with ``--schematic`` on commit ea46416. Before the rhigh
-segments the same bench gave 41.15 %, 6.36 % and 40.08 % (commit e27ef43, extracted arrays), with
-f0 falling by about 3 % from -40 C to 105 C after the trim. doc/failures.rst keeps the three steps
-between.
+These figures come from the model bench in the clean-clone CI run of commit fcc7b21, with the mirror
+arrays and the passive network extracted. On the schematic netlists (commit ea46416) the same bench
+gave 100.00 %, 99.42 % and 99.75 %. Before the rhigh segments it gave 41.15 %, 6.36 % and 40.08 %
+(commit e27ef43, extracted arrays), with f0 falling by about 3 % from -40 C to 105 C after the trim.
+doc/failures.rst keeps the steps between, and the drawn network's first run, where the model read the
+banks as a sum of their bits and gave 97.26 % at tt. The row is met with the least margin at
+slow_cold, where one code is 2.0 % of f0 and the dies lost are at 3.0 V and -40 C.
 
 Trim aim
 --------
@@ -297,8 +317,8 @@ code 4 at the trim point, that hold all but 1 % of the dies at each side (``aim_
 ``aim_band_high_pct``), and the size of one code is ``aim_step_pct``, from the nominal model at its
 trim code. ``search.AIM`` holds the aim of each corner at that corner's nominal zero-phase code, and
 the tester interpolates between them at its own estimate, so it needs nothing but its phase readings.
-The table was set from the runs on commit be195d5; the runs on ea46416 give aims within 0.01 codes
-of it.
+The table was set from the model bench on the extracted passive network (commit c8cfc92), and the
+CI run of commit fcc7b21 gives aims within 0.005 codes of it.
 
 .. list-table::
    :header-rows: 1
@@ -308,25 +328,25 @@ of it.
      - slow_cold
      - fast_hot
    * - nominal zero-phase code (``aim_crossing_code``)
-     - 15.72
-     - 5.26
-     - 30.12
+     - 15.04
+     - 4.91
+     - 29.03
    * - one code at the crossing (``aim_step_pct``)
      - 1.62 %
-     - 2.01 %
-     - 1.31 %
+     - 2.02 %
+     - 1.32 %
    * - drift band of the dies (1 % left out at each side)
-     - -1.02 % to +0.71 %
-     - -1.15 % to +0.67 %
-     - -1.16 % to +0.92 %
+     - -1.02 % to +0.72 %
+     - -1.14 % to +0.67 %
+     - -1.16 % to +0.93 %
    * - ``aim_codes`` from this run
-     - -0.096
-     - -0.119
-     - -0.090
+     - -0.094
+     - -0.116
+     - -0.087
    * - aim in ``search.AIM``
-     - -0.09 at 15.70
-     - -0.11 at 5.24
-     - -0.08 at 30.10
+     - -0.09 at 15.04
+     - -0.12 at 4.91
+     - -0.09 at 29.03
 
 The aim raises the yield at slow_cold, where the drift band is furthest off centre. With the aim at
 zero, the same dies and the network of commit 20d5a61 gave 94.60 % at slow_cold with 2,000 dies, and
@@ -336,72 +356,109 @@ Yield budget
 ------------
 
 Each corner's budget is the half code of the last rounding step plus half of the drift band after
-the aim has centred it. The drift band is split below into the terms that make it. The temperature
-term is the nominal model at the corner's own supply (``make model-sweep``), the supply term the
-difference between 3.0 V and 3.6 V at the same temperature (the bench's ``drift_low`` and
-``drift_high`` of each point), and the K mismatch term the band of the codes against code 4 at the
-trim point (``band_trim_point_low_pct``, ``band_trim_point_high_pct``), which also holds the
-nominal tracking of sqrt(code).
+the aim has centred it. The drift band is split below into the terms that make it: the nominal
+die's drift over temperature, supply and code (the bench's ``drift_low`` and ``drift_high`` of each
+point), the supply part of it (3.0 V against 3.6 V at one temperature), and the K mismatch term,
+the band of the codes against code 4 at the trim point (``band_trim_point_low_pct``,
+``band_trim_point_high_pct``), which also holds the nominal tracking of sqrt(code).
 
-BUDGET_TABLE
+The figures are those of the model bench in the CI run of commit fcc7b21 (extracted arrays and
+network). The drift of the nominal die is taken at the trim point and the four ends, over codes 1
+to 7, against its own f0 at code 4 at the trim point.
 
-A linear sum of the rounding and of a band that holds 98 % of the dies comes to less than 2 % at
-every corner, so at least 99 % of the dies are expected within 2 %, as the yield runs show. The
-margin is smallest at slow_cold, where one code is largest, and at fast_hot, where the die-to-die
-rhigh ratio spreads the drift most.
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - slow_cold
+     - fast_hot
+   * - half of one code at the crossing (rounding)
+     - 0.81 %
+     - 1.01 %
+     - 0.66 %
+   * - nominal die, every point and code (temperature, supply, sqrt tracking)
+     - -0.52 % to +0.10 %
+     - -0.57 % to +0.15 %
+     - -0.72 % to +0.31 %
+   * - of which supply, f0 at 3.6 V above 3.0 V at one temperature
+     - 0.33 %
+     - 0.39 %
+     - 0.31 %
+   * - codes against code 4 at the trim point, 98 % of dies (K mismatch)
+     - -0.46 % to +0.60 %
+     - -0.48 % to +0.55 %
+     - -0.44 % to +0.66 %
+   * - drift band of the dies, 98 %, with the die-to-die rhigh ratio
+     - -1.02 % to +0.72 %
+     - -1.14 % to +0.67 %
+     - -1.16 % to +0.93 %
+   * - rounding plus half the band, once the aim has centred it
+     - 1.68 %
+     - 1.92 %
+     - 1.71 %
+
+The linear sum of the rounding and of half a band that holds 98 % of the dies stays under 2 % at
+every corner, so about 99 % of the dies are expected within 2 %, as the yield runs show. The margin
+is smallest at slow_cold, where one code is largest. At fast_hot the band is widest, because R'
+keeps a slope of about +38 ppm/K at res_bcs, so the nominal die drifts most there.
 
 Temperature sweep
 -----------------
 
-``make model-sweep`` runs, outside CI, ``python3 -m alktrim.modelbench --corner CORNER --sweep
-build/model_sweep_CORNER.txt`` for tt, slow_cold and fast_hot. It trims the nominal model with the
-tester's search at 3.3 V and 27 C, fits every term again at each temperature at the corner's supply,
-and writes f0 at every code to the table. These runs use the schematic netlists of every block, the
-mirror arrays included.
+``make model-sweep`` runs, outside CI, the bench ``model_sweep`` of ``signoff/alktrimbandpass.toml``
+(``python3 -m alktrim.modelbench --signoff --sweep model_sweep.txt``) at tt, slow_cold and fast_hot,
+on the extracted arrays and passive network. It trims the nominal model with the tester's search at
+3.3 V and 27 C, fits every term again at each temperature at the corner's supply, writes f0 at every
+code to ``model_sweep.txt`` in the corner's run folder, and prints the span of f0 at code 4 over
+temperature (``sweep_f0_k4_span_pct``) and the worst error against 0.97 MHz sqrt(code)
+(``sweep_worst_error_pct``).
 
-The last run of ``make model-sweep``, on commit ea46416, gave the trim codes 16, 5 and 30 with the
-tester's aim. Each cell below is f0 at code 4 and the worst error against 0.97 MHz sqrt(code) over
-codes 1 to 7 (the tables in build/ hold every code).
+The last run, on commit d2d39cb, gave the trim codes 15, 5 and 29,
+the codes of the transistors' trim in the CI run. Each cell below is f0 at code 4 and the worst error
+against 0.97 MHz sqrt(code) over codes 1 to 7 (the tables in the run folders hold every code).
 
 .. list-table::
    :header-rows: 1
 
    * - temperature
-     - tt (3.3 V, trim 16)
+     - tt (3.3 V, trim 15)
      - slow_cold (3.0 V, trim 5)
-     - fast_hot (3.6 V, trim 30)
+     - fast_hot (3.6 V, trim 29)
    * - -40 C
-     - 1.92802 MHz, 0.632 %
-     - 1.93287 MHz, 0.389 %
-     - 1.95283 MHz, 0.792 %
+     - 1.93782 MHz, 0.130 %
+     - 1.91894 MHz, 1.109 %
+     - 1.95036 MHz, 0.655 %
    * - -20 C
-     - 1.93008 MHz, 0.527 %
-     - 1.93592 MHz, 0.234 %
-     - 1.95369 MHz, 0.832 %
+     - 1.93982 MHz, 0.091 %
+     - 1.92189 MHz, 0.959 %
+     - 1.95113 MHz, 0.691 %
    * - 0 C
-     - 1.93129 MHz, 0.465 %
-     - 1.93809 MHz, 0.123 %
-     - 1.95371 MHz, 0.832 %
+     - 1.94099 MHz, 0.154 %
+     - 1.92399 MHz, 0.853 %
+     - 1.95109 MHz, 0.687 %
    * - 27 C
-     - 1.93163 MHz, 0.448 %
-     - 1.93967 MHz, 0.103 %
-     - 1.95247 MHz, 0.770 %
+     - 1.94128 MHz, 0.170 %
+     - 1.92552 MHz, 0.777 %
+     - 1.94980 MHz, 0.622 %
    * - 50 C
-     - 1.93078 MHz, 0.490 %
-     - 1.93984 MHz, 0.107 %
-     - 1.95032 MHz, 0.666 %
+     - 1.94043 MHz, 0.123 %
+     - 1.92570 MHz, 0.766 %
+     - 1.94765 MHz, 0.517 %
    * - 75 C
-     - 1.92877 MHz, 0.591 %
-     - 1.93888 MHz, 0.079 %
-     - 1.94696 MHz, 0.506 %
+     - 1.93848 MHz, 0.096 %
+     - 1.92482 MHz, 0.806 %
+     - 1.94434 MHz, 0.358 %
    * - 105 C
-     - 1.92508 MHz, 0.774 %
-     - 1.93635 MHz, 0.200 %
-     - 1.94163 MHz, 0.258 %
+     - 1.93500 MHz, 0.268 %
+     - 1.92258 MHz, 0.914 %
+     - 1.93919 MHz, 0.118 %
 
-After a trim at 27 C the model's f0 at code 4 stays within 0.34 % (tt), 0.36 % (slow_cold) and
+After a trim at 27 C the model's f0 at code 4 stays within 0.32 % (tt), 0.35 % (slow_cold) and
 0.62 % (fast_hot) over -40 C to 105 C at the corner's own supply, against about 3 % before the rhigh
-segments (commit e27ef43: 1.96984 MHz to 1.91075 MHz at tt). What is left is mostly curvature: f0
-peaks near 27 C at tt, near 50 C at slow_cold, where R' still falls with temperature at 27 C
-(res_wcs), and near 0 C at fast_hot, where it rises (res_bcs). The worst code stays within 0.9 % at every temperature. The yield run adds the other
+segments (commit e27ef43, schematic: 1.96984 MHz to 1.91075 MHz at tt). What is left is mostly
+curvature: f0 peaks near 27 C at tt, near 50 C at slow_cold, where R' still falls with temperature
+at 27 C (res_wcs), and near -20 C at fast_hot, where it rises (res_bcs). The worst code stays within
+1.11 % at every temperature. At slow_cold that error is mostly the supply, because the trim is made
+at 3.3 V and the corner runs at 3.0 V, where f0 sits about 0.4 % lower. The yield run adds the other
 supply end, the die-to-die rhigh ratio, the mismatch and each die's trim rounding.

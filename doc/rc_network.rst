@@ -93,10 +93,15 @@ columns stand side by side. The largest coupling left between two bottom-plate n
 3 fF (bits 2 and 3, plate edges in neighbouring rows), and all of them add up to 5.4 fF in C1 and
 6.4 fF in C2.
 
+The top cell keeps estimated wire loads on V1 (40 fF), V2 (50 fF), X_A and X_B (15 fF each). They
+stand for the routes between the conveyors and this cell, which are not drawn until the whole
+macro is, and no longer for any wiring inside the network, which the extraction now holds.
+
 Sign-off
 --------
 
-``signoff run signoff/rc_network.toml`` on commit c11404e passes DRC (the kit's main and maximal
+``signoff run signoff/rc_network.toml`` on commit c11404e, and again in the clean-clone CI run of
+commit fcc7b21 with the same figures, passes DRC (the kit's main and maximal
 decks), LVS, the extraction and the row trim_span, and LVS catches the planted fault
 ``tests/faults/rc_network_unit_open.patch``, which leaves one bit-4 unit of C2 without its via. The
 span bench ``bench/span.sp`` drives V1 and XA from one AC source, so R1 carries no signal, and reads
@@ -131,30 +136,27 @@ Every step is a rise, so both banks are monotonic.
 Whole filter
 ------------
 
-The bandpass bench at tt and trim 16 ran on commit c9054e6, once on the schematic netlists of
-every block (``signoff sim signoff/alktrimbandpass.toml bandpass --corner tt --samples 0 -j 1
---schematic``) and once without ``--schematic``, on the extracted network and mirror arrays.
+Every whole-filter bench of ``signoff/alktrimbandpass.toml`` simulates this cell extracted. The
+bandpass bench at tt and trim 16 ran once on the extracted network and mirror arrays, in the
+clean-clone CI run of commit fcc7b21, and once with ``--schematic`` on the same commit
+(``signoff sim signoff/alktrimbandpass.toml bandpass --corner tt --samples 0 -j 1 --schematic``).
 
 ===== ============ ============ ======= ======= ============ ============
 code  f0 schem.    f0 extr.     Q sch.  Q ext.  gain sch.    gain ext.
 ===== ============ ============ ======= ======= ============ ============
-1     0.9845 MHz   0.9591 MHz   0.940   0.941   0.928        0.934
-2     1.3908 MHz   1.3549 MHz   1.336   1.338   0.934        0.941
-3     1.7029 MHz   1.6588 MHz   1.645   1.650   0.941        0.949
-4     1.9659 MHz   1.9154 MHz   1.912   1.919   0.949        0.957
-5     2.1977 MHz   2.1406 MHz   2.152   2.162   0.957        0.966
-6     2.4070 MHz   2.3455 MHz   2.374   2.386   0.965        0.975
-7     2.5993 MHz   2.5324 MHz   2.584   2.599   0.974        0.985
+1     0.9846 MHz   0.9543 MHz   0.939   0.939   0.926        0.929
+2     1.3910 MHz   1.3482 MHz   1.331   1.331   0.931        0.935
+3     1.7033 MHz   1.6507 MHz   1.636   1.638   0.936        0.941
+4     1.9664 MHz   1.9061 MHz   1.898   1.902   0.942        0.947
+5     2.1984 MHz   2.1304 MHz   2.133   2.138   0.948        0.954
+6     2.4079 MHz   2.3344 MHz   2.349   2.355   0.955        0.961
+7     2.6004 MHz   2.5205 MHz   2.551   2.560   0.962        0.969
 ===== ============ ============ ======= ======= ============ ============
 
-f0 is 2.6 % lower on the extracted netlists at every code, which is the network's wiring (C1(16)
-and C2(16) are 2.7 % and 2.5 % higher than on the schematic, from the span bench at tt). Q and
-the gain at f0 rise by up to 0.6 % and 1.1 %. The worst figures of the three project rows at tt
-are f0 tracking 0.14 %, Q error 5.9 % and gain error 6.6 % extracted, against 0.16 %, 6.0 % and
-7.2 % on the schematic.
-
-The trim bench at tt on the same netlists (``signoff sim signoff/alktrimbandpass.toml trim
---corner tt --samples 0 -j 1``, extracted network and mirror arrays, commit b21c07c) trims to
-code 15 (crossing at 15.15) and then holds f0 within 0.48 % of its target at code 4 and within
-0.60 % at every code, at 3.0 V and 3.6 V and at -40 C and 105 C. The run took 11 minutes of CPU
-time.
+f0 is 3.1 % lower on the extracted netlists at every code, which is the network's wiring and the
+channel shields. The trim takes it out: the trim bench of the same CI run trims to code 15 at tt
+(crossing at 14.80), 5 at slow_cold and 29 at fast_hot. Q and the gain at f0 rise by up to 0.4 %
+and 0.7 %. The worst figures of the three project rows at tt are f0 tracking 0.13 %, Q error 6.2 %
+and gain error 7.1 % extracted, against 0.14 %, 6.1 % and 7.4 % on the schematic. Over the three
+corners of the CI run, extracted, f0 at code 4 after the trim stays within 1.29 % of 1.94 MHz and
+every code within 1.32 % of its target at every supply and temperature end.

@@ -140,95 +140,122 @@ so no logic bench, flow or logic fault is expected.
 
 ## Results
 
-The figures of this section come from one `signoff run signoff/alktrimbandpass.toml`, the one that
-`.ci/run` made on a clean clone of commit 027072f. Later commits changed the netlists, so the figures
-below are those of 027072f until the next clean-clone run replaces them. Every subcircuit below the
-top cell gained the prefix alktrim_, the bias cell's IREF pin moved onto its reference diode, and R1,
-R2, both trim banks and the V1 balance capacitor became one cell, alktrim_rc_network. The pin move
-alone lowers the IREF pin by the strap's 3 mV and leaves NB, NC and the supply current unchanged to
-six digits at the three corners (operating point, schematic). The figures of the integration
-section name their own runs.
+The figures of this section come from one clean-clone run of `.ci/run` on commit fcc7b21, with an
+empty HOME: `signoff run` gave SIGNOFF PASS on signoff/alktrimbandpass.toml, signoff/dac_arrays.toml
+and signoff/rc_network.toml. Later commits change documents only (this README, doc/ and the
+datasheet written from that run). The figures of the integration section name their own runs.
 
-"Extracted arrays" means that the mirror DAC arrays ran from their drawn layouts, extracted by Magic
-(capacitance only), and every other block from its schematic netlist with junction areas and
-estimated wire loads. "Schematic" means that the bench holds no array. The model's rows come from the
-model bench, whose block fits simulate the same netlists. "Worst" is the worst over the corners that
-a row runs at (tt; slow_cold: ss, 3.0 V, -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs
-passives) and over its own supply, temperature or mismatch points. Supply current and f0 tracking
-run at tt alone.
+"Extracted" means that the mirror DAC arrays and the passive network (R1, R2, both trim banks and
+the V1 balance capacitor) ran from their drawn layouts, extracted by Magic (capacitance only), and
+every other block from its schematic netlist with junction areas and estimated wire loads.
+"Extracted arrays" means that the bench holds the arrays and not the network, and "schematic" that
+it holds no drawn cell. The model's rows come from the model bench, whose block fits simulate the
+same netlists. "Worst" is the worst over the corners that a row runs at (tt; slow_cold: ss, 3.0 V,
+-40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs passives) and over its own supply,
+temperature or mismatch points. Supply current and f0 tracking run at tt alone.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | \|K/code - 1\|, codes 1 to 7, 30 mismatch samples per corner | at most 3 % | 1.12 % | slow_cold, sample 8 | extracted arrays |
 | rX, larger of the two conveyors | at most 1 kOhm | 440 Ohm | slow_cold at 105 C | extracted arrays |
-| f0 at code 4 after trim, against 1.94 MHz | within 4 % | 2.54 % | slow_cold process at 105 C, 3.0 V | extracted arrays |
-| f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 2.63 % | slow_cold process at 105 C, 3.0 V | extracted arrays |
-| f0 tracking of sqrt(code), untrimmed | within 2 % | 0.12 % | tt | extracted arrays |
-| ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 46.6 dB | fast_hot | extracted arrays |
-| THD at code 4 and f0, 200 mV peak | at most -40 dBc | -62.5 dBc | slow_cold | extracted arrays |
-| supply current at code 7 | at most 2 mA | 1.39 mA | tt, the row's only corner (code 0: 2.04 mA, not bound) | extracted arrays |
+| f0 at code 4 after trim, against 1.94 MHz | within 4 % | 1.29 % | slow_cold process at -40 C, 3.0 V | extracted |
+| f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 1.32 % | slow_cold process at -40 C, 3.0 V | extracted |
+| f0 tracking of sqrt(code), untrimmed | within 2 % | 0.13 % | tt | extracted |
+| ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 45.4 dB | slow_cold | extracted |
+| THD at code 4 and f0, 200 mV peak | at most -40 dBc | -62.4 dBc | slow_cold | extracted |
+| supply current at code 7 | at most 2 mA | 1.39 mA | tt, the row's only corner (code 0: 2.04 mA, not bound) | extracted |
 | VCM buffer phase margin | at least 45 deg | 87.9 deg | fast_hot | schematic |
-| start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | extracted arrays |
-| model f0 against the transistors, code 4 | within 3 % | 0.26 % | fast_hot | model against extracted arrays |
+| start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | extracted |
+| model f0 against the transistors, code 4 | within 3 % | 0.29 % | fast_hot | model against extracted |
 | stretch: \|K/code - 1\| | at most 1 % | 1.12 % (missed) | slow_cold, sample 8 | extracted arrays |
-| stretch: model trim yield within 2 % | at least 99 % | 6.36 % (missed) | slow_cold (41.2 % tt, 40.1 % fast_hot) | model, 10,000 dies |
+| stretch: model trim yield within 2 % | at least 99 % | 99.15 % (met) | slow_cold (99.99 % tt, 99.95 % fast_hot) | model of the extracted netlists, 10,000 dies |
 
-Project rows of the same run:
+Project rows of the same run, every one extracted but K at the Z swing ends (extracted arrays):
 
 | row | limit | worst | where |
 |---|---|---|---|
-| \|Q/sqrt(code) - 1\|, trim 16 | at most 10 % | 6.93 % | slow_cold |
-| \|Q/sqrt(code) - 1\|, 30 mismatch samples | at most 10 % | 7.79 % | slow_cold, sample 2 |
-| \|gain at f0 - 1\|, trim 16 | at most 10 % | 6.79 % | slow_cold |
+| \|Q/sqrt(code) - 1\|, trim 16 | at most 10 % | 7.87 % | fast_hot |
+| \|Q/sqrt(code) - 1\|, 30 mismatch samples | at most 10 % | 8.56 % | slow_cold, sample 23 |
+| \|gain at f0 - 1\|, trim 16 | at most 10 % | 7.41 % | slow_cold |
 | K at Z = VCM +- 0.55 V, 30 samples per corner | at most 3 % | 1.11 % | slow_cold, sample 8 |
-| f0 at every code after trim, 5 samples | at most 4 % | 2.81 % | slow_cold process at 105 C, 3.0 V, sample 1 |
-| the same at the fast process | at most 4 % | 2.05 % | fast_hot process at -40 C, 3.6 V, sample 5 |
-| ripple at the supply and temperature ends | at least 34 dB | 39.5 dB | slow_cold process at 105 C, 3.6 V |
-| ripple with 5 mismatch samples | at least 34 dB | 39.1 dB | fast_hot process at -40 C, 3.0 V, sample 1 |
+| f0 at every code after trim, 5 samples | at most 4 % | 1.07 % | slow_cold process at 105 C, 3.0 V, sample 5 |
+| the same at the fast process | at most 4 % | 1.60 % | fast_hot process at -40 C, 3.6 V, sample 3 |
+| ripple at the supply and temperature ends, one trim per process | at least 34 dB | 38.3 dB | slow_cold process |
+| ripple with 5 mismatch samples | at least 34 dB | 38.8 dB | fast_hot process at -40 C, 3.0 V, sample 1 |
 | THD with VIN's DC at VCM +- 50 mV | at most -40 dBc | -62.3 dBc | slow_cold, +50 mV |
-| the same with 5 mismatch samples | at most -40 dBc | -62.2 dBc | slow_cold, +50 mV, sample 3 |
-| V2 and VOUT from VCM after start-up | at most 50 mV | 3.5 mV | slow_cold |
+| the same with 5 mismatch samples | at most -40 dBc | -62.1 dBc | slow_cold, +50 mV, sample 3 |
+| V2 and VOUT from VCM after start-up | at most 50 mV | 3.8 mV | slow_cold |
 | start-up from a 1 ms ramp, IREF 100 us late | at most 200 us | 9.0 us | fast_hot |
-| recovery from code 0 to code 4 | at most 200 us | 1.22 us | fast_hot |
-| settling after a code 3 to 4 or 4 to 3 edge, printed only | none | 0.54 us | slow_cold |
-| output noise at f0, code 4, an estimate from .noise, printed only | none | 355.7 nV/rtHz | slow_cold |
+| recovery from code 0 to code 4 | at most 200 us | 1.21 us | tt |
+| settling after a code 3 to 4 or 4 to 3 edge, printed only | none | 0.56 us | slow_cold |
+| output noise at f0, code 4, an estimate from .noise, printed only | none | 392 nV/rtHz | slow_cold |
+| f0 shift at code 4 from IREF, source and load, printed only | none | 0.16 % | fast_hot |
 
 The drawn arrays have their own row in `signoff run signoff/dac_arrays.toml` (SIGNOFF PASS):
 |I(group) / (weight x I(reference)) - 1| of 2.58 % at most, against 3 %, over 30 samples at each
-corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both arrays. All three
-planted faults are caught, the steering lines exchanged (k_error), the TRIM bus reversed on the C2
-bank (model_f0) and the ties left out of one
-side of dac_narray (drc, LU.b). The drawn passive network (R1, R2 and both trim banks) has its own row in
-`signoff run signoff/rc_network.toml` on commit c9054e6 (SIGNOFF PASS): each bank spans at least
-26.2 % below and above its capacitance at trim 16 (fast_hot, extracted), against 25 %, and its
-planted fault, one bank unit left unconnected, is caught by LVS (doc/rc_network.rst).
-`make crossings` was run once outside CI at five crossings of
-process, passives, supply and temperature, and every row was met there (doc/crossings.rst).
+corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both arrays. The drawn
+passive network has its own row in `signoff run signoff/rc_network.toml` (SIGNOFF PASS): each bank
+spans at least 26.5 % below and above its capacitance at trim 16 (fast_hot, extracted), against
+25 %, and DRC and LVS pass. Both trim banks are binary on the extracted network, every step between
+0.96 and 1.06 lsb (doc/rc_network.rst). All four planted faults are caught: the steering lines
+exchanged (k_error), the TRIM bus reversed on the C2 bank (model_f0), the ties left out of one side
+of dac_narray (drc, LU.b) and one unit of the C2 bank's largest bit left unconnected (lvs).
+`make crossings` was run once outside CI at five crossings of process, passives, supply and
+temperature, before the passive network was drawn, and every row was met there (doc/crossings.rst).
 
 Budgets of the plan that the same run shows:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| trim code (crossing) | 15 (14.98) | 5 (4.81) | 29 (28.74) |
+| trim code (crossing) | 15 (14.80) | 5 (4.70) | 29 (28.74) |
 | rX at -40 C and 105 C | 311 Ohm, 425 Ohm | 324 Ohm, 440 Ohm | 299 Ohm, 411 Ohm |
-| f0 at code 4, trim 16 | 1.911 MHz | 1.607 MHz | 2.300 MHz |
+| f0 at code 4, trim 16 | 1.906 MHz | 1.568 MHz | 2.341 MHz |
 | VCM - VDD/2 | -0.5 mV | +0.3 mV | -1.5 mV |
 | VCM output impedance at 1.94 MHz | 36 Ohm | 28 Ohm | 47 Ohm |
-| ripple at VOUT for 100 mV on VDD | 0.32 mV | 0.34 mV | 0.46 mV |
+| ripple at VOUT for 100 mV on VDD | 0.41 mV | 0.49 mV | 0.49 mV |
 
-The whole of `.ci/run` took 1421 s on 8 cores of an otherwise idle machine, of which the spec
-check of signoff/alktrimbandpass.toml took 1112 s and its two planted faults 251 s.
+Each resistor carries an rhigh segment in series with its rppd, which holds f0 over temperature
+after the trim: the model's f0 at code 4 moves by at most 0.32 % (tt), 0.35 % (slow_cold) and
+0.62 % (fast_hot) from -40 C to 105 C at the corner's own supply (`make model-sweep`, extracted),
+against about 3 % without it. The tester's last rounding step aims at the centre of the drift that
+the model predicts (doc/model.rst).
 
 Headroom margins (VDS - VDSAT) of every device role at nine process and temperature points are in
 doc/sizing.rst, which `make sizing` writes from the schematic netlists. The rX of the rx bench sits
 there beside the square-law prediction, which comes out about 28 % low. The reference design saw
 the same bias (section 3 of the paper cited above: 465 Ohm predicted, 587 Ohm measured).
 
-Not met, and listed in signoff/pending: the two stretch rows. K's 1 % is missed by 0.12 % at one
-sample, and the model's trim yield within 2 % is far from 99 % because f0 drifts by about 3 % from
--40 C to 105 C after the trim, which the 4 % rows allow and 2 % does not. The noise estimates, the
-model and its fits are described in doc/noise.rst and doc/model.rst, and doc/datasheet.rst is written
-from this run by `make datasheet`.
+Not met, and listed in signoff/pending: the stretch row on K, missed by 0.12 % at one sample, and
+the later work that the specification names (a fourth K bit, independent Q control), not built
+yet. The noise estimates, the model and its fits are described in doc/noise.rst and doc/model.rst,
+and doc/datasheet.rst is written from this run by `make datasheet`.
+
+### CI time
+
+The clean-clone run of `.ci/run` took 1527 s on 8 cores, against 30 minutes. Of that, the spec
+check of signoff/alktrimbandpass.toml took 1171 s and its two planted faults 268 s; pytest took 21 s
+and the other two configurations 19 s and 8 s of checks. `make runtime` gives the CPU minutes of
+each bench of the spec check, one ngspice thread a run, from the run folders:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| trim | 22 | 47.4 |
+| psrr | 8 | 19.4 |
+| bandpass | 33 | 17.1 |
+| thd | 15 | 16.9 |
+| psrr_ends | 3 | 14.6 |
+| kdac | 90 | 13.7 |
+| model | 3 | 12.7 |
+| interface | 3 | 5.5 |
+| startup_slow | 3 | 1.9 |
+| codestep | 3 | 1.5 |
+| recovery | 3 | 1.1 |
+| startup | 3 | 1.0 |
+| noise | 3 | 0.5 |
+| idd | 1 | 0.4 |
+| rx | 6 | 0.2 |
+| vcm | 3 | 0.0 (under 3 s) |
+| all | 202 | 153.9 |
 
 ## Commands
 
@@ -244,13 +271,15 @@ make test    # the measurement tests (pytest), then signoff run on every configu
 
 `make` alone lists the targets and how long each takes.
 
-`make test` draws the arrays first (`make layout`), because both configurations simulate their
-extracted netlists. `make trim` runs on the schematic netlists of every block, the arrays included.
+`make test` draws the arrays and the passive network first (`make layout`), because the
+configurations simulate their extracted netlists. `make trim` runs on the schematic netlists of
+every block, the drawn cells included.
 `.ci/run` installs the system packages and runs `make test`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, and
 the list is printed by CI. While designing, `make sim BENCH=bandpass CORNER=tt` runs one bench at one
 corner (BENCH=interface for the pin conditions), `make sizing` writes doc/sizing.rst, and
-`make crossings` runs the crossings once, outside CI. `make datasheet RUN=build/signoff/alktrimbandpass/spec`
+`make crossings` runs the crossings once, outside CI, and `make model-sweep` the model's f0 against
+temperature after the trim at the three corners, extracted. `make datasheet RUN=build/signoff/alktrimbandpass/spec`
 writes doc/datasheet.rst and its plots from that run, and `make noise-attribution` makes each part of
 the filter noiseless in turn at tt (doc/noise_attribution.rst).
 
