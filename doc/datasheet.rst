@@ -5,7 +5,7 @@ alktrimbandpass
 
 alktrimbandpass is a second-order band-pass filter macro for IHP SG13G2 at 3.3 V. Its centre frequency is 0.97 MHz times the square root of a 3-bit code K from 1 to 7, with Q = sqrt(K) and unity gain at f0. A 5-bit capacitor trim, made once per die at code 4, holds f0 within 4 % over 3.0 V to 3.6 V and -40 C to 105 C at every process corner. The filter is a digitally controlled current conveyor, a plain CCII, two 20 kOhm rppd resistors and two trimmed cap_cmim banks, all sg13_hv MOS. K and TRIM are static lines decoded by transistor-level inverters, and the macro holds no clocked logic.
 
-Every figure below comes from the clean-clone CI run of commit fcc7b21, read from ``build/signoff/alktrimbandpass/spec`` and written here by ``python3 -m alktrim.datasheet build/signoff/alktrimbandpass/spec`` after ``signoff run signoff/alktrimbandpass.toml``. The figures come from ngspice runs of the transistor netlists. alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network ran from their extracted layouts wherever a bench holds them, and the results table gives each row's source. A figure marked "not in this run" was not produced by this run.
+Every figure below comes from the clean-clone CI run of commit 7b44a36, read from ``build/signoff/alktrimbandpass/spec`` and written here by ``python3 -m alktrim.datasheet build/signoff/alktrimbandpass/spec`` after ``signoff run signoff/alktrimbandpass.toml``. The figures come from ngspice runs of the transistor netlists. alktrim_dac_narray, alktrim_dac_parray, alktrim_rc_network ran from their extracted layouts wherever a bench holds them, and the results table gives each row's source. A figure marked "not in this run" was not produced by this run.
 
 Block diagram
 -------------

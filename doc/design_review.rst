@@ -240,7 +240,7 @@ names its run. E2 and E3 belong to the 4-bit arrays and stay open until they are
        After the trim, f0 at code 4 stays within 0.32 % (tt), 0.35 % (slow_cold) and 0.62 %
        (fast_hot) over -40 C to 105 C (model sweep, extracted), and trim_yield is 99.99 % (tt),
        99.15 % (slow_cold) and 99.95 % (fast_hot) (model bench, extracted, the clean-clone CI run
-       of commit fcc7b21).
+       of commit 7b44a36).
      - model bench (trim_yield) at the three corners in CI; ``make model-sweep`` (doc/model.rst);
        trim rows
    * - E2
@@ -256,7 +256,7 @@ names its run. E2 and E3 belong to the 4-bit arrays and stay open until they are
      - medium
      - Open. An unselected group that carries no current comes with the fourth K bit, not built
        yet. Today's figures: 1.39 mA at code 7 and 2.04 mA at code 0 at tt (idd, extracted, the
-       clean-clone CI run of commit fcc7b21).
+       clean-clone CI run of commit 7b44a36).
      - idd at every code and corner, with the fourth bit
    * - E4
      - Subcircuit names (bias, vcm, ccii, tl_input, trim_bank) were global, and a chip deck's own
@@ -315,8 +315,8 @@ names its run. E2 and E3 belong to the 4-bit arrays and stay open until they are
      - medium (CI)
      - The project's row ripple_ends reads the bench psrr_ends, which trims once at 3.3 V and 27 C
        and then measures the ripple at each end of the process. The locked rows keep their points.
-       The README tables the CPU minutes of every bench. The clean-clone CI run of commit fcc7b21
-       took 1527 s on 8 cores.
+       The README tables the CPU minutes of every bench. The clean-clone CI run of commit 7b44a36
+       took 1402 s on 8 cores.
      - the clean-clone CI run; tests/test_psrr.py, tests/test_runtime.py
    * - E11
      - The datasheet's response plot was untrimmed (trim 16), so slow_cold and fast_hot sat about
@@ -374,7 +374,7 @@ K bit and the Q control, which are not built yet, so they stay open.
        each die from the kit's statistical library; the last rounding step aims at the centre of
        the drift that the model predicts, from a table of three points; the budget per corner is in
        doc/model.rst. trim_yield: 99.99 %, 99.15 % and 99.95 % at tt, slow_cold and fast_hot (the
-       clean-clone CI run of commit fcc7b21, extracted).
+       clean-clone CI run of commit 7b44a36, extracted).
      - model bench at the three corners in CI; ``make model-sweep``; tests/test_search.py
    * - F5
      - CI stood at 1,618 s of its 30 minutes, and more codes and drawn cells each add to it.
@@ -382,5 +382,5 @@ K bit and the Q control, which are not built yet, so they stay open.
      - One trim per process in the project's end rows (psrr_ends), the long sweeps as make targets
        outside CI (model-sweep, crossings, noise-attribution), and a table of CPU minutes per bench
        in the README. Benches share no results and write no cache, so the trim codes are not reused
-       across benches. The clean-clone CI run of commit fcc7b21 took 1527 s on 8 cores.
+       across benches. The clean-clone CI run of commit 7b44a36 took 1402 s on 8 cores.
      - the clean-clone CI run

@@ -100,9 +100,9 @@ fitted term, f0, Q and gain of the model and of the transistors at every code, a
 ``f0_error_pct`` = \|f0(model) / f0(transistors) - 1\| x 100 at code 4, which the specification's
 row model_f0 holds within 3 % at every corner.
 
-The figures below come from that bench in the clean-clone CI run of commit fcc7b21, with the mirror
+The figures below come from that bench in the clean-clone CI run of commit 7b44a36, with the mirror
 arrays and the passive network extracted and every other block from its schematic netlist. The
-whole bench took 259 s (tt), 253 s (slow_cold) and 249 s (fast_hot) of wall time (``model_wall_s``),
+whole bench took 233 s (tt), 242 s (slow_cold) and 248 s (fast_hot) of wall time (``model_wall_s``),
 with CI's other benches on the remaining cores.
 
 .. list-table::
@@ -203,7 +203,7 @@ mirror and lag resistor, so it is an estimate at f0 and not a spectrum.
      - 16.2 pA/rtHz
      - 18.0 pA/rtHz
 
-These are the model bench's figures in the CI run of commit fcc7b21 (extracted arrays and network).
+These are the model bench's figures in the CI run of commit 7b44a36 (extracted arrays and network).
 
 R1 and R2 include their rhigh segments, whose thermal noise is 4kT/R at the corner's temperature
 like that of the rppd (checked in .noise for the segment alone, the rppd alone and the two in
@@ -293,7 +293,7 @@ temperature. rX, the delays and the admittances are not varied.
      - 99.15 %, met
      - 99.95 %, met
 
-These figures come from the model bench in the clean-clone CI run of commit fcc7b21, with the mirror
+These figures come from the model bench in the clean-clone CI run of commit 7b44a36, with the mirror
 arrays and the passive network extracted. On the schematic netlists (commit ea46416) the same bench
 gave 100.00 %, 99.42 % and 99.75 %. Before the rhigh segments it gave 41.15 %, 6.36 % and 40.08 %
 (commit e27ef43, extracted arrays), with f0 falling by about 3 % from -40 C to 105 C after the trim.
@@ -318,7 +318,7 @@ code 4 at the trim point, that hold all but 1 % of the dies at each side (``aim_
 trim code. ``search.AIM`` holds the aim of each corner at that corner's nominal zero-phase code, and
 the tester interpolates between them at its own estimate, so it needs nothing but its phase readings.
 The table was set from the model bench on the extracted passive network (commit c8cfc92), and the
-CI run of commit fcc7b21 gives aims within 0.005 codes of it.
+CI run of commit 7b44a36 gives aims within 0.005 codes of it.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +362,7 @@ point), the supply part of it (3.0 V against 3.6 V at one temperature), and the 
 the band of the codes against code 4 at the trim point (``band_trim_point_low_pct``,
 ``band_trim_point_high_pct``), which also holds the nominal tracking of sqrt(code).
 
-The figures are those of the model bench in the CI run of commit fcc7b21 (extracted arrays and
+The figures are those of the model bench in the CI run of commit 7b44a36 (extracted arrays and
 network). The drift of the nominal die is taken at the trim point and the four ends, over codes 1
 to 7, against its own f0 at code 4 at the trim point.
 

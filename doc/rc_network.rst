@@ -101,7 +101,7 @@ Sign-off
 --------
 
 ``signoff run signoff/rc_network.toml`` on commit c11404e, and again in the clean-clone CI run of
-commit fcc7b21 with the same figures, passes DRC (the kit's main and maximal
+commit 7b44a36 with the same figures, passes DRC (the kit's main and maximal
 decks), LVS, the extraction and the row trim_span, and LVS catches the planted fault
 ``tests/faults/rc_network_unit_open.patch``, which leaves one bit-4 unit of C2 without its via. The
 span bench ``bench/span.sp`` drives V1 and XA from one AC source, so R1 carries no signal, and reads
@@ -138,7 +138,8 @@ Whole filter
 
 Every whole-filter bench of ``signoff/alktrimbandpass.toml`` simulates this cell extracted. The
 bandpass bench at tt and trim 16 ran once on the extracted network and mirror arrays, in the
-clean-clone CI run of commit fcc7b21, and once with ``--schematic`` on the same commit
+clean-clone CI run of commit 7b44a36, and once with ``--schematic`` on commit fcc7b21, whose
+netlists are the same
 (``signoff sim signoff/alktrimbandpass.toml bandpass --corner tt --samples 0 -j 1 --schematic``).
 
 ===== ============ ============ ======= ======= ============ ============

@@ -140,7 +140,7 @@ so no logic bench, flow or logic fault is expected.
 
 ## Results
 
-The figures of this section come from one clean-clone run of `.ci/run` on commit fcc7b21, with an
+The figures of this section come from one clean-clone run of `.ci/run` on commit 7b44a36, with an
 empty HOME: `signoff run` gave SIGNOFF PASS on signoff/alktrimbandpass.toml, signoff/dac_arrays.toml
 and signoff/rc_network.toml. Later commits change documents only (this README, doc/ and the
 datasheet written from that run). The figures of the integration section name their own runs.
@@ -232,30 +232,33 @@ and doc/datasheet.rst is written from this run by `make datasheet`.
 
 ### CI time
 
-The clean-clone run of `.ci/run` took 1527 s on 8 cores, against 30 minutes. Of that, the spec
-check of signoff/alktrimbandpass.toml took 1171 s and its two planted faults 268 s; pytest took 21 s
+The clean-clone run of `.ci/run` took 1402 s on 8 cores, against 30 minutes. Of that, the spec
+check of signoff/alktrimbandpass.toml took 1064 s and its two planted faults 246 s; pytest took 26 s
 and the other two configurations 19 s and 8 s of checks. `make runtime` gives the CPU minutes of
 each bench of the spec check, one ngspice thread a run, from the run folders:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| trim | 22 | 47.4 |
-| psrr | 8 | 19.4 |
-| bandpass | 33 | 17.1 |
-| thd | 15 | 16.9 |
-| psrr_ends | 3 | 14.6 |
-| kdac | 90 | 13.7 |
-| model | 3 | 12.7 |
-| interface | 3 | 5.5 |
-| startup_slow | 3 | 1.9 |
-| codestep | 3 | 1.5 |
-| recovery | 3 | 1.1 |
-| startup | 3 | 1.0 |
-| noise | 3 | 0.5 |
+| trim | 22 | 42.8 |
+| psrr | 8 | 17.8 |
+| bandpass | 33 | 15.3 |
+| thd | 15 | 14.6 |
+| kdac | 90 | 13.5 |
+| psrr_ends | 3 | 12.7 |
+| model | 3 | 12.1 |
+| interface | 3 | 5.6 |
+| codestep | 3 | 1.7 |
+| startup_slow | 3 | 1.2 |
+| startup | 3 | 0.7 |
+| recovery | 3 | 0.7 |
+| noise | 3 | 0.7 |
 | idd | 1 | 0.4 |
 | rx | 6 | 0.2 |
 | vcm | 3 | 0.0 (under 3 s) |
-| all | 202 | 153.9 |
+| all | 202 | 139.9 |
+
+An earlier clean-clone run of the same netlists (commit fcc7b21) gave every row figure unchanged
+in 1527 s and 153.9 CPU minutes, so the time moves by about 10 % from run to run.
 
 ## Commands
 
