@@ -594,9 +594,7 @@ def temperature_sweep(setup, units, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    where = parser.add_mutually_exclusive_group(required=True)
-    where.add_argument("--signoff", action="store_true", help="run inside a signoff command bench")
-    where.add_argument("--corner", help="a corner of the locked table, run with the project's own netlists")
+    spice.where_arguments(parser)
     parser.add_argument("--dies", type=int, default=YIELD_DIES)
     parser.add_argument("--sweep", metavar="TABLE", help="write f0 against temperature to TABLE instead")
     args = parser.parse_args(argv)
@@ -692,4 +690,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.main_guard(main))

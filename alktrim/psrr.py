@@ -48,9 +48,7 @@ def worst_end(rejections):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    where = parser.add_mutually_exclusive_group(required=True)
-    where.add_argument("--signoff", action="store_true")
-    where.add_argument("--corner")
+    spice.where_arguments(parser)
     parser.add_argument("--temps", type=float, nargs="+", help="measure at these temperatures after one trim")
     parser.add_argument("--vdds", type=float, nargs="+", help="and at these supplies")
     args = parser.parse_args(argv)

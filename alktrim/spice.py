@@ -131,6 +131,13 @@ def kit_folder():
     return folder
 
 
+def where_arguments(parser):
+    """The choice every simulating command takes: inside a signoff bench, or at a corner on the project's netlists."""
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument("--signoff", action="store_true", help="run inside a signoff command bench")
+    where.add_argument("--corner", help="a corner of the locked table, run with the project's own netlists")
+
+
 def main_guard(main, argv=None):
     """Run a command's main, turning a simulation failure into one line on stderr and exit status 1."""
     try:

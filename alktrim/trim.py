@@ -59,9 +59,7 @@ def sweep(setup, trim, codes, name="response", vdd=None, temp=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    where = parser.add_mutually_exclusive_group(required=True)
-    where.add_argument("--signoff", action="store_true", help="run inside a signoff command bench")
-    where.add_argument("--corner", help="a corner of the locked table, run with the project's own netlists")
+    spice.where_arguments(parser)
     args = parser.parse_args(argv)
     setup = spice.Setup(None if args.signoff else args.corner)
 

@@ -26,7 +26,7 @@ def plain_failure(code, stderr):
 
 # CORNERS
 
-@pytest.mark.parametrize("module", ["alktrim.trim", "alktrim.interface", "alktrim.psrr"])
+@pytest.mark.parametrize("module", ["alktrim.trim", "alktrim.interface", "alktrim.psrr", "alktrim.modelbench"])
 def test_an_unknown_corner_lists_the_corners(module):
     code, _, stderr = run([sys.executable, "-m", module, "--corner", "nokit"])
     plain_failure(code, stderr)
@@ -43,7 +43,7 @@ def test_make_trim_at_an_unknown_corner_lists_the_corners():
 
 # KIT AND NGSPICE
 
-@pytest.mark.parametrize("module", ["alktrim.trim", "alktrim.interface", "alktrim.psrr"])
+@pytest.mark.parametrize("module", ["alktrim.trim", "alktrim.interface", "alktrim.psrr", "alktrim.modelbench"])
 def test_a_missing_kit_is_one_line(module, tmp_path):
     code, _, stderr = run([sys.executable, "-m", module, "--corner", "tt"], PDK_ROOT=str(tmp_path / "nokit"))
     plain_failure(code, stderr)
