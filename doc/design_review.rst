@@ -234,8 +234,8 @@ names its run. E2 and E3 belong to the 4-bit arrays and stay open until they are
        (rppd's +170 ppm/K and rX), and the model's yield within 2 % was 6.36 % at slow_cold.
      - high for the stretch row trim_yield
      - An rhigh segment of 2 um x 2.34 um (1.74 kOhm at tt) in series with each resistor, so that
-       R + Rh + rX has no slope between res_typ and res_wcs, and C1, C2 and the lead capacitors
-       scaled with R'. The model fits the rhigh part of R, draws its local mismatch and the die's
+       R + Rh + rX has no slope between res_typ and res_wcs, and C1, C2 and the compensation capacitors
+       xcl1 and xcl2 scaled with R'. The model fits the rhigh part of R, draws its local mismatch and the die's
        rhigh to rppd ratio, and the tester's last rounding step aims at the centre of the drift.
        After the trim, f0 at code 4 stays within 0.32 % (tt), 0.35 % (slow_cold) and 0.62 %
        (fast_hot) over -40 C to 105 C (model sweep, extracted), and trim_yield is 99.99 % (tt),

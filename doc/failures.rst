@@ -374,7 +374,7 @@ it says otherwise.
 - Attempt 1, an rhigh segment (tc1 -2300 ppm/K) in series with each resistor, sized so that R + Rh +
   rX has no slope at 27 C at the middle of the resistor corners: 2 um x 2.47 um, 1.83 kOhm at tt,
   leaving -29 ppm/K of R' at res_wcs and +29 ppm/K at res_bcs (ngspice, the resistors alone, with rX
-  from the rx bench at -40 C, 27 C and 105 C). Every capacitor of C1 and C2 and both lead capacitors
+  from the rx bench at -40 C, 27 C and 105 C). Every capacitor of C1 and C2 and both compensation capacitors
   shrank by 0.918 with R'. ``python3 -m alktrim.modelbench --corner CORNER --dies 2000`` on commit
   20d5a61 gave 100.00 % (tt), 94.60 % (slow_cold) and 100.00 % (fast_hot). At slow_cold the dies lost
   were at 3.0 V and -40 C, where the drift band of the nominal die ran from -0.64 % to -0.50 %, and
@@ -390,12 +390,12 @@ it says otherwise.
   drift band that holds all but 1 % of the dies at each side. ``signoff sim
   signoff/alktrimbandpass.toml model --corner CORNER --samples 0 --schematic`` (10,000 dies) gave
   100 % (tt), 99.46 % (slow_cold) and 99.73 % (fast_hot) on commit be195d5, and 100.00 %, 99.42 % and
-  99.75 % on commit ea46416 with the lead capacitor below.
+  99.75 % on commit ea46416 with the compensation capacitor below.
 - Seen with attempt 3: q_tracking at fast_hot read 9.90 % against 10 % (bandpass bench, schematic,
   be195d5), up from 7.67 % before the network (commit 520eab8, same bench).
-- Cause: the lead capacitor xcl2 had shrunk by 8.2 % with R' at tt, but with the 2.34 um segment R2
-  grows by only 7.2 % at res_bcs, and f0 at trim 16 at fast_hot rose by 3.3 %, so the lead fell short
-  at fast_hot. With xcl2 back at 44.4 um, Q's error moved to 5.97 % (fast_hot) and 9.53 % (slow_cold).
+- Cause: the compensation capacitor xcl2 had shrunk by 8.2 % with R' at tt, but with the 2.34 um segment R2
+  grows by only 7.2 % at res_bcs, and f0 at trim 16 at fast_hot rose by 3.3 %, so its phase advance fell
+  short at fast_hot. With xcl2 back at 44.4 um, Q's error moved to 5.97 % (fast_hot) and 9.53 % (slow_cold).
 - Fix: xcl2 at 42.3 um, between the two, gave q_tracking of 8.25 % (slow_cold) and 8.19 %
   (fast_hot), and inband_gain of 8.29 % and 6.97 % (bandpass bench, schematic, ea46416).
 

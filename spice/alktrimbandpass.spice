@@ -32,7 +32,7 @@ xwellb v2 v2 VSS isolbox w=3.8u l=39.44u
 * It is a MOS capacitor, not MIM, because the delay does not scale with the MIM corner. xcl1
 * puts the same lag back into the numerator only, so the phase at the peak stays near 0 deg.
 xcl1 xa v2 cap_cmim w=10.82u l=10.82u                  ; 0.18 pF, X_A to V2, counted twice on V2 through Z_A
-xcl2 VSS xb VSS VSS sg13_hv_nmos w=42.3u l=2u ng=5 as=12.18p ad=12.18p ps=54.46u pd=54.46u ; 0.36 pF, inverted by VCM at every corner; R2 C sets the lead, balanced between slow_cold and fast_hot
+xcl2 VSS xb VSS VSS sg13_hv_nmos w=42.3u l=2u ng=5 as=12.18p ad=12.18p ps=54.46u pd=54.46u ; 0.36 pF, inverted by VCM at every corner; R2 C sets the phase advance, balanced between slow_cold and fast_hot
 
 * BIAS AND COMMON MODE
 xbias VDD VSS IREF nb nc alktrim_bias
