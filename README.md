@@ -142,8 +142,10 @@ so no logic bench, flow or logic fault is expected.
 
 The figures of this section come from one clean-clone run of `.ci/run` on commit 7b44a36, with an
 empty HOME: `signoff run` gave SIGNOFF PASS on signoff/alktrimbandpass.toml, signoff/dac_arrays.toml
-and signoff/rc_network.toml. Later commits change documents only (this README, doc/ and the
-datasheet written from that run). The figures of the integration section name their own runs.
+and signoff/rc_network.toml. Later commits gave the simulating commands one shared argument
+parser and one-line failures, and reworded comments and documents. A clean-clone run of commit
+50484e8 then gave every row figure unchanged and SIGNOFF PASS on all three, in 1408 s. The figures
+of the integration section name their own runs.
 
 "Extracted" means that the mirror DAC arrays and the passive network (R1, R2, both trim banks and
 the V1 balance capacitor) ran from their drawn layouts, extracted by Magic (capacitance only), and
