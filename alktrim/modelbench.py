@@ -154,7 +154,7 @@ def _bias(tag):
 
 def _code_lines(tag, code):
     lines = []
-    for bit in range(3):
+    for bit in range(4):
         lines += [f"VK{bit}_{tag} kd{bit}_{tag} 0 {{{(code >> bit) & 1}*vdd}}", f"RK{bit}_{tag} kd{bit}_{tag} k{bit}_{tag} 1k"]
     return lines
 
@@ -187,7 +187,7 @@ def _resistor_load(tag, side):
 
 
 def _dcccii(tag, code):
-    return _code_lines(tag, code) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} k0_{tag} k1_{tag} k2_{tag} nb_{tag} nc_{tag} alktrim_dcccii"]
+    return _code_lines(tag, code) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} k0_{tag} k1_{tag} k2_{tag} k3_{tag} nb_{tag} nc_{tag} alktrim_dcccii"]
 
 
 def _mapped(name, part, mapping, tag):

@@ -175,14 +175,14 @@ def bench(code, trim, vdd_source="dc {vdd}", signal="0", load="2p", iref=10e-6, 
     """
     if not iref > 0 or not source >= 0:
         raise ValueError(f"the fixture needs a positive IREF and a source resistance of 0 or more, not {iref} and {source}")
-    levels = [(code >> bit) & 1 for bit in range(3)] + [(trim >> bit) & 1 for bit in range(5)]
-    names = ["k0", "k1", "k2", "t0", "t1", "t2", "t3", "t4"]
+    levels = [(code >> bit) & 1 for bit in range(4)] + [(trim >> bit) & 1 for bit in range(5)]
+    names = ["k0", "k1", "k2", "k3", "t0", "t1", "t2", "t3", "t4"]
     lines = [f".param {' '.join(f'{name}_level={level}' for name, level in zip(names, levels))}",
              f"VDD vdd 0 {vdd_source}", "Vref vref 0 {vdd}", f"IREF vref iref {iref:g}", "Efollow mid 0 vcm 0 1",
              f"Vsig sig mid {signal}", f"Rsource sig vin {source:g}" if source else "Vsource sig vin 0",
              f"Cload vout 0 {load}"]
     for name in names:
         lines += [f"V{name} {name}s 0 {{{name}_level*vdd}}", f"R{name} {name}s {name} 1k"]
-    lines.append("xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass")
+    lines.append("xdut vdd 0 iref vin vcm vout k0 k1 k2 k3 t0 t1 t2 t3 t4 alktrimbandpass")
 
     return "\n".join(lines) + "\n"

@@ -21,7 +21,8 @@ IREF vdd iref 10u
 
 * DEVICE UNDER TEST
 Xbias vdd 0 iref nb nc alktrim_bias
-Xdut vdd 0 y x z k0 k1 k2 nb nc alktrim_dcccii
+Vk3 k3 0 0
+Xdut vdd 0 y x z k0 k1 k2 k3 nb nc alktrim_dcccii
 
 * Y AND X DRIVE
 VY ydrive 0 {zmid}

@@ -26,7 +26,8 @@ Vt3 t3 0 0
 Vt4 t4s 0 {vdd}
 Rt4 t4s t4 1k
 
-xdut vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
+Vk3 k3 0 0
+xdut vdd 0 iref vin vcm vout k0 k1 k2 k3 t0 t1 t2 t3 t4 alktrimbandpass
 
 * The transient starts from the operating point at code 0, where the DC loop
 * is open and V2 rests wherever the Y inputs park it.

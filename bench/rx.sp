@@ -34,7 +34,8 @@ VK2 k2_drive 0 {vdd}
 RK0 k0_drive k0 1k
 RK1 k1_drive k1 1k
 RK2 k2_drive k2 1k
-Xb vdd 0 yb xb zb k0 k1 k2 nb nc alktrim_dcccii
+Vk3 k3 0 0
+Xb vdd 0 yb xb zb k0 k1 k2 k3 nb nc alktrim_dcccii
 
 .control
 set num_threads=1

@@ -27,8 +27,8 @@ Vt2 t2 0 3.3
 Vt1 t1 0 3.3
 Vt0 t0 0 3.3
 
-*       VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4
-xfilter vdd 0   iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
+*       VDD VSS IREF VIN VCM VOUT K0 K1 K2 K3 T0 T1 T2 T3 T4
+xfilter vdd 0   iref vin vcm vout k0 k1 k2 0  t0 t1 t2 t3 t4 alktrimbandpass
 
 .control
 set num_threads=1

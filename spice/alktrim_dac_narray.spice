@@ -1,4 +1,4 @@
-.subckt alktrim_dac_narray VSS G DREF D0 D1 D2
+.subckt alktrim_dac_narray VSS G DREF D0 D1 D2 D3
 
 * Every unit is 28 um x 1.4 um in two fingers, 39 um^2 of gate like the PMOS
 * unit. With the larger A_VT of the NMOS that gives about 1.1 % of current
@@ -30,6 +30,24 @@ XMbit2_6 D2 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u
 XMbit2_7 D2 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XMbit2_8 D2 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 
+* BIT 3
+XMbit3_1 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_2 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_3 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_4 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_5 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_6 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_7 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_8 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_9 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_10 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_11 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_12 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_13 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_14 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_15 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMbit3_16 D3 G VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+
 * DUMMIES
 * The full edge ring, every terminal on VSS, so each active unit has a unit on
 * all four sides.
@@ -53,5 +71,17 @@ XMdummy17 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57
 XMdummy18 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XMdummy19 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XMdummy20 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy21 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy22 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy23 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy24 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy25 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy26 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy27 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy28 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy29 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy30 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy31 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XMdummy32 VSS VSS VSS VSS sg13_hv_nmos w=28u l=1.4u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 
 .ends alktrim_dac_narray

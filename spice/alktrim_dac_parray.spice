@@ -1,4 +1,4 @@
-.subckt alktrim_dac_parray VDD G DREF D0 D1 D2
+.subckt alktrim_dac_parray VDD G DREF D0 D1 D2 D3
 
 * Every unit is 50 um x 0.8 um in two fingers, 40 um^2 of gate, so the ratio
 * sigma holds at -40 C where gm/ID rises to about 9.8. 45 uA a unit puts it
@@ -30,6 +30,24 @@ XMbit2_6 D2 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u p
 XMbit2_7 D2 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
 XMbit2_8 D2 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
 
+* BIT 3
+XMbit3_1 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_2 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_3 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_4 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_5 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_6 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_7 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_8 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_9 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_10 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_11 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_12 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_13 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_14 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_15 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMbit3_16 D3 G VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+
 * DUMMIES
 * The full edge ring, every terminal on VDD, so each active unit has a unit on
 * all four sides.
@@ -53,5 +71,17 @@ XMdummy17 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.3
 XMdummy18 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
 XMdummy19 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
 XMdummy20 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy21 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy22 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy23 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy24 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy25 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy26 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy27 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy28 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy29 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy30 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy31 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
+XMdummy32 VDD VDD VDD VDD sg13_hv_pmos w=50u l=0.8u ng=2 as=17p ad=9.5p ps=101.36u pd=50.76u
 
 .ends alktrim_dac_parray

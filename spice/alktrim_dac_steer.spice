@@ -1,4 +1,4 @@
-.subckt alktrim_dac_steer VDD VSS XP XN Z K0 K1 K2 NB NC PREF P0 P1 P2 NREF N0 N1 N2
+.subckt alktrim_dac_steer VDD VSS XP XN Z K0 K1 K2 K3 NB NC PREF P0 P1 P2 P3 NREF N0 N1 N2 N3
 
 * CASCODE GATE BIAS
 XMsink_0 SINK NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; eight sink units, 40 uA
@@ -58,6 +58,8 @@ XMcaspz1 Z GPZ1 P1 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=4 as=3.84p ad=1.92p ps=17
 XMcaspd1 VSS GPD1 P1 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcaspz2 Z GPZ2 P2 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcaspd2 VSS GPD2 P2 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcaspz3 Z GPZ3 P3 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcaspd3 VSS GPD3 P3 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 
 * NMOS CASCODE PAIRS
 XMcasnz0 Z GNZ0 N0 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, short for a small gate charge
@@ -66,6 +68,8 @@ XMcasnz1 Z GNZ1 N1 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=4 as=3.84p ad=1.92p ps=1
 XMcasnd1 VDD GND1 N1 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcasnz2 Z GNZ2 N2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcasnd2 VDD GND2 N2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcasnz3 Z GNZ3 N3 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+XMcasnd3 VDD GND3 N3 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 
 * CODE INVERTERS
 XMinvp0 K0N K0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; static line, minimum size
@@ -80,6 +84,10 @@ XMinvp2 K2N K2 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.
 XMinvn2 K2N K2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMbufp2 K2P K2N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMbufn2 K2P K2N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMinvp3 K3N K3 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMinvn3 K3N K3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMbufp3 K3P K3N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMbufn3 K3P K3N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * PMOS GATE DRIVERS
 * The on level of a PMOS cascode gate is VCP, which follows VDD, so no
@@ -96,6 +104,10 @@ XMdpz2 GPZ2 K2P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4
 XMdnz2 GPZ2 K2P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdpd2 GPD2 K2N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdnd2 GPD2 K2N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdpz3 GPZ3 K3P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdnz3 GPZ3 K3P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdpd3 GPD3 K3N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMdnd3 GPD3 K3N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * NMOS GATE DRIVERS
 XMdlz0 GNZ0 K0N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; gate load only, minimum size
@@ -110,6 +122,10 @@ XMdlz2 GNZ2 K2N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=
 XMdhz2 GNZ2 K2P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdld2 GND2 K2P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdhd2 GND2 K2N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdlz3 GNZ3 K3N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdhz3 GNZ3 K3P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdld3 GND3 K3P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMdhd3 GND3 K3N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * WIRES
 XCw1 Z VSS cparasitic c=30f
@@ -130,4 +146,8 @@ XCw15 GND1 VSS cparasitic c=10f
 XCw16 GNZ2 VSS cparasitic c=15f
 XCw17 GND2 VSS cparasitic c=15f
 XCw18 CANCEL VSS cparasitic c=10f
+XCw19 GPZ3 VDD cparasitic c=20f
+XCw20 GPD3 VDD cparasitic c=20f
+XCw21 GNZ3 VSS cparasitic c=20f
+XCw22 GND3 VSS cparasitic c=20f
 .ends alktrim_dac_steer

@@ -1,8 +1,8 @@
-.subckt alktrimbandpass VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4
+.subckt alktrimbandpass VDD VSS IREF VIN VCM VOUT K0 K1 K2 K3 T0 T1 T2 T3 T4
 
 * CONVEYORS
 xa VDD VSS VIN xa v2 nb nc alktrim_ccii                        ; plain CCII, Z_A drives V2
-xb VDD VSS v2 xb v1 K0 K1 K2 nb nc alktrim_dcccii              ; Z_B = K times X_B current into V1
+xb VDD VSS v2 xb v1 K0 K1 K2 K3 nb nc alktrim_dcccii           ; Z_B = K times X_B current into V1
 xout VDD VSS v2 VOUT xpo VSS nb nc alktrim_tl_input            ; V2 buffer, M3's drain on a cascode, M4's on VSS
 
 * OUTPUT STAGE CASCODE
