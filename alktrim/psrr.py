@@ -12,9 +12,10 @@ RIPPLE_PEAK = 0.1
 SETTLE_CYCLES, MEASURE_CYCLES = 12, 8
 
 
-def ripple_at_output(setup, trim_code, vdd=None, temp=None, name="ripple"):
+def ripple_at_output(setup, trim_code, vdd=None, temp=None, name="ripple", quiet_mid=False):
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) / trim.TONE
-    body = spice.bench(trim.TRIM_CODE_K, trim_code, vdd_source=f"dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK} {trim.TONE})")
+    body = spice.bench(trim.TRIM_CODE_K, trim_code, vdd_source=f"dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK} {trim.TONE})",
+                       quiet_mid=quiet_mid)
     body += f".control\ntran {trim.STEP} {stop:.6g} 0 {trim.STEP}\nwrite {name}.raw v(vdd) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
     setup.run(name, body, vdd, temp)
     plot = rawfile.read(setup.folder / f"{name}.raw")[0]
@@ -51,9 +52,13 @@ def main(argv=None):
     spice.where_arguments(parser)
     parser.add_argument("--temps", type=float, nargs="+", help="measure at these temperatures after one trim")
     parser.add_argument("--vdds", type=float, nargs="+", help="and at these supplies")
+    parser.add_argument("--quiet-source", action="store_true",
+                        help="measure the ripple again with VIN's DC from a quiet VDD/2 source instead of the VCM pin")
     args = parser.parse_args(argv)
     if bool(args.temps) != bool(args.vdds):
         parser.error("--temps and --vdds go together")
+    if args.temps and args.quiet_source:
+        parser.error("--quiet-source measures at the corner's own supply and temperature only")
     setup = spice.Setup(None if args.signoff else args.corner)
 
     result = trim.production_trim(setup)
@@ -78,6 +83,12 @@ def main(argv=None):
     print(f"inband_gain = {gain:.4f}")
     print(f"ripple_out_mv = {output * 1e3:.4f}")
     print(f"rejection_db = {value:.3f}")
+
+    # The VCM pin carries part of the ripple, and VIN riding on it cancels some of it at VOUT.
+    if args.quiet_source:
+        supply, output = ripple_at_output(setup, result.code, name="ripple_quiet", quiet_mid=True)
+        print(f"ripple_out_quiet_mv = {output * 1e3:.4f}")
+        print(f"rejection_quiet_db = {20 * np.log10(gain * supply / output):.3f}")
     return 0
 
 

@@ -166,19 +166,20 @@ def _local_environment(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2")
 
 
-def bench(code, trim, vdd_source="dc {vdd}", signal="0", load="2p", iref=10e-6, source=1e3):
+def bench(code, trim, vdd_source="dc {vdd}", signal="0", load="2p", iref=10e-6, source=1e3, quiet_mid=False):
     """The filter in its test fixture: VIN rides on the VCM pin through 1 kOhm, 2 pF on VOUT, static code lines.
 
     The code and trim levels are parameters (k0_level and so on), so a deck can change them with alterparam
     and reset, which solves a fresh operating point for each code. iref (A) and source (Ohm) change the
-    fixture for the interface bench, and a source of 0 is a plain wire.
+    fixture for the interface bench, and a source of 0 is a plain wire. quiet_mid takes VIN's DC from a
+    source at VDD/2 that carries no supply ripple, in place of the copy of the VCM pin.
     """
     if not iref > 0 or not source >= 0:
         raise ValueError(f"the fixture needs a positive IREF and a source resistance of 0 or more, not {iref} and {source}")
     levels = [(code >> bit) & 1 for bit in range(4)] + [(trim >> bit) & 1 for bit in range(5)]
     names = ["k0", "k1", "k2", "k3", "t0", "t1", "t2", "t3", "t4"]
     lines = [f".param {' '.join(f'{name}_level={level}' for name, level in zip(names, levels))}",
-             f"VDD vdd 0 {vdd_source}", "Vref vref 0 {vdd}", f"IREF vref iref {iref:g}", "Efollow mid 0 vcm 0 1",
+             f"VDD vdd 0 {vdd_source}", "Vref vref 0 {vdd}", f"IREF vref iref {iref:g}", "Vmid mid 0 {vdd/2}" if quiet_mid else "Efollow mid 0 vcm 0 1",
              f"Vsig sig mid {signal}", f"Rsource sig vin {source:g}" if source else "Vsource sig vin 0",
              f"Cload vout 0 {load}"]
     for name in names:

@@ -13,6 +13,9 @@ KIT_INIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" /
 INCLUDE = ".include ../alktrimbandpass.inc"
 REDEFINED = re.compile(r"(?i)redefinition of \.subckt|subckt\S* \S+ (replaced|redefined)|(replaced|redefined) .*subckt")
 SINGULAR = re.compile(r"(?i)singular matrix")
+VMAX = re.compile(r"greater than specified by vmax")
+VMAX_NOTE = "(xbias.xrstrap) then prints `WARNING: V(i2,c) voltage is greater than specified by vmax`"
+README = ROOT / "README.md"
 
 
 def run_deck(folder, text=None):
@@ -73,6 +76,11 @@ def test_instance_solves_without_a_singular_matrix(plain, tmp_path):
     log = run_deck(tmp_path, variant(options="reltol=1e-4 method=gear"))
     assert not SINGULAR.search(log), log
     assert response(log) == response(plain)
+
+    # The default start overdrives IREF in its first pass, and the strap's r3_cmc model warns.
+    assert not VMAX.search(plain), plain
+    if VMAX.search(log):
+        assert VMAX_NOTE in README.read_text()
 
 
 def test_chip_cells_of_the_short_names_change_nothing(plain, tmp_path):

@@ -26,3 +26,8 @@ def test_worst_end_refuses_an_empty_or_unfinished_reading(rejections):
 def test_temperatures_need_supplies():
     with pytest.raises(SystemExit):
         psrr.main(["--corner", "tt", "--temps", "-40", "105"])
+
+
+def test_quiet_source_stays_at_the_corner_itself():
+    with pytest.raises(SystemExit):
+        psrr.main(["--corner", "tt", "--temps", "-40", "--vdds", "3.0", "--quiet-source"])

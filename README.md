@@ -92,6 +92,14 @@ temporary folder, beside a chip deck's own cells of the short names (tests/cases
 and once with ngspice's default operating-point start. The test fails if f0 moves, if ngspice
 reports a redefined subcircuit, or if it prints a singular matrix.
 
+With ngspice's default operating-point start, the first Newton pass drives the IREF pin far above
+its working 0.73 V before the reference diode conducts. The kit's r3_cmc model of the bias cell's
+rppd strap (xbias.xrstrap) then prints `WARNING: V(i2,c) voltage is greater than specified by vmax`
+once for each such iteration, 20 times in doc/instance.sp and a few hundred times in larger decks.
+The operating point that follows is the working one, and `.option noopiter`, which starts with gmin
+stepping, prints none of them. tests/test_include.py fails if the default start prints the warning
+and this paragraph is gone.
+
 ### Pin conditions
 
 We measured the pin conditions with the interface bench, a command bench that trims each corner
