@@ -592,6 +592,23 @@ def temperature_sweep(setup, units, path):
     print(f"sweep_worst_error_pct = {worst_all:.4f}")
 
 
+def end_where(vdd, temp):
+    return f"{vdd:g}v_{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
+def with_end_offsets(f0, offsets):
+    """The yield table f0 (points, codes, dies), trim point first, with each end divided by one plus the
+    model's own error there (model over transistors less one), so the ends read as the transistors would."""
+    f0 = np.array(f0, float)
+    offsets = np.asarray(offsets, float)
+    if f0.ndim != 3 or offsets.shape != (f0.shape[0] - 1,) or not np.all(np.isfinite(offsets)):
+        raise ValueError(f"{offsets.shape[0] if offsets.ndim else 0} end offsets do not fit a table of shape {f0.shape}")
+    if np.any(offsets <= -1):
+        raise ValueError(f"an end offset of {offsets.min()} would give a non-positive f0")
+    f0[1:] /= (1 + offsets)[:, None, None]
+    return f0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     spice.where_arguments(parser)
@@ -656,7 +673,7 @@ def main(argv=None):
     print(f"aim_step_pct = {nominal['step']:.4f}")
     print(f"aim_table_codes = {search.aim_at(nominal['crossing'], search.AIM):.3f}")
     for index, (vdd, temp) in enumerate(judged):
-        where = f"{vdd:g}v_{'m' if temp < 0 else ''}{abs(temp):g}c"
+        where = end_where(vdd, temp)
         print(f"drift_low_{where}_pct = {nominal['low'][index]:.4f}")
         print(f"drift_high_{where}_pct = {nominal['high'][index]:.4f}")
     draws = model.draw(mismatch, args.dies, YIELD_SEED)
@@ -680,11 +697,25 @@ def main(argv=None):
     print(f"yield_trim_out_of_range = {outside}")
     for index, (vdd, temp) in enumerate(judged):
         worst = error[index].max(axis=0)
-        where = f"{vdd:g}v_{'m' if temp < 0 else ''}{abs(temp):g}c"
+        where = end_where(vdd, temp)
         print(f"yield_median_error_{where}_pct = {np.median(worst):.4f}")
         print(f"yield_share_{where}_pct = {100 * np.mean(worst <= model.LIMIT_PCT):.2f}")
     print(f"yield_worst_error_pct = {error.max():.4f}")
     print(f"yield_pct = {share:.2f}")
+
+    # MODEL AGAINST TRANSISTORS AT THE ENDS
+    # The nominal die at its own trim code, on transistors at each supply and temperature end
+    nominal_trim = int(model.trim_population(fits[TRIM_POINT][0], aim=search.AIM)[0][0])
+    offsets = []
+    for index, (vdd, temp) in enumerate(END_POINTS):
+        table, _ = trim.sweep(setup, nominal_trim, [model.TRIM_CODE_K], f"end{index}", vdd, temp)
+        f0_model = model.peak(fits[vdd, temp][0], model.TRIM_CODE_K, nominal_trim)[0]
+        offsets.append(f0_model / table[model.TRIM_CODE_K][0] - 1)
+        print(f"end_f0_{end_where(vdd, temp)}_mhz = {table[model.TRIM_CODE_K][0] / 1e6:.5f}")
+        print(f"end_model_minus_transistors_{end_where(vdd, temp)}_pct = {100 * offsets[-1]:.4f}")
+    print(f"end_trim_code = {nominal_trim}")
+    print(f"end_error_pct = {100 * max(abs(value) for value in offsets):.4f}")
+    print(f"yield_end_offset_pct = {model.share_within(with_end_offsets(f0, offsets), CODES)[0]:.2f}")
     print(f"model_wall_s = {time.monotonic() - started:.1f}")
     return 0
 

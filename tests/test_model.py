@@ -555,3 +555,25 @@ def test_span_is_highest_over_lowest_in_either_order(values):
 def test_span_of_a_garbled_sweep_fails(values):
     with pytest.raises(ValueError):
         modelbench.span_pct(values)
+
+
+def test_end_offsets_divide_the_ends_and_leave_the_trim_point():
+    f0 = np.ones((3, 2, 4))
+    moved = modelbench.with_end_offsets(f0, [0.01, -0.02])
+    assert np.allclose(moved[0], 1.0)
+    assert np.allclose(moved[1], 1 / 1.01)
+    assert np.allclose(moved[2], 1 / 0.98)
+    swapped = modelbench.with_end_offsets(f0, [-0.02, 0.01])
+    assert np.allclose(swapped[1], 1 / 0.98) and np.allclose(swapped[2], 1 / 1.01)
+    assert np.allclose(f0, 1.0)
+
+
+@pytest.mark.parametrize("offsets", [[0.01], [0.01, 0.02, 0.03], [0.01, float("nan")], [0.01, -1.0]])
+def test_end_offsets_refuse_a_wrong_or_garbled_list(offsets):
+    with pytest.raises(ValueError):
+        modelbench.with_end_offsets(np.ones((3, 2, 4)), offsets)
+
+
+def test_end_names_carry_supply_and_temperature():
+    assert modelbench.end_where(3.0, -40.0) == "3v_m40c"
+    assert modelbench.end_where(3.6, 105.0) == "3.6v_105c"
