@@ -7,7 +7,7 @@ CORNER ?= tt
 RUN ?= build/signoff/alktrimbandpass/spec
 RUN_NAME ?=
 
-.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep runtime clean
+.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep runtime include clean
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
@@ -21,6 +21,7 @@ help:
 	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
 	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, extracted, outside CI; about 6 min on 3 cores"
 	@echo "make datasheet  doc/datasheet.rst and its plots from the run in RUN; about 2 s"
+	@echo "make include    build/alktrimbandpass_extracted.inc, the macro with its drawn cells as extracted, from a views run at tt; about 1 min"
 	@echo "make runtime    runs and CPU minutes of each bench in RUN, for the table in the README; about 1 s"
 	@echo "make clean      removes build/"
 
@@ -71,6 +72,11 @@ datasheet: $(PYTHON)
 layout: $(PYTHON)
 	$(PYTHON) layout/dac_arrays.py
 	$(PYTHON) layout/rc_network.py
+
+# The integrator's include of the extracted view; alktrimbandpass.inc stays the schematic view
+include: $(PYTHON) layout
+	signoff sim signoff/alktrimbandpass.toml views --corner tt --samples 0 -j 1 --out build/include
+	$(PYTHON) -m alktrim.views extracted-include build/include/spec/views/tt/cells.spice build/alktrimbandpass_extracted.inc
 
 runtime: $(PYTHON)
 	$(PYTHON) -m alktrim.runtime $(RUN)

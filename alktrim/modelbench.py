@@ -598,7 +598,8 @@ def end_where(vdd, temp):
 
 def with_end_offsets(f0, offsets):
     """The yield table f0 (points, codes, dies), trim point first, with each end divided by one plus the
-    model's own error there (model over transistors less one), so the ends read as the transistors would."""
+    model's own error there against the trim point (model over transistors less one), so the ends drift
+    as the transistors' do."""
     f0 = np.array(f0, float)
     offsets = np.asarray(offsets, float)
     if f0.ndim != 3 or offsets.shape != (f0.shape[0] - 1,) or not np.all(np.isfinite(offsets)):
@@ -704,18 +705,21 @@ def main(argv=None):
     print(f"yield_pct = {share:.2f}")
 
     # MODEL AGAINST TRANSISTORS AT THE ENDS
-    # The nominal die at its own trim code, on transistors at each supply and temperature end
+    # The nominal die at its own trim code, on transistors at the trim point and at each end. The
+    # tester's trim takes out an offset common to every point, so the yield moves by the ends' offsets
+    # against the trim point's.
     nominal_trim = int(model.trim_population(fits[TRIM_POINT][0], aim=search.AIM)[0][0])
     offsets = []
-    for index, (vdd, temp) in enumerate(END_POINTS):
+    for index, (vdd, temp) in enumerate(judged):
         table, _ = trim.sweep(setup, nominal_trim, [model.TRIM_CODE_K], f"end{index}", vdd, temp)
         f0_model = model.peak(fits[vdd, temp][0], model.TRIM_CODE_K, nominal_trim)[0]
         offsets.append(f0_model / table[model.TRIM_CODE_K][0] - 1)
         print(f"end_f0_{end_where(vdd, temp)}_mhz = {table[model.TRIM_CODE_K][0] / 1e6:.5f}")
         print(f"end_model_minus_transistors_{end_where(vdd, temp)}_pct = {100 * offsets[-1]:.4f}")
     print(f"end_trim_code = {nominal_trim}")
-    print(f"end_error_pct = {100 * max(abs(value) for value in offsets):.4f}")
-    print(f"yield_end_offset_pct = {model.share_within(with_end_offsets(f0, offsets), CODES)[0]:.2f}")
+    print(f"end_error_pct = {100 * max(abs(value) for value in offsets[1:]):.4f}")
+    drift_offsets = [(1 + value) / (1 + offsets[0]) - 1 for value in offsets[1:]]
+    print(f"yield_end_offset_pct = {model.share_within(with_end_offsets(f0, drift_offsets), CODES)[0]:.2f}")
     print(f"model_wall_s = {time.monotonic() - started:.1f}")
     return 0
 
