@@ -7,7 +7,7 @@ CORNER ?= tt
 RUN ?= build/signoff/alktrimbandpass/spec
 RUN_NAME ?=
 
-.PHONY: help trim test pytest signoff sim sizing layout crossings datasheet noise-attribution model-sweep runtime clean
+.PHONY: help trim test pytest signoff sim sizing layout gradient crossings datasheet noise-attribution model-sweep runtime clean
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
@@ -17,6 +17,7 @@ help:
 	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep, 2.5 min for interface, on one core, longer with samples or supply and temperature points"
 	@echo "make layout     draws the mirror arrays and the passive network into build/gds; about 8 s"
 	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
+	@echo "make gradient   K error of the mirror array plans under threshold gradients, doc/gradient.rst; under 1 s"
 	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
 	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
 	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, extracted, outside CI; about 6 min on 3 cores"
@@ -71,6 +72,11 @@ datasheet: $(PYTHON)
 layout: $(PYTHON)
 	$(PYTHON) layout/dac_arrays.py
 	$(PYTHON) layout/rc_network.py
+
+# The placement plans under threshold gradients, from the plans alone
+gradient: $(PYTHON)
+	$(PYTHON) -m alktrim.gradient > build/gradient.rst
+	mv build/gradient.rst doc/gradient.rst
 
 runtime: $(PYTHON)
 	$(PYTHON) -m alktrim.runtime $(RUN)

@@ -27,44 +27,55 @@ THICK_OXIDE = (44, 0)
 
 # PLACEMENT
 # Top row first. R is the reference (2 units), A bit 0 (2), B bit 1 (4),
-# C bit 2 (8), x a dummy. Each group is point-symmetric about the centre.
+# C bit 2 (8), D bit 3 (16), x a dummy. Every group is point-symmetric about
+# the centre, so a linear gradient along either axis cancels in every ratio.
+# The four corners of the inner 6 x 6 block are dummies, and R and A sit near
+# the mean squared distance of the active units, which leaves a quadratic
+# gradient under 0.01 % of K at every code (doc/gradient.rst).
 PLAN = [
-    "xxxxxx",
-    "xCBCCx",
-    "xCRABx",
-    "xBARCx",
-    "xCCBCx",
-    "xxxxxx",
+    "xxxxxxxx",
+    "xxDBDCxx",
+    "xDRCBACx",
+    "xDDCDDDx",
+    "xDDDCDDx",
+    "xCABCRDx",
+    "xxCDBDxx",
+    "xxxxxxxx",
 ]
-NETS = {"R": "DREF", "A": "D0", "B": "D1", "C": "D2"}
-TRACKS = ["G", "DREF", "D0", "D1", "D2"]  # bottom to top in each channel, and spines outward
+NETS = {"R": "DREF", "A": "D0", "B": "D1", "C": "D2", "D": "D3"}
+TRACKS = ["G", "DREF", "D0", "D1", "D2", "D3"]  # spines outward; drain tracks bottom to top over a unit
 
+# Near-square units of about 40 um^2 of gate, in fingers of 6.25 um (P) and
+# 7 um (N). The unit entry is the active box that the PCell draws, checked on
+# every run, so the pitches can be read without KLayout.
 ARRAYS = {
-    "alktrim_dac_parray": {"device": "pmosHV", "w": "50u", "l": "0.8u", "rail": "VDD", "well": True},
-    "alktrim_dac_narray": {"device": "nmosHV", "w": "28u", "l": "1.4u", "rail": "VSS", "well": False},
+    "alktrim_dac_parray": {"device": "pmosHV", "w": "50u", "l": "0.8u", "fingers": 8, "unit": (9.74, 6.25),
+                           "source_strip": 0.36, "rail": "VDD", "well": True},
+    "alktrim_dac_narray": {"device": "nmosHV", "w": "28u", "l": "1.4u", "fingers": 4, "unit": (7.42, 7.0),
+                           "source_strip": 0.80, "rail": "VSS", "well": False},
 }
-FINGERS = "2"
 
 # TRACK GEOMETRY (um)
-# Channel above each unit row: gate track, four drain tracks, then the next
-# row's source rail. Every row has the same channel, so every unit sees the
-# same metal around it.
+# Drain tracks run over the units, gate tracks in the channel above each
+# row, then the next row's source rail with a substrate tie under it. Every
+# row carries every track, so every unit sees the same metal around it.
 COLUMN_GAP = 1.0
 GATE_BAR = (0.10, 0.52)            # poly bar above the active, from its top edge
 GATE_TRACK = (0.08, 0.54)          # Metal2
-DRAIN_TRACK = 0.84                 # first drain track bottom
-DRAIN_PITCH = 0.70
 DRAIN_WIDTH = 0.40
 RAIL_GAP = 0.30                    # source rail top below the active
-RAIL_WIDTH = 2.0
-CHANNEL = DRAIN_TRACK + 3 * DRAIN_PITCH + DRAIN_WIDTH + 0.40 + RAIL_WIDTH + RAIL_GAP
+RAIL_WIDTH = 3.5
+RAIL_SPACE = 0.40                  # gate track to the next rail
+CHANNEL = GATE_TRACK[1] + RAIL_SPACE + RAIL_WIDTH + RAIL_GAP
+TIE = (0.30, 0.90)                 # tie active in the rail, from its bottom edge
+RAIL_VIAS = 1.0                    # Via1 in the rail above this, clear of the tie contacts
 STUB = 0.36                        # Metal1 stubs and pads
 SPINE_WIDTH = 0.40
 SPINE_PITCH = 0.90
 SPINE_OFFSET = 1.20                # first spine centre left of the array
 RING_GAP = 1.0
 RING_METAL = 2.0                   # top and bottom
-SIDE_METAL = 4.0                   # left and right, which feed the row rails
+SIDE_METAL = 8.0                   # left and right, which feed the row rails
 SOURCE_EDGE = 0.60                 # source plate beyond the outer columns
 TIE_WIDTH = 0.60
 CONT_SIZE = 0.16
@@ -75,37 +86,34 @@ VIA_PITCH = 0.50
 # SOURCE RAIL IR DROP, BY HAND
 # Extraction is capacitance only, so the drop is worked out here from the
 # kit's high-end sheet resistances (Metal1 135 mOhm/sq, Metal2 103 mOhm/sq,
-# Via1 9 Ohm, Cont 17 Ohm) at 45 uA a unit, 16 active units, four in each of
-# rows 1 to 4, so 180 uA a row. The supply is taken at the middle of the
-# loaded rails on both ring sides.
-# - Ring sides: Metal1 and Metal2 in parallel, 4 um wide, 14.6 mOhm/um, 90 uA
-#   a row a side. Rows 1 and 4 see 180 uA over half a row pitch and 90 uA
-#   over a whole one, (180 uA x 15.52 um + 90 uA x 31.04 um) x 14.6 mOhm/um
-#   = 82 uV (P), and with the 20.04 um pitch 53 uV (N). Rows 2 and 3 see
-#   half of that.
-# - Row rail: 32 Via1 at each ring side (0.28 Ohm), 5.4 um of Metal2 alone
-#   past the spines on the left (0.28 Ohm), then Metal1 and Metal2 in
-#   parallel, 2 um wide (29 mOhm/um), fed from both ends. Solving the ladder
-#   with the four units of a row as 45 uA taps gives 49 to 57 uV (P) and
-#   54 to 64 uV (N) at the foot of the units.
-# - Worst unit, rows 1 and 4: 82 + 57 = 0.14 mV (P), 53 + 64 = 0.12 mV (N),
-#   under 0.2 mV. The spread between units is 0.05 mV (P) and
-#   0.04 mV (N), 0.04 % of unit current at gm/ID 8.
-# - The groups do not see the same mean drop. R and A sit in rows 2 and 3
-#   and mostly in the middle columns, C has six of its eight units in rows
-#   1 and 4 and six at the outer columns. Taking each unit's drop as the
-#   ring drop of its row plus the ladder at its two source plates, the
-#   group means are R and A 96 uV, B 114 uV, C 123 uV (P), and R and A
-#   88 uV, B 98 uV, C 103 uV (N). C is 27 uV (P) and 15 uV (N) further from
-#   the rail than R, which lowers its current against the reference by
-#   0.02 % and 0.01 % at gm/ID 8.
-# - Inside a unit, each 1.46 um source plate is shared by two columns and
-#   carries up to 45 uA along the finger: 52 uV (P, 25 um) and 29 uV (N,
-#   14 um) at the far end, plus 5 uV (P) and 10 uV (N) in the contacts.
-#   Units beside a dummy column share their plate with a unit that carries
-#   nothing and see half of it. The 26 uV (P) of difference moves a ratio by
-#   0.02 %. It falls on C (six units at the outer columns) and B (two), so it
-#   works against the rail difference above.
+# Via1 9 Ohm, Cont 17 Ohm) at 45 uA a unit and 32 active units: four in rows
+# 1 and 6 (180 uA a row) and six in rows 2 to 5 (270 uA), 1.44 mA in all.
+# The supply is taken at the middle of the loaded rails on both ring sides.
+# - Ring sides: Metal1 and Metal2 in parallel, 8 um wide, 7.3 mOhm/um, 720 uA
+#   a side. From the pin, 360 uA over half a row pitch, 225 uA over the next
+#   and 90 uA over the last put the ring at rows 1 and 6 37 uV (P, 10.99 um
+#   pitch) and 40 uV (N, 11.74 um) from the pin, at rows 3 and 4 13 and 14 uV.
+# - Row rail: 112 Via1 at each ring side (0.08 Ohm), 6.3 um of Metal2 alone
+#   past the spines on the left (0.19 Ohm), then Metal1 and Metal2 in
+#   parallel, 3.5 um wide (16.7 mOhm/um), fed from both ends. Solving the
+#   ladder with each unit as a 45 uA tap at its centre, together with the
+#   ring, gives 69 to 117 uV (P) and 62 to 106 uV (N) at the foot of the
+#   units.
+# - Inside a unit, an inner source strip, widened to 0.36 um (P) or 0.80 um
+#   (N), carries two fingers, 11.25 uA (P) or 22.5 uA (N), along 6.25 um or
+#   7 um: 13 uV at the far end in both, plus 11 uV (P, 18 contacts) and 19 uV
+#   (N, 20 contacts) in the contacts. The end strips share a 1.46 um plate
+#   with the next column and drop less.
+# - Worst unit: 117 + 24 = 0.14 mV (P), 106 + 32 = 0.14 mV (N), under
+#   0.2 mV. The spread between units is 0.05 mV (P) and 0.04 mV (N), 0.04 %
+#   of unit current at gm/ID 8.
+# - The groups do not see the same mean drop. From the same ladder, R and A
+#   see 108 uV, B 110 uV, C 101 uV and D 90 uV (P), and R and A 99 uV,
+#   B 101 uV, C 92 uV and D 82 uV (N). D has ten of its sixteen units in
+#   rows 3 and 4, nearest the pins, so it sits 18 uV in both arrays
+#   nearer the rail than R, which raises its current against the reference
+#   by 0.015 % at gm/ID 8. A unit beside a dummy column shares its outer
+#   plate with a unit that carries nothing and drops about 2 uV less.
 
 
 def snap(value):
@@ -133,12 +141,18 @@ def via_array(cell, x0, y0, x1, y1):
             square(cell, VIA1, xstart + i * VIA_PITCH, ystart + j * VIA_PITCH, VIA_SIZE)
 
 
+def pitches(name):
+    """Column and row pitch of an array in um."""
+    width, height = ARRAYS[name]["unit"]
+    return width + COLUMN_GAP, height + CHANNEL
+
+
 def make_unit(name, spec):
     """Run the kit's PCell in KLayout's Python, one device per process."""
     UNITS.mkdir(parents=True, exist_ok=True)
     path = UNITS / f"{name}_unit.gds"
     script = str(Path(__file__).resolve().parent / "pcell_unit.py")
-    arguments = [spec["device"], f"{name}_unit", spec["w"], spec["l"], FINGERS, str(path)]
+    arguments = [spec["device"], f"{name}_unit", spec["w"], spec["l"], str(spec["fingers"]), str(path)]
     python = os.environ.get("PYTHON_EXE")
     if python:
         command = [python, script] + arguments
@@ -151,7 +165,7 @@ def make_unit(name, spec):
     return gdstk.read_gds(str(path)).top_level()[0]
 
 
-def unit_shapes(unit):
+def unit_shapes(unit, spec):
     """Active box, poly fingers and Metal1 strips of the PCell, left to right."""
     def boxes(layer):
         found = [polygon.bounding_box() for polygon in unit.polygons
@@ -161,23 +175,29 @@ def unit_shapes(unit):
     active = max(boxes(ACTIV), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     fingers = boxes(GATPOLY)
     strips = boxes(METAL1)
-    if len(fingers) != 2 or len(strips) != 3:
-        raise SystemExit(f"dac_arrays: {unit.name} is not a two-finger unit")
+    count = spec["fingers"]
+    if len(fingers) != count or len(strips) != count + 1:
+        raise SystemExit(f"dac_arrays: {unit.name} is not a {count}-finger unit")
     if active[0] != (0, 0):
         raise SystemExit(f"dac_arrays: {unit.name} active does not start at the origin")
+    size = tuple(round(value, 3) for value in active[1])
+    if size != spec["unit"]:
+        raise SystemExit(f"dac_arrays: {unit.name} active is {size}, the plan expects {spec['unit']}")
     oxide = boxes(THICK_OXIDE)[0]
     return active[1], fingers, strips, oxide
 
 
 def draw(name, spec):
     unit = make_unit(name, spec)
-    (width, height), fingers, strips, oxide = unit_shapes(unit)
-    drain_x = (strips[1][0][0] + strips[1][1][0]) / 2
+    (width, height), fingers, strips, oxide = unit_shapes(unit, spec)
+    strip_x = [(s[0][0] + s[1][0]) / 2 for s in strips]
     finger_x = [(f[0][0] + f[1][0]) / 2 for f in fingers]
+    drains = strip_x[1::2]
+    inner_sources = strip_x[2:-1:2]
+    drain_slots = len(TRACKS) - 1
 
     top = gdstk.Cell(name)
-    pitch_x = width + COLUMN_GAP
-    pitch_y = height + CHANNEL
+    pitch_x, pitch_y = pitches(name)
     columns = len(PLAN[0])
     rows = len(PLAN)
     array_right = (columns - 1) * pitch_x + width
@@ -198,7 +218,9 @@ def draw(name, spec):
         row = rows - 1 - row_index
         y0 = row * pitch_y
         ytop = y0 + height
-        active_row = any(group != "x" for group in plan_row)
+        rail = (y0 - RAIL_GAP - RAIL_WIDTH, y0 - RAIL_GAP)
+        pad_y = ytop + (GATE_BAR[0] + GATE_BAR[1]) / 2
+        track_y = [y0 + (slot + 0.5) * height / drain_slots for slot in range(drain_slots)]
 
         for column, group in enumerate(plan_row):
             x0 = column * pitch_x
@@ -206,27 +228,33 @@ def draw(name, spec):
 
             # gate bar and its contacts
             box(top, GATPOLY, x0 + fingers[0][0][0], ytop + GATE_BAR[0],
-                x0 + fingers[1][1][0], ytop + GATE_BAR[1])
-            pad_y = ytop + (GATE_BAR[0] + GATE_BAR[1]) / 2
+                x0 + fingers[-1][1][0], ytop + GATE_BAR[1])
             for fx in finger_x:
                 square(top, CONT, x0 + fx, pad_y, CONT_SIZE)
                 square(top, METAL1, x0 + fx, pad_y, STUB)
 
-            dx = x0 + drain_x
+            # inner source strips widened and run down into the rail, and on a
+            # dummy up into the gate pads
+            strip_top = ytop if group != "x" else pad_y + STUB / 2
+            for sx in inner_sources:
+                half = spec["source_strip"] / 2
+                box(top, METAL1, x0 + sx - half, rail[1] - 0.1, x0 + sx + half, strip_top)
+
             if group == "x":
-                # dummy: drain to the rail, gate pads to the drain
-                box(top, METAL1, dx - STUB / 2, y0 - RAIL_GAP - 0.1, dx + STUB / 2, y0 + 0.5)
-                box(top, METAL1, dx - STUB / 2, ytop - 0.5, dx + STUB / 2, pad_y + STUB / 2)
+                # dummy: drains to the rail and to the gate pads
+                for dx in drains:
+                    box(top, METAL1, x0 + dx - STUB / 2, rail[1] - 0.1, x0 + dx + STUB / 2, y0 + 0.5)
+                    box(top, METAL1, x0 + dx - STUB / 2, ytop - 0.5, x0 + dx + STUB / 2, pad_y + STUB / 2)
                 box(top, METAL1, x0 + finger_x[0] - STUB / 2, pad_y - STUB / 2,
-                    x0 + finger_x[1] + STUB / 2, pad_y + STUB / 2)
+                    x0 + finger_x[-1] + STUB / 2, pad_y + STUB / 2)
                 continue
 
             for fx in finger_x:
                 square(top, VIA1, x0 + fx, pad_y, VIA_SIZE)
-            slot = TRACKS.index(NETS[group]) - 1
-            track_y = ytop + DRAIN_TRACK + slot * DRAIN_PITCH + DRAIN_WIDTH / 2
-            box(top, METAL1, dx - STUB / 2, ytop - 0.5, dx + STUB / 2, track_y + DRAIN_WIDTH / 2)
-            square(top, VIA1, dx, track_y, VIA_SIZE)
+            y = track_y[TRACKS.index(NETS[group]) - 1]
+            for dx in drains:
+                square(top, METAL1, x0 + dx, y, STUB)
+                square(top, VIA1, x0 + dx, y, VIA_SIZE)
 
         # source plates, each shared by the facing strips of two columns and
         # run down into the row rail
@@ -234,12 +262,12 @@ def draw(name, spec):
             if column == 0:
                 left = -SOURCE_EDGE
             else:
-                left = (column - 1) * pitch_x + strips[2][0][0]
+                left = (column - 1) * pitch_x + strips[-1][0][0]
             if column == columns:
                 right = array_right + SOURCE_EDGE
             else:
                 right = column * pitch_x + strips[0][1][0]
-            box(top, METAL1, left, y0 - RAIL_GAP - 0.1, right, ytop)
+            box(top, METAL1, left, rail[1] - 0.1, right, ytop)
 
         # one thick-oxide box a row, because the NMOS PCell's own boxes
         # leave gaps under the 0.86 um TGO space between columns
@@ -247,23 +275,30 @@ def draw(name, spec):
             array_right + oxide[1][0] - width, y0 + oxide[1][1])
 
         # row source rail, Metal1 under the units and Metal2 out to the ring
-        rail = (y0 - RAIL_GAP - RAIL_WIDTH, y0 - RAIL_GAP)
         box(top, METAL1, -SOURCE_EDGE, rail[0], array_right + SOURCE_EDGE, rail[1])
         box(top, METAL2, outer[0], rail[0], outer[2], rail[1])
-        via_array(top, -SOURCE_EDGE, rail[0], array_right + SOURCE_EDGE, rail[1])
+        via_array(top, -SOURCE_EDGE, rail[0] + RAIL_VIAS, array_right + SOURCE_EDGE, rail[1])
         via_array(top, outer[0], rail[0], inner_left, rail[1])
         via_array(top, inner_right, rail[0], outer[2], rail[1])
 
-        if not active_row:
-            continue
-        loaded_rails.append((rail[0] + rail[1]) / 2)
+        # substrate tie under the rail, so no device is far from a tie
+        tie = (rail[0] + TIE[0], rail[0] + TIE[1])
+        box(top, ACTIV, -SOURCE_EDGE, tie[0], array_right + SOURCE_EDGE, tie[1])
+        if not spec["well"]:
+            box(top, PSD, -SOURCE_EDGE - 0.1, tie[0] - 0.1, array_right + SOURCE_EDGE + 0.1, tie[1] + 0.1)
+        count = int((array_right + 2 * SOURCE_EDGE - 0.4) / CONT_PITCH) + 1
+        for i in range(count):
+            square(top, CONT, -SOURCE_EDGE + 0.2 + i * CONT_PITCH, (tie[0] + tie[1]) / 2, CONT_SIZE)
+
+        if any(group != "x" for group in plan_row):
+            loaded_rails.append((rail[0] + rail[1]) / 2)
 
         # gate and drain tracks of the row
         for slot, net in enumerate(TRACKS):
             if slot == 0:
                 low, high = ytop + GATE_TRACK[0], ytop + GATE_TRACK[1]
             else:
-                low = ytop + DRAIN_TRACK + (slot - 1) * DRAIN_PITCH
+                low = track_y[slot - 1] - DRAIN_WIDTH / 2
                 high = low + DRAIN_WIDTH
             start = spine_x[net] - SPINE_WIDTH / 2 - 0.05
             box(top, METAL2, start, low, array_right, high)

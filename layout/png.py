@@ -5,7 +5,7 @@ import os
 
 import pya
 
-HEIGHT = 900  # pixels; the width follows the cell's aspect
+HEIGHT = 480  # pixels; the width follows the cell's aspect
 
 view = pya.LayoutView()
 view.load_layout(gds, True)  # noqa: F821  gds and png come from -rd
