@@ -11,7 +11,7 @@ RUN_NAME ?=
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
-	@echo "make trim       production trim at CORNER (tt), f0, Q and gain at every code, held to the locked rows; about 2 min on one core"
+	@echo "make trim       production trim at CORNER (tt) and its four supply and temperature points, f0, Q and gain at every code, each row met or missed; about 8 min on one core"
 	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 26 min on 8 cores"
 	@echo "make pytest     the measurement tests, with four short ngspice runs of the instance deck; about 35 s once build/venv exists"
 	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep, 2.5 min for interface, on one core, longer with samples or supply and temperature points"
@@ -28,10 +28,9 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk matplotlib
 
-# The locked rows of the trim hold their figures at the supply and temperature ends, which
-# only signoff runs; here the trim and the sweep run at the corner's own supply and temperature.
-trim: $(PYTHON)
-	$(PYTHON) -m alktrim.judge trim "$(CORNER), schematic netlists" -- $(PYTHON) -m alktrim.trim --corner $(CORNER)
+# signoff runs the trim at each supply and temperature point of its rows and prints each row met or missed
+trim: $(PYTHON) layout
+	signoff sim signoff/alktrimbandpass.toml trim --corner $(CORNER) --samples 0 -j 1
 
 test: pytest signoff
 

@@ -36,25 +36,34 @@ def step(time, signal, start, stop):
     return peak, settle.settle_time(time, signal, start)
 
 
+# Edge, the next edge that closes its window, and the prefix of its figures. The step at climb is not measured.
+EDGES = (("up", "down", "up"), ("down", "climb", "down"), ("major_up", "major_down", "major_up"),
+         ("major_down", None, "major_down"))
+
+
 def report(folder):
-    up, down = (1e-6 * logged(folder, name) for name in ("edge_up_us", "edge_down_us"))
+    times = {name: 1e-6 * logged(folder, f"edge_{name}_us") for name in ("up", "down", "climb", "major_up", "major_down")}
     plot = rawfile.read(folder / RAW)[0]
     time, vout = rawfile.vector(plot, "time"), rawfile.vector(plot, "v(vout)")
     v2_offset, vout_offset = settle.end_offsets(plot)
     if not abs(v2_offset) <= spice.FALSE_STATE_OFFSET:
         raise settle.SettleError(f"V2 ends {v2_offset:+.3f} V from VCM, so the filter sits in its false state")
 
-    glitch_up, settle_up = step(time, vout, up, down)
-    glitch_down, settle_down = step(time, vout, down, time[-1])
-    vout_code4 = np.interp(down, time, vout)
-    print(f"up_glitch_mv = {1e3 * glitch_up:.3f}")
-    print(f"up_settle_us = {1e6 * settle_up:.4f}")
-    print(f"down_glitch_mv = {1e3 * glitch_down:.3f}")
-    print(f"down_settle_us = {1e6 * settle_down:.4f}")
-    print(f"vout_step_mv = {1e3 * (vout_code4 - vout[-1]):.3f}")
+    glitches, settles = [], []
+    for edge, closing, prefix in EDGES:
+        glitch, settled = step(time, vout, times[edge], time[-1] if closing is None else times[closing])
+        print(f"{prefix}_glitch_mv = {1e3 * glitch:.3f}")
+        print(f"{prefix}_settle_us = {1e6 * settled:.4f}")
+        glitches.append(glitch)
+        settles.append(settled)
+    vout_code4 = np.interp(times["down"], time, vout)
+    vout_code3 = np.interp(times["climb"], time, vout)
+    vout_code8 = np.interp(times["major_down"], time, vout)
+    print(f"vout_step_mv = {1e3 * (vout_code4 - vout_code3):.3f}")
+    print(f"vout_major_step_mv = {1e3 * (vout_code8 - vout[-1]):.3f}")
     print(f"end_offset_mv = {1e3 * max(abs(v2_offset), abs(vout_offset)):.3f}")
-    print(f"glitch_mv = {1e3 * max(abs(glitch_up), abs(glitch_down)):.3f}")
-    print(f"settle_us = {1e6 * max(settle_up, settle_down):.4f}")
+    print(f"glitch_mv = {1e3 * max(abs(value) for value in glitches):.3f}")
+    print(f"settle_us = {1e6 * max(settles):.4f}")
 
 
 def main(argv=None):

@@ -12,7 +12,7 @@ import tomllib
 
 import numpy as np
 
-from . import interface, judge, noise, rawfile, search, trim
+from . import interface, noise, post, rawfile, search, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "alktrimbandpass.toml"
@@ -21,10 +21,17 @@ TOP = ROOT / "spice" / "alktrimbandpass.spice"
 INSTANCE = ROOT / "doc" / "instance.sp"
 DEFAULT_RUN = "build/signoff/alktrimbandpass/spec"
 NOT_RUN = "not in this run"
-CODES = range(1, 8)
+CODES = range(1, 16)
+SUPPLY_CODES = range(16)
+# Input range at f0: the Y and X windows allow 200 mV, and V1 swings sqrt(1 + Q^2) times the input against
+# a Z window of VCM +- 0.55 V
+INPUT_PEAK_MV = 200
+Z_SWING_MV = 550
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LOGS = ("run.log", "post.log", "command.log")
 HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+STATUS_TEXT = {"pass": "met", "fail": "missed"}
 VALUE = re.compile(r"^-?[0-9]")
 EXTRACTED = re.compile(r"(?m)^\*\s*(\S+), extracted by Magic\s*$")
 F0_UNIT_MHZ = 0.97
@@ -78,6 +85,56 @@ def parse_point(name, corners):
     return corner, conditions, sample, " ".join(words)
 
 
+def log_figures(text):
+    """Every 'name = number' line of a log; a name printed twice with two values, or a value that is no number, fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise DatasheetError(f"{name} = {word} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{name} = {word} is not finite")
+        if name in found and found[name] != value:
+            raise DatasheetError(f"{name} is printed twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+    return found
+
+
+def read_statuses(folder, rows):
+    """Each row's status as signoff wrote it: the spec check of report.json beside the spec folder, else spec/table.md.
+
+    report.json names its items by row; table.md names them by the row's about text, which is matched against rows.
+    A report that exists but cannot be read fails. With neither file, no row has a status.
+    """
+    folder = pathlib.Path(folder)
+    report = folder.parent / "report.json"
+    if report.is_file():
+        try:
+            items = json.loads(report.read_text())["checks"]["spec"]["items"]
+            return {item["name"]: STATUS_TEXT.get(item["status"], item["status"]) for item in items}
+        except (ValueError, KeyError, TypeError) as error:
+            raise DatasheetError(f"{report}: not a signoff report with a spec check ({error})") from None
+    markdown = folder / "table.md"
+    if not markdown.is_file():
+        return {}
+    lines = [line for line in markdown.read_text().splitlines() if line.startswith("|")]
+    if not lines or [cell.strip() for cell in re.split(r"(?<!\\)\|", lines[0].strip("|"))][-1] != "Status":
+        raise DatasheetError(f"{markdown}: not a signoff table with a Status column")
+    by_about = {row["about"]: row["name"] for row in rows}
+    statuses = {}
+    for line in lines[2:]:
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+        if cells[0] not in by_about:
+            raise DatasheetError(f"{markdown}: the row '{cells[0]}' matches no row of the configuration")
+        statuses[by_about[cells[0]]] = cells[-1]
+    return statuses
+
+
 def read_values(path):
     """values.csv as a list of (row, where, value); a missing file, a wrong header or a value that is no number fails."""
     try:
@@ -110,6 +167,7 @@ class Run:
                                  f"'signoff run {CONFIG.relative_to(ROOT)}' leaves in {DEFAULT_RUN}")
         self.values = read_values(self.folder / "values.csv")
         self.corners = [corner["name"] for corner in tomllib.loads(pathlib.Path(limits).read_text())["corner"]]
+        self.statuses = read_statuses(self.folder, spec_rows())
         self._figures = {}
 
     def points(self, bench):
@@ -129,8 +187,8 @@ class Run:
         if point.folder not in self._figures:
             text = "\n".join((point.folder / log).read_text() for log in LOGS if (point.folder / log).is_file())
             try:
-                self._figures[point.folder] = judge.figures(text)
-            except judge.JudgeError as error:
+                self._figures[point.folder] = log_figures(text)
+            except DatasheetError as error:
                 raise DatasheetError(f"{point.folder}: {error}") from None
         return self._figures[point.folder]
 
@@ -192,6 +250,11 @@ def f0_error_pct(f0_mhz, code):
     return 100 * abs(f0_mhz / (F0_UNIT_MHZ * math.sqrt(code)) - 1)
 
 
+def input_range_mv(code):
+    """Largest input peak at f0: the Y and X windows, or V1, which swings sqrt(1 + Q^2) times it with Q = sqrt(code)."""
+    return min(INPUT_PEAK_MV, Z_SWING_MV / math.sqrt(1 + code))
+
+
 def pin_order(top=TOP):
     match = re.search(r"(?im)^\.subckt\s+alktrimbandpass\s+(.+)$", pathlib.Path(top).read_text())
     if not match:
@@ -248,11 +311,13 @@ def results_section(run):
             lines.append([row["name"], kind, row["about"], limit_text(row), NOT_RUN, "", run.source(bench), NOT_RUN])
             continue
         where, value = found
-        status = judge.verdict(row, value) if "min" in row or "max" in row else "printed only"
+        status = run.statuses.get(row["name"], "no status in the report")
+        if "min" not in row and "max" not in row:
+            status = "printed only"
         lines.append([row["name"], kind, row["about"], limit_text(row), f"{value:.4g} {row.get('unit', '')}", where,
                       run.source(bench), status])
     text = ("Each row holds its worst value over the corners, the supply and temperature points and the mismatch "
-            "samples that it lists. The source names the cells that the row's bench ran from their extracted "
+            "samples that it lists, and the status that signoff gave it in the same run. The source names the cells that the row's bench ran from their extracted "
             "layouts in this run. Every other block ran from its schematic netlist, with junction areas and "
             "estimated wire loads, and \"schematic\" means that no cell was extracted.\n\n")
     return text + table(["row", "kind", "figure", "limit", "worst", "where", "source", "status"], lines)
@@ -275,7 +340,7 @@ def f0_section(run):
     points = len({point.name for point in run.points("trim")})
     lines = []
     for code in CODES:
-        line = [code, f"{F0_UNIT_MHZ * math.sqrt(code):.3f}"]
+        line = [code, f"{F0_UNIT_MHZ * math.sqrt(code):.3f}", f"{input_range_mv(code):.0f}"]
         line += [number(run.figure("bandpass", f"f0_k{code}_mhz", corner), 3) for corner in CORNERS]
         if trimmed[code]:
             f0s = [value for _, value in trimmed[code]]
@@ -287,8 +352,9 @@ def f0_section(run):
     text = ("The untrimmed columns come from the bandpass bench at trim code 16 at each corner's own supply and "
             f"temperature. The trimmed columns cover the {points} points of the trim bench: each process trimmed "
             "at 3.3 V and 27 C, then run at the ends of the supply and temperature range, with and without "
-            "mismatch samples.\n\n")
-    return text + table(["code", "target (MHz)", "tt, trim 16", "slow_cold, trim 16", "fast_hot, trim 16",
+            "mismatch samples. The input range is the largest input peak at f0, min(200 mV, 0.55 V / sqrt(1 + Q^2)), "
+            "because V1 swings sqrt(1 + Q^2) times the input and its Z window ends 0.55 V from VCM.\n\n")
+    return text + table(["code", "target (MHz)", "input range (mV peak)", "tt, trim 16", "slow_cold, trim 16", "fast_hot, trim 16",
                          "trimmed, lowest to highest (MHz)", "trimmed, worst error"], lines)
 
 
@@ -425,7 +491,8 @@ def offsets_section(run):
         return "\n".join(parts)
     corner = samples[0].corner
     lines = []
-    for code in CODES:
+    sampled = [code for code in CODES if f"offset_vout_k{code}_mv" in run.figures(samples[0])]
+    for code in sampled:
         vout, v1, v2 = [], [], []
         for point in samples:
             figures = run.figures(point)
@@ -447,7 +514,9 @@ def idd_section(run):
     points = run.points("idd")
     if not points:
         return f"The supply current is {NOT_RUN}.\n"
-    lines = [[code] + [number(run.figures(point).get(f"idd_k{code}_ma"), 3) for point in points] for code in range(8)]
+    lines = [[code] + [number(run.figures(point).get(f"idd_k{code}_ma"), 3) for point in points] for code in SUPPLY_CODES]
+    lines.append(["code 15 less the highest other (uA)"]
+                 + [number(run.figures(point).get("idd_k15_margin_ua"), 1) for point in points])
     return table(["code"] + [f"{point.label} (mA)" for point in points], lines)
 
 
@@ -456,7 +525,12 @@ def transient_section(run):
              ("codestep", "up_settle_us", "code 3 to 4, until VOUT stays within 10 mV (us)", 2),
              ("codestep", "down_glitch_mv", "code 4 to 3, peak of VOUT against its final value (mV)", 1),
              ("codestep", "down_settle_us", "code 4 to 3, until VOUT stays within 10 mV (us)", 2),
+             ("codestep", "major_up_glitch_mv", "code 7 to 8, peak of VOUT against its final value (mV)", 1),
+             ("codestep", "major_up_settle_us", "code 7 to 8, until VOUT stays within 10 mV (us)", 2),
+             ("codestep", "major_down_glitch_mv", "code 8 to 7, peak of VOUT against its final value (mV)", 1),
+             ("codestep", "major_down_settle_us", "code 8 to 7, until VOUT stays within 10 mV (us)", 2),
              ("codestep", "vout_step_mv", "VOUT at code 4 less VOUT at code 3 (mV)", 2),
+             ("codestep", "vout_major_step_mv", "VOUT at code 8 less VOUT at code 7 (mV)", 2),
              ("startup", "settle_us", "start-up from a 10 us VDD ramp, until VOUT stays within 10 mV (us)", 1),
              ("startup", "end_offset_mv", "larger of V2 and VOUT against VCM after start-up (mV)", 1),
              ("startup_slow", "settle_us", "1 ms VDD ramp, IREF 100 us late, from IREF until VOUT stays within 10 mV (us)", 1),
@@ -475,17 +549,22 @@ def codestep_plot(run, out, name):
     points = [point for point in (run.point("codestep", corner) for corner in CORNERS) if point is not None]
     if not points:
         return False
-    figure, axes = pyplot.subplots(1, 2, figsize=(8, 2.6), sharey=True)
+    figure, axes = pyplot.subplots(1, 4, figsize=(12, 2.6), sharey=True)
     for point in points:
         figures = run.figures(point)
         plot = rawfile.read(point.folder / "codestep.raw")[0]
         time, vout = rawfile.vector(plot, "time"), rawfile.vector(plot, "v(vout)")
-        for axis, edge, stop in ((axes[0], figures["edge_up_us"], figures["edge_down_us"]),
-                                 (axes[1], figures["edge_down_us"], 1e6 * time[-1])):
+        try:
+            windows = ((figures["edge_up_us"], figures["edge_down_us"]), (figures["edge_down_us"], figures["edge_climb_us"]),
+                       (figures["edge_major_up_us"], figures["edge_major_down_us"]),
+                       (figures["edge_major_down_us"], 1e6 * time[-1]))
+        except KeyError as missing:
+            raise DatasheetError(f"{point.folder}: the codestep deck printed no {missing}") from None
+        for axis, (edge, stop) in zip(axes, windows):
             final = np.interp(stop * 1e-6, time, vout)
             shown = (time >= (edge - 0.5) * 1e-6) & (time <= (edge + 3) * 1e-6)
             axis.plot(1e6 * time[shown] - edge, 1e3 * (vout[shown] - final), linewidth=0.8, label=point.corner)
-    for axis, title in zip(axes, ("code 3 to 4", "code 4 to 3")):
+    for axis, title in zip(axes, ("code 3 to 4", "code 4 to 3", "code 7 to 8", "code 8 to 7")):
         axis.set_title(title, fontsize=9)
         axis.axhspan(-10, 10, color="0.9")
         axis.grid(True, linewidth=0.3)
@@ -509,7 +588,8 @@ def corner_figures_section(run):
              ("psrr", "trim_code", "trim code", {}, 0),
              ("psrr", "ripple_out_mv", "ripple at VOUT for 100 mV on VDD at 1.94 MHz, trimmed (mV)", {}, 2),
              ("psrr", "rejection_db", "ripple rejection against the in-band gain (dB)", {}, 1),
-             ("thd", "thd_dbc", "THD at code 4 and f0, 200 mV peak (dBc)", {}, 1)]
+             ("thd", "thd_dbc", "THD at code 4 and f0, 200 mV peak (dBc)", {}, 1),
+             ("thd", "thd_dbc", "THD at code 15 and f0, 134 mV peak (dBc)", {"code": 15.0, "amplitude": 0.134}, 1)]
     lines = [[text] + [number(run.figure(bench, name, corner, **conditions), digits) for corner in CORNERS]
              for bench, name, text, conditions, digits in names]
     return table(["figure"] + list(CORNERS), lines)
@@ -623,7 +703,7 @@ def pins_section(run):
     vcm_offsets = [value for value in vcm_offsets if value is not None]
     low = f"VDD/2 {min(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
     high = f"VDD/2 {max(vcm_offsets):+.1f} mV" if vcm_offsets else NOT_RUN
-    thd = [value for row, _, value in run.values if row in ("thd", "thd_vin_limits", "thd_vin_limits_mismatch")]
+    thd = [value for row, _, value in run.values if row in ("thd", "thd_vin_limits", "thd_vin_limits_mismatch", "thd_code15")]
     thd_text = f"THD at most {max(thd):.1f} dBc" if thd else f"THD {NOT_RUN}"
     points = [point for point in interface_points(run) if point is not None]
     pins = [run.figures(point).get("iref_pin_nominal_v") for point in points]
@@ -647,14 +727,14 @@ def pins_section(run):
         ["IREF", "pin voltage at 10 uA", f"{min(pins):.3f} V" if pins else NOT_RUN, number(typical, 3, "V"),
          f"{max(pins):.3f} V" if pins else NOT_RUN, "over the three corners"],
         ["VIN", "input, DC level", "VCM - 50 mV", "VCM", "VCM + 50 mV", "THD run at both ends at slow_cold"],
-        ["VIN", "input, swing at f0", "", "", "200 mV peak", f"{thd_text}, larger swings not simulated"],
+        ["VIN", "input, swing at f0", "", "", "200 mV peak", f"up to code 7, less above it (input range by code), {thd_text}"],
         source,
         ["VCM", "output, DC level", low, "VDD/2", high, "over the three corners"],
         ["VCM", "load capacitance", "", "", "5 pF", "no DC load"],
         ["VOUT", "output, DC level", "", "VCM + offset", "", "offset per code below"],
         load,
         ["VOUT", "load resistance", "", "", "", "no DC load, a resistive load is not simulated"],
-        ["K0 to K2", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
+        ["K0 to K3", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
         ["T0 to T4", "static CMOS input", "0 V (low)", "", "VDD (high)", "threshold not simulated"],
     ]
     notes = ("K0 and T0 are the least significant bits. TRIM is shared by both capacitor banks, and trim code 0 "
@@ -667,13 +747,13 @@ def not_simulated(run):
     if any(interface_points(run)):
         items = ["IREF outside 9 uA to 11 uA, and any IREF but 10 uA during the trim.",
                  "A resistive load on VOUT, or more than 5 pF.",
-                 "The switching thresholds and input capacitance of K0 to K2 and T0 to T4.",
-                 "Input swings above 200 mV peak, and a VIN source impedance above 1 kOhm."]
+                 "The switching thresholds and input capacitance of K0 to K3 and T0 to T4.",
+                 "Input swings above the input range of the code, and a VIN source impedance above 1 kOhm."]
     else:
         items = ["A tolerance on IREF, because every bench feeds 10 uA.",
                  "A resistive load on VOUT, or more than 2 pF.",
-                 "The switching thresholds and input capacitance of K0 to K2 and T0 to T4.",
-                 "Input swings above 200 mV peak, and a VIN source impedance other than 1 kOhm."]
+                 "The switching thresholds and input capacitance of K0 to K3 and T0 to T4.",
+                 "Input swings above the input range of the code, and a VIN source impedance other than 1 kOhm."]
     return "".join(f"- {item}\n" for item in items)
 
 
@@ -689,7 +769,7 @@ def extracted_text(run):
 # DOCUMENT
 
 DIAGRAM = """\
-  VIN --> Y [ CCII A ] X --R1--+-- V1 --<-- Z [ DCCCII B, K2..K0 ] X --R2-- VCM
+  VIN --> Y [ CCII A ] X --R1--+-- V1 --<-- Z [ DCCCII B, K3..K0 ] X --R2-- VCM
                      Z         |                   Y
                      |        C1 (TRIM)            |
                      |        VSS                  |
@@ -719,7 +799,7 @@ def write(run, out, name):
         f".. Written by alktrim/datasheet.py from {folder}. Change the generator, not this file.\n",
         "alktrimbandpass\n===============\n",
         "alktrimbandpass is a second-order band-pass filter macro for IHP SG13G2 at 3.3 V. Its centre frequency "
-        "is 0.97 MHz times the square root of a 3-bit code K from 1 to 7, with Q = sqrt(K) and unity gain at f0. "
+        "is 0.97 MHz times the square root of a 4-bit code K from 1 to 15, with Q = sqrt(K) and unity gain at f0. "
         "A 5-bit capacitor trim, made once per die at code 4, holds f0 within 4 % over 3.0 V to 3.6 V and "
         "-40 C to 105 C at every process corner. The filter is a digitally controlled current conveyor, a plain "
         "CCII, two 20 kOhm rppd resistors and two trimmed cap_cmim banks, all sg13_hv MOS. K and TRIM are static "
@@ -756,8 +836,8 @@ def write(run, out, name):
         f0_section(run),
         "Q and gain at f0, trim code 16:\n",
         q_section(run),
-        (f".. image:: {RESPONSE_PNG}\n   :alt: trimmed response at codes 1 to 7 at the three corners\n\n"
-         "Gain from the VIN source to VOUT at codes 1 to 7 after the trim, from the trim bench "
+        (f".. image:: {RESPONSE_PNG}\n   :alt: trimmed response at codes 1 to 15 at the three corners\n\n"
+         "Gain from the VIN source to VOUT at codes 1 to 15 after the trim, from the trim bench "
          f"({run.source('trim')}). Each panel gives the point and its trim code, and the dotted lines mark "
          "0.97 MHz times the square root of each code.\n") if plotted
         else f"The response plots are {NOT_RUN}.\n",
@@ -788,21 +868,21 @@ def write(run, out, name):
         "Output DC offset\n----------------\n",
         offsets_section(run),
         "Supply current\n--------------\n",
-        f"Average supply current with VIN at DC at the corner's own supply ({run.source('idd')}). An unselected DAC bit is steered to "
-        "the opposite rail, so the current falls as the code rises. The specification bounds code 7 only, and code 0 "
-        "lies outside the code range.\n",
+        f"Average supply current with VIN at DC at the corner's own supply ({run.source('idd')}). The specification bounds code 7 "
+        "at tt only, and a project row holds code 15 above every other code at each corner. Code 0 lies outside the "
+        "code range.\n",
         idd_section(run),
         "Code changes, start-up and recovery\n-----------------------------------\n",
-        "The code lines are driven through 1 kOhm with 2 ns edges and VIN sits at DC. From code 3 to code 4 every "
-        "K line toggles at once. At code 0 K is zero, the DC loop that holds V2 opens, and the Y inputs park V2 "
+        "The code lines are driven through 1 kOhm with 2 ns edges and VIN sits at DC. From code 3 to code 4 "
+        "K0 to K2 toggle at once, and from code 7 to code 8 every K line does. At code 0 K is zero, the DC loop that holds V2 opens, and the Y inputs park V2 "
         "until a valid code returns.\n",
         transient_section(run),
         (f".. image:: {CODESTEP_PNG}\n   :alt: VOUT after the code edges\n\n"
          "VOUT against its final value after each edge, with 10 mV either side shaded.\n") if stepped
         else f"The code change plot is {NOT_RUN}.\n",
         "Layout of the mirror arrays\n---------------------------\n",
-        "Each array holds 16 active mirror units (the reference and bit 0 of 2 units, bit 1 of 4 and bit 2 of 8) "
-        "in a 6 x 6 common-centroid grid with a ring of dummies and substrate ties. ``make layout`` draws both "
+        "Each array holds 32 active mirror units (the reference and bit 0 of 2 units, bit 1 of 4, bit 2 of 8 and bit 3 "
+        "of 16) in a common-centroid grid with a ring of dummies and substrate ties. ``make layout`` draws both "
         "arrays.\n",
         arrays_section(run),
         ".. image:: dac_parray.png\n   :alt: dac_parray\n   :width: 45 %\n\n"

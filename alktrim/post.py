@@ -8,11 +8,27 @@ import sys
 from . import measure, rawfile, response, spice
 
 THD_CYCLES = 8
+CODES = tuple(range(1, 16))
+# The mismatch samples run the ends of each half of the code range only
+MISMATCH_CODES = (1, 7, 8, 15)
+
+
+def bandpass_codes(folder):
+    """The codes the bandpass deck ran, from its every_code line; a response file of any other code is an error."""
+    every = logged(folder, "every_code")
+    if every not in (0, 1):
+        raise SystemExit(f"{folder / 'run.log'}: every_code = {every:g}, not 0 or 1")
+    codes = CODES if every else MISMATCH_CODES
+    found = sorted(int(path.stem[len("response"):]) for path in folder.glob("response*.raw"))
+    if found != sorted(codes):
+        raise SystemExit(f"{folder}: responses of codes {found}, but the deck ran codes {list(codes)}")
+    return codes
 
 
 def bandpass(folder):
     table, offsets = {}, {}
-    for code in range(1, 8):
+    codes = bandpass_codes(folder)
+    for code in codes:
         point = rawfile.read(folder / f"op{code}.raw")[0]
         spice.check_operating_point(point, f"bandpass at code {code}")
         offsets[code] = spice.dc_offsets(point)
@@ -24,9 +40,11 @@ def bandpass(folder):
         print(f"q_k{code} = {q:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
     print_offsets(offsets)
-    worst_code, worst = response.worst_tracking_pct({code: row[0] for code, row in table.items()})
-    print(f"f0_track_worst_code = {worst_code}")
-    print(f"f0_track_error_pct = {worst:.4f}")
+    # Tracking is taken against code 4, which the mismatch set leaves out
+    if 4 in table:
+        worst_code, worst = response.worst_tracking_pct({code: row[0] for code, row in table.items()})
+        print(f"f0_track_worst_code = {worst_code}")
+        print(f"f0_track_error_pct = {worst:.4f}")
     worst_code, worst = response.worst_q_error_pct({code: row[1] for code, row in table.items()})
     print(f"q_worst_code = {worst_code}")
     print(f"q_error_pct = {worst:.4f}")

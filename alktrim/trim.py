@@ -15,6 +15,7 @@ TONE_PEAK = 0.05
 # within 0.02 deg of eight and eight, and 2 ns steps within 0.03 deg of 1 ns; one code is 3.7 deg.
 SETTLE_CYCLES, MEASURE_CYCLES = 4, 4
 STEP = "2n"
+CODES = list(range(1, 16))
 
 
 def tone_phase(setup, trim):
@@ -74,15 +75,14 @@ def main(argv=None):
     if result.out_of_range:
         print(f"trim: zero phase lies beyond the {result.out_of_range} end of the trim range", file=sys.stderr)
 
-    codes = list(range(1, 8))
-    table, offsets = sweep(setup, result.code, codes)
-    for code in codes:
+    table, offsets = sweep(setup, result.code, CODES)
+    for code in CODES:
         f0, q, gain = table[code]
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
         print(f"q_k{code} = {q:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
     post.print_offsets(offsets)
-    f0s = {code: table[code][0] for code in codes}
+    f0s = {code: table[code][0] for code in CODES}
     print(f"f0_error_pct = {100 * abs(f0s[TRIM_CODE_K] / TONE - 1):.4f}")
     worst_code, worst = response.worst_error_pct(f0s)
     print(f"f0_all_worst_code = {worst_code}")

@@ -4,7 +4,8 @@ import pytest
 from alktrim import codestep, rawfile, settle
 
 VCM = 1.65
-UP, DOWN, STOP = 10e-6, 30e-6, 50e-6
+EDGES = {"up": 10e-6, "down": 20e-6, "climb": 30e-6, "major_up": 35e-6, "major_down": 45e-6}
+STOP = 55e-6
 TAU = 0.2e-6
 
 
@@ -14,12 +15,15 @@ def ringing(time, start, peak, tau=TAU, frequency=1.94e6):
     return np.where(time > start, peak * np.exp(-age / tau) * np.cos(2 * np.pi * frequency * age), 0.0)
 
 
-def write_run(folder, peak_up, peak_down, v2_offset=0.002, points=20001):
+def write_run(folder, peak_up, peak_down, v2_offset=0.002, points=22001, major=(0.005, -0.005), climb=0.008):
+    """Ringing after each measured edge, and a plain step at climb that no figure may see."""
     time = np.linspace(0, STOP, points)
-    vout = VCM + ringing(time, UP, peak_up) + ringing(time, DOWN, peak_down)
+    vout = (VCM + ringing(time, EDGES["up"], peak_up) + ringing(time, EDGES["down"], peak_down)
+            + climb * (time > EDGES["climb"]) + ringing(time, EDGES["major_up"], major[0])
+            + ringing(time, EDGES["major_down"], major[1]))
     rawfile.write(folder / codestep.RAW, ["time", "v(vout)", "v(vcm)", "v(xdut.v2)"],
                   [time, vout, VCM + 0 * time, vout + v2_offset])
-    (folder / "run.log").write_text(f"edge_up_us = {UP * 1e6:g}\nedge_down_us = {DOWN * 1e6:g}\n")
+    (folder / "run.log").write_text("".join(f"edge_{name}_us = {value * 1e6:g}\n" for name, value in EDGES.items()))
 
 
 def printed(capsys):
@@ -65,8 +69,29 @@ def test_report_takes_the_worse_edge_in_either_order(tmp_path, capsys, peak_up, 
     assert figures["glitch_mv"] == pytest.approx(40.0, rel=0.02)
     worse = max(abs(peak_up), abs(peak_down))
     assert figures["settle_us"] == pytest.approx(1e6 * TAU * np.log(worse / settle.BAND), rel=0.05)
-    assert figures["settle_us"] == max(figures["up_settle_us"], figures["down_settle_us"])
-    assert figures["end_offset_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["settle_us"] == max(figures[f"{edge}_settle_us"] for edge in ("up", "down", "major_up", "major_down"))
+    assert figures["end_offset_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("major", [(0.06, -0.01), (0.01, -0.06)])
+def test_report_takes_the_major_carry_when_it_is_worse(tmp_path, capsys, major):
+    write_run(tmp_path, 0.02, -0.02, major=major)
+    codestep.report(tmp_path)
+    figures = printed(capsys)
+    assert figures["major_up_glitch_mv"] == pytest.approx(1e3 * major[0], rel=0.02)
+    assert figures["major_down_glitch_mv"] == pytest.approx(1e3 * major[1], rel=0.02)
+    assert figures["glitch_mv"] == pytest.approx(60.0, rel=0.02)
+    larger = "major_up" if major[0] > abs(major[1]) else "major_down"
+    assert figures["settle_us"] == figures[f"{larger}_settle_us"]
+    assert figures["settle_us"] > max(figures["up_settle_us"], figures["down_settle_us"]) + 0.05
+
+
+def test_step_at_climb_is_not_measured(tmp_path, capsys):
+    write_run(tmp_path, 0.02, -0.02, climb=0.008)
+    codestep.report(tmp_path)
+    figures = printed(capsys)
+    assert figures["down_glitch_mv"] == pytest.approx(-20.0, rel=0.02)
+    assert figures["vout_step_mv"] == pytest.approx(0.0, abs=0.5)
 
 
 def test_false_state_fails(tmp_path):
@@ -91,13 +116,13 @@ def test_nan_fails():
 
 def test_missing_edge_time_fails(tmp_path):
     write_run(tmp_path, 0.02, 0.02)
-    (tmp_path / "run.log").write_text("edge_up_us = 10\n")
+    (tmp_path / "run.log").write_text("edge_up_us = 10\nedge_down_us = 20\nedge_climb_us = 30\nedge_major_up_us = 35\n")
     with pytest.raises(SystemExit):
         codestep.report(tmp_path)
 
 
 def test_missing_raw_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text("edge_up_us = 10\nedge_down_us = 30\n")
+    (tmp_path / "run.log").write_text("".join(f"edge_{name}_us = {value * 1e6:g}\n" for name, value in EDGES.items()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
         codestep.main([])

@@ -35,10 +35,10 @@ def test_an_unknown_corner_lists_the_corners(module):
     assert "nokit" in lines[0] and all(corner in lines[0] for corner in CORNERS), stderr
 
 
-def test_make_trim_at_an_unknown_corner_lists_the_corners():
+def test_make_trim_passes_its_corner_on():
     code, stdout, stderr = run(["make", "-s", "trim", "CORNER=nokit"])
-    plain_failure(code, stderr)
-    assert all(corner in stderr for corner in CORNERS), stderr
+    assert code != 0
+    assert "nokit" in stdout + stderr
 
 
 # KIT AND NGSPICE

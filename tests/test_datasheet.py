@@ -28,9 +28,9 @@ def write_response(path, f0, q=2.0):
 
 @pytest.fixture
 def run_folder(tmp_path):
-    folder = tmp_path / "spec"
-    shutil.copytree(CASE, folder)
-    for code in range(1, 8):
+    shutil.copytree(CASE, tmp_path / "alktrimbandpass")
+    folder = tmp_path / "alktrimbandpass" / "spec"
+    for code in range(1, 16):
         write_response(folder / "trim" / "tt_temp_-40_vdd_3.0" / f"response{code}.raw", 0.97e6 * math.sqrt(code))
     return folder
 
@@ -79,7 +79,7 @@ def test_unknown_point_folders_fail(name):
 
 
 def test_values_are_read():
-    values = datasheet.read_values(CASE / "values.csv")
+    values = datasheet.read_values(CASE / "spec" / "values.csv")
     assert values[0] == ("supply_current", "tt", 1.39)
     assert len(values) == 8
 
@@ -132,12 +132,13 @@ def test_spread_needs_two_finite_values(values):
 
 
 def test_pin_order_comes_from_the_netlist():
-    assert datasheet.pin_order() == ["VDD", "VSS", "IREF", "VIN", "VCM", "VOUT", "K0", "K1", "K2", "T0", "T1", "T2", "T3", "T4"]
+    assert datasheet.pin_order() == ["VDD", "VSS", "IREF", "VIN", "VCM", "VOUT", "K0", "K1", "K2", "K3", "T0", "T1", "T2", "T3",
+                                     "T4"]
 
 
 # WHOLE DATASHEET
 
-def test_results_take_the_worst_and_judge_it(written):
+def test_results_take_the_worst_and_the_reported_status(written):
     text, _ = written
     assert cells(text, "supply_current")[4:8] == ["1.39 mA", "tt", "extracted dac_parray", "met"]
     assert cells(text, "thd")[4:6] == ["-62.5 dBc", "slow_cold"]
@@ -153,13 +154,82 @@ def test_supply_current_per_code(written):
     text = section(written[0], "Supply current")
     assert cells(text, "0")[1] == "2.042"
     assert cells(text, "7")[1] == "1.390"
+    assert cells(text, "15")[1] == "2.100"
+    assert cells(text, "code 15 less the highest other (uA)")[1] == "58.5"
+
+
+# STATUS FROM SIGNOFF'S REPORT
+
+def test_status_follows_the_report_not_the_value(run_folder, tmp_path):
+    report = run_folder.parent / "report.json"
+    report.write_text(report.read_text().replace('"name": "supply_current", "status": "pass"',
+                                                 '"name": "supply_current", "status": "fail"'))
+    datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
+    text = (tmp_path / "doc" / "datasheet.rst").read_text()
+    assert cells(text, "supply_current")[7] == "missed"
+    assert cells(text, "thd")[7] == "met"
+
+
+def test_row_missing_from_the_report_has_no_status(run_folder):
+    report = run_folder.parent / "report.json"
+    report.write_text(report.read_text().replace('"name": "thd"', '"name": "thd_other"'))
+    assert "thd" not in datasheet.Run(run_folder).statuses
+
+
+@pytest.mark.parametrize("text", ["not json", '{"checks": {}}', '{"checks": {"spec": {"items": [{"name": "thd"}]}}}'])
+def test_garbled_report_fails(run_folder, tmp_path, text):
+    (run_folder.parent / "report.json").write_text(text)
+    with pytest.raises(SystemExit):
+        datasheet.main([str(run_folder), "--out", str(tmp_path / "doc")])
+
+
+def test_status_from_the_table_of_a_sim_run(run_folder):
+    (run_folder.parent / "report.json").unlink()
+    rows = {row["name"]: row for row in datasheet.spec_rows()}
+    about = rows["supply_current"]["about"].replace("|", "\\|")
+    (run_folder / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                         "|---|---|---|---|---|---|---|---|\n"
+                                         f"| {about} | at most 2 | 2.5 | mA | tt | 2.5 | 2.5 | missed on the schematic |\n")
+    assert datasheet.Run(run_folder).statuses == {"supply_current": "missed on the schematic"}
+
+
+def test_table_row_of_no_known_row_fails(run_folder):
+    (run_folder.parent / "report.json").unlink()
+    (run_folder / "table.md").write_text("| Row | Status |\n|---|---|\n| something else | met |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.Run(run_folder)
+
+
+def test_run_without_report_or_table_has_no_status(run_folder):
+    (run_folder.parent / "report.json").unlink()
+    assert datasheet.Run(run_folder).statuses == {}
+
+
+# LOG FIGURES
+
+def test_log_figures_are_read():
+    assert datasheet.log_figures("noise\nidd_ma = 1.39\n  q_k4 = 2.0e0 \nnot = a figure here\n") == {"idd_ma": 1.39, "q_k4": 2.0}
+
+
+@pytest.mark.parametrize("text", ["idd_ma = low\n", "idd_ma = nan\n", "idd_ma = 1.3\nidd_ma = 1.4\n"])
+def test_garbled_log_figures_fail(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.log_figures(text)
+
+
+# INPUT RANGE
+
+@pytest.mark.parametrize("code,expected", [(1, 200.0), (7, 550 / math.sqrt(8)), (8, 550 / 3), (15, 137.5)])
+def test_input_range_by_code(code, expected):
+    assert datasheet.input_range_mv(code) == pytest.approx(expected)
 
 
 def test_offsets_with_mismatch(written):
     text = section(written[0], "Output DC offset")
     mismatch = text[text.index("With mismatch, 2 samples at slow_cold"):]
     assert cells(mismatch, "1")[1:6] == ["20.0", "14.1", "10.0 to 30.0", "60.0", "15.0"]
-    assert cells(mismatch, "2")[1:4] == ["0.0", "5.7", "-4.0 to 4.0"]
+    assert cells(mismatch, "8")[1:4] == ["0.0", "5.7", "-4.0 to 4.0"]
+    assert "| 2 " not in mismatch
     assert cells(text, "3")[1:4] == ["3.0", datasheet.NOT_RUN, datasheet.NOT_RUN]
 
 
@@ -170,9 +240,11 @@ def test_trim_codes_and_trimmed_f0(written):
     assert cells(text, "2")[1:4] == ["8", "+24.3", "yes"]
     assert cells(text, "5")[1:4] == ["15", "-0.1", "no"]
     f0 = section(written[0], "Centre frequency by code")
-    assert cells(f0, "1")[1:3] == ["0.970", "0.951"]
-    assert cells(f0, "1")[5:7] == ["0.941 to 0.980", "3.00 % (slow_cold temp=105 vdd=3.0 sample 1)"]
-    assert cells(f0, "7")[6] == "2.00 % (slow_cold temp=105 vdd=3.0 sample 1)"
+    assert cells(f0, "1")[1:4] == ["0.970", "200", "0.951"]
+    assert cells(f0, "15")[1:4] == ["3.757", "138", "3.682"]
+    assert cells(f0, "1")[6:8] == ["0.941 to 0.980", "3.00 % (slow_cold temp=105 vdd=3.0 sample 1)"]
+    assert cells(f0, "7")[7] == "2.00 % (slow_cold temp=105 vdd=3.0 sample 1)"
+    assert cells(f0, "15")[6:8] == [datasheet.NOT_RUN, datasheet.NOT_RUN]
 
 
 def test_missing_benches_read_not_in_this_run(written):
