@@ -342,7 +342,7 @@ class Mismatch:
     die_ppd: float = 0.0    # relative, rppd sheet resistance from die to die
 
 
-UNITS_REFERENCE, UNITS_BIT = 2, (2, 4, 8)
+UNITS_REFERENCE, UNITS_BIT = 2, (2, 4, 8, 16)
 
 
 def draw(mismatch, count, seed):

@@ -14,15 +14,17 @@ from . import model, rawfile, response, search, spice, trim
 
 REFERENCE_FREQUENCY = model.TRIM_TONE
 TRIM_CODE = 16
-CODES = list(range(1, 8))
+CODES = list(range(1, 16))
 # Code 0, each bit alone and each pair of bits. The bottom-plate lines of two bits couple wherever one
 # is on and the other off, and a capacitance network of switched nets is exactly pairwise, so these 16
 # codes give the bank at all 32.
 BANK_CODES = (0,) + tuple(1 << bit for bit in range(5)) + tuple(
     (1 << low) | (1 << high) for low, high in itertools.combinations(range(5), 2))
-# Z admittance at codes 0 and 4 only: a run at codes 1, 2 and 4 gave bit terms within 0.1 % of weight
-# times the code 4 term for conductance, and capacitance terms of a few fF on a 7.6 pF node.
-DAC_CODES = (0, 4)
+# K of each bit alone, and the Z admittance at code 0 and of each bit alone. The bit 3 cascodes stay on Z
+# at every code and an off group's units sit in triode, so the Z loading is fitted bit by bit rather than
+# scaled from one code.
+BIT_CODES = (1, 2, 4, 8)
+DAC_CODES = (0,) + BIT_CODES
 YIELD_DIES = 10000
 YIELD_SEED = 20240
 TRIM_POINT = (3.3, 27.0)
@@ -217,8 +219,8 @@ def fixtures(units):
     small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", 1) + ["VZ_ay z_ay 0 {vdd/2}"]
 
     # DCCCII
-    # bx: X drive at codes 1, 2 and 4; bz: Z drive at codes 0 and 4; by: Y drive at code 4
-    for code in (1, 2, 4):
+    # bx: X drive at each bit's code; bz: Z drive at code 0 and each bit's code; by: Y drive at code 4
+    for code in BIT_CODES:
         tag = f"bx{code}"
         decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag)
                       + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 {{vdd/2}}"])
@@ -236,7 +238,7 @@ def fixtures(units):
     (wp, lp), (wn, ln) = units["p"], units["n"]
     decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + _resistor_load("bz0", 2) + [
         "Xin_bz0 vdd 0 y_bz0 x_bz0 xp_bz0 xn_bz0 nb_bz0 nc_bz0 alktrim_tl_input",
-        "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 nb_bz0 nc_bz0 alktrim_mirror_dac",
+        "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 k3_bz0 nb_bz0 nc_bz0 alktrim_mirror_dac",
         "VZ_bz0 z_bz0 0 dc {vdd/2} ac 1",
         f"XUP_bz0 dp_bz0 xp_bz0 vdd vdd sg13_hv_pmos w={wp:g}u l={lp:g}u ng=2 as={wp * 0.34:g}p ad={wp * 0.19:g}p "
         f"ps={2 * wp + 1.36:g}u pd={wp + 0.76:g}u",
@@ -284,7 +286,7 @@ SAVED = {"small": (["i(vz_ax)", "v(x_ax)", "i(vz_az)", "i(vy_ay)", "v(x_ay)", "i
                    + [f"i(vpa_nc{bank}t{code})" for bank in (1, 2) for code in BANK_CODES]
                    + [f"i(vpa_{name})" for name in PASSIVES + NETWORK_PARTS] + ["i(vpb_xr1h)", "i(vpb_xr2h)"]),
          "by": ["i(vz_by)", "i(vy_by)", "v(x_by)", "i(vr_by)"]}
-SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})"] for code in (1, 2, 4)})
+SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})"] for code in BIT_CODES})
 SAVED.update({f"bz{code}": [f"i(vz_bz{code})"] for code in DAC_CODES})
 UNIT_VALUES = {f"unit_{polarity}_{item}": f"@n.xu{polarity}_bz0.nsg13_hv_{kind}[{item}]"
                for polarity, kind in (("p", "pmos"), ("n", "nmos")) for item in ("ids", "gm")}
@@ -379,13 +381,13 @@ def fit(op, low, tone, temp):
     b = conveyor("x_bx4", "bz4", "by", ends[2])
 
     k_bits = [_within(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
-              for bit in range(3)]
+              for bit in range(len(BIT_CODES))]
     z_codes = {code: (-_value(low, f"i(vz_bz{code})").real, -_value(tone, f"i(vz_bz{code})").imag / omega)
                for code in DAC_CODES}
     b.g_z, b.c_z = z_codes[0]
     dac = model.Dac(k_bits=k_bits,
-                    g_z_bits=[(z_codes[4][0] - z_codes[0][0]) * (1 << bit) / 4 for bit in range(3)],
-                    c_z_bits=[(z_codes[4][1] - z_codes[0][1]) * (1 << bit) / 4 for bit in range(3)])
+                    g_z_bits=[z_codes[code][0] - z_codes[0][0] for code in BIT_CODES],
+                    c_z_bits=[z_codes[code][1] - z_codes[0][1] for code in BIT_CODES])
 
     # Everything at V1 in the network is bank 1 but xcv1 and R1's end capacitance
     c_v1 = _within("xcv1", passives["xcv1"], 0, 5e-12)
@@ -526,13 +528,15 @@ def print_parameters(parameters, gm_id, suffix=""):
         "rX_a_ohm": a.r_x, "rX_b_ohm": b.r_x, "r1_ohm": p.r1, "r2_ohm": p.r2, "r1_high_ohm": p.r1_high, "r2_high_ohm": p.r2_high,
         "follow_a": a.follow, "follow_b": b.follow, "follow_delay_a_ns": a.follow_delay * 1e9,
         "follow_delay_b_ns": b.follow_delay * 1e9, "k_a": a.gain,
-        "k_bit0": p.dac.k_bits[0], "k_bit1": p.dac.k_bits[1], "k_bit2": p.dac.k_bits[2],
-        "k_code4": model.k_of_code(p.dac, 4),
+        "k_bit0": p.dac.k_bits[0], "k_bit1": p.dac.k_bits[1], "k_bit2": p.dac.k_bits[2], "k_bit3": p.dac.k_bits[3],
+        "k_code4": model.k_of_code(p.dac, 4), "k_code15": model.k_of_code(p.dac, 15),
         "delay_a_ns": a.delay * 1e9, "delay_b_ns": b.delay * 1e9,
         "rz_a_kohm": 1e-3 / a.g_z if a.g_z else float("inf"),
         "rz_b_code4_kohm": 1e-3 / float(np.real(model.z_admittance_b(p, 4, 0.0))),
+        "rz_b_code15_kohm": 1e-3 / float(np.real(model.z_admittance_b(p, 15, 0.0))),
         "cz_a_ff": a.c_z * 1e15, "cz_b_code4_ff": float(np.imag(model.z_admittance_b(p, 4, 1j)) * 1e15),
         "cy_a_ff": a.c_y * 1e15, "cy_b_ff": b.c_y * 1e15, "cy_buffer_ff": p.buffer.c_y * 1e15,
+        "cz_b_code15_ff": float(np.imag(model.z_admittance_b(p, 15, 1j)) * 1e15),
         "cx_a_ff": a.c_x * 1e15, "cx_b_ff": b.c_x * 1e15,
         "buffer_gain": p.buffer.gain, "buffer_pole_ns": p.buffer.pole * 1e9,
         "bank_fixed_pf": p.bank1.c_fixed * 1e12, "bank_lsb_ff": p.bank1.c_bits[0] * 1e15,
@@ -612,7 +616,7 @@ def main(argv=None):
     parameters, gm_id = fits[own]
     print_parameters(parameters, gm_id)
 
-    # WHOLE FILTER, CODES 1 TO 7, TRIM 16
+    # WHOLE FILTER, CODES 1 TO 15, TRIM 16
     table, _ = trim.sweep(setup, TRIM_CODE, CODES, "filter")
     for code in CODES:
         f0_model, q_model, gain_model = model.peak(parameters, code, TRIM_CODE)

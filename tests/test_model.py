@@ -10,7 +10,7 @@ from alktrim import model, modelbench, rawfile, response
 C, R, RX = 8e-12, 20e3, 300.0
 
 
-def ideal_parameters(r_x=1e-3, k_bits=(1.0, 2.0, 4.0), c_fixed=C, c_bits=(0.0,) * 5):
+def ideal_parameters(r_x=1e-3, k_bits=(1.0, 2.0, 4.0, 8.0), c_fixed=C, c_bits=(0.0,) * 5):
     """The filter with every parasitic at zero, so it must follow the ideal form."""
     def conveyor():
         return model.Conveyor(r_x=r_x, follow=1.0, follow_delay=0.0, gain=1.0, delay=0.0, g_z=0.0, c_z=0.0, g_y=0.0,
@@ -18,7 +18,7 @@ def ideal_parameters(r_x=1e-3, k_bits=(1.0, 2.0, 4.0), c_fixed=C, c_bits=(0.0,) 
 
     return model.Parameters(
         conveyor_a=conveyor(), conveyor_b=conveyor(),
-        dac=model.Dac(k_bits=list(k_bits), g_z_bits=[0.0] * 3, c_z_bits=[0.0] * 3),
+        dac=model.Dac(k_bits=list(k_bits), g_z_bits=[0.0] * 4, c_z_bits=[0.0] * 4),
         bank1=model.Bank(c_fixed, list(c_bits)), bank2=model.Bank(c_fixed, list(c_bits)),
         buffer=model.Buffer(gain=1.0, pole=0.0, g_y=0.0, c_y=0.0),
         r1=R, r2=R, c_r1=0.0, c_r2=0.0, c_v1=0.0, c_lead_a=0.0, c_lead_b=0.0,
@@ -54,13 +54,15 @@ def test_r_prime_with_zero_rx_is_r():
 
 def test_k_equals_the_code_for_exact_bits():
     dac = ideal_parameters().dac
-    assert [model.k_of_code(dac, code) for code in range(8)] == list(range(8))
+    assert [model.k_of_code(dac, code) for code in range(16)] == list(range(16))
 
 
 def test_k_follows_each_bit():
-    dac = ideal_parameters(k_bits=(1.01, 1.98, 4.04)).dac
+    dac = ideal_parameters(k_bits=(1.01, 1.98, 4.04, 7.9)).dac
     assert model.k_of_code(dac, 5) == pytest.approx(5.05)
     assert model.k_of_code(dac, 6) == pytest.approx(6.02)
+    assert model.k_of_code(dac, 8) == pytest.approx(7.9)
+    assert model.k_of_code(dac, 15) == pytest.approx(14.93)
 
 
 def test_zero_delay_leaves_the_gain():
@@ -191,14 +193,18 @@ def test_share_within_refuses_a_garbled_table(table):
 
 
 def test_group_errors_against_the_reference():
-    vt = np.zeros((1, 16))
+    vt = np.zeros((1, 32))
     vt[0, :2] = 1e-3
     errors = model.group_errors(vt, 10.0)
-    assert [float(error[0]) for error in errors] == pytest.approx([-0.01, -0.01, -0.01])
-    vt = np.zeros((1, 16))
+    assert [float(error[0]) for error in errors] == pytest.approx([-0.01, -0.01, -0.01, -0.01])
+    vt = np.zeros((1, 32))
     vt[0, 8:16] = 1e-3
     errors = model.group_errors(vt, 10.0)
-    assert [float(error[0]) for error in errors] == pytest.approx([0.0, 0.0, 0.01])
+    assert [float(error[0]) for error in errors] == pytest.approx([0.0, 0.0, 0.01, 0.0])
+    vt = np.zeros((1, 32))
+    vt[0, 16:32] = -1e-3
+    errors = model.group_errors(vt, 10.0)
+    assert [float(error[0]) for error in errors] == pytest.approx([0.0, 0.0, 0.0, -0.01])
 
 
 def test_trim_and_f0_on_a_toy_population():
@@ -300,8 +306,8 @@ def test_trim_population_takes_the_aim():
 
 # BLOCK RESULTS
 
-TRUE = {"r_x": 300.0, "follow": 0.995, "follow_delay": 0.6e-9, "gain_a": 1.002, "delay_a": 5e-9, "delay_b": 4e-9, "k_bits": [1.01, 2.02, 3.98],
-        "g_z": 1e-6, "c_z": 100e-15, "g_z_bits": [1e-7, 2e-7, 4e-7], "c_z_bits": [5e-15, 10e-15, 20e-15],
+TRUE = {"r_x": 300.0, "follow": 0.995, "follow_delay": 0.6e-9, "gain_a": 1.002, "delay_a": 5e-9, "delay_b": 4e-9, "k_bits": [1.01, 2.02, 3.98, 8.03],
+        "g_z": 1e-6, "c_z": 100e-15, "g_z_bits": [1e-7, 2e-7, 4e-7, 9e-7], "c_z_bits": [5e-15, 10e-15, 20e-15, 35e-15],
         "g_y": 1e-9, "c_y": 400e-15, "c_x": 50e-15, "r": 21.8e3, "r_high": 1.83e3, "c_r": 18e-15,
         "bank": 5e-12, "bank2": 5.2e-12, "lsb": 129e-15, "lsb2": 127e-15, "coupling2": -54e-15,
         "buffer": 0.995, "pole": 1.2e-9, "caps": {"xcv1": 300e-15, "xcl1": 190e-15, "xcl2": 400e-15,
@@ -331,12 +337,12 @@ def block_plots():
 
         conveyor("x_ax", "ay", TRUE["gain_a"], TRUE["delay_a"])
         put("i(vz_az)", -(TRUE["g_z"] + s * TRUE["c_z"]))
-        for bit in range(3):
+        for bit in range(4):
             put(f"v(x_bx{1 << bit})", TRUE["r_x"])
             put(f"i(vz_bx{1 << bit})", -TRUE["k_bits"][bit] * np.exp(-s * TRUE["delay_b"]))
-        conveyor("x_bx4", "by", sum(TRUE["k_bits"][2:]), TRUE["delay_b"])
+            put(f"i(vz_bz{1 << bit})", -(TRUE["g_z"] + TRUE["g_z_bits"][bit] + s * (TRUE["c_z"] + TRUE["c_z_bits"][bit])))
+        conveyor("x_bx4", "by", TRUE["k_bits"][2], TRUE["delay_b"])
         put("i(vz_bz0)", -(TRUE["g_z"] + s * TRUE["c_z"]))
-        put("i(vz_bz4)", -(TRUE["g_z"] + TRUE["g_z_bits"][2] + s * (TRUE["c_z"] + TRUE["c_z_bits"][2])))
         put("v(out_ob)", TRUE["buffer"] / (1 + s * TRUE["pole"]))
         put("i(vy_ob)", -(TRUE["g_y"] + s * TRUE["c_y"]))
         # V1 also carries xcv1, R1's end and 1/R1 to the held X_A
