@@ -3,6 +3,11 @@
 import argparse
 import pathlib
 import sys
+import tomllib
+
+CONFIG = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "alktrimbandpass.toml"
+# signoff's own time-out of one run where a bench sets no minutes
+DEFAULT_MINUTES = 30
 
 
 class RunFolderError(Exception):
@@ -20,7 +25,8 @@ def run_seconds(folder):
 
 
 def bench_minutes(spec):
-    """{bench: (runs, minutes)} over every run folder below spec/BENCH/; each run is one ngspice thread."""
+    """{bench: (runs, minutes, longest run in minutes)} over every run folder below spec/BENCH/; each run is one
+    ngspice thread."""
     spec = pathlib.Path(spec)
     benches = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
     if not benches:
@@ -30,8 +36,15 @@ def bench_minutes(spec):
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
             raise RunFolderError(f"{bench}: no run folders")
-        table[bench.name] = (len(runs), sum(run_seconds(run) for run in runs) / 60)
+        seconds = [run_seconds(run) for run in runs]
+        table[bench.name] = (len(runs), sum(seconds) / 60, max(seconds) / 60)
     return table
+
+
+def budgets(config=CONFIG):
+    """The minutes that the configuration allows one run of each bench."""
+    benches = tomllib.loads(pathlib.Path(config).read_text()).get("bench", [])
+    return {bench["name"]: bench.get("minutes", DEFAULT_MINUTES) for bench in benches}
 
 
 def main(argv=None):
@@ -43,11 +56,12 @@ def main(argv=None):
     except RunFolderError as error:
         print(f"runtime: {error}", file=sys.stderr)
         return 1
-    print("| bench | runs | CPU minutes |")
-    print("|---|---|---|")
-    for bench, (runs, minutes) in sorted(table.items(), key=lambda item: -item[1][1]):
-        print(f"| {bench} | {runs} | {minutes:.1f} |")
-    print(f"| all | {sum(runs for runs, _ in table.values())} | {sum(minutes for _, minutes in table.values()):.1f} |")
+    allowed = budgets()
+    print("| bench | runs | CPU minutes | longest run (min) | allowed a run (min) |")
+    print("|---|---|---|---|---|")
+    for bench, (runs, minutes, longest) in sorted(table.items(), key=lambda item: -item[1][1]):
+        print(f"| {bench} | {runs} | {minutes:.1f} | {longest:.1f} | {allowed.get(bench, DEFAULT_MINUTES)} |")
+    print(f"| all | {sum(entry[0] for entry in table.values())} | {sum(entry[1] for entry in table.values()):.1f} | | |")
     return 0
 
 

@@ -11,9 +11,10 @@ TONE = 1.94e6
 TRIM_CODE_K = 4
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 TONE_PEAK = 0.05
-# The envelope settles with Q/(pi f0), about 0.6 cycles at code 4. Four and four cycles read
-# within 0.02 deg of eight and eight, and 2 ns steps within 0.03 deg of 1 ns; one code is 3.7 deg.
-SETTLE_CYCLES, MEASURE_CYCLES = 4, 4
+# The envelope settles with Q/(pi f0), about 0.6 cycles at code 4. Three and three cycles read
+# within 0.06 deg of eight and eight at tt (trim 15 and 16), and 2 ns steps within 0.03 deg of
+# 1 ns; one code is about 4 deg.
+SETTLE_CYCLES, MEASURE_CYCLES = 3, 3
 STEP = "2n"
 CODES = list(range(1, 16))
 
