@@ -11,10 +11,12 @@ TONE = 1.94e6
 TRIM_CODE_K = 4
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 TONE_PEAK = 0.05
-# The envelope settles with Q/(pi f0), about 0.6 cycles at code 4. Four and four cycles read
-# within 0.02 deg of eight and eight, and 2 ns steps within 0.03 deg of 1 ns; one code is 3.7 deg.
-SETTLE_CYCLES, MEASURE_CYCLES = 4, 4
+# The envelope settles with Q/(pi f0), about 0.6 cycles at code 4. Three and three cycles read
+# within 0.06 deg of eight and eight at tt (trim 15 and 16), and 2 ns steps within 0.03 deg of
+# 1 ns; one code is about 4 deg.
+SETTLE_CYCLES, MEASURE_CYCLES = 3, 3
 STEP = "2n"
+CODES = list(range(1, 16))
 
 
 def tone_phase(setup, trim):
@@ -74,15 +76,14 @@ def main(argv=None):
     if result.out_of_range:
         print(f"trim: zero phase lies beyond the {result.out_of_range} end of the trim range", file=sys.stderr)
 
-    codes = list(range(1, 8))
-    table, offsets = sweep(setup, result.code, codes)
-    for code in codes:
+    table, offsets = sweep(setup, result.code, CODES)
+    for code in CODES:
         f0, q, gain = table[code]
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
         print(f"q_k{code} = {q:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
     post.print_offsets(offsets)
-    f0s = {code: table[code][0] for code in codes}
+    f0s = {code: table[code][0] for code in CODES}
     print(f"f0_error_pct = {100 * abs(f0s[TRIM_CODE_K] / TONE - 1):.4f}")
     worst_code, worst = response.worst_error_pct(f0s)
     print(f"f0_all_worst_code = {worst_code}")
