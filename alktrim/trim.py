@@ -62,8 +62,13 @@ def sweep(setup, trim, codes, name="response", vdd=None, temp=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     spice.where_arguments(parser)
+    parser.add_argument("--codes", type=int, nargs="+", default=CODES, choices=CODES, metavar="CODE",
+                        help="the K codes of the response after the trim, every code unless given")
     args = parser.parse_args(argv)
     setup = spice.Setup(None if args.signoff else args.corner)
+    codes = sorted(set(args.codes))
+    if TRIM_CODE_K not in codes:
+        parser.error(f"the codes must hold the trim code {TRIM_CODE_K}")
 
     result = production_trim(setup)
     for code, phase in result.readings:
@@ -76,14 +81,14 @@ def main(argv=None):
     if result.out_of_range:
         print(f"trim: zero phase lies beyond the {result.out_of_range} end of the trim range", file=sys.stderr)
 
-    table, offsets = sweep(setup, result.code, CODES)
-    for code in CODES:
+    table, offsets = sweep(setup, result.code, codes)
+    for code in codes:
         f0, q, gain = table[code]
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
         print(f"q_k{code} = {q:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
     post.print_offsets(offsets)
-    f0s = {code: table[code][0] for code in CODES}
+    f0s = {code: table[code][0] for code in codes}
     print(f"f0_error_pct = {100 * abs(f0s[TRIM_CODE_K] / TONE - 1):.4f}")
     worst_code, worst = response.worst_error_pct(f0s)
     print(f"f0_all_worst_code = {worst_code}")

@@ -1,9 +1,11 @@
 kdac: DCCCII current gain K against the code
 .param vdd=3.3
 * Z current settles with a tail of about 0.3 % and 0.45 us after every X or
-* code edge, so each half slot is 3 us. At tt every K read within 0.005 % of
-* operating points at +-10 uA, against 0.2 % low with 300 ns slots.
-.param slot=6u
+* code edge, so each half slot is 2 us. At tt every K read within 0.02 % of
+* operating points at +-10 uA (0.005 % with 6 us slots, 0.2 % low with 300 ns
+* slots). Operating points alone take about 5 s each here, so a transient of
+* 19 slots is the faster way to 38 readings.
+.param slot=4u
 .csparam slot={slot}
 .param half={slot/2}
 .param zmid={vdd/2}

@@ -89,3 +89,11 @@ def test_make_datasheet_without_a_run_names_the_run_and_its_command(tmp_path, ma
     assert str(folder) in stderr
     assert "signoff run signoff/alktrimbandpass.toml" in stderr
     assert "build/signoff/alktrimbandpass/spec" in stderr
+
+
+def test_trim_codes_must_hold_the_trim_code():
+    from alktrim import trim
+    with pytest.raises(SystemExit):
+        trim.main(["--corner", "tt", "--codes", "1", "7"])
+    with pytest.raises(SystemExit):
+        trim.main(["--corner", "tt", "--codes", "4", "16"])
