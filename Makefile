@@ -7,7 +7,7 @@ CORNER ?= tt
 RUN ?= build/signoff/alktrimbandpass/spec
 RUN_NAME ?=
 
-.PHONY: help trim test pytest signoff sim sizing layout gradient crossings datasheet noise-attribution model-sweep runtime include clean
+.PHONY: help trim test pytest signoff sim sizing layout gradient crossings mismatch-sweep datasheet noise-attribution model-sweep runtime include clean
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
@@ -19,6 +19,7 @@ help:
 	@echo "make sizing     gm/ID sweeps and doc/sizing.rst; about 45 s on one core"
 	@echo "make gradient   K error of the mirror array plans under threshold gradients, doc/gradient.rst; under 1 s"
 	@echo "make crossings  shortest benches, trim and ripple at the crossings, outside CI; not timed here"
+	@echo "make mismatch-sweep Q and gain at every code 1 to 15 with 30 mismatch samples at slow_cold, outside CI"
 	@echo "make noise-attribution  each part of the filter made noiseless in turn at tt, outside CI; about 2 min, two ngspice runs at a time"
 	@echo "make model-sweep the model's f0 against temperature at every code at the three corners, extracted, outside CI; about 6 min on 3 cores"
 	@echo "make datasheet  doc/datasheet.rst and its plots from the run in RUN; about 2 s"
@@ -52,6 +53,10 @@ sim: $(PYTHON) layout
 # crossings of process, passives, supply and temperature
 crossings: $(PYTHON) layout
 	signoff sim crossings/crossings.toml kdac rx vcm idd startup bandpass trim psrr --out build/crossings
+
+# Outside CI: q_tracking_mismatch at every code, where CI runs codes 1, 7, 8 and 15
+mismatch-sweep: $(PYTHON) layout
+	signoff sim signoff/alktrimbandpass.toml bandpass --corner slow_cold --samples 30 --at every_code=1 -j 4 --out build/mismatch_sweep
 
 # Outside CI: each part of the filter made noiseless in turn at tt, written to doc/noise_attribution.rst
 noise-attribution: $(PYTHON)
