@@ -15,16 +15,18 @@ XMN3 N3 XNG VSS VSS sg13_hv_nmos w=56u l=1.4u ng=4 as=20.16p ad=13.44p ps=86.9u 
 XMN4 Z NCM N3 VSS sg13_hv_nmos w=80u l=1u ng=4 as=28.8p ad=19.2p ps=122.88u pd=81.92u ; output cascode, gm/ID 12, L 1u so Z at V2 and XN near 0.9 V leave N1 and N3 at one VDS
 
 * GATE LAG
-* Both output gates lag by about 3.3 ns of rppd times MIM and gate capacitance,
-* which scales with R2 C2 over the corners. The MOS lead capacitor on X_B in
-* the top cell takes it out again at tt, so the net lead of the loop follows
-* the gate oxide more than the passives. Equal lags on both sides keep the XP
-* and XN ripple currents cancelling at Z. The resistors are 5 kOhm, not more,
-* because their noise reaches VOUT through the mirrors.
-XRgp XP XPG VDD rppd w=1u l=19.25u ; 5 kOhm, over an n-well at VDD
-XCgp XPG VDD cap_cmim w=14.9u l=14.9u ; 333 fF, to VDD so XPG follows the supply as XP does
-XRgn XN XNG VSS rppd w=1u l=19.25u ; 5 kOhm
-XCgn XNG VSS cap_cmim w=13.95u l=13.95u ; 292 fF
+* Both output gates lag the diodes by about 12 ns at tt through rhigh, whose
+* resistance falls by about 2.3 times from slow_cold to fast_hot. The mirror
+* delay of the DCCCII moves the other way (6.8 ns to 8.6 ns), so a lag that
+* shrinks where the mirror slows lets the fixed leads in the top cell hold Q
+* up to code 15 at every corner. Equal lags on both sides keep the XP and XN
+* ripple currents cancelling at Z. The resistors are kept near 4 kOhm and the
+* lag is taken in the capacitors, because their noise reaches VOUT through the
+* mirrors.
+XRgp XP XPG VDD rhigh w=2u l=5.73u ; 4.1 kOhm at tt, over an n-well at VDD
+XCgp XPG VDD cap_cmim w=38u l=38u ; 2.17 pF, to VDD so XPG follows the supply as XP does
+XRgn XN XNG VSS rhigh w=2u l=5.73u ; 4.1 kOhm
+XCgn XNG VSS cap_cmim w=37.7u l=37.7u ; 2.13 pF, 40 fF less for the larger N gate
 
 * CASCODE BIAS
 XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11

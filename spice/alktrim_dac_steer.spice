@@ -38,38 +38,56 @@ XCvcn VCN VSS cap_cmim w=8u l=8u ; 0.1 pF
 XCcanceltop VDD CANCEL cap_cmim w=9.15u l=9.15u ; 126 fF, sets the tap to 7 % of the ripple
 XCcancelbot CANCEL VSS cap_cmim w=33.7u l=33.7u ; 1.7 pF, keeps the tap corner below 0.4 MHz
 XRcancel CANCEL XN VSS rppd w=0.5u l=452u ; 235 kOhm, 0.3 uA per volt of ripple into XN
-* Z still sees the drains of the Z-side P cascodes against their VDD wells. XCz draws the same
-* current into XN at code 4.
-XCz VDD XN cap_cmim w=3.15u l=3.15u ; 15 fF
+* Z still sees the drains of the Z-side P cascodes against their VDD wells, twice as many with
+* the 16-unit bit. XCz draws the matching current into XN at code 4. Its value was set by the
+* ripple at the three corners (15 fF gave 36.8 dB at slow_cold, 45 fF gave 36.6 dB).
+XCz VDD XN cap_cmim w=4.47u l=4.47u ; 30 fF
 
 * REFERENCE CASCODES
-XMcasp_ref XP VCP PREF VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 5, 45 uA a unit
-XMcasn_ref XN VCN NREF VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, 45 uA a unit
+XMcasp_ref XP VCP PREF VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 5, 41.5 uA a unit
+XMcasn_ref XN VCN NREF VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, 41.5 uA a unit
 
-* Each group is steered at its unit drains by a pair of cascodes, one to Z
-* and one to the opposite rail. The unselected cascode has its gate at its
-* own rail. Every Z-side drain stays on Z at every code, so the load on Z
-* does not change with the code.
+* Each group is steered by its own cascode to Z. An unselected group has its
+* cascode gate at its own rail and carries no current, so its units sit in
+* triode with their drains at the rail. Every cascode drain stays on Z at
+* every code, so the load on Z does not change with the code.
 
-* PMOS CASCODE PAIRS
+* PMOS STEERING CASCODES
 XMcaspz0 Z GPZ0 P0 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; narrow and two fingers, the drain couples VDD into Z
-XMcaspd0 VSS GPD0 P0 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; same as the Z side, the unit VSD does not move
 XMcaspz1 Z GPZ1 P1 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
-XMcaspd1 VSS GPD1 P1 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcaspz2 Z GPZ2 P2 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
-XMcaspd2 VSS GPD2 P2 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcaspz3 Z GPZ3 P3 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
-XMcaspd3 VSS GPD3 P3 VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 
-* NMOS CASCODE PAIRS
+* NMOS STEERING CASCODES
 XMcasnz0 Z GNZ0 N0 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, short for a small gate charge
-XMcasnd0 VDD GND0 N0 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcasnz1 Z GNZ1 N1 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
-XMcasnd1 VDD GND1 N1 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=4 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcasnz2 Z GNZ2 N2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
-XMcasnd2 VDD GND2 N2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=8 as=3.84p ad=1.92p ps=17.92u pd=8.96u
 XMcasnz3 Z GNZ3 N3 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
-XMcasnd3 VDD GND3 N3 VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=16 as=3.84p ad=1.92p ps=17.92u pd=8.96u
+
+* OFF-GROUP LEAD
+* The units of an unselected group sit in triode, and each loads the gate line
+* about 25 % more than in saturation (P 168 fF against 135 fF, N 162 fF against
+* 128 fF at tt), which delays the mirror by about 0.07 ns per code below 15. A
+* capacitor on the reference cascode source, switched to the rail while its
+* group is off, cancels it: the current it draws from the reference branch
+* leads the input by C over the cascode gm. The switch is left open while the
+* group is on, because the group's own drains carry some of Z's swing.
+XClp0 PREF SP0 cap_cmim w=5.41u l=5.41u ; 44 fF, one code step
+XClp1 PREF SP1 cap_cmim w=7.66u l=7.66u ; 88 fF
+XClp2 PREF SP2 cap_cmim w=10.83u l=10.83u ; 176 fF
+XClp3 PREF SP3 cap_cmim w=15.32u l=15.32u ; 352 fF
+XMsp0 SP0 K0P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; about 2 kOhm, far below 1/(2 pi f C)
+XMsp1 SP1 K1P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMsp2 SP2 K2P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMsp3 SP3 K3P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XCln0 NREF SN0 cap_cmim w=7.21u l=7.21u ; 78 fF, the N cascode gm is 1.8 times the P
+XCln1 NREF SN1 cap_cmim w=10.2u l=10.2u ; 156 fF
+XCln2 NREF SN2 cap_cmim w=14.42u l=14.42u ; 312 fF
+XCln3 NREF SN3 cap_cmim w=20.4u l=20.4u ; 624 fF
+XMsn0 SN0 K0N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMsn1 SN1 K1N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMsn2 SN2 K2N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+XMsn3 SN3 K3N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * CODE INVERTERS
 XMinvp0 K0N K0 VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; static line, minimum size
@@ -94,38 +112,22 @@ XMbufn3 K3P K3N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=
 * gate-to-channel charge of a selected group moves with supply ripple.
 XMdpz0 GPZ0 K0P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; gate load only, minimum size
 XMdnz0 GPZ0 K0P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 1.4 V of drive above VCP
-XMdpd0 GPD0 K0N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMdnd0 GPD0 K0N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdpz1 GPZ1 K1P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdnz1 GPZ1 K1P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMdpd1 GPD1 K1N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMdnd1 GPD1 K1N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdpz2 GPZ2 K2P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdnz2 GPZ2 K2P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMdpd2 GPD2 K2N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMdnd2 GPD2 K2N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdpz3 GPZ3 K3P VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMdnz3 GPZ3 K3P VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMdpd3 GPD3 K3N VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMdnd3 GPD3 K3N VCP VSS sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * NMOS GATE DRIVERS
 XMdlz0 GNZ0 K0N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; gate load only, minimum size
 XMdhz0 GNZ0 K0P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; passes VCN with 1.7 V of drive
-XMdld0 GND0 K0P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMdhd0 GND0 K0N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdlz1 GNZ1 K1N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdhz1 GNZ1 K1P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMdld1 GND1 K1P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMdhd1 GND1 K1N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdlz2 GNZ2 K2N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdhz2 GNZ2 K2P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMdld2 GND2 K2P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMdhd2 GND2 K2N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdlz3 GNZ3 K3N VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMdhz3 GNZ3 K3P VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMdld3 GND3 K3P VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMdhd3 GND3 K3N VCN VSS sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * WIRES
 XCw1 Z VSS cparasitic c=30f
@@ -134,20 +136,20 @@ XCw3 XN VSS cparasitic c=60f
 XCw4 VCP VDD cparasitic c=40f
 XCw5 VCN VSS cparasitic c=40f
 XCw6 GPZ0 VDD cparasitic c=10f
-XCw7 GPD0 VDD cparasitic c=10f
-XCw8 GPZ1 VDD cparasitic c=10f
-XCw9 GPD1 VDD cparasitic c=10f
-XCw10 GPZ2 VDD cparasitic c=15f
-XCw11 GPD2 VDD cparasitic c=15f
-XCw12 GNZ0 VSS cparasitic c=10f
-XCw13 GND0 VSS cparasitic c=10f
-XCw14 GNZ1 VSS cparasitic c=10f
-XCw15 GND1 VSS cparasitic c=10f
-XCw16 GNZ2 VSS cparasitic c=15f
-XCw17 GND2 VSS cparasitic c=15f
-XCw18 CANCEL VSS cparasitic c=10f
-XCw19 GPZ3 VDD cparasitic c=20f
-XCw20 GPD3 VDD cparasitic c=20f
-XCw21 GNZ3 VSS cparasitic c=20f
-XCw22 GND3 VSS cparasitic c=20f
+XCw7 GPZ1 VDD cparasitic c=10f
+XCw8 GPZ2 VDD cparasitic c=15f
+XCw9 GNZ0 VSS cparasitic c=10f
+XCw10 GNZ1 VSS cparasitic c=10f
+XCw11 GNZ2 VSS cparasitic c=15f
+XCw12 CANCEL VSS cparasitic c=10f
+XCw13 GPZ3 VDD cparasitic c=20f
+XCw14 GNZ3 VSS cparasitic c=20f
+XCw15 SP0 VDD cparasitic c=5f
+XCw16 SP1 VDD cparasitic c=5f
+XCw17 SP2 VDD cparasitic c=5f
+XCw18 SP3 VDD cparasitic c=5f
+XCw19 SN0 VSS cparasitic c=5f
+XCw20 SN1 VSS cparasitic c=5f
+XCw21 SN2 VSS cparasitic c=5f
+XCw22 SN3 VSS cparasitic c=5f
 .ends alktrim_dac_steer

@@ -3,13 +3,13 @@
 * TRANSLINEAR LOOP
 XM1 A A Y Y sg13_hv_nmos w=75u l=1u ng=5 as=21.6p ad=21.6p ps=92.9u pd=92.9u ; 25 uA, gm/ID 17, L 1u as M3
 XM2 B B Y Y sg13_hv_pmos w=150u l=1u ng=5 as=43.2p ad=43.2p ps=182.9u pd=182.9u ; 25 uA, gm/ID 14, L 1u as M4
-XM3 XP A X X sg13_hv_nmos w=270u l=1u ng=18 as=72p ad=64.8p ps=309.6u pd=278.6u ; 90 uA, gm/ID 17, 3.6 x M1, L 1u against DIBL from XP
-XM4 XN B X X sg13_hv_pmos w=540u l=1u ng=18 as=144p ad=129.6p ps=609.6u pd=548.6u ; 90 uA, gm/ID 14, 3.6 x M2, widest device for rX
+XM3 XP A X X sg13_hv_nmos w=249u l=1u ng=18 as=66.4p ad=59.76p ps=286.3u pd=257.6u ; 83 uA, gm/ID 17, 3.32 x M1 to hold code 15 within 2 mA, L 1u against DIBL from XP
+XM4 XN B X X sg13_hv_pmos w=498u l=1u ng=18 as=132.8p ad=119.5p ps=562.9u pd=506.6u ; 83 uA, gm/ID 14, 3.32 x M2, widest device for rX
 
 * ISOLATED WELLS
 * Each n-well is tied to its own source, not to VDD, to keep supply ripple off Y and X.
 XW1 Y Y VSS isolbox w=20u l=14u ; M1 plus well margin
-XW3 X X VSS isolbox w=20u l=36u ; M3 plus well margin
+XW3 X X VSS isolbox w=18.83u l=36u ; M3 plus well margin
 
 * PMOS WELL JUNCTIONS
 * sg13_hv_pmos models no n-well diode, so the wells of M2 and M4 get the kit's
@@ -18,7 +18,7 @@ XW3 X X VSS isolbox w=20u l=36u ; M3 plus well margin
 * shorts the inner diode and leaves ddnwpsub at w x l, because the sign-off
 * netlist reader accepts isolbox and not ddnwpsub on its own.
 XDW2 Y Y VSS isolbox w=33u l=10.9u ; M2 active 30u x 7.9u
-XDW4 X X VSS isolbox w=33u l=30.1u ; M4 active 30u x 27.1u
+XDW4 X X VSS isolbox w=30.67u l=30.1u ; M4 active 27.67u x 27.1u
 
 * PMOS GATE BIAS
 XMB1 BN1 NB VSS VSS sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sink unit, 5 uA, gm/ID 11
