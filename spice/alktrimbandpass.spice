@@ -29,11 +29,11 @@ xwellb v2 v2 VSS isolbox w=3.8u l=39.44u
 * LOOP DELAY COMPENSATION
 * The mirror poles of both conveyors and the CCII's gate lag delay the loop by
 * about 19 ns at tt. K tau / (R2 C2) would reach 1 near code 9, where the loop
-* loses its damping. Two leads take it out. xcl2 on X_B adds K R2 C to the damping term and is a MOS
-* capacitor, because the delay does not scale with the MIM corner. xcx across R1
-* gives the X_A current the same kind of lead and also puts it into the
-* numerator, which holds the phase at the peak within about 1 deg at code 4.
-* xcl1 puts a further lead into the numerator only.
+* loses its damping. Two leads take the delay out. xcl2 on X_B adds K R2 C to
+* the damping term and is a MOS capacitor, because the delay does not scale
+* with the MIM corner. xcx across R1 gives the X_A current the same kind of
+* lead and also puts it into the numerator, which holds the phase at the peak
+* within 2 deg at code 4. xcl1 puts a further lead into the numerator only.
 xcl1 xa v2 cap_cmim w=10.82u l=10.82u                  ; 0.18 pF, X_A to V2, counted twice on V2 through Z_A
 xcx xa v1 cap_cmim w=16.1u l=16.1u                     ; 0.39 pF, across R1, 8.6 ns with R1
 xcl2 VSS xb VSS VSS sg13_hv_nmos w=73.1u l=2u ng=5 as=21.05p ad=21.05p ps=91.5u pd=91.5u ; 0.655 pF, inverted by VCM at every corner, 14.4 ns with R2
