@@ -21,50 +21,54 @@ METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
 # PLACEMENT
 # Top row first. R is the reference (2 units), A bit 0 (2), B bit 1 (4),
-# C bit 2 (8), D bit 3 (16), x a dummy. Every group is point-symmetric about
-# the centre, so a linear gradient along either axis cancels in every ratio.
-# The four corners of the inner 6 x 6 block are dummies, and R and A sit near
-# the mean squared distance of the active units, which leaves a quadratic
-# gradient under 0.01 % of K at every code (doc/gradient.rst).
+# C bit 2 (8), D bit 3 (16), x a dummy. The 18 x 4 grid keeps the tall
+# two-finger units within 2:1 with a full dummy ring, and the inner 16 x 2
+# block holds the 32 active units. The lower row is the upper one reversed,
+# so every group is point-symmetric about the centre and a linear gradient
+# along either axis cancels in every ratio. R and A hold the four centre
+# places. B, C and D each sit at about 24 column pitches squared of mean
+# squared distance, so a quadratic gradient moves codes 2 to 15 nearly
+# alike (doc/gradient.rst).
 PLAN = [
-    "xxxxxxxx",
-    "xxDBDCxx",
-    "xDRCBACx",
-    "xDDCDDDx",
-    "xDDDCDDx",
-    "xCABCRDx",
-    "xxCDBDxx",
-    "xxxxxxxx",
+    "xxxxxxxxxxxxxxxxxx",
+    "xCDDCDBDRADCCDDBDx",
+    "xDBDDCCDARDBDCDDCx",
+    "xxxxxxxxxxxxxxxxxx",
 ]
 NETS = {"R": "DREF", "A": "D0", "B": "D1", "C": "D2", "D": "D3"}
 TRACKS = ["G", "DREF", "D0", "D1", "D2", "D3"]  # spines outward; drain tracks bottom to top over a unit
 
-# Near-square units of about 40 um^2 of gate, in fingers of 6.25 um (P) and
-# 7 um (N). The unit entry is the active box that the PCell draws, checked on
-# every run, so the pitches can be read without KLayout.
+# Two-finger units of 40 um^2 (P) and 39.2 um^2 (N) of gate, in fingers of
+# 25 um and 14 um. Magic extracts every finger as a device, and the filter's
+# run time follows that count, so the units keep two fingers and the grid is
+# made wide instead. The unit entry is the active box that the PCell draws,
+# checked on every run, so the pitches can be read without KLayout.
 ARRAYS = {
-    "alktrim_dac_parray": {"device": "pmosHV", "w": "50u", "l": "0.8u", "fingers": 8, "unit": (9.74, 6.25),
-                           "source_strip": 0.36, "rail": "VDD", "well": True},
-    "alktrim_dac_narray": {"device": "nmosHV", "w": "28u", "l": "1.4u", "fingers": 4, "unit": (7.42, 7.0),
-                           "source_strip": 0.80, "rail": "VSS", "well": False},
+    "alktrim_dac_parray": {"device": "pmosHV", "w": "50u", "l": "0.8u", "fingers": 2, "unit": (2.66, 25.0),
+                           "rail": "VDD", "well": True},
+    "alktrim_dac_narray": {"device": "nmosHV", "w": "28u", "l": "1.4u", "fingers": 2, "unit": (3.86, 14.0),
+                           "rail": "VSS", "well": False},
 }
 
 # TRACK GEOMETRY (um)
 # Drain tracks run over the units, gate tracks in the channel above each
 # row, then the next row's source rail with a substrate tie under it. Every
-# row carries every track, so every unit sees the same metal around it.
+# row carries every track, so every unit sees the same metal around it. The
+# rails and ring sides carry Metal3 over Metal2 for the IR drop below.
 COLUMN_GAP = 1.0
 GATE_BAR = (0.10, 0.52)            # poly bar above the active, from its top edge
 GATE_TRACK = (0.08, 0.54)          # Metal2
 DRAIN_WIDTH = 0.40
 RAIL_GAP = 0.30                    # source rail top below the active
-RAIL_WIDTH = 3.5
+RAIL_WIDTH = 4.8
 RAIL_SPACE = 0.40                  # gate track to the next rail
 CHANNEL = GATE_TRACK[1] + RAIL_SPACE + RAIL_WIDTH + RAIL_GAP
 TIE = (0.30, 0.90)                 # tie active in the rail, from its bottom edge
@@ -85,35 +89,35 @@ VIA_PITCH = 0.50
 
 # SOURCE RAIL IR DROP, BY HAND
 # Extraction is capacitance only, so the drop is worked out here from the
-# kit's high-end sheet resistances (Metal1 135 mOhm/sq, Metal2 103 mOhm/sq,
-# Via1 9 Ohm, Cont 17 Ohm) at 45 uA a unit and 32 active units: four in rows
-# 1 and 6 (180 uA a row) and six in rows 2 to 5 (270 uA), 1.44 mA in all.
-# The supply is taken at the middle of the loaded rails on both ring sides.
-# - Ring sides: Metal1 and Metal2 in parallel, 8 um wide, 7.3 mOhm/um, 720 uA
-#   a side. From the pin, 360 uA over half a row pitch, 225 uA over the next
-#   and 90 uA over the last put the ring at rows 1 and 6 37 uV (P, 10.99 um
-#   pitch) and 40 uV (N, 11.74 um) from the pin, at rows 3 and 4 13 and 14 uV.
-# - Row rail: 112 Via1 at each ring side (0.08 Ohm), 6.3 um of Metal2 alone
-#   past the spines on the left (0.19 Ohm), then Metal1 and Metal2 in
-#   parallel, 3.5 um wide (16.7 mOhm/um), fed from both ends. Solving the
-#   ladder with each unit as a 45 uA tap at its centre, together with the
-#   ring, gives 69 to 117 uV (P) and 62 to 106 uV (N) at the foot of the
-#   units.
-# - Inside a unit, an inner source strip, widened to 0.36 um (P) or 0.80 um
-#   (N), carries two fingers, 11.25 uA (P) or 22.5 uA (N), along 6.25 um or
-#   7 um: 13 uV at the far end in both, plus 11 uV (P, 18 contacts) and 19 uV
-#   (N, 20 contacts) in the contacts. The end strips share a 1.46 um plate
-#   with the next column and drop less.
-# - Worst unit: 117 + 24 = 0.14 mV (P), 106 + 32 = 0.14 mV (N), under
-#   0.2 mV. The spread between units is 0.05 mV (P) and 0.04 mV (N), 0.04 %
-#   of unit current at gm/ID 8.
-# - The groups do not see the same mean drop. From the same ladder, R and A
-#   see 108 uV, B 110 uV, C 101 uV and D 90 uV (P), and R and A 99 uV,
-#   B 101 uV, C 92 uV and D 82 uV (N). D has ten of its sixteen units in
-#   rows 3 and 4, nearest the pins, so it sits 18 uV in both arrays
-#   nearer the rail than R, which raises its current against the reference
-#   by 0.015 % at gm/ID 8. A unit beside a dummy column shares its outer
-#   plate with a unit that carries nothing and drops about 2 uV less.
+# kit's high-end sheet resistances (Metal1 135 mOhm/sq, Metal2 and Metal3
+# 103 mOhm/sq, Cont 17 Ohm) at 45 uA a unit and 32 active units, sixteen in
+# each of the two inner rows (720 uA a row), 1.44 mA in all. The supply is
+# taken at the middle of the two loaded rails on both ring sides.
+# - Ring sides: Metal1 to Metal3 stacked, 8 um wide, 4.7 mOhm/um, from the pin
+#   half a row pitch (15.5 um P, 10.0 um N) to each loaded rail: 24 to 28 uV
+#   (P) and 16 to 18 uV (N) at the rail ends.
+# - Row rail: Metal1 to Metal3, 4.8 um wide (8.0 mOhm/um), under the units,
+#   Metal2 and Metal3 alone (10.7 mOhm/um) for 6.3 um past the spines on the
+#   left and 0.4 um on the right, fed from both ends. Solving the ladder with
+#   each unit as two 22.5 uA taps at its source plates, together with the
+#   ring, gives 47 to 90 uV (P) and 42 to 97 uV (N) at the foot of the units.
+#   Without the Metal3 the middle units of the P array would reach 0.20 mV
+#   in all.
+# - Inside a unit, each 1.46 um source plate is shared by two columns and
+#   carries up to 45 uA along the finger: 52 uV (P, 25 um) and 29 uV (N,
+#   14 um) at the far end, plus 5 uV (P, 73 contacts a strip) and 9 uV (N, 41)
+#   in the contacts. A unit beside a dummy column shares its outer plate with
+#   a unit that carries nothing, so its outer finger sees half of that.
+# - Worst unit: 90 + 57 = 0.15 mV (P), 97 + 38 = 0.14 mV (N), under 0.2 mV.
+#   The spread between units is 0.06 mV in both, 0.05 % of unit current at
+#   gm/ID 8.
+# - The groups do not see the same mean drop. From the same ladder with the
+#   plates, R and A see 141 uV, B 126 uV, C 123 uV and D 124 uV (P), and R
+#   and A 126 uV, B 105 uV, C 104 uV and D 104 uV (N). R and A hold the middle
+#   of the rails, farthest from both feeds, so every bit sits 15 to 18 uV (P)
+#   and 21 to 22 uV (N) nearer the rail than the reference. That raises each
+#   bit against the reference by about 0.014 % (P) and 0.017 % (N) at gm/ID
+#   8, nearly alike at every code.
 
 
 def snap(value):
@@ -129,8 +133,8 @@ def square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def via_array(cell, x0, y0, x1, y1):
-    """Via1 on a regular grid inside a Metal1 and Metal2 overlap."""
+def via_array(cell, x0, y0, x1, y1, layer=VIA1):
+    """Via1 or Via2 on a regular grid inside an overlap of the metals it joins."""
     margin = 0.1 + VIA_SIZE / 2
     columns = max(1, int((x1 - x0 - 2 * margin) / VIA_PITCH) + 1)
     rows = max(1, int((y1 - y0 - 2 * margin) / VIA_PITCH) + 1)
@@ -138,7 +142,7 @@ def via_array(cell, x0, y0, x1, y1):
     ystart = (y0 + y1) / 2 - (rows - 1) * VIA_PITCH / 2
     for i in range(columns):
         for j in range(rows):
-            square(cell, VIA1, xstart + i * VIA_PITCH, ystart + j * VIA_PITCH, VIA_SIZE)
+            square(cell, layer, xstart + i * VIA_PITCH, ystart + j * VIA_PITCH, VIA_SIZE)
 
 
 def pitches(name):
@@ -192,8 +196,7 @@ def draw(name, spec):
     (width, height), fingers, strips, oxide = unit_shapes(unit, spec)
     strip_x = [(s[0][0] + s[1][0]) / 2 for s in strips]
     finger_x = [(f[0][0] + f[1][0]) / 2 for f in fingers]
-    drains = strip_x[1::2]
-    inner_sources = strip_x[2:-1:2]
+    drain_x = strip_x[1]
     drain_slots = len(TRACKS) - 1
 
     top = gdstk.Cell(name)
@@ -233,18 +236,11 @@ def draw(name, spec):
                 square(top, CONT, x0 + fx, pad_y, CONT_SIZE)
                 square(top, METAL1, x0 + fx, pad_y, STUB)
 
-            # inner source strips widened and run down into the rail, and on a
-            # dummy up into the gate pads
-            strip_top = ytop if group != "x" else pad_y + STUB / 2
-            for sx in inner_sources:
-                half = spec["source_strip"] / 2
-                box(top, METAL1, x0 + sx - half, rail[1] - 0.1, x0 + sx + half, strip_top)
-
+            dx = x0 + drain_x
             if group == "x":
-                # dummy: drains to the rail and to the gate pads
-                for dx in drains:
-                    box(top, METAL1, x0 + dx - STUB / 2, rail[1] - 0.1, x0 + dx + STUB / 2, y0 + 0.5)
-                    box(top, METAL1, x0 + dx - STUB / 2, ytop - 0.5, x0 + dx + STUB / 2, pad_y + STUB / 2)
+                # dummy: drain to the rail and to the gate pads
+                box(top, METAL1, dx - STUB / 2, rail[1] - 0.1, dx + STUB / 2, y0 + 0.5)
+                box(top, METAL1, dx - STUB / 2, ytop - 0.5, dx + STUB / 2, pad_y + STUB / 2)
                 box(top, METAL1, x0 + finger_x[0] - STUB / 2, pad_y - STUB / 2,
                     x0 + finger_x[-1] + STUB / 2, pad_y + STUB / 2)
                 continue
@@ -252,9 +248,8 @@ def draw(name, spec):
             for fx in finger_x:
                 square(top, VIA1, x0 + fx, pad_y, VIA_SIZE)
             y = track_y[TRACKS.index(NETS[group]) - 1]
-            for dx in drains:
-                square(top, METAL1, x0 + dx, y, STUB)
-                square(top, VIA1, x0 + dx, y, VIA_SIZE)
+            square(top, METAL1, dx, y, STUB)
+            square(top, VIA1, dx, y, VIA_SIZE)
 
         # source plates, each shared by the facing strips of two columns and
         # run down into the row rail
@@ -274,12 +269,12 @@ def draw(name, spec):
         box(top, THICK_OXIDE, oxide[0][0], y0 + oxide[0][1],
             array_right + oxide[1][0] - width, y0 + oxide[1][1])
 
-        # row source rail, Metal1 under the units and Metal2 out to the ring
+        # row source rail, Metal1 under the units, Metal2 and Metal3 out to the ring
         box(top, METAL1, -SOURCE_EDGE, rail[0], array_right + SOURCE_EDGE, rail[1])
         box(top, METAL2, outer[0], rail[0], outer[2], rail[1])
+        box(top, METAL3, outer[0], rail[0], outer[2], rail[1])
         via_array(top, -SOURCE_EDGE, rail[0] + RAIL_VIAS, array_right + SOURCE_EDGE, rail[1])
-        via_array(top, outer[0], rail[0], inner_left, rail[1])
-        via_array(top, inner_right, rail[0], outer[2], rail[1])
+        via_array(top, inner_left, rail[0], inner_right, rail[1], VIA2)
 
         # substrate tie under the rail, so no device is far from a tie
         tie = (rail[0] + TIE[0], rail[0] + TIE[1])
@@ -315,12 +310,17 @@ def draw(name, spec):
                             texttype=METAL1_TEXT[1]))
 
     # TIE RING
-    # Metal1 all round, Metal2 on the two sides that take the row rails.
+    # Metal1 all round. The two sides that take the row rails stack Metal1 to
+    # Metal3 with vias over their whole length, because the pins sit on
+    # Metal1 half a row pitch from the loaded rails.
     box(top, METAL1, outer[0], outer[1], outer[2], inner_bottom)
     box(top, METAL1, outer[0], inner_top, outer[2], outer[3])
     for x0, x1 in ((outer[0], inner_left), (inner_right, outer[2])):
         box(top, METAL1, x0, outer[1], x1, outer[3])
         box(top, METAL2, x0, outer[1], x1, outer[3])
+        box(top, METAL3, x0, outer[1], x1, outer[3])
+        via_array(top, x0, outer[1], x1, outer[3])
+        via_array(top, x0, outer[1], x1, outer[3], VIA2)
 
     left = outer[0] + SIDE_METAL / 2
     right = outer[2] - SIDE_METAL / 2

@@ -16,10 +16,18 @@ def test_uniform_shift_gives_no_error():
     assert max(errors) < 1e-12
 
 
-@pytest.mark.parametrize("plan, pitches", [(PLAN, PITCHES), (gradient.OLD_PLAN, gradient.OLD_PITCHES)])
+@pytest.mark.parametrize("plan, pitches", [(PLAN, PITCHES), (gradient.OLD_PLAN, gradient.OLD_PITCHES),
+                                            (gradient.NEAR_SQUARE_PLAN, gradient.NEAR_SQUARE_PITCHES)])
 @pytest.mark.parametrize("field", [linear_x, lambda x, y: 1e-5 * y, lambda x, y: 1e-5 * (x - 2 * y)])
 def test_linear_gradient_cancels_on_a_point_symmetric_plan(plan, pitches, field):
     assert max(gradient.k_errors(plan, pitches, field)) < 1e-12
+
+
+def test_drawn_plan_is_the_wide_grid():
+    assert len(PLAN) == 4 and all(len(row) == 18 for row in PLAN)
+    assert PLAN[0] == PLAN[-1] == "x" * 18
+    assert PLAN[2] == PLAN[1][::-1]
+    assert PITCHES["P"] == pytest.approx((3.66, 31.04)) and PITCHES["N"] == pytest.approx((4.86, 20.04))
 
 
 def test_quadratic_gradient_is_seen():
@@ -56,7 +64,7 @@ def test_two_bit_plan_by_hand():
 
 def test_a_missing_unit_fails():
     plan = list(PLAN)
-    plan[3] = plan[3].replace("D", "x", 1)
+    plan[1] = plan[1].replace("D", "x", 1)
     with pytest.raises(ValueError, match="group D"):
         gradient.k_errors(plan, PITCHES, linear_x)
 
@@ -74,9 +82,10 @@ def test_a_garbled_plan_fails(plan):
         gradient.k_errors(plan, SQUARE, linear_x)
 
 
-def test_report_holds_every_code_and_the_old_plan_to_code_7():
+def test_report_holds_every_code_three_plans_and_the_old_plan_to_code_7():
     text = gradient.report(PLAN, PITCHES)
     rows = [line.split() for line in text.splitlines() if line[:2].strip().isdigit()]
     assert [row[0] for row in rows] == [str(code) for code in range(1, 16)]
-    assert all(len(row) == 7 for row in rows[:7]) and all(len(row) == 4 for row in rows[7:])
+    assert all(len(row) == 10 for row in rows[:7]) and all(len(row) == 7 for row in rows[7:])
     assert "make gradient" in text
+    assert "18 x 4" in text and "10.74 x 10.99" in text and "8.42 x 11.74" in text
