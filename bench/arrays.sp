@@ -1,14 +1,16 @@
 arrays: group to reference current ratio of both mirror DAC arrays
 .param vdd=3.3
-.param iref=90u
+.param iref=84u
 
-* Drain voltages from the rails, read from the whole filter at tt, code 5:
-* the wide-swing cascodes hold the reference drains at 0.35 V (P) and 0.39 V
-* (N) and the selected group drains at 0.36 V (P) and 0.41 V (N).
-.param vsd_ref=0.35
-.param vsd_bit=0.36
-.param vds_ref=0.39
-.param vds_bit=0.41
+* Reference current and drain voltages from the rails, read from the whole
+* filter at tt, code 15: 84 uA, and the wide-swing cascodes hold the reference
+* drains at 0.371 V (P) and 0.415 V (N) and the selected group drains at
+* 0.370 V (P) and 0.415 V (N). The reference cascodes are sized so that their
+* source sits where the Z-side ones leave theirs.
+.param vsd_ref=0.371
+.param vsd_bit=0.370
+.param vds_ref=0.415
+.param vds_bit=0.415
 
 .include ../spice/alktrim_dac_parray.spice
 .include ../spice/alktrim_dac_narray.spice

@@ -44,8 +44,8 @@ XRcancel CANCEL XN VSS rppd w=0.5u l=452u ; 235 kOhm, 0.3 uA per volt of ripple 
 XCz VDD XN cap_cmim w=4.47u l=4.47u ; 30 fF
 
 * REFERENCE CASCODES
-XMcasp_ref XP VCP PREF VDD sg13_hv_pmos w=8u l=0.4u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 5, 41.5 uA a unit
-XMcasn_ref XN VCN NREF VSS sg13_hv_nmos w=8u l=0.45u ng=2 m=2 as=3.84p ad=1.92p ps=17.92u pd=8.96u ; gm/ID 9, 41.5 uA a unit
+XMcasp_ref XP VCP PREF VDD sg13_hv_pmos w=8.7u l=0.4u ng=2 m=2 as=4.18p ad=2.09p ps=19.32u pd=9.66u ; gm/ID 5, 41.5 uA a unit; 9 % wider than the Z-side units, so PREF sits at their source voltage despite their DIBL from Z
+XMcasn_ref XN VCN NREF VSS sg13_hv_nmos w=11.5u l=0.45u ng=2 m=2 as=5.52p ad=2.76p ps=24.92u pd=12.46u ; gm/ID 9, 41.5 uA a unit; 44 % wider than the Z-side units, so NREF sits at their source voltage despite their DIBL from Z
 
 * Each group is steered by its own cascode to Z. An unselected group has its
 * cascode gate at its own rail and carries no current, so its units sit in
