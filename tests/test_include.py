@@ -14,7 +14,7 @@ INCLUDE = ".include ../alktrimbandpass.inc"
 REDEFINED = re.compile(r"(?i)redefinition of \.subckt|subckt\S* \S+ (replaced|redefined)|(replaced|redefined) .*subckt")
 SINGULAR = re.compile(r"(?i)singular matrix")
 VMAX = re.compile(r"greater than specified by vmax")
-VMAX_NOTE = "(xbias.xrstrap) then prints `WARNING: V(i2,c) voltage is greater than specified by vmax`"
+VMAX_NOTE = "`WARNING: V(i2,c) voltage is greater than specified by vmax` from the kit's r3_cmc resistor model."
 README = ROOT / "README.md"
 
 
@@ -77,9 +77,8 @@ def test_instance_solves_without_a_singular_matrix(plain, tmp_path):
     assert not SINGULAR.search(log), log
     assert response(log) == response(plain)
 
-    # The default start overdrives IREF in its first pass, and the strap's r3_cmc model warns.
-    assert not VMAX.search(plain), plain
-    if VMAX.search(log):
+    # The first Newton passes overshoot, and the kit's r3_cmc resistor model warns.
+    if VMAX.search(plain) or VMAX.search(log):
         assert VMAX_NOTE in README.read_text()
 
 

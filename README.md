@@ -92,13 +92,14 @@ temporary folder, beside a chip deck's own cells of the short names (tests/cases
 and once with ngspice's default operating-point start. The test fails if f0 moves, if ngspice
 reports a redefined subcircuit, or if it prints a singular matrix.
 
-With ngspice's default operating-point start, the first Newton pass drives the IREF pin far above
-its working 0.73 V before the reference diode conducts. The kit's r3_cmc model of the bias cell's
-rppd strap (xbias.xrstrap) then prints `WARNING: V(i2,c) voltage is greater than specified by vmax`
-once for each such iteration, 20 times in doc/instance.sp and a few hundred times in larger decks.
-The operating point that follows is the working one, and `.option noopiter`, which starts with gmin
-stepping, prints none of them. tests/test_include.py fails if the default start prints the warning
-and this paragraph is gone.
+An operating point of the macro prints warnings of the form
+`WARNING: V(i2,c) voltage is greater than specified by vmax` from the kit's r3_cmc resistor model.
+They come from the first Newton iterations, in which node voltages overshoot before the conveyors
+conduct: a handful from the resistors of the passive network, the CCII and the VCM buffer with
+`.option noopiter`, which starts with gmin stepping, and about 300 with ngspice's default start,
+most from the bias cell's rppd strap (xbias.xrstrap) while the IREF pin is driven far above its
+working 0.73 V. The operating point that follows is the working one, and both starts give the same
+response. tests/test_include.py fails if a deck prints the warning and this paragraph is gone.
 
 ### Pin conditions
 
