@@ -460,3 +460,92 @@ The extracted trim banks were not binary
   0.978 and 1.044 lsb in C1 and between 0.964 and 1.056 lsb in C2, the superposition error is at
   most 10.8 fF and 12.7 fF, and the couplings between bits add up to 5.4 fF and 6.4 fF. C(16) moved
   by +0.4 % and +0.8 %, and trim_span rose to 26.5 % (fast_hot).
+
+
+Bit 3 slowed the mirror and Q ran away at codes 8 to 15
+-------------------------------------------------------
+
+- Seen: with the 16-unit bit 3 added to the 3-bit steering (commit 6449d8e, schematic, trim 16),
+  the bandpass bench gave a worst |Q/sqrt(code) - 1| of 11.5 % over codes 1 to 7 at tt, against
+  6.2 % before. With the unselected groups switched off and codes 1 to 15 walked, code 15 stood at
+  +49 % (tt) and +222 % (fast_hot).
+- Cause: the reference gate lines now carry 34 units, and an off unit sits in triode with its
+  drain at the rail, which loads the gate 1.24 (P) and 1.27 (N) times as much as a unit in
+  saturation (AC at tt: 168 fF against 135 fF, 162 fF against 128 fF). B's loop delay grew to
+  about 7.3 ns at tt, changed with the code, and the delay left after a fixed lead grows as K. At
+  fast_hot the loop came near to losing its damping at code 15.
+- Fix: a lead that follows the code and one that follows the corner. Each bit has a cap_cmim from
+  the reference cascode source to a node that a small switch ties to the rail while the bit is
+  off, which takes out the extra load of the off units (B's delay at tt 7.31, 7.29, 7.30 and
+  7.28 ns at codes 1, 7, 8 and 15, against 8.15, 7.74, 7.68 and 7.20 ns without it). The CCII's
+  gate lag became rhigh (4.1 kOhm, 2.1 pF), whose resistance falls 2.3 times from slow_cold to
+  fast_hot while B's mirror slows, and the lead moved partly onto a 0.39 pF cap_cmim across R1 with
+  xcl2 raised to 0.655 pF. Sixteen combinations were simulated on the way (worst Q / gain error in
+  % at tt, slow_cold, fast_hot, codes 1 to 15, schematic): xcl2 at 0.71 pF with a 2.5 kOhm rhigh
+  lag gave 39 / 38, 35 / 32, 94 / 91; xcl2 at 0.87 pF gave 7.2 / 7.4, 5.2 / 6.1, 24.5 / 25.0; a
+  4 kOhm lag with 0.52 pF across R1 and xcl2 at 0.33 pF gave 28.5 / 29.3, 26 / 24, 71 / 72; the
+  committed set (commit f53b515) gives 6.55 / 8.06, 2.38 / 5.69, 7.10 / 7.79.
+- Left: the corner tracking leans on rhigh's corner following the MOS corner, so the crossings of
+  slow transistors with fast passives and the reverse are where it is weakest.
+
+
+Near-square array units tripled the simulation time
+---------------------------------------------------
+
+- Seen: the 4-bit arrays drawn as 8 x 8 grids of near-square units (P in 8 fingers of 6.25 um, N
+  in 4 of 7 um, commit 6a3b11a) passed their own sign-off (array_ratio 2.91 %), but the bandpass
+  bench at tt (15 codes) took 167 s with them extracted against 54 s with the schematic arrays.
+- Cause: Magic extracts one device per finger, so the two arrays simulated as 768 PSP instances
+  (half of them shorted dummies) against 144 for the 3-bit arrays. The same run with the dummies
+  taken out of the extracted netlist by hand took 104 s, about 0.14 s of that bench per device.
+- Fix: two-finger units again, in an 18 x 4 grid with a 40-unit dummy ring and the 32 active units
+  in a 16 x 2 block (commit 36cc5d7). Each array is within 2:1 (P 89.8 x 130.8 um, N 110.4 x
+  85.8 um) and extracts as 144 devices. The quadratic gradient error of the plan (doc/gradient.rst)
+  is 0.024 % to 0.036 % at codes 2 to 15, against 0.004 % to 0.006 % for the 8 x 8 plan and up to
+  0.084 % for the 3-bit plan.
+
+
+The N bit-0 ratio of the arrays exceeds 3 %
+-------------------------------------------
+
+- Seen: signoff run signoff/dac_arrays.toml on the 18 x 4 arrays gave array_ratio 4.00 % at
+  slow_cold, sample 16 (N bit 0 at 1.040), with four of the 90 values over 3 %.
+- Cause: bit 0 has two units against the two-unit reference, so its ratio carries the whole
+  mismatch of a unit. 200 samples at slow_cold give the N bit-0 ratio a sigma of 1.09 % and a mean
+  0.5 % high, so the worst of 30 samples exceeds 3 % about one run in three. The mean came from the
+  drain voltages: the Z-side N cascodes hold their sources 19 mV higher than the reference
+  cascode does, because their drains sit at V1 and its drain at XN.
+- Attempts: the bench at the 4-bit circuit's own drain voltages and 84 uA gave 4.09 %; N cascodes
+  of 1 um in place of 0.45 um brought the drain offset to 8 mV but raised the Q error at fast_hot
+  to 22.6 %, so they were taken back; reference cascodes 44 % (N) and 9 % wider than the Z-side
+  ones, which put both drains within 1 mV at tt, gave 3.83 %, with the Q rows unchanged
+  (6.74 % and 8.04 % worst). The row stays open in signoff/pending. A larger N unit closes it, and
+  the Q compensation of codes 8 to 15 has to be tuned again with it.
+
+
+Estimated wiring inside a drawn cell fails its LVS
+--------------------------------------------------
+
+- Seen: the integrator's include gives f0 3.17 % above the signed-off filter at code 4 and trim 16
+  (views bench at tt, commit b1275ec with the views bench added). With the passive network's
+  extracted wiring written into its schematic as cparasitic (28 loads) the gap fell to 0.10 %, but
+  `signoff run signoff/rc_network.toml --only lvs` failed: "the schematic holds ideal elements,
+  which can't be drawn".
+- Cause: signoff's lvs refuses any element that cannot be drawn, before netgen reads the netlist,
+  so the kit's netgen set-up never sees the cparasitic. Loads at V1 and V2 alone, which could sit
+  outside the cell, left a 1.30 % gap, because most of the wiring is on the bottom-plate nets
+  inside the banks.
+- Fix: the schematic stays free of loads, and `make include` writes
+  build/alktrimbandpass_extracted.inc, the macro with its drawn cells as signoff extracts them.
+  The views row still compares the committed include (schematic view) and stays open.
+
+
+The kdac bench read K low
+-------------------------
+
+- Seen: with 300 ns slots K read about 0.2 % below operating points at +-10 uA into X (1.002415 at
+  code 1 up to 15.0362 at code 15, tt, schematic), and 150 ns slots gave 8.546 at code 8.
+- Cause: the Z current settles with a tail of about 0.3 % over 0.45 us after every X or code edge.
+- Fix: 4 us slots with a 20 ns step, within 0.02 % of the operating points at tt (6 us gave
+  0.005 %). Operating points alone cost about 5 s each on this circuit, so 38 of them would take
+  longer than the 19-slot transient.
