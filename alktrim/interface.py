@@ -20,7 +20,7 @@ CODE = trim.TRIM_CODE_K
 def case_response(setup, trim_code, name, fixture):
     """f0, Q and gain at code 4 with one fixture, and the operating point: ((f0, q, gain), plot)."""
     body = spice.bench(CODE, trim_code, signal="dc 0 ac 1", **fixture)
-    control = ["set filetype=binary", "ac dec 400 200k 10meg", f"write {name}.raw v(vout) v(sig) v(mid)",
+    control = ["set filetype=binary", "ac dec 200 200k 10meg", f"write {name}.raw v(vout) v(sig) v(mid)",
                "setplot previous", f"write {name}op.raw v(iref) v(xdut.v1) v(xdut.v2) v(vout) v(vcm)"]
     setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n")
     point = rawfile.read(setup.folder / f"{name}op.raw")[0]

@@ -10,13 +10,15 @@ from . import measure, rawfile, spice, trim
 
 RIPPLE_PEAK = 0.1
 SETTLE_CYCLES, MEASURE_CYCLES = 12, 8
+# 4 ns steps read the rejection within 0.01 dB of 2 ns steps at slow_cold
+STEP = "4n"
 
 
 def ripple_at_output(setup, trim_code, vdd=None, temp=None, name="ripple", quiet_mid=False):
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) / trim.TONE
     body = spice.bench(trim.TRIM_CODE_K, trim_code, vdd_source=f"dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK} {trim.TONE})",
                        quiet_mid=quiet_mid)
-    body += f".control\ntran {trim.STEP} {stop:.6g} 0 {trim.STEP}\nwrite {name}.raw v(vdd) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
+    body += f".control\ntran {STEP} {stop:.6g} 0 {STEP}\nwrite {name}.raw v(vdd) v(vout) v(xdut.v2) v(vcm)\n.endc\n"
     setup.run(name, body, vdd, temp)
     plot = rawfile.read(setup.folder / f"{name}.raw")[0]
     spice.check_settled(plot, trim.TONE, MEASURE_CYCLES, f"{name} measurement")

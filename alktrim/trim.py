@@ -45,7 +45,7 @@ def sweep(setup, trim, codes, name="response", vdd=None, temp=None):
         # previous code's solution and settle on a false one with V2 near 1.0 V at slow_cold.
         control += [f"alterparam k{bit}_level={(code >> bit) & 1}" for bit in range(4)]
         # keepopinfo leaves the AC's own operating point in the plot before it, so no second op is solved
-        control += ["reset", "ac dec 400 200k 10meg", f"write {name}{code}.raw v(vout) v(sig) v(mid)",
+        control += ["reset", "ac dec 200 200k 10meg", f"write {name}{code}.raw v(vout) v(sig) v(mid)",
                     "setplot previous", f"write {name}{code}op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)"]
     setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n", vdd, temp)
     found, offsets = {}, {}

@@ -52,7 +52,7 @@ foreach code $codes
   alterparam kb2 = $&b2
   alterparam kb3 = $&b3
   reset
-  ac dec 400 200k 10meg
+  ac dec 200 200k 10meg
   write response{$code}.raw v(vout) v(sig) v(mid)
   * keepopinfo leaves the AC's own operating point in the plot before it
   setplot previous

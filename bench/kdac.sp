@@ -64,7 +64,7 @@ set num_threads=1
 save i(vz)
 let slots = 19
 let stop = slots * slot
-tran 20n $&stop
+tran 50n $&stop
 
 * A meas avg past the end of a short run reads zero or a part slot without
 * an error, so the run must reach its stop.

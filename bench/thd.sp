@@ -39,9 +39,10 @@ ac dec 400 200k 10meg
 meas ac thd_tone_hz when vp(vout)=0 cross=1
 alterparam ftone = $&thd_tone_hz
 reset
-let tstep = 1 / (thd_tone_hz * 400)
+let tstep = 1 / (thd_tone_hz * 200)
 * At code 4 the last 8 of 16 cycles read within 0.001 dB of the last 16 of 40
-* at every corner, and at code 15 the envelope still decays within 1.3 cycles
+* at every corner, and at code 15 the envelope still decays within 1.3 cycles.
+* 200 steps a cycle read within 0.01 dB of 400 at slow_cold.
 let tstop = 16 / thd_tone_hz
 tran $&tstep $&tstop 0 $&tstep
 write thd.raw v(vin) v(vout)
