@@ -549,3 +549,20 @@ The kdac bench read K low
 - Fix: 4 us slots with a 20 ns step, within 0.02 % of the operating points at tt (6 us gave
   0.005 %). Operating points alone cost about 5 s each on this circuit, so 38 of them would take
   longer than the 19-slot transient.
+
+
+Ripple at the hot end of the slow process
+-----------------------------------------
+
+- Seen: the signoff run of commit a49aa99 (extracted arrays and network, estimated top-level
+  wires) gave ripple_ends 33.51 dB against 34 dB at the slow process at 105 C and 3.6 V, after
+  one trim at 3.3 V and 27 C (40.7, 39.5, 38.2 and 37.6 dB at the ends of tt, 42.1 dB worst at
+  fast_hot). ripple_rejection itself held 36.9 dB at slow_cold, and ripple_mismatch 39.3 dB.
+- Cause: bit 3 adds 16 P cascode units whose drains stay on Z at every code, and the extracted
+  P array adds drain wiring to VDD. XCz, the capacitive copy of that current into XN, was sized
+  at 30 fF on the schematic (15 fF gave 36.8 dB, 30 fF 39.5 dB and 45 fF 36.6 dB at slow_cold's
+  own point). The hot ends of the slow process lose a further 2.5 dB that XCz does not reach.
+- Attempts (psrr_ends at slow_cold, extracted): XCz 20 fF gave 32.86 dB worst, 30 fF 33.51 dB,
+  40 fF 33.35 dB, each worst at 105 C and 3.6 V. The row stays open in signoff/pending; the next
+  step is a per-path breakdown at that end (VCM, the DIBL of M3, the I0 imbalance), which was not
+  run.
