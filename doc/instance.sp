@@ -1,4 +1,4 @@
-alktrimbandpass instance at code 4 and trim code 15
+alktrimbandpass instance at code 4 and trim code 14, the schematic view's trim at tt
 * Needs the kit's .spiceinit (OSDI devices and the model search path), which is
 * $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, in the working directory or in the
 * folder named by SPICE_USERINIT_DIR, with PDK_ROOT set and PDK=ihp-sg13g2.
@@ -17,7 +17,8 @@ Vsig sig vcm dc 0 ac 1
 Rsource sig vin 1k
 Cload vout 0 2p
 
-* CODE 4 (K2 K1 K0 = 100), TRIM 15 (T4 ... T0 = 01111)
+* CODE 4 (K3 K2 K1 K0 = 0100), TRIM 14 (T4 ... T0 = 01110)
+Vk3 k3 0 0
 Vk2 k2 0 3.3
 Vk1 k1 0 0
 Vk0 k0 0 0
@@ -25,10 +26,10 @@ Vt4 t4 0 0
 Vt3 t3 0 3.3
 Vt2 t2 0 3.3
 Vt1 t1 0 3.3
-Vt0 t0 0 3.3
+Vt0 t0 0 0
 
 *       VDD VSS IREF VIN VCM VOUT K0 K1 K2 K3 T0 T1 T2 T3 T4
-xfilter vdd 0   iref vin vcm vout k0 k1 k2 0  t0 t1 t2 t3 t4 alktrimbandpass
+xfilter vdd 0   iref vin vcm vout k0 k1 k2 k3 t0 t1 t2 t3 t4 alktrimbandpass
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 # alktrimbandpass
 
 alktrimbandpass is a hard filter macro for IHP SG13G2 at 3.3 V. It is a second-order band-pass
-whose centre frequency is 0.97 MHz times the square root of a 3-bit code K (1 to 7), so a DSP
-sets the filter by code. A 5-bit capacitor trim, made once per die at code 4, holds f0 within 4 %
+whose centre frequency is 0.97 MHz times the square root of a 4-bit code K (1 to 15, 0.97 MHz to
+3.76 MHz), so a DSP sets the filter by code. A 5-bit capacitor trim, made once per die at code 4, holds f0 within 4 %
 over supply (3.0 V to 3.6 V) and temperature (-40 C to 105 C) at every process corner.
 
 The filter is built on a digitally controlled second-generation current conveyor (DCCCII). Its X
@@ -17,7 +17,7 @@ filter" (sections 2.1 and 2.2), moved to a single supply.
 ## Block diagram
 
 ```
-  VIN --> Y [ CCII A ] X --R1--+-- V1 --<-- Z [ DCCCII B, K[2:0] ] X --R2-- VCM
+  VIN --> Y [ CCII A ] X --R1--+-- V1 --<-- Z [ DCCCII B, K[3:0] ] X --R2-- VCM
                      Z         |                  Y
                      |        C1 (trim)           |
                      |         |                  |
@@ -42,7 +42,7 @@ f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi, Q = sqrt(K) and the gain at f0 is 1.
 | VIN | input, DC within 50 mV of VCM, source impedance 0 to 1 kOhm |
 | VCM | VDD/2 output for biasing the input source, up to 5 pF, no DC load |
 | VOUT | output, 2 pF in every bench, 5 pF in the interface bench, no DC load |
-| K[2:0] | static 3.3 V CMOS, K = code, 1 to 7, K0 least significant |
+| K[3:0] | static 3.3 V CMOS, K = code, 1 to 15, K0 least significant; K3 tied low gives the 3-bit filter of codes 1 to 7 |
 | TRIM[4:0] | static 3.3 V CMOS, shared by both banks, T0 least significant, 0 gives the highest f0 |
 
 ## Integration
@@ -50,10 +50,10 @@ f0 = sqrt(K / (C1 C2 R1' R2')) / 2 pi, Q = sqrt(K) and the gain at f0 is 1.
 The subcircuit is `alktrimbandpass`, with its pins in this order:
 
 ```
-VDD VSS IREF VIN VCM VOUT K0 K1 K2 T0 T1 T2 T3 T4
+VDD VSS IREF VIN VCM VOUT K0 K1 K2 K3 T0 T1 T2 T3 T4
 ```
 
-K0 and T0 are the least significant bits, so K = 4 K2 + 2 K1 + K0 and the trim code is
+K0 and T0 are the least significant bits, so K = 8 K3 + 4 K2 + 2 K1 + K0 and the trim code is
 16 T4 + 8 T3 + 4 T2 + 2 T1 + T0. Every subcircuit below the top cell carries the prefix `alktrim_`,
 so a chip deck's own cells named bias, vcm or ccii leave the macro alone.
 
@@ -66,11 +66,22 @@ itself, so a deck in any folder includes it by its own path after the kit's mode
 .lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .include /path/to/alktrimbandpass/alktrimbandpass.inc
-xfilter vdd 0 iref vin vcm vout k0 k1 k2 t0 t1 t2 t3 t4 alktrimbandpass
+xfilter vdd 0 iref vin vcm vout k0 k1 k2 k3 t0 t1 t2 t3 t4 alktrimbandpass
 ```
 
 ngspice tries a relative path in the working directory before the including file's folder, so a
 folder `spice/` holding files of the same names beside the simulation would be read instead.
+
+### Views
+
+`alktrimbandpass.inc` is the schematic view: every block from its hand-written netlist, with
+estimated wire loads only between the blocks. The signed-off view simulates the mirror arrays and
+the passive network from their extracted layouts, whose wiring adds about 3 % of capacitance to
+C1 and C2, so the schematic view's f0 sits above it at the same trim code (the views row under
+Results). An integrator who wants the signed-off view runs `make include`, which writes
+`build/alktrimbandpass_extracted.inc` with the drawn cells as signoff extracts them, beside the same
+parent netlists. The wire loads cannot move into the drawn cells' schematics, because signoff's LVS
+refuses an element that cannot be drawn (doc/failures.rst).
 
 ### Kit setup for a deck outside the project
 
@@ -87,8 +98,9 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
 ngspice -b deck.sp
 ```
 
-doc/instance.sp is a whole deck at code 4 and trim code 15. tests/test_include.py runs it from a
-temporary folder, beside a chip deck's own cells of the short names (tests/cases/chip_cells.spice),
+doc/instance.sp is a whole deck at code 4 and trim code 14, the trim that the schematic view takes
+at tt (`signoff sim signoff/alktrimbandpass.toml trim --corner tt --schematic --at temp=27 --at
+vdd=3.3`). tests/test_include.py runs it from a temporary folder, beside a chip deck's own cells of the short names (tests/cases/chip_cells.spice),
 and once with ngspice's default operating-point start. The test fails if f0 moves, if ngspice
 reports a redefined subcircuit, or if it prints a singular matrix.
 
