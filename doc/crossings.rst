@@ -7,12 +7,21 @@ other way. They run once per circuit, outside CI, with ``make crossings``, which
 and then runs ``signoff sim crossings/crossings.toml kdac rx vcm idd startup bandpass trim psrr``
 (no mismatch). The configuration repeats the specification's limits and the project rows without
 their ``at`` points, so each bench runs at the crossing's own supply and temperature. The mirror
-arrays are simulated from their extracted layouts, the rest from the schematic netlists.
+arrays and the passive network are simulated from their extracted layouts, the rest from the
+schematic netlists with estimated wires between the blocks.
 
-The figures below come from that run on commit 76cc331, except start-up. The first run left out
-start-up's post-processing step in the crossings configuration, so no settling time was printed;
-``signoff sim crossings/crossings.toml startup`` gave those figures after the fix. Nothing
-stopped working and every row was met, so no block needed mending and no crossing became a row.
+The figures below come from that run on commit d2da291 (four K bits, 15 codes), with ``-j 4``,
+12.4 minutes on 8 cores. Two crossings miss rows that the three sign-off corners meet:
+
+- ff_cold_high (fast transistors, fast passives, -40 C, 3.6 V): Q and gain run 12.5 % and 13.2 %
+  low at codes 12 to 14 (Q 3.27 at code 14, gain 0.868 at code 12). The loop-delay compensation
+  leans on rhigh's corner following the MOS corner (doc/failures.rst). At -40 C rhigh, and with it
+  the CCII's gate lag, is at its highest while the fast mirror is quick, so the leads take out
+  more delay than the loop has and the damping grows with K.
+- ff_hot_wcs (fast transistors, slow passives, 105 C, 3.6 V): ripple rejection 33.9 dB against
+  34 dB, the same hot, high-supply weakness that ripple_ends shows at the slow process.
+
+Both stand in signoff/pending. Every other row was met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -58,77 +67,70 @@ stopped working and every row was met, so no block needed mending and no crossin
      - ff_cold_high
      - ss_cold_bcs
      - ff_hot_wcs
-   * - \|K/code - 1\| (%)
+   * - \|K/code - 1\|, codes 1 to 15 (%)
      - 3
-     - 0.017
-     - 0.038
-     - 0.052
-     - 0.093
-     - 0.149
+     - 0.221
+     - 0.121
+     - 0.003
+     - 0.113
+     - 0.084
    * - K at the Z swing ends (%)
      - 3
-     - 0.092
-     - 0.081
-     - 0.045
-     - 0.149
-     - 0.153
+     - 0.294
+     - 0.187
+     - 0.052
+     - 0.172
+     - 0.139
    * - rX (Ohm)
      - 1000
-     - 440
-     - 419
-     - 299
+     - 476
+     - 454
      - 324
-     - 412
+     - 351
+     - 446
    * - trim code (crossing)
-     -
-     - 5 (4.81)
-     - 29 (28.74)
-     - 29 (28.74)
-     - 29 (28.61)
-     - 5 (4.90)
+     - 
+     - 2 (2.31)
+     - 27 (26.79)
+     - 27 (26.79)
+     - 26 (26.55)
+     - 2 (2.48)
    * - f0 at code 4 after trim (%)
      - 4
-     - 2.54
-     - 1.93
-     - 1.48
-     - 0.97
-     - 1.96
+     - 0.81
+     - 0.69
+     - 0.28
+     - 0.95
+     - 1.62
    * - f0 at every code after trim (%)
      - 4
-     - 2.63
-     - 2.04
-     - 1.62
-     - 1.17
-     - 2.00
-   * - ripple rejection (dB)
+     - 0.88
+     - 0.71
+     - 0.49
+     - 1.09
+     - 1.99
+   * - \|Q/sqrt(code) - 1\|, codes 1 to 15, trim 16 (%)
+     - 10
+     - 3.47
+     - 3.99
+     - 12.54
+     - 4.32
+     - 9.41
+   * - \|gain at f0 - 1\|, codes 1 to 15, trim 16 (%)
+     - 10
+     - 5.31
+     - 6.67
+     - 13.16
+     - 7.05
+     - 9.41
+   * - ripple rejection, trimmed (dB)
      - 34
+     - 34.4
      - 42.1
      - 43.5
-     - 43.7
-     - 40.3
-     - 39.8
-   * - Q error, trim 16 (%)
-     - 10
-     - 4.95
-     - 6.20
-     - 5.85
-     - 5.84
-     - 4.87
-   * - gain error, trim 16 (%)
-     - 10
-     - 5.57
-     - 6.53
-     - 7.37
-     - 7.49
-     - 5.42
-   * - supply current, code 7 (mA)
-     - 2
-     - 1.38
-     - 1.40
-     - 1.41
-     - 1.36
-     - 1.42
-   * - VCM buffer phase margin (deg)
+     - 42.3
+     - 33.9
+   * - VCM phase margin (deg)
      - 45
      - 88.3
      - 87.9
@@ -141,22 +143,32 @@ stopped working and every row was met, so no block needed mending and no crossin
      - 34.0
      - 34.3
      - 33.3
-     - 49.0
-   * - V2 and VOUT from VCM after start-up (mV)
+     - 49.1
+   * - start-up end offset (mV)
      - 50
-     - 2.2
-     - 1.6
-     - 3.5
      - 3.1
-     - 2.9
-
-Notes on the run:
-
-- The trim is made at 3.3 V and 27 C, so crossings that share a process and passive corner share
-  a trim code. ss with bcs passives trims to code 29 like the fast process, because the capacitors
-  set most of the spread.
-- The two ff crossings at 105 C gave 43.5 dB (bcs) and 39.8 dB (wcs) of ripple rejection. The
-  crossing with wcs passives is the lowest point of this run and sits just under the 40 dB design
-  aim, with 5.8 dB to the limit.
-- The supply current at code 0, which no row binds, was 1.99 mA to 2.09 mA.
-- Not run at the crossings: mismatch, THD, the slow start-up and the recovery bench.
+     - 3.6
+     - 2.0
+     - 1.5
+     - 4.4
+   * - supply current, code 7 (mA)
+     - 
+     - 1.301
+     - 1.320
+     - 1.332
+     - 1.283
+     - 1.337
+   * - supply current, code 15 (mA)
+     - 
+     - 1.969
+     - 2.000
+     - 2.021
+     - 1.938
+     - 2.030
+   * - code 15 less the highest other code (uA)
+     - 0
+     - 83.5
+     - 85.0
+     - 86.2
+     - 81.8
+     - 86.6
