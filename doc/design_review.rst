@@ -218,7 +218,7 @@ Review of the built specification
 
 The built macro was read again and used as an integrator would, from the README, in a deck of its
 own. The rows below are the findings of that reading and of the integration trial, and each figure
-names its run. E2 and E3 belong to the 4-bit arrays and stay open until they are built.
+names its run. E2 and E3 were closed with the 4-bit arrays.
 
 .. list-table::
    :header-rows: 1
@@ -247,17 +247,20 @@ names its run. E2 and E3 belong to the 4-bit arrays and stay open until they are
      - The array units are two long fingers, so the P array is 37 um x 190 um, and bit 2 sits on the
        outer ring, where a curved gradient along the long axis falls mostly on it.
      - medium
-     - Open. Near-square units and arrays within 2:1 come with the 4-bit arrays, which are not
-       drawn yet (signoff/pending, fourth_k_bit).
-     - a gradient run with the 4-bit arrays, not made yet
+     - The 4-bit arrays keep the two-finger unit in an 18 x 4 grid (P 89.8 x 130.8 um, N 110.4 x
+       85.8 um), with every group point-symmetric and B, C and D at nearly the same mean squared
+       distance from the centre. Near-square 8-finger units in an 8 x 8 grid were drawn too and
+       tripled the whole filter's simulation time (doc/failures.rst). Quadratic gradient error at
+       codes 2 to 15: 0.024 % to 0.036 %, against up to 0.084 % for the 3-bit plan.
+     - ``make gradient`` (doc/gradient.rst, model of the placement plans); tests/test_gradient.py
    * - E3
      - Supply current rises as the code falls (code 0 draws the most), because an unselected group
        sends its P half to VSS and its N half from VDD.
      - medium
-     - Open. An unselected group that carries no current comes with the fourth K bit, not built
-       yet. Today's figures: 1.39 mA at code 7 and 2.04 mA at code 0 at tt (idd, extracted, the
-       clean-clone CI run of commit 7b44a36).
-     - idd at every code and corner, with the fourth bit
+     - An unselected group has its one cascode off and carries no current. The current now rises by
+       about 85 uA a code, from 0.71 mA at code 0 to 1.99 mA at code 15 at tt, and the project row
+       supply_current_code15_highest holds code 15 above every other code at the three corners.
+     - idd at every code 0 to 15 and corner (figures in the README)
    * - E4
      - Subcircuit names (bias, vcm, ccii, tl_input, trim_bank) were global, and a chip deck's own
        ``.subckt vcm`` replaced the macro's with only a warning.
@@ -332,8 +335,8 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 The plan for the later work (fourth K bit, independent Q, standby, the rhigh segments, the drawn
-passive network) was read against the built circuit and its figures. F1 to F3 belong to the fourth
-K bit and the Q control, which are not built yet, so they stay open.
+passive network) was read against the built circuit and its figures. F1 and F2 were closed with
+the fourth K bit. F3 is closed for K and waits for the Q control for its Q term.
 
 .. list-table::
    :header-rows: 1
@@ -348,22 +351,31 @@ K bit and the Q control, which are not built yet, so they stay open.
      - The measured Q/sqrt(K) trend of codes 1 to 7, extended, puts Q about 24 % high at code 15 at
        fast_hot and 8.5 % low at slow_cold, because the delay left after compensation grows with K.
      - high
-     - Open, with the fourth K bit: 32 units with the pole counted on the real gate load, and a
-       compensation that tracks the mirror delay for codes 8 to 15.
-     - bandpass at every code and Q code at the three corners, not made yet
+     - The gate load of the off units is taken out by a lead on the reference cascode sources that
+       each bit switches in while it is off, so B's delay stays within 0.2 ns over the codes, and
+       the CCII's gate lag is rhigh, which shortens where the mirror slows. q_tracking and
+       inband_gain hold codes 1 to 15 at the three corners (README). At the crossing of fast
+       transistors and fast passives at -40 C they miss by 2.5 % and 3.2 % (doc/crossings.rst,
+       signoff/pending).
+     - bandpass at every code at the three corners; q_tracking_mismatch at codes 1, 7, 8 and 15;
+       ``make crossings``
    * - F2
      - An unselected group whose P and N halves return in series still draws its current, and the
        code-15 budget started from 1.28 mA and not from the measured 1.39 mA.
      - high
-     - Open, with the fourth K bit: no current in an unselected group, and the unit current or Iq
-       cut so that code 15 aims at 2 mA.
-     - idd at every code and corner, not made yet
+     - No current in an unselected group, and Iq cut by 8 % (90 uA to 83 uA, M3 and M4 at 3.32
+       times M1 and M2) for the fourth bit alone, because the Q output's cost is not known yet and
+       a larger cut slows the mirror that the code-15 compensation works against. Code 7 draws
+       1.31 mA and code 15 1.99 mA at tt.
+     - idd at every code and corner
    * - F3
      - The input range of 200 mV sqrt(K)/Q reaches 400 mV at q = 0.5, past the Y and X windows at
        slow_cold, and V1 swings 0.8 V peak at code 15.
      - high
-     - Open, with the Q control: input range min(200 mV, 200 mV sqrt(K)/Q, 0.55 V / sqrt(1 + Q^2)).
-     - thd at code 15 and at the Q ends at slow_cold, not made yet
+     - For K alone the input range at f0 is min(200 mV, 0.55 V / sqrt(1 + Q^2)), 200 mV up to code
+       7 and 134 mV at code 15 (datasheet). THD at code 15 and f0 with 134 mV holds -61.7 dBc at
+       slow_cold. The Q term waits for the Q control.
+     - thd_code15 at slow_cold; the Q ends with the Q control
    * - F4
      - The post-trim budget closed at tt only: one code is 1.96 % at ss, rhigh's +-25 % corners
        against rppd's +-10 % leave slope at the resistor corners, supply costs about 0.35 %, and the
