@@ -28,12 +28,16 @@ class Conveyor:
     follow: float       # X voltage over Y voltage with no X current
     follow_delay: float  # s, delay of the X voltage behind Y, from the phase of the follower
     gain: float         # Z current over X current at low frequency
-    delay: float        # s, mirror delay from the phase of the Z current at the trim tone
+    delay: float        # s, mirror delay, the phase of the Z current at the trim tone less that of the lag
     g_z: float          # S, Z output conductance
     c_z: float          # F, Z capacitance
     g_y: float          # S, Y input conductance
     c_y: float          # F, Y input capacitance
     c_x: float          # F, X node capacitance inside the block, copied to Z with the X current
+    d_z: float = 0.0    # F s, s^2 term of the Z admittance, from the change of its real part at the trim tone
+    lag: float = 0.0    # s, mirror pole from the fall of the Z current's magnitude at the trim tone
+    l_x: float = 0.0    # H, X inductance from the imaginary part of the X impedance at the trim tone
+    y_lead: float = 0.0  # s, Y current over the derivative of the X current leaving the block
 
 
 @dataclasses.dataclass
@@ -41,6 +45,11 @@ class Dac:
     k_bits: list        # K of each code bit alone
     g_z_bits: list      # S, Z conductance that each selected bit adds to code 0
     c_z_bits: list      # F, Z capacitance that each selected bit adds to code 0
+    d_z_bits: tuple = ()  # F s, s^2 term of the Z admittance that each selected bit adds
+    z_pair: tuple = (0.0, 0.0, 0.0)  # S, F and F s of the Z admittance per unit of pair_product
+    delay_codes: tuple = ()  # codes at which B's mirror delay and lag were fitted, rising
+    delays: tuple = ()  # s, B's mirror delay at each of delay_codes
+    lags: tuple = ()    # s, B's mirror lag at each of delay_codes
 
 
 @dataclasses.dataclass
@@ -87,6 +96,8 @@ class Parameters:
     temp: float = 27.0  # C
     r1_high: float = 0.0  # ohm, the rhigh segment within r1
     r2_high: float = 0.0
+    c_cross_a: float = 0.0  # F, xcx across R1 from X_A to V1
+    c_v1_v2: float = 0.0    # F, from V1 to V2 inside the network, outside both banks
 
 
 # TERMS
@@ -100,16 +111,48 @@ def k_of_code(dac, code):
     return sum(k * ((code >> bit) & 1) for bit, k in enumerate(dac.k_bits))
 
 
+def pair_product(code):
+    """Sum of the weight products of every pair of selected bits, (code^2 - sum of 4^bit) / 2."""
+    code = np.asarray(code)
+    return (code ** 2 - sum(4 ** bit * ((code >> bit) & 1) for bit in range(4))) // 2
+
+
 def z_admittance_b(parameters, code, s):
+    """Z admittance of B: code 0, each selected bit, and a term in the pair product, because the selected
+    groups load each other's gate line and the Z capacitance grows faster than K."""
     code = np.asarray(code)
     b, dac = parameters.conveyor_b, parameters.dac
-    conductance = b.g_z + sum(g * ((code >> bit) & 1) for bit, g in enumerate(dac.g_z_bits))
-    capacitance = b.c_z + sum(c * ((code >> bit) & 1) for bit, c in enumerate(dac.c_z_bits))
-    return conductance + s * capacitance
+    pairs = pair_product(code)
+    terms = []
+    for own, bits, pair in zip((b.g_z, b.c_z, b.d_z), (dac.g_z_bits, dac.c_z_bits, dac.d_z_bits), dac.z_pair):
+        terms.append(own + sum(value * ((code >> bit) & 1) for bit, value in enumerate(bits)) + pair * pairs)
+    return terms[0] + s * terms[1] + s ** 2 * terms[2]
 
 
-def mirror(gain, delay, s):
-    return gain * np.exp(-s * delay)
+def mirror(gain, delay, s, lag=0.0):
+    return gain * np.exp(-s * delay) / (1 + s * lag)
+
+
+def phase_delay(delay, lag, frequency=TRIM_TONE):
+    """The delay that gives a mirror's phase at the frequency, lag included."""
+    omega = 2 * np.pi * frequency
+    return delay + np.arctan(omega * lag) / omega
+
+
+def delay_of_code(dac, code, conveyor):
+    """B's mirror delay and lag at a code, interpolated in code between the fitted codes; the conveyor's
+    own values where none were fitted."""
+    if not len(dac.delay_codes):
+        return conveyor.delay, conveyor.lag
+    codes = np.asarray(dac.delay_codes, float)
+    if (len(dac.delays) != codes.size or len(dac.lags) != codes.size or np.any(np.diff(codes) <= 0)
+            or not np.all(np.isfinite(dac.delays)) or not np.all(np.isfinite(dac.lags))):
+        raise ModelError(f"B's delays {list(dac.delays)} and lags {list(dac.lags)} do not fit the codes {list(codes)}")
+    return np.interp(code, codes, dac.delays), np.interp(code, codes, dac.lags)
+
+
+def x_admittance(conveyor, s):
+    return 1 / (conveyor.r_x + s * conveyor.l_x)
 
 
 def follower(conveyor, s):
@@ -149,34 +192,44 @@ def ideal_q(c1, c2, r1p, r2p, k):
 def node_matrix(parameters, code, trim, s):
     """Admittance matrix of VIN, XA, V1, V2 and XB, and the source vector for 1 V behind 1 kOhm."""
     p, a, b = parameters, parameters.conveyor_a, parameters.conveyor_b
-    t_a = mirror(a.gain, a.delay, s)
-    t_b = mirror(k_of_code(p.dac, code), b.delay, s)
+    delay_b, lag_b = delay_of_code(p.dac, code, b)
+    t_a = mirror(a.gain, a.delay, s, a.lag)
+    t_b = mirror(k_of_code(p.dac, code), delay_b, s, lag_b)
     f_a, f_b = follower(a, s), follower(b, s)
+    # The X current is a small difference of the Y and X voltages, so the few per cent of
+    # inductance in the X impedance moves its phase as much as the mirror delay does.
+    y_a, y_b = x_admittance(a, s), x_admittance(b, s)
     stamps = [
-        # source and Y of A
+        # source and Y of A, whose current also follows the X current
         (VIN, VIN, 1 / SOURCE_OHM + a.g_y + s * a.c_y),
+        (VIN, VIN, s * a.y_lead * f_a * y_a), (VIN, XA, -s * a.y_lead * y_a),
         # X of A and R1
-        (XA, XA, 1 / a.r_x + s * (a.c_x + p.c_wire_xa + p.c_r1)),
-        (XA, VIN, -f_a / a.r_x),
+        (XA, XA, y_a + s * (a.c_x + p.c_wire_xa + p.c_r1)),
+        (XA, VIN, -f_a * y_a),
         (XA, XA, 1 / p.r1), (XA, V1, -1 / p.r1), (V1, XA, -1 / p.r1), (V1, V1, 1 / p.r1),
+        # xcx across R1
+        (XA, XA, s * p.c_cross_a), (XA, V1, -s * p.c_cross_a), (V1, XA, -s * p.c_cross_a), (V1, V1, s * p.c_cross_a),
+        # V1 to V2 in the network, which V1's swing of several times V2 makes count
+        (V1, V1, s * p.c_v1_v2), (V1, V2, -s * p.c_v1_v2), (V2, V1, -s * p.c_v1_v2), (V2, V2, s * p.c_v1_v2),
         # lead capacitor xcl1
         (XA, XA, s * p.c_lead_a), (XA, V2, -s * p.c_lead_a), (V2, XA, -s * p.c_lead_a), (V2, V2, s * p.c_lead_a),
         # Z of A into V2
-        (V2, V2, a.g_z + s * a.c_z),
-        (V2, VIN, -t_a * f_a / a.r_x),
-        (V2, XA, t_a / a.r_x),
+        (V2, V2, a.g_z + s * a.c_z + s ** 2 * a.d_z),
+        (V2, VIN, -t_a * f_a * y_a),
+        (V2, XA, t_a * y_a),
         # V1 and V2 to ground
         (V1, V1, s * c1_node(p, trim)),
         (V2, V2, s * c2_node(p, trim)),
         # Y of B and of the buffer on V2
         (V2, V2, b.g_y + s * b.c_y + p.buffer.g_y + s * p.buffer.c_y),
+        (V2, V2, s * b.y_lead * f_b * y_b), (V2, XB, -s * b.y_lead * y_b),
         # X of B, R2 to VCM and lead capacitor xcl2
-        (XB, XB, 1 / b.r_x + s * (b.c_x + p.c_wire_xb + p.c_r2 + p.c_lead_b) + 1 / p.r2),
-        (XB, V2, -f_b / b.r_x),
+        (XB, XB, y_b + s * (b.c_x + p.c_wire_xb + p.c_r2 + p.c_lead_b) + 1 / p.r2),
+        (XB, V2, -f_b * y_b),
         # Z of B into V1
         (V1, V1, z_admittance_b(p, code, s)),
-        (V1, V2, -t_b * f_b / b.r_x),
-        (V1, XB, t_b / b.r_x),
+        (V1, V2, -t_b * f_b * y_b),
+        (V1, XB, t_b * y_b),
     ]
     shape = np.broadcast_shapes(*(np.shape(value) for _, _, value in stamps))
     matrix = np.zeros(shape + (NODES, NODES), complex)

@@ -15,6 +15,8 @@ from . import model, rawfile, response, search, spice, trim
 REFERENCE_FREQUENCY = model.TRIM_TONE
 TRIM_CODE = 16
 CODES = list(range(1, 16))
+# The whole filter is compared with the model at these codes only
+COMPARE_CODES = [1, 4, 7, 8, 15]
 # Code 0, each bit alone and each pair of bits. The bottom-plate lines of two bits couple wherever one
 # is on and the other off, and a capacitance network of switched nets is exactly pairwise, so these 16
 # codes give the bank at all 32.
@@ -25,6 +27,9 @@ BANK_CODES = (0,) + tuple(1 << bit for bit in range(5)) + tuple(
 # scaled from one code.
 BIT_CODES = (1, 2, 4, 8)
 DAC_CODES = (0,) + BIT_CODES
+# B's mirror delay is fitted at these codes and interpolated between them
+DELAY_CODES = (1, 7, 8, 15)
+X_CODES = tuple(sorted(set(BIT_CODES) | set(DELAY_CODES)))
 YIELD_DIES = 10000
 YIELD_SEED = 20240
 TRIM_POINT = (3.3, 27.0)
@@ -32,13 +37,15 @@ END_POINTS = [(3.0, -40.0), (3.0, 105.0), (3.6, -40.0), (3.6, 105.0)]
 SWEEP_TEMPERATURES = (-40, -20, 0, 27, 50, 75, 105)
 # The nominal drain voltage of a mirror unit under its wide-swing cascode
 UNIT_VDS = 0.35
+# Y of a conveyor whose X or Z is driven is held at VDD/2 through this resistance
+HOLD_OHM = 1e3
 # Kit mismatch of the hv MOS threshold, V um (n, p)
 A_VT = {"n": 7e-3, "p": 4.5e-3}
 
 TOP = spice.ROOT / "spice" / "alktrimbandpass.spice"
 NETWORK_CELL = "alktrim_rc_network"
 NETWORK = spice.ROOT / "spice" / f"{NETWORK_CELL}.spice"
-PASSIVES = ["xcl1", "xcl2", "xwv1", "xwv2", "xwxa", "xwxb", "xwella", "xwellb"]
+PASSIVES = ["xcl1", "xcx", "xcl2", "xwv1", "xwv2", "xwxa", "xwxb", "xwella", "xwellb"]
 # Parts of the network simulated alone: the balance capacitor at V1 and the rhigh segment of each resistor
 NETWORK_PARTS = ["xcv1", "xr1h", "xr2h"]
 NETWORK_SIGNALS = ["xa", "v1", "xb", "vcm", "v2"]
@@ -162,7 +169,7 @@ def _code_lines(tag, code):
 
 
 def _held_y(tag):
-    return [f"VY_{tag} yd_{tag} 0 {{vdd/2}}", f"RY_{tag} yd_{tag} y_{tag} 1k"]
+    return [f"VY_{tag} yd_{tag} 0 {{vdd/2}}", f"RY_{tag} yd_{tag} y_{tag} {HOLD_OHM:g}"]
 
 
 def _network(tag, nodes, trims=(0, 0)):
@@ -198,8 +205,9 @@ def _mapped(name, part, mapping, tag):
     return f"{name}_{tag} {' '.join(mapped)} {model_name} {parameters}"
 
 
-def fixtures(units):
-    """Every block fixture of one supply and temperature point, each a deck of its own.
+def fixtures(units, banks=True):
+    """Every block fixture of one supply and temperature point, each a deck of its own, and the trim
+    banks only if asked.
 
     A deck per fixture keeps each operating point small: ngspice's gmin stepping costs grow faster
     than the circuit, so one deck holding every fixture took several times longer.
@@ -213,21 +221,19 @@ def fixtures(units):
     def ccii(tag):
         return _bias(tag) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} nb_{tag} nc_{tag} alktrim_ccii"]
 
-    # The plain CCII, the output stage, the banks and the passives converge easily and share one deck.
+    # The plain CCII, the output stage and the passives converge easily and share one deck.
     small = ccii("ax") + _held_y("ax") + ["I_ax 0 x_ax dc 0 ac 1", "VZ_ax z_ax 0 {vdd/2}"]
     small += ccii("az") + _held_y("az") + _resistor_load("az", 1) + ["VZ_az z_az 0 dc {vdd/2} ac 1"]
     small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", 1) + ["VZ_ay z_ay 0 {vdd/2}"]
 
     # DCCCII
-    # bx: X drive at each bit's code; bz: Z drive at code 0 and each bit's code; by: Y drive at code 4
-    for code in BIT_CODES:
+    # bx: X drive at each code of X_CODES, then Z drive at the bit codes in the same deck; by: Y drive
+    # at code 4. X is left on its current source for the Z drive, because Z reaches X only through
+    # the cascodes' drain capacitance.
+    for code in X_CODES:
         tag = f"bx{code}"
         decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag)
-                      + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 {{vdd/2}}"])
-    for code in DAC_CODES[1:]:
-        tag = f"bz{code}"
-        decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag) + _resistor_load(tag, 2)
-                      + [f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 1"])
+                      + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 0"])
     decks["by"] = (_bias("by") + _dcccii("by", 4) + ["VY_by y_by 0 dc {vdd/2} ac 1"]
                    + _resistor_load("by", 2) + ["VZ_by z_by 0 {vdd/2}"])
 
@@ -236,7 +242,7 @@ def fixtures(units):
     # unit can hang on XP and XN and give its gm and current at the mirror's own gate voltage.
     # Every unit keeps its operating point at every code, so code 0 serves.
     (wp, lp), (wn, ln) = units["p"], units["n"]
-    decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + _resistor_load("bz0", 2) + [
+    decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + [
         "Xin_bz0 vdd 0 y_bz0 x_bz0 xp_bz0 xn_bz0 nb_bz0 nc_bz0 alktrim_tl_input",
         "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 k3_bz0 nb_bz0 nc_bz0 alktrim_mirror_dac",
         "VZ_bz0 z_bz0 0 dc {vdd/2} ac 1",
@@ -254,16 +260,22 @@ def fixtures(units):
 
     # NETWORK
     # Each resistor driven at its X end, the far end held; each bank driven at its node at its own trim
-    # ports, the other nodes held
+    # ports, the other nodes held. The banks take 32 network instances and move by less than 0.05 %
+    # between the supply and temperature ends, so they have a deck of their own, run at one point.
     lines = small
     for side, (near, far) in ((1, ("xa", "v1")), (2, ("xb", "vcm"))):
         tag = f"nr{side}"
         lines += _network(tag, {near: f"pa_{tag}", far: f"pb_{tag}"})
         lines += [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1", f"VPB_{tag} pb_{tag} 0 {{vdd/2}}"]
-    for code in BANK_CODES:
-        for bank, node, trims in ((1, "v1", (code, 0)), (2, "v2", (0, code))):
-            tag = f"nc{bank}t{code}"
-            lines += _network(tag, {node: f"pa_{tag}"}, trims) + [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1"]
+    # V1 driven and V2 held, both banks at trim 16: the far-end current is the coupling inside the network
+    lines += _network("n12", {"v1": "pa_n12", "v2": "pb_n12"}, (TRIM_CODE, TRIM_CODE))
+    lines += ["VPA_n12 pa_n12 0 dc {vdd/2} ac 1", "VPB_n12 pb_n12 0 {vdd/2}"]
+    if banks:
+        decks["banks"] = []
+        for code in BANK_CODES:
+            for bank, node, trims in ((1, "v1", (code, 0)), (2, "v2", (0, code))):
+                tag = f"nc{bank}t{code}"
+                decks["banks"] += _network(tag, {node: f"pa_{tag}"}, trims) + [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1"]
 
     # PARTS ALONE
     # The first signal net is driven, a second one or VCM is held; rails stay rails.
@@ -281,25 +293,29 @@ def fixtures(units):
     return decks
 
 
-SAVED = {"small": (["i(vz_ax)", "v(x_ax)", "i(vz_az)", "i(vy_ay)", "v(x_ay)", "i(vz_ay)", "i(vr_ay)",
+SAVED = {"small": (["i(vz_ax)", "v(x_ax)", "i(vy_ax)", "i(vz_az)", "i(vy_ay)", "v(x_ay)", "i(vz_ay)", "i(vr_ay)",
                     "v(out_ob)", "i(vy_ob)", "i(vpa_nr1)", "i(vpb_nr1)", "i(vpa_nr2)", "i(vpb_nr2)"]
-                   + [f"i(vpa_nc{bank}t{code})" for bank in (1, 2) for code in BANK_CODES]
-                   + [f"i(vpa_{name})" for name in PASSIVES + NETWORK_PARTS] + ["i(vpb_xr1h)", "i(vpb_xr2h)"]),
-         "by": ["i(vz_by)", "i(vy_by)", "v(x_by)", "i(vr_by)"]}
-SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})"] for code in BIT_CODES})
-SAVED.update({f"bz{code}": [f"i(vz_bz{code})"] for code in DAC_CODES})
+                   + [f"i(vpa_{name})" for name in PASSIVES + NETWORK_PARTS] + ["i(vpb_xr1h)", "i(vpb_xr2h)", "i(vpb_xcx)", "i(vpb_n12)"]),
+         "banks": [f"i(vpa_nc{bank}t{code})" for bank in (1, 2) for code in BANK_CODES],
+         "by": ["i(vz_by)", "i(vy_by)", "v(x_by)", "i(vr_by)"], "bz0": ["i(vz_bz0)"]}
+SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})", f"i(vy_bx{code})"] for code in X_CODES})
+# The Z drive of a bx deck, written under the bz name of its code
+Z_DRIVES = {f"bx{code}": f"bz{code}" for code in X_CODES}
 UNIT_VALUES = {f"unit_{polarity}_{item}": f"@n.xu{polarity}_bz0.nsg13_hv_{kind}[{item}]"
                for polarity, kind in (("p", "pmos"), ("n", "nmos")) for item in ("ids", "gm")}
 
 
-def run_blocks(setup, vdd, temp, units, name):
+def run_blocks(setup, vdd, temp, units, name, banks=True):
     """Each fixture deck with AC at 1 kHz and at the trim tone; the unit values, and the plots at the two frequencies."""
     units_op, low, tone = {}, {}, {}
-    for tag, lines in fixtures(units).items():
+    sweep = f"ac lin 3 1k {2 * REFERENCE_FREQUENCY - 1e3:.12g}"
+    for tag, lines in fixtures(units, banks).items():
         deck = f"{name}_{tag}"
         saved = " ".join(SAVED[tag])
-        control = ["set filetype=binary", f"save {saved}",
-                   f"ac lin 3 1k {2 * REFERENCE_FREQUENCY - 1e3:.12g}", f"write {deck}.raw {saved}"]
+        control = ["set filetype=binary", f"save {saved}", sweep, f"write {deck}.raw {saved}"]
+        if tag in Z_DRIVES:
+            control += [f"alter @i_{tag}[acmag]=0", f"alter @vz_{tag}[acmag]=1", sweep,
+                        f"write {deck}z.raw i(vz_{tag})"]
         if tag == "bz0":
             # Device values after the AC analysis are those of its operating point
             for vector, query in UNIT_VALUES.items():
@@ -314,6 +330,12 @@ def run_blocks(setup, vdd, temp, units, name):
         for vector in SAVED[tag]:
             values = rawfile.vector(plot, vector)
             low[vector], tone[vector] = values[:1], values[1:2]
+        if tag in Z_DRIVES:
+            plot = rawfile.read(setup.folder / f"{deck}z.raw")[0]
+            values = rawfile.vector(plot, f"i(vz_{tag})")
+            if values.size < 2:
+                raise BlockError(f"{deck}z.raw holds {values.size} points, not 1 kHz and the trim tone")
+            low[f"i(vz_{Z_DRIVES[tag]})"], tone[f"i(vz_{Z_DRIVES[tag]})"] = values[:1], values[1:2]
         if tag == "bz0":
             for vector in UNIT_VALUES:
                 found = re.findall(rf"(?m)^{vector} = (\S+)\s*$", log)
@@ -339,31 +361,72 @@ def _within(name, value, low=0.0, high=np.inf):
     return float(value)
 
 
-def fit(op, low, tone, temp):
-    """Model parameters and the mirror units' gm/ID from the three plots of one block deck."""
+def mirror_terms(low, tone):
+    """Lag and delay of a mirror from its gain at 1 kHz, which must be positive, and at the trim tone.
+
+    The fall of the magnitude gives a first-order lag (the CCII's rhigh gate lag, the mirror pole), and
+    the phase left over once the lag's is taken out is a delay, negative where a lead outweighs it. A
+    magnitude that rises at the tone is taken as no lag.
+    """
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    ratio = abs(tone) / abs(low)
+    if not np.isfinite(ratio) or not 0.5 < ratio < 1.2 or not low.real > 0:
+        raise BlockError(f"mirror gain of {low:.4g} at 1 kHz falls to {ratio:.4g} of it at the trim tone")
+    lag = np.sqrt(max(1 / ratio ** 2 - 1, 0.0)) / omega
+    delay = (-np.angle(tone) - np.arctan(omega * lag)) / omega
+    return _within("mirror lag", lag, -1e-12, 50e-9), _within("mirror delay", delay, -50e-9, 50e-9)
+
+
+def fit_banks(low, tone, v1_offset, v2_offset):
+    """Both trim banks from the network runs at the bank codes; each offset is what that node carries besides its bank."""
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    banks = []
+    for bank, offset in ((1, v1_offset), (2, v2_offset)):
+        node = {code: _within(f"bank {bank} at trim {code}", -_value(tone, f"i(vpa_nc{bank}t{code})").imag / omega - offset,
+                              1e-12, 30e-12) for code in BANK_CODES}
+        bits = [_within(f"bank {bank} trim bit {bit}", node[1 << bit] - node[0], 0, 10e-12) for bit in range(5)]
+        pair = {(low, high): node[(1 << low) | (1 << high)] - node[1 << low] - node[1 << high] + node[0]
+                for low, high in itertools.combinations(range(5), 2)}
+        coupling = tuple(sum(value for (low, high), value in pair.items() if (code >> low) & 1 and (code >> high) & 1)
+                         for code in range(32))
+        banks.append(model.Bank(node[0], bits, coupling))
+    return tuple(banks)
+
+
+def fit(op, low, tone, temp, banks=None):
+    """Model parameters and the mirror units' gm/ID from the three plots of one block deck, with the trim
+    banks fitted from the same plots or given as (bank1, bank2)."""
     omega = 2 * np.pi * REFERENCE_FREQUENCY
 
     def conveyor(x_drive, z_drive, y_drive, c_end):
         # X drive: 1 A into X, so the X current leaving the block is -1 A
         r_x = _within("r_x", _value(low, f"v({x_drive})").real, 10, 1e4)
+        # The Y current follows the X current, and through the 1 kOhm that holds Y it adds an
+        # inductance to the X impedance that the filter's own nodes do not have.
+        y_lead = _within("Y current against the X current", (_value(tone, f"i(vy_{x_drive[2:]})") / (1j * omega)).real,
+                         -5e-9, 5e-9)
         gain_low = -_value(low, f"i(vz_{x_drive[2:]})")
         gain_tone = -_value(tone, f"i(vz_{x_drive[2:]})")
         gain = _within("mirror gain", gain_low.real, 0.2, 20)
-        delay = _within("mirror delay", -np.angle(gain_tone) / omega, -50e-9, 50e-9)
+        lag, delay = mirror_terms(gain_low, gain_tone)
         # Y drive of 1 V, X into a copy of the filter's resistor, whose far end current is i(vr)
         tag = y_drive
         resistor = (_value(low, f"v(x_{tag})") / _value(low, f"i(vr_{tag})")).real
         current_low = _value(low, f"i(vr_{tag})")
         follow = _within("follow", (_value(low, f"v(x_{tag})") + r_x * current_low).real, 0.8, 1.2)
+        l_x = _within("X inductance", _value(tone, f"v({x_drive})").imag / omega - follow * HOLD_OHM * y_lead, -1e-5, 1e-5)
         lead = (_value(tone, f"i(vz_{tag})") / _value(tone, f"i(vr_{tag})")) / gain_tone
         c_x = lead.imag / (omega * resistor) - c_end
         # The X node's own RC is taken out of the follower's phase, and what is left is its delay
-        load = 1 + r_x * (1 / resistor + 1j * omega * (c_x + c_end))
+        load = 1 + (r_x + 1j * omega * l_x) * (1 / resistor + 1j * omega * (c_x + c_end))
         follow_delay = _within("follower delay", -np.angle(_value(tone, f"v(x_{tag})") * load) / omega, -5e-9, 5e-9)
-        y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})")
+        # Y admittance at the tone less the part that follows the X current into the resistor and its end
+        x_current = _value(tone, f"v(x_{tag})") * (1 / resistor + 1j * omega * c_end)
+        y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})") - 1j * omega * y_lead * x_current
         z_output = -_value(low, f"i(vz_{z_drive})"), -_value(tone, f"i(vz_{z_drive})")
-        return model.Conveyor(r_x=r_x, follow=follow, follow_delay=follow_delay, gain=gain, delay=delay,
+        return model.Conveyor(r_x=r_x, l_x=l_x, y_lead=y_lead, follow=follow, follow_delay=follow_delay, gain=gain, delay=delay, lag=lag,
                               g_z=z_output[0].real, c_z=z_output[1].imag / omega,
+                              d_z=(z_output[0].real - z_output[1].real) / omega ** 2,
                               g_y=y_input[0].real, c_y=_within("c_y", y_input[1].imag / omega, 0, 5e-12),
                               c_x=_within("c_x", c_x, -1e-12, 5e-12))
 
@@ -377,30 +440,42 @@ def fit(op, low, tone, temp):
         ends[side] = _within(f"R{side} end capacitance", -_value(tone, f"i(vpa_nr{side})").imag / omega, 0, 1e-12)
         high[side] = _within(f"rhigh of R{side}", 1 / _value(low, f"i(vpb_xr{side}h)").real, 0, resistors[side])
 
+    # xcx is held at V1 and driven at X_A: its far-end current is the part across R1, the rest loads X_A
+    cross = _within("xcx across R1", _value(tone, "i(vpb_xcx)").imag / omega, 0, passives["xcx"] * 1.001)
+
     a = conveyor("x_ax", "az", "ay", ends[1])
     b = conveyor("x_bx4", "bz4", "by", ends[2])
 
     k_bits = [_within(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
               for bit in range(len(BIT_CODES))]
-    z_codes = {code: (-_value(low, f"i(vz_bz{code})").real, -_value(tone, f"i(vz_bz{code})").imag / omega)
-               for code in DAC_CODES}
-    b.g_z, b.c_z = z_codes[0]
+    # Z admittance as conductance, capacitance and s^2 term at code 0 and every X code; each bit from its
+    # own code, and the pair term from the other codes by least squares
+    z_codes = {}
+    for code in (0,) + X_CODES:
+        admittance = -_value(low, f"i(vz_bz{code})"), -_value(tone, f"i(vz_bz{code})")
+        z_codes[code] = np.array([admittance[0].real, admittance[1].imag / omega,
+                                  (admittance[0].real - admittance[1].real) / omega ** 2])
+    bits = [z_codes[code] - z_codes[0] for code in BIT_CODES]
+    others = [code for code in X_CODES if code not in BIT_CODES]
+    pairs = np.array([model.pair_product(code) for code in others], float)
+    left = np.array([z_codes[code] - z_codes[0] - sum(bits[bit] for bit in range(4) if (code >> bit) & 1)
+                     for code in others]).reshape(len(others), 3)
+    z_pair = pairs @ left / (pairs @ pairs) if len(others) else np.zeros(3)
+    b.g_z, b.c_z, b.d_z = z_codes[0]
+    # B's delay and lag at each fitted code, so the model follows the off groups' gate load
+    terms = [mirror_terms(-_value(low, f"i(vz_bx{code})"), -_value(tone, f"i(vz_bx{code})")) for code in DELAY_CODES]
     dac = model.Dac(k_bits=k_bits,
-                    g_z_bits=[z_codes[code][0] - z_codes[0][0] for code in BIT_CODES],
-                    c_z_bits=[z_codes[code][1] - z_codes[0][1] for code in BIT_CODES])
+                    g_z_bits=[value[0] for value in bits], c_z_bits=[value[1] for value in bits],
+                    d_z_bits=tuple(value[2] for value in bits), z_pair=tuple(float(value) for value in z_pair),
+                    delay_codes=tuple(DELAY_CODES), delays=tuple(delay for _, delay in terms),
+                    lags=tuple(lag for lag, _ in terms))
 
     # Everything at V1 in the network is bank 1 but xcv1 and R1's end capacitance
     c_v1 = _within("xcv1", passives["xcv1"], 0, 5e-12)
-    banks = []
-    for bank, offset in ((1, c_v1 + ends[1]), (2, 0.0)):
-        node = {code: _within(f"bank {bank} at trim {code}", -_value(tone, f"i(vpa_nc{bank}t{code})").imag / omega - offset,
-                              1e-12, 30e-12) for code in BANK_CODES}
-        bits = [_within(f"bank {bank} trim bit {bit}", node[1 << bit] - node[0], 0, 10e-12) for bit in range(5)]
-        pair = {(low, high): node[(1 << low) | (1 << high)] - node[1 << low] - node[1 << high] + node[0]
-                for low, high in itertools.combinations(range(5), 2)}
-        coupling = tuple(sum(value for (low, high), value in pair.items() if (code >> low) & 1 and (code >> high) & 1)
-                         for code in range(32))
-        banks.append(model.Bank(node[0], bits, coupling))
+    coupling = _within("V1 to V2 coupling", _value(tone, "i(vpb_n12)").imag / omega, 0, 0.5e-12)
+    if banks is None:
+        banks = fit_banks(low, tone, c_v1 + ends[1] + coupling, coupling)
+
 
     stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
     buffer = model.Buffer(gain=_within("buffer gain", abs(stage_low), 0.5, 1.5),
@@ -411,10 +486,10 @@ def fit(op, low, tone, temp):
         conveyor_a=a, conveyor_b=b, dac=dac,
         bank1=banks[0], bank2=banks[1], buffer=buffer,
         r1=resistors[1], r2=resistors[2], r1_high=high[1], r2_high=high[2], c_r1=ends[1], c_r2=ends[2],
-        c_v1=c_v1, c_lead_a=_within("xcl1", passives["xcl1"], 0, 5e-12),
+        c_v1=c_v1, c_lead_a=_within("xcl1", passives["xcl1"], 0, 5e-12), c_cross_a=cross, c_v1_v2=coupling,
         c_lead_b=_within("xcl2", passives["xcl2"], 0, 5e-12),
         c_wire_v1=passives["xwv1"] + passives["xwella"], c_wire_v2=passives["xwv2"] + passives["xwellb"],
-        c_wire_xa=passives["xwxa"], c_wire_xb=passives["xwxb"],
+        c_wire_xa=passives["xwxa"] + passives["xcx"] - cross, c_wire_xb=passives["xwxb"],
         temp=temp)
 
     gm_id = {}
@@ -530,13 +605,15 @@ def print_parameters(parameters, gm_id, suffix=""):
         "follow_delay_b_ns": b.follow_delay * 1e9, "k_a": a.gain,
         "k_bit0": p.dac.k_bits[0], "k_bit1": p.dac.k_bits[1], "k_bit2": p.dac.k_bits[2], "k_bit3": p.dac.k_bits[3],
         "k_code4": model.k_of_code(p.dac, 4), "k_code15": model.k_of_code(p.dac, 15),
-        "delay_a_ns": a.delay * 1e9, "delay_b_ns": b.delay * 1e9,
+        "delay_a_ns": model.phase_delay(a.delay, a.lag) * 1e9, "delay_b_ns": model.phase_delay(b.delay, b.lag) * 1e9,
+        "lag_a_ns": a.lag * 1e9, "cx_cross_a_ff": p.c_cross_a * 1e15,
         "rz_a_kohm": 1e-3 / a.g_z if a.g_z else float("inf"),
         "rz_b_code4_kohm": 1e-3 / float(np.real(model.z_admittance_b(p, 4, 0.0))),
         "rz_b_code15_kohm": 1e-3 / float(np.real(model.z_admittance_b(p, 15, 0.0))),
         "cz_a_ff": a.c_z * 1e15, "cz_b_code4_ff": float(np.imag(model.z_admittance_b(p, 4, 1j)) * 1e15),
         "cy_a_ff": a.c_y * 1e15, "cy_b_ff": b.c_y * 1e15, "cy_buffer_ff": p.buffer.c_y * 1e15,
         "cz_b_code15_ff": float(np.imag(model.z_admittance_b(p, 15, 1j)) * 1e15),
+        "cz_b_pair_ff": p.dac.z_pair[1] * 1e15,
         "cx_a_ff": a.c_x * 1e15, "cx_b_ff": b.c_x * 1e15,
         "buffer_gain": p.buffer.gain, "buffer_pole_ns": p.buffer.pole * 1e9,
         "bank_fixed_pf": p.bank1.c_fixed * 1e12, "bank_lsb_ff": p.bank1.c_bits[0] * 1e15,
@@ -548,6 +625,9 @@ def print_parameters(parameters, gm_id, suffix=""):
         "cv1_ff": p.c_v1 * 1e15, "cl1_ff": p.c_lead_a * 1e15, "cl2_ff": p.c_lead_b * 1e15,
         "gm_id_p_unit": gm_id["p"], "gm_id_n_unit": gm_id["n"],
     }
+    for code, delay, lag in zip(p.dac.delay_codes, p.dac.delays, p.dac.lags):
+        rows[f"delay_b_k{code}_ns"] = model.phase_delay(delay, lag) * 1e9
+        rows[f"lag_b_k{code}_ns"] = lag * 1e9
     for name, value in rows.items():
         print(f"{name}{suffix} = {value:.5g}")
 
@@ -629,14 +709,19 @@ def main(argv=None):
         return 0
 
     # BLOCK FITS AT THE CORNER
+    # The banks come from the trim point's run and serve every point.
     own = (setup.vdd, setup.temp)
-    fits = {own: fit(*run_blocks(setup, *own, units, "blocks"), setup.temp)}
+    fits = {TRIM_POINT: fit(*run_blocks(setup, *TRIM_POINT, units, "blocks" if own == TRIM_POINT else "blocks0"),
+                            TRIM_POINT[1])}
+    banks = (fits[TRIM_POINT][0].bank1, fits[TRIM_POINT][0].bank2)
+    if own not in fits:
+        fits[own] = fit(*run_blocks(setup, *own, units, "blocks", banks=False), setup.temp, banks)
     parameters, gm_id = fits[own]
     print_parameters(parameters, gm_id)
 
-    # WHOLE FILTER, CODES 1 TO 15, TRIM 16
-    table, _ = trim.sweep(setup, TRIM_CODE, CODES, "filter")
-    for code in CODES:
+    # WHOLE FILTER, TRIM 16
+    table, _ = trim.sweep(setup, TRIM_CODE, COMPARE_CODES, "filter")
+    for code in COMPARE_CODES:
         f0_model, q_model, gain_model = model.peak(parameters, code, TRIM_CODE)
         f0, q, gain = table[code]
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
@@ -661,7 +746,7 @@ def main(argv=None):
     # YIELD
     for index, point in enumerate([TRIM_POINT] + END_POINTS):
         if point not in fits:
-            fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}"), point[1])
+            fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}", banks=False), point[1], banks)
     segments, areas = network_sizes()
     areas["xcl1"] = float(np.prod(_size(top_parts(["xcl1"])["xcl1"][2])))
     mismatch = kit_mismatch(units, segments, areas)

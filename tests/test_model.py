@@ -119,6 +119,94 @@ def test_mirror_delay_is_a_lag_on_k_and_raises_q():
     assert model.peak(parameters, 4, 0)[1] > 1.05 * 2.0
 
 
+def test_mirror_lag_of_b_is_a_pole_on_k():
+    parameters = ideal_parameters()
+    parameters.conveyor_b.lag = 8e-9
+    expected = model.ideal_transfer(S, C, C, R + 1e-3, R + 1e-3, 4 / (1 + S * 8e-9))
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
+
+
+def test_mirror_lag_of_a_acts_as_a_pole_on_c2():
+    parameters = ideal_parameters()
+    parameters.conveyor_a.lag = 13e-9
+    expected = model.ideal_transfer(S, C, C * (1 + S * 13e-9), R + 1e-3, R + 1e-3, 4)
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
+
+
+def test_cross_capacitor_adds_a_lead_to_r1():
+    parameters = ideal_parameters()
+    parameters.c_cross_a = 0.4e-12
+    admittance = 1 / (R + 1e-3) + S * 0.4e-12
+    expected = S * C * R * admittance / (S ** 2 * C * C * R + S * C * R * admittance + 4 * admittance)
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
+    # K R1 Cx adds 32 ns to the damping term of 160 ns at code 4, and Cx adds 5 % to C1 in f0
+    f0, q, _ = model.peak(parameters, 4, 0)
+    assert q == pytest.approx(1.708, abs=0.01)
+    assert f0 == pytest.approx(2 / (2 * np.pi * R * np.sqrt(C * (C + 0.4e-12))), rel=0.01)
+
+
+def test_x_inductance_enters_in_series_with_each_resistor():
+    parameters = ideal_parameters(r_x=RX)
+    parameters.conveyor_a.l_x = parameters.conveyor_b.l_x = 0.8e-6
+    r_prime = R + RX + S * 0.8e-6
+    expected = model.ideal_transfer(S, C, C, r_prime, r_prime, 4)
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
+
+
+def test_y_lead_of_b_loads_v2_as_a_capacitance():
+    parameters = ideal_parameters(r_x=RX)
+    parameters.conveyor_b.y_lead = 0.8e-9
+    expected = model.ideal_transfer(S, C, C + 0.8e-9 / (R + RX), R + RX, R + RX, 4)
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
+
+
+def test_y_lead_of_a_draws_the_x_current_through_the_source():
+    parameters = ideal_parameters(r_x=RX)
+    plain = model.node_voltages(parameters, 4, 0, FREQUENCY)
+    parameters.conveyor_a.y_lead = 0.8e-9
+    x_current = (1 - plain[..., model.V1] / plain[..., model.VIN]) / (R + RX)
+    expected = plain[..., model.V2] / (1 + model.SOURCE_OHM * S * 0.8e-9 * x_current)
+    assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
+
+
+def test_v1_v2_coupling_is_one_capacitor_stamp():
+    parameters = ideal_parameters()
+    s = 2j * np.pi * 2e6
+    plain = model.node_matrix(parameters, 4, 0, s)[0]
+    parameters.c_v1_v2 = 17e-15
+    added = model.node_matrix(parameters, 4, 0, s)[0] - plain
+    expected = np.zeros((model.NODES, model.NODES), complex)
+    expected[model.V1, model.V1] = expected[model.V2, model.V2] = s * 17e-15
+    expected[model.V1, model.V2] = expected[model.V2, model.V1] = -s * 17e-15
+    assert np.allclose(added, expected, rtol=1e-12, atol=0)
+
+
+def test_delay_of_b_follows_the_code():
+    parameters = ideal_parameters()
+    parameters.dac.delay_codes, parameters.dac.delays, parameters.dac.lags = (1, 7, 8, 15), (4e-9, 3e-9, 2e-9, 1e-9), (0.0,) * 4
+    assert model.delay_of_code(parameters.dac, 4, parameters.conveyor_b) == pytest.approx((3.5e-9, 0.0))
+    assert model.delay_of_code(parameters.dac, 8, parameters.conveyor_b) == pytest.approx((2e-9, 0.0))
+    expected = model.ideal_transfer(S, C, C, R + 1e-3, R + 1e-3, 8 * np.exp(-S * 2e-9))
+    assert np.allclose(model.transfer(parameters, 8, 0, FREQUENCY), expected, rtol=1e-6)
+    parameters.conveyor_b.delay = 5e-9
+    assert model.delay_of_code(parameters.dac, 15, parameters.conveyor_b) == pytest.approx((1e-9, 0.0))
+
+
+@pytest.mark.parametrize("codes, delays", [((1, 7, 8), (4e-9, 3e-9, 2e-9, 1e-9)), ((1, 8, 7, 15), (4e-9, 3e-9, 2e-9, 1e-9)),
+                                           ((1, 7, 8, 15), (4e-9, float("nan"), 2e-9, 1e-9))])
+def test_garbled_delay_list_fails(codes, delays):
+    parameters = ideal_parameters()
+    parameters.dac.delay_codes, parameters.dac.delays, parameters.dac.lags = codes, delays, (0.0,) * len(delays)
+    with pytest.raises(model.ModelError):
+        model.transfer(parameters, 4, 0, FREQUENCY)
+
+
+def test_phase_delay_counts_the_lag():
+    omega = 2 * np.pi * model.TRIM_TONE
+    assert model.phase_delay(-1.5e-9, 8.6e-9) == pytest.approx(-1.5e-9 + np.arctan(omega * 8.6e-9) / omega)
+    assert model.phase_delay(2e-9, 0.0) == 2e-9
+
+
 def test_follower_delay_of_b_acts_as_a_delay_on_k():
     parameters = ideal_parameters()
     parameters.conveyor_b.follow_delay = 0.6e-9
@@ -306,11 +394,12 @@ def test_trim_population_takes_the_aim():
 
 # BLOCK RESULTS
 
-TRUE = {"r_x": 300.0, "follow": 0.995, "follow_delay": 0.6e-9, "gain_a": 1.002, "delay_a": 5e-9, "delay_b": 4e-9, "k_bits": [1.01, 2.02, 3.98, 8.03],
+TRUE = {"r_x": 300.0, "l_x": 0.8e-6, "y_lead": 0.8e-9, "c12": 17e-15, "follow": 0.995, "follow_delay": 0.6e-9, "gain_a": 1.002, "delay_a": 1.5e-9, "lag_a": 13.5e-9,
+        "lag_b": 8.6e-9, "delays_b": {code: -1.4e-9 - 0.02e-9 * code for code in modelbench.X_CODES}, "k_bits": [1.01, 2.02, 3.98, 8.03],
         "g_z": 1e-6, "c_z": 100e-15, "g_z_bits": [1e-7, 2e-7, 4e-7, 9e-7], "c_z_bits": [5e-15, 10e-15, 20e-15, 35e-15],
         "g_y": 1e-9, "c_y": 400e-15, "c_x": 50e-15, "r": 21.8e3, "r_high": 1.83e3, "c_r": 18e-15,
         "bank": 5e-12, "bank2": 5.2e-12, "lsb": 129e-15, "lsb2": 127e-15, "coupling2": -54e-15,
-        "buffer": 0.995, "pole": 1.2e-9, "caps": {"xcv1": 300e-15, "xcl1": 190e-15, "xcl2": 400e-15,
+        "buffer": 0.995, "pole": 1.2e-9, "cross": 389e-15, "caps": {"xcv1": 300e-15, "xcl1": 190e-15, "xcx": 392e-15, "xcl2": 400e-15,
                                                    "xwv1": 40e-15, "xwv2": 50e-15, "xwxa": 15e-15, "xwxb": 15e-15,
                                                    "xwella": 30e-15, "xwellb": 31e-15}}
 
@@ -324,36 +413,44 @@ def block_plots():
         def put(name, value):
             vectors[name] = np.array([complex(value)])
 
-        def conveyor(x_tag, y_tag, gain, delay):
-            transfer = gain * np.exp(-s * delay)
-            put(f"v({x_tag})", TRUE["r_x"])
+        follow = TRUE["follow"] * np.exp(-s * TRUE["follow_delay"])
+        # the X drive's 1 A draws s y_lead out of Y, whose 1 kOhm hold puts it on X through the follower
+        x_impedance = TRUE["r_x"] + s * TRUE["l_x"] + follow * modelbench.HOLD_OHM * s * TRUE["y_lead"]
+
+        def conveyor(x_tag, y_tag, gain, delay, lag):
+            transfer = gain * np.exp(-s * delay) / (1 + s * lag)
+            put(f"v({x_tag})", x_impedance)
+            put(f"i(vy_{x_tag[2:]})", s * TRUE["y_lead"])
             put(f"i(vz_{x_tag[2:]})", -transfer)
-            v_x = (TRUE["follow"] * np.exp(-s * TRUE["follow_delay"])
-                   / (1 + TRUE["r_x"] * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"]))))
+            v_x = follow / (1 + (TRUE["r_x"] + s * TRUE["l_x"]) * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"])))
             put(f"v(x_{y_tag})", v_x)
             put(f"i(vr_{y_tag})", v_x / TRUE["r"])
             put(f"i(vz_{y_tag})", transfer * v_x * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"])))
-            put(f"i(vy_{y_tag})", -(TRUE["g_y"] + s * TRUE["c_y"]))
+            put(f"i(vy_{y_tag})", -(TRUE["g_y"] + s * TRUE["c_y"]) - s * TRUE["y_lead"] * v_x * (1 / TRUE["r"] + s * TRUE["c_r"]))
 
-        conveyor("x_ax", "ay", TRUE["gain_a"], TRUE["delay_a"])
+        conveyor("x_ax", "ay", TRUE["gain_a"], TRUE["delay_a"], TRUE["lag_a"])
         put("i(vz_az)", -(TRUE["g_z"] + s * TRUE["c_z"]))
-        for bit in range(4):
-            put(f"v(x_bx{1 << bit})", TRUE["r_x"])
-            put(f"i(vz_bx{1 << bit})", -TRUE["k_bits"][bit] * np.exp(-s * TRUE["delay_b"]))
-            put(f"i(vz_bz{1 << bit})", -(TRUE["g_z"] + TRUE["g_z_bits"][bit] + s * (TRUE["c_z"] + TRUE["c_z_bits"][bit])))
-        conveyor("x_bx4", "by", TRUE["k_bits"][2], TRUE["delay_b"])
+        for code in modelbench.X_CODES:
+            bits = [(code >> bit) & 1 for bit in range(4)]
+            put(f"v(x_bx{code})", x_impedance)
+            put(f"i(vy_bx{code})", s * TRUE["y_lead"])
+            put(f"i(vz_bx{code})", -np.dot(bits, TRUE["k_bits"]) * np.exp(-s * TRUE["delays_b"][code]) / (1 + s * TRUE["lag_b"]))
+            put(f"i(vz_bz{code})", -(TRUE["g_z"] + np.dot(bits, TRUE["g_z_bits"]) + s * (TRUE["c_z"] + np.dot(bits, TRUE["c_z_bits"]))))
+        conveyor("x_bx4", "by", TRUE["k_bits"][2], TRUE["delays_b"][4], TRUE["lag_b"])
         put("i(vz_bz0)", -(TRUE["g_z"] + s * TRUE["c_z"]))
         put("v(out_ob)", TRUE["buffer"] / (1 + s * TRUE["pole"]))
         put("i(vy_ob)", -(TRUE["g_y"] + s * TRUE["c_y"]))
-        # V1 also carries xcv1, R1's end and 1/R1 to the held X_A
+        # V1 also carries xcv1, R1's end, 1/R1 to the held X_A and the coupling to the held V2
         for code in modelbench.BANK_CODES:
             put(f"i(vpa_nc1t{code})", -(1 / TRUE["r"] + s * (TRUE["bank"] + TRUE["lsb"] * code + TRUE["caps"]["xcv1"]
-                                                           + TRUE["c_r"])))
+                                                           + TRUE["c_r"] + TRUE["c12"])))
             # bank 2's bit 2 and bit 3 lines couple: 54 fF less whenever both are on
             both = TRUE["coupling2"] if (code >> 2) & 1 and (code >> 3) & 1 else 0.0
-            put(f"i(vpa_nc2t{code})", -s * (TRUE["bank2"] + TRUE["lsb2"] * code + both))
+            put(f"i(vpa_nc2t{code})", -s * (TRUE["bank2"] + TRUE["lsb2"] * code + both + TRUE["c12"]))
         for name, value in TRUE["caps"].items():
             put(f"i(vpa_{name})", -s * value)
+        put("i(vpb_xcx)", s * TRUE["cross"])
+        put("i(vpb_n12)", s * TRUE["c12"])
         for side in (1, 2):
             put(f"i(vpa_nr{side})", -(1 / TRUE["r"] + s * TRUE["c_r"]))
             put(f"i(vpb_nr{side})", 1 / TRUE["r"])
@@ -368,11 +465,19 @@ def test_fit_recovers_every_block_term():
     parameters, gm_id = modelbench.fit(*block_plots(), 27.0)
     a, b = parameters.conveyor_a, parameters.conveyor_b
     assert a.r_x == pytest.approx(TRUE["r_x"]) and b.r_x == pytest.approx(TRUE["r_x"])
+    assert a.l_x == pytest.approx(TRUE["l_x"], rel=1e-3) and b.y_lead == pytest.approx(TRUE["y_lead"], rel=1e-6)
+    assert parameters.c_v1_v2 == pytest.approx(TRUE["c12"])
     assert a.follow == pytest.approx(TRUE["follow"], rel=1e-6)
     assert b.follow_delay == pytest.approx(TRUE["follow_delay"], rel=1e-3)
     assert a.gain == pytest.approx(TRUE["gain_a"])
     assert parameters.dac.k_bits == pytest.approx(TRUE["k_bits"])
-    assert a.delay == pytest.approx(TRUE["delay_a"], rel=1e-6) and b.delay == pytest.approx(TRUE["delay_b"], rel=1e-6)
+    assert a.delay == pytest.approx(TRUE["delay_a"], rel=1e-6) and a.lag == pytest.approx(TRUE["lag_a"], rel=1e-6)
+    assert b.delay == pytest.approx(TRUE["delays_b"][4], rel=1e-6) and b.lag == pytest.approx(TRUE["lag_b"], rel=1e-6)
+    assert parameters.dac.delay_codes == (1, 7, 8, 15)
+    assert parameters.dac.delays == pytest.approx([TRUE["delays_b"][code] for code in (1, 7, 8, 15)], rel=1e-6)
+    assert parameters.dac.lags == pytest.approx([TRUE["lag_b"]] * 4, rel=1e-6)
+    assert parameters.c_cross_a == pytest.approx(TRUE["cross"])
+    assert parameters.c_wire_xa == pytest.approx(TRUE["caps"]["xwxa"] + TRUE["caps"]["xcx"] - TRUE["cross"])
     assert a.c_x == pytest.approx(TRUE["c_x"], rel=1e-3) and b.c_x == pytest.approx(TRUE["c_x"], rel=1e-3)
     assert a.c_y == pytest.approx(TRUE["c_y"]) and a.g_y == pytest.approx(TRUE["g_y"])
     assert a.g_z == pytest.approx(TRUE["g_z"]) and a.c_z == pytest.approx(TRUE["c_z"])
