@@ -318,8 +318,8 @@ def refine_peak(parameters, code, trim, start, steps=(0.01, 0.003, 0.001, 0.0003
     """
     logf = np.log(np.asarray(start, float))
     for step in steps:
-        db = [20 * np.log10(np.abs(transfer(parameters, code, trim, np.exp(logf + shift))))
-              for shift in (-step, 0.0, step)]
+        shifts = np.array([-step, 0.0, step]).reshape((3,) + (1,) * logf.ndim)
+        db = 20 * np.log10(np.abs(transfer(parameters, code, trim, np.exp(logf + shifts))))
         curve = db[0] - 2 * db[1] + db[2]
         if np.any(curve >= 0):
             raise ModelError("no magnitude peak within the search step")

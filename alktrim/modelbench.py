@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from . import model, rawfile, response, search, spice, trim
+from . import model, rawfile, response, search, spice
 
 REFERENCE_FREQUENCY = model.TRIM_TONE
 TRIM_CODE = 16
@@ -27,9 +27,13 @@ BANK_CODES = (0,) + tuple(1 << bit for bit in range(5)) + tuple(
 # scaled from one code.
 BIT_CODES = (1, 2, 4, 8)
 DAC_CODES = (0,) + BIT_CODES
-# B's mirror delay is fitted at these codes and interpolated between them
+# B's mirror delay is printed at these codes; it is fitted at every X code and interpolated between them
 DELAY_CODES = (1, 7, 8, 15)
 X_CODES = tuple(sorted(set(BIT_CODES) | set(DELAY_CODES)))
+# At the other supply and temperature ends B is driven at code 4 only. Every bit there keeps the trim
+# point's share of K (all four bits read the same K per unit to 2e-5 at tt), the Z admittance keeps
+# its shape over the codes with a scale fitted at code 4, and the delay is code 4's at every code.
+END_X_CODES = (4,)
 YIELD_DIES = 10000
 YIELD_SEED = 20240
 TRIM_POINT = (3.3, 27.0)
@@ -205,7 +209,7 @@ def _mapped(name, part, mapping, tag):
     return f"{name}_{tag} {' '.join(mapped)} {model_name} {parameters}"
 
 
-def fixtures(units, banks=True):
+def fixtures(units, banks=True, x_codes=X_CODES):
     """Every block fixture of one supply and temperature point, each a deck of its own, and the trim
     banks only if asked.
 
@@ -227,10 +231,10 @@ def fixtures(units, banks=True):
     small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", 1) + ["VZ_ay z_ay 0 {vdd/2}"]
 
     # DCCCII
-    # bx: X drive at each code of X_CODES, then Z drive at the bit codes in the same deck; by: Y drive
+    # bx: X drive at each code of x_codes, then Z drive in the same deck; by: Y drive
     # at code 4. X is left on its current source for the Z drive, because Z reaches X only through
     # the cascodes' drain capacitance.
-    for code in X_CODES:
+    for code in x_codes:
         tag = f"bx{code}"
         decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag)
                       + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 0"])
@@ -305,11 +309,11 @@ UNIT_VALUES = {f"unit_{polarity}_{item}": f"@n.xu{polarity}_bz0.nsg13_hv_{kind}[
                for polarity, kind in (("p", "pmos"), ("n", "nmos")) for item in ("ids", "gm")}
 
 
-def run_blocks(setup, vdd, temp, units, name, banks=True):
+def run_blocks(setup, vdd, temp, units, name, banks=True, x_codes=X_CODES):
     """Each fixture deck with AC at 1 kHz and at the trim tone; the unit values, and the plots at the two frequencies."""
     units_op, low, tone = {}, {}, {}
     sweep = f"ac lin 3 1k {2 * REFERENCE_FREQUENCY - 1e3:.12g}"
-    for tag, lines in fixtures(units, banks).items():
+    for tag, lines in fixtures(units, banks, x_codes).items():
         deck = f"{name}_{tag}"
         saved = " ".join(SAVED[tag])
         control = ["set filetype=binary", f"save {saved}", sweep, f"write {deck}.raw {saved}"]
@@ -377,6 +381,52 @@ def mirror_terms(low, tone):
     return _within("mirror lag", lag, -1e-12, 50e-9), _within("mirror delay", delay, -50e-9, 50e-9)
 
 
+def z_terms(low, tone, code):
+    """Conductance, capacitance and s^2 term of B's Z admittance at one code."""
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    admittance = -_value(low, f"i(vz_bz{code})"), -_value(tone, f"i(vz_bz{code})")
+    return np.array([admittance[0].real, admittance[1].imag / omega, (admittance[0].real - admittance[1].real) / omega ** 2])
+
+
+def dac_zero(low, tone):
+    return tuple(float(value) for value in z_terms(low, tone, 0))
+
+
+def fit_dac(low, tone, x_codes, reference=None):
+    """K per bit, B's Z admittance per bit with its pair term, and B's delay and lag at every X code."""
+    x_codes = tuple(sorted(x_codes))
+    k_codes = {code: _within(f"K at code {code}", (-_value(low, f"i(vz_bx{code})")).real, 0.2 * code, 5.0 * code)
+               for code in x_codes}
+    zero = z_terms(low, tone, 0)
+    rise = {code: z_terms(low, tone, code) - zero for code in x_codes}
+    if all(code in x_codes for code in BIT_CODES):
+        k_bits = [k_codes[code] for code in BIT_CODES]
+        # each bit from its own code, and the pair term from the other codes by least squares
+        bits = [rise[code] for code in BIT_CODES]
+        others = [code for code in x_codes if code not in BIT_CODES]
+        pairs = np.array([model.pair_product(code) for code in others], float)
+        left = np.array([rise[code] - sum(bits[bit] for bit in range(4) if (code >> bit) & 1) for code in others])
+        z_pair = pairs @ left.reshape(len(others), 3) / (pairs @ pairs) if others else np.zeros(3)
+    elif reference is not None:
+        own = reference.dac
+        scale = np.mean([k_codes[code] / model.k_of_code(own, code) for code in x_codes])
+        k_bits = [value * scale for value in own.k_bits]
+        bits = np.array([own.g_z_bits, own.c_z_bits, own.d_z_bits or (0.0,) * 4]).T
+        shape = {code: sum(bits[bit] for bit in range(4) if (code >> bit) & 1) + np.array(own.z_pair) * model.pair_product(code)
+                 for code in x_codes}
+        # one scale each for the conductance, capacitance and s^2 term, by least squares over the codes
+        scales = (sum(rise[code] * shape[code] for code in x_codes)
+                  / np.maximum(sum(shape[code] ** 2 for code in x_codes), 1e-300))
+        bits, z_pair = [row * scales for row in bits], np.array(own.z_pair) * scales
+    else:
+        raise BlockError(f"B was driven at codes {list(x_codes)} only, and no reference gives each bit")
+    # B's delay and lag at each driven code, so the model follows the off groups' gate load
+    terms = [mirror_terms(-_value(low, f"i(vz_bx{code})"), -_value(tone, f"i(vz_bx{code})")) for code in x_codes]
+    return model.Dac(k_bits=k_bits, g_z_bits=[float(value[0]) for value in bits], c_z_bits=[float(value[1]) for value in bits],
+                     d_z_bits=tuple(float(value[2]) for value in bits), z_pair=tuple(float(value) for value in z_pair),
+                     delay_codes=x_codes, delays=tuple(delay for _, delay in terms), lags=tuple(lag for lag, _ in terms))
+
+
 def fit_banks(low, tone, v1_offset, v2_offset):
     """Both trim banks from the network runs at the bank codes; each offset is what that node carries besides its bank."""
     omega = 2 * np.pi * REFERENCE_FREQUENCY
@@ -393,9 +443,13 @@ def fit_banks(low, tone, v1_offset, v2_offset):
     return tuple(banks)
 
 
-def fit(op, low, tone, temp, banks=None):
+def fit(op, low, tone, temp, banks=None, x_codes=X_CODES, reference=None):
     """Model parameters and the mirror units' gm/ID from the three plots of one block deck, with the trim
-    banks fitted from the same plots or given as (bank1, bank2)."""
+    banks fitted from the same plots or given as (bank1, bank2).
+
+    Without every bit among x_codes, K per bit and the shape of B's Z admittance over the codes come
+    from the reference parameters, scaled to this point's runs.
+    """
     omega = 2 * np.pi * REFERENCE_FREQUENCY
 
     def conveyor(x_drive, z_drive, y_drive, c_end):
@@ -446,29 +500,8 @@ def fit(op, low, tone, temp, banks=None):
     a = conveyor("x_ax", "az", "ay", ends[1])
     b = conveyor("x_bx4", "bz4", "by", ends[2])
 
-    k_bits = [_within(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
-              for bit in range(len(BIT_CODES))]
-    # Z admittance as conductance, capacitance and s^2 term at code 0 and every X code; each bit from its
-    # own code, and the pair term from the other codes by least squares
-    z_codes = {}
-    for code in (0,) + X_CODES:
-        admittance = -_value(low, f"i(vz_bz{code})"), -_value(tone, f"i(vz_bz{code})")
-        z_codes[code] = np.array([admittance[0].real, admittance[1].imag / omega,
-                                  (admittance[0].real - admittance[1].real) / omega ** 2])
-    bits = [z_codes[code] - z_codes[0] for code in BIT_CODES]
-    others = [code for code in X_CODES if code not in BIT_CODES]
-    pairs = np.array([model.pair_product(code) for code in others], float)
-    left = np.array([z_codes[code] - z_codes[0] - sum(bits[bit] for bit in range(4) if (code >> bit) & 1)
-                     for code in others]).reshape(len(others), 3)
-    z_pair = pairs @ left / (pairs @ pairs) if len(others) else np.zeros(3)
-    b.g_z, b.c_z, b.d_z = z_codes[0]
-    # B's delay and lag at each fitted code, so the model follows the off groups' gate load
-    terms = [mirror_terms(-_value(low, f"i(vz_bx{code})"), -_value(tone, f"i(vz_bx{code})")) for code in DELAY_CODES]
-    dac = model.Dac(k_bits=k_bits,
-                    g_z_bits=[value[0] for value in bits], c_z_bits=[value[1] for value in bits],
-                    d_z_bits=tuple(value[2] for value in bits), z_pair=tuple(float(value) for value in z_pair),
-                    delay_codes=tuple(DELAY_CODES), delays=tuple(delay for _, delay in terms),
-                    lags=tuple(lag for lag, _ in terms))
+    dac = fit_dac(low, tone, x_codes, reference)
+    b.g_z, b.c_z, b.d_z = dac_zero(low, tone)
 
     # Everything at V1 in the network is bank 1 but xcv1 and R1's end capacitance
     c_v1 = _within("xcv1", passives["xcv1"], 0, 5e-12)
@@ -576,6 +609,46 @@ def network_sizes(text=None):
 
 # WHOLE FILTER
 
+# Each AC run spans this factor either side of the model's f0, on the grid of the bandpass bench
+SPAN = 2.5
+GRID_START, GRID_STOP, GRID_DECADE = 200e3, 10e6, 400
+
+
+def sweep_band(centre):
+    """Start and stop of an AC run around centre, both points of the bandpass bench's grid."""
+    if not np.isfinite(centre) or not GRID_START < centre < GRID_STOP:
+        raise BlockError(f"no AC band of the bench's grid around {centre} Hz")
+    steps = np.log10(np.array([centre / SPAN, centre * SPAN]) / GRID_START) * GRID_DECADE
+    low, high = max(int(np.floor(steps[0])), 0), int(np.ceil(steps[1]))
+    high = min(high, int(round(np.log10(GRID_STOP / GRID_START) * GRID_DECADE)))
+    if high - low < 20:
+        raise BlockError(f"the AC band around {centre / 1e6:.4g} MHz leaves the bench's grid")
+    return GRID_START * 10 ** (low / GRID_DECADE), GRID_START * 10 ** (high / GRID_DECADE)
+
+
+def filter_response(setup, runs, name, vdd=None, temp=None):
+    """f0, Q and gain of VOUT over the source for each (code, trim, expected f0), one deck with a fresh
+    operating point for each run, as the bandpass bench's fixture gives them."""
+    body = spice.bench(runs[0][0], runs[0][1], signal="dc 0 ac 1")
+    control = ["set filetype=binary"]
+    for index, (code, trim, centre) in enumerate(runs):
+        levels = [f"k{bit}_level={(code >> bit) & 1}" for bit in range(4)] + [f"t{bit}_level={(trim >> bit) & 1}" for bit in range(5)]
+        start, stop = sweep_band(centre)
+        # A reset for every run, because after alter alone ngspice can keep the previous code's solution
+        # and settle on the false state with V2 near 1.0 V at slow_cold.
+        control += [f"alterparam {level}" for level in levels]
+        control += ["reset", f"ac dec {GRID_DECADE} {start:.9g} {stop:.9g}", f"write {name}{index}.raw v(vout) v(sig) v(mid)",
+                    "setplot previous", f"write {name}{index}op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)"]
+    setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n", vdd, temp)
+    found = {}
+    for index, (code, trim, _) in enumerate(runs):
+        spice.check_operating_point(rawfile.read(setup.folder / f"{name}{index}op.raw")[0], f"{name} at code {code}, trim {trim}")
+        plot = rawfile.read(setup.folder / f"{name}{index}.raw")[0]
+        source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
+        found[code, trim] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)
+    return found
+
+
 def filter_noise(setup, frequency):
     """Output noise density of the whole filter at code 4, trim 16, near f0, from .noise."""
     body = spice.bench(model.TRIM_CODE_K, TRIM_CODE, signal="dc 0 ac 1")
@@ -625,7 +698,8 @@ def print_parameters(parameters, gm_id, suffix=""):
         "cv1_ff": p.c_v1 * 1e15, "cl1_ff": p.c_lead_a * 1e15, "cl2_ff": p.c_lead_b * 1e15,
         "gm_id_p_unit": gm_id["p"], "gm_id_n_unit": gm_id["n"],
     }
-    for code, delay, lag in zip(p.dac.delay_codes, p.dac.delays, p.dac.lags):
+    for code in DELAY_CODES:
+        delay, lag = model.delay_of_code(p.dac, code, b)
         rows[f"delay_b_k{code}_ns"] = model.phase_delay(delay, lag) * 1e9
         rows[f"lag_b_k{code}_ns"] = lag * 1e9
     for name, value in rows.items():
@@ -709,7 +783,8 @@ def main(argv=None):
         return 0
 
     # BLOCK FITS AT THE CORNER
-    # The banks come from the trim point's run and serve every point.
+    # The banks come from the trim point's run and serve every point. The trim point and the corner's
+    # own point drive B at every X code; the other ends lean on the trim point.
     own = (setup.vdd, setup.temp)
     fits = {TRIM_POINT: fit(*run_blocks(setup, *TRIM_POINT, units, "blocks" if own == TRIM_POINT else "blocks0"),
                             TRIM_POINT[1])}
@@ -720,18 +795,19 @@ def main(argv=None):
     print_parameters(parameters, gm_id)
 
     # WHOLE FILTER, TRIM 16
-    table, _ = trim.sweep(setup, TRIM_CODE, COMPARE_CODES, "filter")
+    expected = {code: model.peak(parameters, code, TRIM_CODE) for code in COMPARE_CODES}
+    table = filter_response(setup, [(code, TRIM_CODE, expected[code][0]) for code in COMPARE_CODES], "filter")
     for code in COMPARE_CODES:
-        f0_model, q_model, gain_model = model.peak(parameters, code, TRIM_CODE)
-        f0, q, gain = table[code]
+        f0_model, q_model, gain_model = expected[code]
+        f0, q, gain = table[code, TRIM_CODE]
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
         print(f"f0_model_k{code}_mhz = {f0_model / 1e6:.5f}")
         print(f"q_k{code} = {q:.4f}")
         print(f"q_model_k{code} = {q_model:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
         print(f"gain_model_k{code} = {gain_model:.4f}")
-    f0_model = model.peak(parameters, model.TRIM_CODE_K, TRIM_CODE)[0]
-    f0_transistors = table[model.TRIM_CODE_K][0]
+    f0_model = expected[model.TRIM_CODE_K][0]
+    f0_transistors = table[model.TRIM_CODE_K, TRIM_CODE][0]
     print(f"f0_error_pct = {100 * abs(f0_model / f0_transistors - 1):.4f}")
 
     # NOISE ESTIMATE
@@ -746,7 +822,8 @@ def main(argv=None):
     # YIELD
     for index, point in enumerate([TRIM_POINT] + END_POINTS):
         if point not in fits:
-            fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}", banks=False), point[1], banks)
+            fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}", banks=False, x_codes=END_X_CODES),
+                              point[1], banks, END_X_CODES, fits[TRIM_POINT][0])
     segments, areas = network_sizes()
     areas["xcl1"] = float(np.prod(_size(top_parts(["xcl1"])["xcl1"][2])))
     mismatch = kit_mismatch(units, segments, areas)
@@ -800,10 +877,11 @@ def main(argv=None):
     nominal_trim = int(model.trim_population(fits[TRIM_POINT][0], aim=search.AIM)[0][0])
     offsets = []
     for index, (vdd, temp) in enumerate(judged):
-        table, _ = trim.sweep(setup, nominal_trim, [model.TRIM_CODE_K], f"end{index}", vdd, temp)
         f0_model = model.peak(fits[vdd, temp][0], model.TRIM_CODE_K, nominal_trim)[0]
-        offsets.append(f0_model / table[model.TRIM_CODE_K][0] - 1)
-        print(f"end_f0_{end_where(vdd, temp)}_mhz = {table[model.TRIM_CODE_K][0] / 1e6:.5f}")
+        f0_end = filter_response(setup, [(model.TRIM_CODE_K, nominal_trim, f0_model)], f"end{index}", vdd, temp)[
+            model.TRIM_CODE_K, nominal_trim][0]
+        offsets.append(f0_model / f0_end - 1)
+        print(f"end_f0_{end_where(vdd, temp)}_mhz = {f0_end / 1e6:.5f}")
         print(f"end_model_minus_transistors_{end_where(vdd, temp)}_pct = {100 * offsets[-1]:.4f}")
     print(f"end_trim_code = {nominal_trim}")
     print(f"end_error_pct = {100 * max(abs(value) for value in offsets[1:]):.4f}")

@@ -404,8 +404,9 @@ TRUE = {"r_x": 300.0, "l_x": 0.8e-6, "y_lead": 0.8e-9, "c12": 17e-15, "follow": 
                                                    "xwella": 30e-15, "xwellb": 31e-15}}
 
 
-def block_plots():
-    """The three plots of a block deck, written from TRUE as ngspice would give them."""
+def block_plots(true=None):
+    """The three plots of a block deck, written from TRUE (or a changed copy) as ngspice would give them."""
+    true = TRUE if true is None else true
     low, tone = {}, {}
     for frequency, vectors in ((1e3, low), (modelbench.REFERENCE_FREQUENCY, tone)):
         s = 2j * np.pi * frequency
@@ -413,49 +414,49 @@ def block_plots():
         def put(name, value):
             vectors[name] = np.array([complex(value)])
 
-        follow = TRUE["follow"] * np.exp(-s * TRUE["follow_delay"])
+        follow = true["follow"] * np.exp(-s * true["follow_delay"])
         # the X drive's 1 A draws s y_lead out of Y, whose 1 kOhm hold puts it on X through the follower
-        x_impedance = TRUE["r_x"] + s * TRUE["l_x"] + follow * modelbench.HOLD_OHM * s * TRUE["y_lead"]
+        x_impedance = true["r_x"] + s * true["l_x"] + follow * modelbench.HOLD_OHM * s * true["y_lead"]
 
         def conveyor(x_tag, y_tag, gain, delay, lag):
             transfer = gain * np.exp(-s * delay) / (1 + s * lag)
             put(f"v({x_tag})", x_impedance)
-            put(f"i(vy_{x_tag[2:]})", s * TRUE["y_lead"])
+            put(f"i(vy_{x_tag[2:]})", s * true["y_lead"])
             put(f"i(vz_{x_tag[2:]})", -transfer)
-            v_x = follow / (1 + (TRUE["r_x"] + s * TRUE["l_x"]) * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"])))
+            v_x = follow / (1 + (true["r_x"] + s * true["l_x"]) * (1 / true["r"] + s * (true["c_x"] + true["c_r"])))
             put(f"v(x_{y_tag})", v_x)
-            put(f"i(vr_{y_tag})", v_x / TRUE["r"])
-            put(f"i(vz_{y_tag})", transfer * v_x * (1 / TRUE["r"] + s * (TRUE["c_x"] + TRUE["c_r"])))
-            put(f"i(vy_{y_tag})", -(TRUE["g_y"] + s * TRUE["c_y"]) - s * TRUE["y_lead"] * v_x * (1 / TRUE["r"] + s * TRUE["c_r"]))
+            put(f"i(vr_{y_tag})", v_x / true["r"])
+            put(f"i(vz_{y_tag})", transfer * v_x * (1 / true["r"] + s * (true["c_x"] + true["c_r"])))
+            put(f"i(vy_{y_tag})", -(true["g_y"] + s * true["c_y"]) - s * true["y_lead"] * v_x * (1 / true["r"] + s * true["c_r"]))
 
-        conveyor("x_ax", "ay", TRUE["gain_a"], TRUE["delay_a"], TRUE["lag_a"])
-        put("i(vz_az)", -(TRUE["g_z"] + s * TRUE["c_z"]))
+        conveyor("x_ax", "ay", true["gain_a"], true["delay_a"], true["lag_a"])
+        put("i(vz_az)", -(true["g_z"] + s * true["c_z"]))
         for code in modelbench.X_CODES:
             bits = [(code >> bit) & 1 for bit in range(4)]
             put(f"v(x_bx{code})", x_impedance)
-            put(f"i(vy_bx{code})", s * TRUE["y_lead"])
-            put(f"i(vz_bx{code})", -np.dot(bits, TRUE["k_bits"]) * np.exp(-s * TRUE["delays_b"][code]) / (1 + s * TRUE["lag_b"]))
-            put(f"i(vz_bz{code})", -(TRUE["g_z"] + np.dot(bits, TRUE["g_z_bits"]) + s * (TRUE["c_z"] + np.dot(bits, TRUE["c_z_bits"]))))
-        conveyor("x_bx4", "by", TRUE["k_bits"][2], TRUE["delays_b"][4], TRUE["lag_b"])
-        put("i(vz_bz0)", -(TRUE["g_z"] + s * TRUE["c_z"]))
-        put("v(out_ob)", TRUE["buffer"] / (1 + s * TRUE["pole"]))
-        put("i(vy_ob)", -(TRUE["g_y"] + s * TRUE["c_y"]))
+            put(f"i(vy_bx{code})", s * true["y_lead"])
+            put(f"i(vz_bx{code})", -np.dot(bits, true["k_bits"]) * np.exp(-s * true["delays_b"][code]) / (1 + s * true["lag_b"]))
+            put(f"i(vz_bz{code})", -(true["g_z"] + np.dot(bits, true["g_z_bits"]) + s * (true["c_z"] + np.dot(bits, true["c_z_bits"]))))
+        conveyor("x_bx4", "by", true["k_bits"][2], true["delays_b"][4], true["lag_b"])
+        put("i(vz_bz0)", -(true["g_z"] + s * true["c_z"]))
+        put("v(out_ob)", true["buffer"] / (1 + s * true["pole"]))
+        put("i(vy_ob)", -(true["g_y"] + s * true["c_y"]))
         # V1 also carries xcv1, R1's end, 1/R1 to the held X_A and the coupling to the held V2
         for code in modelbench.BANK_CODES:
-            put(f"i(vpa_nc1t{code})", -(1 / TRUE["r"] + s * (TRUE["bank"] + TRUE["lsb"] * code + TRUE["caps"]["xcv1"]
-                                                           + TRUE["c_r"] + TRUE["c12"])))
+            put(f"i(vpa_nc1t{code})", -(1 / true["r"] + s * (true["bank"] + true["lsb"] * code + true["caps"]["xcv1"]
+                                                           + true["c_r"] + true["c12"])))
             # bank 2's bit 2 and bit 3 lines couple: 54 fF less whenever both are on
-            both = TRUE["coupling2"] if (code >> 2) & 1 and (code >> 3) & 1 else 0.0
-            put(f"i(vpa_nc2t{code})", -s * (TRUE["bank2"] + TRUE["lsb2"] * code + both + TRUE["c12"]))
-        for name, value in TRUE["caps"].items():
+            both = true["coupling2"] if (code >> 2) & 1 and (code >> 3) & 1 else 0.0
+            put(f"i(vpa_nc2t{code})", -s * (true["bank2"] + true["lsb2"] * code + both + true["c12"]))
+        for name, value in true["caps"].items():
             put(f"i(vpa_{name})", -s * value)
-        put("i(vpb_xcx)", s * TRUE["cross"])
-        put("i(vpb_n12)", s * TRUE["c12"])
+        put("i(vpb_xcx)", s * true["cross"])
+        put("i(vpb_n12)", s * true["c12"])
         for side in (1, 2):
-            put(f"i(vpa_nr{side})", -(1 / TRUE["r"] + s * TRUE["c_r"]))
-            put(f"i(vpb_nr{side})", 1 / TRUE["r"])
-            put(f"i(vpa_xr{side}h)", -(1 / TRUE["r_high"] + s * 2e-15))
-            put(f"i(vpb_xr{side}h)", 1 / TRUE["r_high"])
+            put(f"i(vpa_nr{side})", -(1 / true["r"] + s * true["c_r"]))
+            put(f"i(vpb_nr{side})", 1 / true["r"])
+            put(f"i(vpa_xr{side}h)", -(1 / true["r_high"] + s * 2e-15))
+            put(f"i(vpb_xr{side}h)", 1 / true["r_high"])
     op = {"unit_p_ids": np.array([-45e-6]), "unit_p_gm": np.array([8 * 45e-6]),
           "unit_n_ids": np.array([45e-6]), "unit_n_gm": np.array([9 * 45e-6])}
     return ({"name": "op", "vectors": op}, {"name": "low", "vectors": low}, {"name": "tone", "vectors": tone})
@@ -473,9 +474,9 @@ def test_fit_recovers_every_block_term():
     assert parameters.dac.k_bits == pytest.approx(TRUE["k_bits"])
     assert a.delay == pytest.approx(TRUE["delay_a"], rel=1e-6) and a.lag == pytest.approx(TRUE["lag_a"], rel=1e-6)
     assert b.delay == pytest.approx(TRUE["delays_b"][4], rel=1e-6) and b.lag == pytest.approx(TRUE["lag_b"], rel=1e-6)
-    assert parameters.dac.delay_codes == (1, 7, 8, 15)
-    assert parameters.dac.delays == pytest.approx([TRUE["delays_b"][code] for code in (1, 7, 8, 15)], rel=1e-6)
-    assert parameters.dac.lags == pytest.approx([TRUE["lag_b"]] * 4, rel=1e-6)
+    assert parameters.dac.delay_codes == modelbench.X_CODES
+    assert parameters.dac.delays == pytest.approx([TRUE["delays_b"][code] for code in modelbench.X_CODES], rel=1e-6)
+    assert parameters.dac.lags == pytest.approx([TRUE["lag_b"]] * len(modelbench.X_CODES), rel=1e-6)
     assert parameters.c_cross_a == pytest.approx(TRUE["cross"])
     assert parameters.c_wire_xa == pytest.approx(TRUE["caps"]["xwxa"] + TRUE["caps"]["xcx"] - TRUE["cross"])
     assert a.c_x == pytest.approx(TRUE["c_x"], rel=1e-3) and b.c_x == pytest.approx(TRUE["c_x"], rel=1e-3)
@@ -492,6 +493,23 @@ def test_fit_recovers_every_block_term():
     assert parameters.c_lead_b == pytest.approx(TRUE["caps"]["xcl2"])
     assert parameters.buffer.pole == pytest.approx(TRUE["pole"], rel=1e-6)
     assert gm_id == pytest.approx({"p": 8.0, "n": 9.0})
+
+
+def test_end_fit_scales_the_trim_point_bits():
+    reference, _ = modelbench.fit(*block_plots(), 27.0)
+    end = dict(TRUE, k_bits=[value * 1.01 for value in TRUE["k_bits"]], c_z_bits=[value * 1.1 for value in TRUE["c_z_bits"]],
+               g_z_bits=[value * 0.9 for value in TRUE["g_z_bits"]])
+    parameters, _ = modelbench.fit(*block_plots(end), 105.0, x_codes=modelbench.END_X_CODES, reference=reference)
+    assert parameters.dac.k_bits == pytest.approx(end["k_bits"], rel=1e-6)
+    assert parameters.dac.c_z_bits == pytest.approx(end["c_z_bits"], rel=1e-6)
+    assert parameters.dac.g_z_bits == pytest.approx(end["g_z_bits"], rel=1e-6)
+    assert parameters.dac.delay_codes == modelbench.END_X_CODES
+    assert parameters.dac.delays == pytest.approx([TRUE["delays_b"][code] for code in modelbench.END_X_CODES], rel=1e-6)
+
+
+def test_end_fit_without_a_reference_fails():
+    with pytest.raises(modelbench.BlockError):
+        modelbench.fit(*block_plots(), 27.0, x_codes=modelbench.END_X_CODES)
 
 
 @pytest.mark.parametrize("code,coupled", [(12, True), (15, True), (4, False), (11, False), (28, True), (16, False)])
@@ -688,3 +706,25 @@ def test_end_offsets_refuse_a_wrong_or_garbled_list(offsets):
 def test_end_names_carry_supply_and_temperature():
     assert modelbench.end_where(3.0, -40.0) == "3v_m40c"
     assert modelbench.end_where(3.6, 105.0) == "3.6v_105c"
+
+
+# WHOLE-FILTER SWEEPS AND B'S PAIR TERM
+
+@pytest.mark.parametrize("centre", [0.92e6, 1.84e6, 3.57e6])
+def test_sweep_band_sits_on_the_bench_grid_around_the_centre(centre):
+    start, stop = modelbench.sweep_band(centre)
+    for edge in (start, stop):
+        steps = np.log10(edge / modelbench.GRID_START) * modelbench.GRID_DECADE
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert start <= centre / modelbench.SPAN and stop >= min(centre * modelbench.SPAN, modelbench.GRID_STOP * 0.999)
+    assert stop <= modelbench.GRID_STOP * 1.000001
+
+
+@pytest.mark.parametrize("centre", [float("nan"), -1e6, 0.0, 20e6])
+def test_sweep_band_off_the_grid_fails(centre):
+    with pytest.raises(modelbench.BlockError):
+        modelbench.sweep_band(centre)
+
+
+def test_pair_product_weighs_each_pair_of_selected_bits():
+    assert [int(model.pair_product(code)) for code in (0, 1, 3, 7, 8, 12, 15)] == [0, 0, 2, 14, 0, 32, 70]
