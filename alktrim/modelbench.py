@@ -22,14 +22,11 @@ COMPARE_CODES = [1, 4, 7, 8, 15]
 # codes give the bank at all 32.
 BANK_CODES = (0,) + tuple(1 << bit for bit in range(5)) + tuple(
     (1 << low) | (1 << high) for low, high in itertools.combinations(range(5), 2))
-# K of each bit alone, and the Z admittance at code 0 and of each bit alone. The bit 3 cascodes stay on Z
-# at every code and an off group's units sit in triode, so the Z loading is fitted bit by bit rather than
-# scaled from one code.
-BIT_CODES = (1, 2, 4, 8)
-DAC_CODES = (0,) + BIT_CODES
 # B's mirror delay is printed at these codes; it is fitted at every X code and interpolated between them
 DELAY_CODES = (1, 7, 8, 15)
-X_CODES = tuple(sorted(set(BIT_CODES) | set(DELAY_CODES)))
+# B is driven at these codes at the corner's own point. With code 0 they fix K of each bit and the Z
+# admittance of each bit and its pair term exactly, and code 2 is left out.
+X_CODES = (1, 4, 7, 8, 15)
 # At the other supply and temperature ends B is driven at code 4 only. Every bit there keeps the trim
 # point's share of K (all four bits read the same K per unit to 2e-5 at tt), the Z admittance keeps
 # its shape over the codes with a scale fitted at code 4, and the delay is code 4's at every code.
@@ -43,6 +40,8 @@ SWEEP_TEMPERATURES = (-40, -20, 0, 27, 50, 75, 105)
 UNIT_VDS = 0.35
 # Y of a conveyor whose X or Z is driven is held at VDD/2 through this resistance
 HOLD_OHM = 1e3
+# X of B in the Y drive is loaded by this resistance to VDD/2
+PLAIN_LOAD_OHM = 20e3
 # Kit mismatch of the hv MOS threshold, V um (n, p)
 A_VT = {"n": 7e-3, "p": 4.5e-3}
 
@@ -238,8 +237,10 @@ def fixtures(units, banks=True, x_codes=X_CODES):
         tag = f"bx{code}"
         decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag)
                       + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 0"])
+    # by loads X with a plain resistor, which solves faster than a network instance; c_x and the
+    # follower do not depend on the load
     decks["by"] = (_bias("by") + _dcccii("by", 4) + ["VY_by y_by 0 dc {vdd/2} ac 1"]
-                   + _resistor_load("by", 2) + ["VZ_by z_by 0 {vdd/2}"])
+                   + [f"RL_by x_by r_by {PLAIN_LOAD_OHM:g}", "VR_by r_by 0 {vdd/2}", "VZ_by z_by 0 {vdd/2}"])
 
     # MIRROR UNITS AT CODE 0
     # The code 0 Z fixture is built from the DCCCII's two parts, so a copy of one P and one N array
@@ -399,14 +400,12 @@ def fit_dac(low, tone, x_codes, reference=None):
                for code in x_codes}
     zero = z_terms(low, tone, 0)
     rise = {code: z_terms(low, tone, code) - zero for code in x_codes}
-    if all(code in x_codes for code in BIT_CODES):
-        k_bits = [k_codes[code] for code in BIT_CODES]
-        # each bit from its own code, and the pair term from the other codes by least squares
-        bits = [rise[code] for code in BIT_CODES]
-        others = [code for code in x_codes if code not in BIT_CODES]
-        pairs = np.array([model.pair_product(code) for code in others], float)
-        left = np.array([rise[code] - sum(bits[bit] for bit in range(4) if (code >> bit) & 1) for code in others])
-        z_pair = pairs @ left.reshape(len(others), 3) / (pairs @ pairs) if others else np.zeros(3)
+    # K per bit, and the Z admittance per bit and its pair term, where the codes fix them
+    rows = np.array([[(code >> bit) & 1 for bit in range(4)] + [model.pair_product(code)] for code in x_codes], float)
+    if np.linalg.matrix_rank(rows) == 5:
+        k_bits = list(np.linalg.lstsq(rows[:, :4], [k_codes[code] for code in x_codes], rcond=None)[0])
+        solved = np.linalg.lstsq(rows, np.array([rise[code] for code in x_codes]), rcond=None)[0]
+        bits, z_pair = list(solved[:4]), solved[4]
     elif reference is not None:
         own = reference.dac
         scale = np.mean([k_codes[code] / model.k_of_code(own, code) for code in x_codes])
@@ -419,12 +418,26 @@ def fit_dac(low, tone, x_codes, reference=None):
                   / np.maximum(sum(shape[code] ** 2 for code in x_codes), 1e-300))
         bits, z_pair = [row * scales for row in bits], np.array(own.z_pair) * scales
     else:
-        raise BlockError(f"B was driven at codes {list(x_codes)} only, and no reference gives each bit")
+        raise BlockError(f"B was driven at codes {list(x_codes)} only, which fix no bit, and no reference gives them")
     # B's delay and lag at each driven code, so the model follows the off groups' gate load
     terms = [mirror_terms(-_value(low, f"i(vz_bx{code})"), -_value(tone, f"i(vz_bx{code})")) for code in x_codes]
     return model.Dac(k_bits=k_bits, g_z_bits=[float(value[0]) for value in bits], c_z_bits=[float(value[1]) for value in bits],
                      d_z_bits=tuple(float(value[2]) for value in bits), z_pair=tuple(float(value) for value in z_pair),
                      delay_codes=x_codes, delays=tuple(delay for _, delay in terms), lags=tuple(lag for lag, _ in terms))
+
+
+def v1_v2_coupling(tone):
+    return _within("V1 to V2 coupling", _value(tone, "i(vpb_n12)").imag / (2 * np.pi * REFERENCE_FREQUENCY), 0, 0.5e-12)
+
+
+def banks_of(low, tone):
+    """Both banks from a point's plots. V1 also carries xcv1, R1's end and the coupling to V2, and V2
+    the coupling to V1."""
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    c_v1 = _within("xcv1", -_value(tone, "i(vpa_xcv1)").imag / omega, 0, 5e-12)
+    end = _within("R1 end capacitance", -_value(tone, "i(vpa_nr1)").imag / omega, 0, 1e-12)
+    coupling = v1_v2_coupling(tone)
+    return fit_banks(low, tone, c_v1 + end + coupling, coupling)
 
 
 def fit_banks(low, tone, v1_offset, v2_offset):
@@ -498,16 +511,16 @@ def fit(op, low, tone, temp, banks=None, x_codes=X_CODES, reference=None):
     cross = _within("xcx across R1", _value(tone, "i(vpb_xcx)").imag / omega, 0, passives["xcx"] * 1.001)
 
     a = conveyor("x_ax", "az", "ay", ends[1])
-    b = conveyor("x_bx4", "bz4", "by", ends[2])
+    b = conveyor("x_bx4", "bz4", "by", 0.0)
 
     dac = fit_dac(low, tone, x_codes, reference)
     b.g_z, b.c_z, b.d_z = dac_zero(low, tone)
 
     # Everything at V1 in the network is bank 1 but xcv1 and R1's end capacitance
     c_v1 = _within("xcv1", passives["xcv1"], 0, 5e-12)
-    coupling = _within("V1 to V2 coupling", _value(tone, "i(vpb_n12)").imag / omega, 0, 0.5e-12)
+    coupling = v1_v2_coupling(tone)
     if banks is None:
-        banks = fit_banks(low, tone, c_v1 + ends[1] + coupling, coupling)
+        banks = banks_of(low, tone)
 
 
     stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
@@ -729,6 +742,7 @@ def span_pct(values):
 def temperature_sweep(setup, units, path):
     """f0 at every code against temperature at the corner's supply, after the tester's trim of the model."""
     nominal = fit(*run_blocks(setup, *TRIM_POINT, units, "sweep_trim"), TRIM_POINT[1])[0]
+    banks = (nominal.bank1, nominal.bank2)
     trims, outside = model.trim_population(nominal, aim=search.AIM)
     lines = [f"# model f0 in MHz at {setup.name}, {setup.vdd:g} V, trim code {trims[0]} from the tester's search at "
              f"{TRIM_POINT[0]:g} V and {TRIM_POINT[1]:g} C" + (", crossing out of range" if outside else ""),
@@ -736,7 +750,8 @@ def temperature_sweep(setup, units, path):
              "temp_c " + " ".join(f"f0_k{code}" for code in CODES) + " worst_error_pct"]
     code4, worst_all = [], 0.0
     for index, temp in enumerate(SWEEP_TEMPERATURES):
-        parameters = fit(*run_blocks(setup, setup.vdd, temp, units, f"sweep{index}"), temp)[0]
+        parameters = fit(*run_blocks(setup, setup.vdd, temp, units, f"sweep{index}", banks=False, x_codes=END_X_CODES),
+                         temp, banks, END_X_CODES, nominal)[0]
         f0 = [model.peak(parameters, code, int(trims[0]))[0] for code in CODES]
         worst = max(100 * abs(value / (response.UNIT_F0 * np.sqrt(code)) - 1) for code, value in zip(CODES, f0))
         lines.append(f"{temp:g} " + " ".join(f"{value / 1e6:.5f}" for value in f0) + f" {worst:.3f}")
@@ -783,14 +798,17 @@ def main(argv=None):
         return 0
 
     # BLOCK FITS AT THE CORNER
-    # The banks come from the trim point's run and serve every point. The trim point and the corner's
-    # own point drive B at every X code; the other ends lean on the trim point.
+    # The banks come from the trim point's run and serve every point. The corner's own point drives B
+    # at every X code, and every other point leans on it.
     own = (setup.vdd, setup.temp)
-    fits = {TRIM_POINT: fit(*run_blocks(setup, *TRIM_POINT, units, "blocks" if own == TRIM_POINT else "blocks0"),
-                            TRIM_POINT[1])}
-    banks = (fits[TRIM_POINT][0].bank1, fits[TRIM_POINT][0].bank2)
-    if own not in fits:
-        fits[own] = fit(*run_blocks(setup, *own, units, "blocks", banks=False), setup.temp, banks)
+    if own == TRIM_POINT:
+        fits = {own: fit(*run_blocks(setup, *own, units, "blocks"), setup.temp)}
+        banks = (fits[own][0].bank1, fits[own][0].bank2)
+    else:
+        trim_plots = run_blocks(setup, *TRIM_POINT, units, "blocks0", x_codes=END_X_CODES)
+        banks = banks_of(*trim_plots[1:])
+        fits = {own: fit(*run_blocks(setup, *own, units, "blocks", banks=False), setup.temp, banks)}
+        fits[TRIM_POINT] = fit(*trim_plots, TRIM_POINT[1], banks, END_X_CODES, fits[own][0])
     parameters, gm_id = fits[own]
     print_parameters(parameters, gm_id)
 
@@ -823,7 +841,7 @@ def main(argv=None):
     for index, point in enumerate([TRIM_POINT] + END_POINTS):
         if point not in fits:
             fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}", banks=False, x_codes=END_X_CODES),
-                              point[1], banks, END_X_CODES, fits[TRIM_POINT][0])
+                              point[1], banks, END_X_CODES, parameters)
     segments, areas = network_sizes()
     areas["xcl1"] = float(np.prod(_size(top_parts(["xcl1"])["xcl1"][2])))
     mismatch = kit_mismatch(units, segments, areas)

@@ -10,6 +10,11 @@ from alktrim import model, modelbench, rawfile, response
 C, R, RX = 8e-12, 20e3, 300.0
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any femtofarad or nanosecond."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 def ideal_parameters(r_x=1e-3, k_bits=(1.0, 2.0, 4.0, 8.0), c_fixed=C, c_bits=(0.0,) * 5):
     """The filter with every parasitic at zero, so it must follow the ideal form."""
     def conveyor():
@@ -33,17 +38,17 @@ S = 2j * np.pi * FREQUENCY
 
 def test_ideal_band_pass_has_known_f0_q_and_gain():
     f0, q, gain = response.peak(FREQUENCY, model.ideal_transfer(S, C, C, R, R, 4))
-    assert f0 == pytest.approx(2 / (2 * np.pi * C * R), rel=1e-4)
-    assert q == pytest.approx(2.0, rel=1e-3)
-    assert gain == pytest.approx(1.0, rel=1e-4)
+    assert f0 == approx(2 / (2 * np.pi * C * R), rel=1e-4)
+    assert q == approx(2.0, rel=1e-3)
+    assert gain == approx(1.0, rel=1e-4)
 
 
 def test_ideal_q_and_gain_follow_the_capacitor_ratio():
     f0, q, gain = response.peak(FREQUENCY, model.ideal_transfer(S, 2 * C, C, R, R, 4))
-    assert f0 == pytest.approx(model.ideal_f0(2 * C, C, R, R, 4), rel=1e-4)
-    assert q == pytest.approx(model.ideal_q(2 * C, C, R, R, 4), rel=1e-3)
-    assert q == pytest.approx(2 * np.sqrt(2), rel=1e-3)
-    assert gain == pytest.approx(2.0, rel=1e-4)
+    assert f0 == approx(model.ideal_f0(2 * C, C, R, R, 4), rel=1e-4)
+    assert q == approx(model.ideal_q(2 * C, C, R, R, 4), rel=1e-3)
+    assert q == approx(2 * np.sqrt(2), rel=1e-3)
+    assert gain == approx(2.0, rel=1e-4)
 
 
 # TERMS
@@ -59,29 +64,29 @@ def test_k_equals_the_code_for_exact_bits():
 
 def test_k_follows_each_bit():
     dac = ideal_parameters(k_bits=(1.01, 1.98, 4.04, 7.9)).dac
-    assert model.k_of_code(dac, 5) == pytest.approx(5.05)
-    assert model.k_of_code(dac, 6) == pytest.approx(6.02)
-    assert model.k_of_code(dac, 8) == pytest.approx(7.9)
-    assert model.k_of_code(dac, 15) == pytest.approx(14.93)
+    assert model.k_of_code(dac, 5) == approx(5.05)
+    assert model.k_of_code(dac, 6) == approx(6.02)
+    assert model.k_of_code(dac, 8) == approx(7.9)
+    assert model.k_of_code(dac, 15) == approx(14.93)
 
 
 def test_zero_delay_leaves_the_gain():
     assert model.mirror(4.0, 0.0, 2j * np.pi * 2e6) == 4.0
     lag = model.mirror(4.0, 5e-9, 2j * np.pi * 2e6)
-    assert np.degrees(np.angle(lag)) == pytest.approx(-360 * 2e6 * 5e-9)
+    assert np.degrees(np.angle(lag)) == approx(-360 * 2e6 * 5e-9)
 
 
 def test_bank_adds_its_coupling_at_each_code():
     coupling = np.zeros(32)
     coupling[12], coupling[3] = -54e-15, 20e-15
     bank = model.Bank(5e-12, [0.1e-12 * 2 ** bit for bit in range(5)], tuple(coupling))
-    assert [float(bank.capacitance(trim)) for trim in (3, 4, 12)] == pytest.approx([5.32e-12, 5.4e-12, 6.146e-12])
-    assert bank.capacitance(np.array([12, 3])) == pytest.approx([6.146e-12, 5.32e-12])
+    assert [float(bank.capacitance(trim)) for trim in (3, 4, 12)] == approx([5.32e-12, 5.4e-12, 6.146e-12])
+    assert bank.capacitance(np.array([12, 3])) == approx([6.146e-12, 5.32e-12])
 
 
 def test_bank_adds_each_selected_bit():
     bank = model.Bank(5e-12, [0.1e-12 * 2 ** bit for bit in range(5)])
-    assert [float(bank.capacitance(trim)) for trim in (0, 1, 16, 31)] == pytest.approx(
+    assert [float(bank.capacitance(trim)) for trim in (0, 1, 16, 31)] == approx(
         [5e-12, 5.1e-12, 6.6e-12, 8.1e-12])
 
 
@@ -99,7 +104,7 @@ def test_rx_enters_in_series_with_each_resistor():
     expected = model.ideal_transfer(S, C, C, R + RX, R + RX, 4)
     assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
     f0 = model.peak(parameters, 4, 0)[0]
-    assert f0 == pytest.approx(2 / (2 * np.pi * C * (R + RX)), rel=1e-4)
+    assert f0 == approx(2 / (2 * np.pi * C * (R + RX)), rel=1e-4)
 
 
 def test_z_conductance_of_b_loads_v1():
@@ -141,8 +146,8 @@ def test_cross_capacitor_adds_a_lead_to_r1():
     assert np.allclose(model.transfer(parameters, 4, 0, FREQUENCY), expected, rtol=1e-6)
     # K R1 Cx adds 32 ns to the damping term of 160 ns at code 4, and Cx adds 5 % to C1 in f0
     f0, q, _ = model.peak(parameters, 4, 0)
-    assert q == pytest.approx(1.708, abs=0.01)
-    assert f0 == pytest.approx(2 / (2 * np.pi * R * np.sqrt(C * (C + 0.4e-12))), rel=0.01)
+    assert q == approx(1.708, abs=0.01)
+    assert f0 == approx(2 / (2 * np.pi * R * np.sqrt(C * (C + 0.4e-12))), rel=0.01)
 
 
 def test_x_inductance_enters_in_series_with_each_resistor():
@@ -184,12 +189,12 @@ def test_v1_v2_coupling_is_one_capacitor_stamp():
 def test_delay_of_b_follows_the_code():
     parameters = ideal_parameters()
     parameters.dac.delay_codes, parameters.dac.delays, parameters.dac.lags = (1, 7, 8, 15), (4e-9, 3e-9, 2e-9, 1e-9), (0.0,) * 4
-    assert model.delay_of_code(parameters.dac, 4, parameters.conveyor_b) == pytest.approx((3.5e-9, 0.0))
-    assert model.delay_of_code(parameters.dac, 8, parameters.conveyor_b) == pytest.approx((2e-9, 0.0))
+    assert model.delay_of_code(parameters.dac, 4, parameters.conveyor_b) == approx((3.5e-9, 0.0))
+    assert model.delay_of_code(parameters.dac, 8, parameters.conveyor_b) == approx((2e-9, 0.0))
     expected = model.ideal_transfer(S, C, C, R + 1e-3, R + 1e-3, 8 * np.exp(-S * 2e-9))
     assert np.allclose(model.transfer(parameters, 8, 0, FREQUENCY), expected, rtol=1e-6)
     parameters.conveyor_b.delay = 5e-9
-    assert model.delay_of_code(parameters.dac, 15, parameters.conveyor_b) == pytest.approx((1e-9, 0.0))
+    assert model.delay_of_code(parameters.dac, 15, parameters.conveyor_b) == approx((1e-9, 0.0))
 
 
 @pytest.mark.parametrize("codes, delays", [((1, 7, 8), (4e-9, 3e-9, 2e-9, 1e-9)), ((1, 8, 7, 15), (4e-9, 3e-9, 2e-9, 1e-9)),
@@ -203,7 +208,7 @@ def test_garbled_delay_list_fails(codes, delays):
 
 def test_phase_delay_counts_the_lag():
     omega = 2 * np.pi * model.TRIM_TONE
-    assert model.phase_delay(-1.5e-9, 8.6e-9) == pytest.approx(-1.5e-9 + np.arctan(omega * 8.6e-9) / omega)
+    assert model.phase_delay(-1.5e-9, 8.6e-9) == approx(-1.5e-9 + np.arctan(omega * 8.6e-9) / omega)
     assert model.phase_delay(2e-9, 0.0) == 2e-9
 
 
@@ -231,7 +236,7 @@ def test_buffer_gain_and_pole_scale_the_output():
 def test_tone_phase_is_zero_at_f0_and_falls_above():
     parameters = ideal_parameters()
     f0 = 2 / (2 * np.pi * C * (R + 1e-3))
-    assert model.tone_phase_deg(parameters, 4, 0, f0) == pytest.approx(0.0, abs=1e-6)
+    assert model.tone_phase_deg(parameters, 4, 0, f0) == approx(0.0, abs=1e-6)
     assert model.tone_phase_deg(parameters, 4, 0, 1.1 * f0) < -5
 
 
@@ -243,7 +248,7 @@ def test_excess_noise_current_reproduces_the_measured_density():
     floor = model.passive_noise(parameters, 4, 0, f0)
     assert 20e-9 < floor < 100e-9
     excess = model.excess_noise_current(parameters, 4, 0, f0, 10 * floor)
-    assert model.output_noise(parameters, 4, 0, f0, excess) == pytest.approx(10 * floor, rel=1e-9)
+    assert model.output_noise(parameters, 4, 0, f0, excess) == approx(10 * floor, rel=1e-9)
 
 
 def test_passive_noise_follows_absolute_temperature():
@@ -251,7 +256,7 @@ def test_passive_noise_follows_absolute_temperature():
     hot = dataclasses.replace(parameters, temp=4 * 300.15 - 273.15)
     cold = dataclasses.replace(parameters, temp=27.0)
     ratio = model.passive_noise(hot, 4, 0, 2e6) / model.passive_noise(cold, 4, 0, 2e6)
-    assert ratio == pytest.approx(2.0, rel=1e-9)
+    assert ratio == approx(2.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("measured", [1e-9, float("nan")])
@@ -270,8 +275,8 @@ def test_share_within_counts_dies_good_at_every_code_and_point():
     f0[1, 1, 2] *= 0.97       # die 2 misses at the last point and code
     f0[1, 1, 3] *= 1.019      # die 3 stays within
     share, error = model.share_within(f0, codes)
-    assert share == pytest.approx(50.0)
-    assert error.max() == pytest.approx(3.0)
+    assert share == approx(50.0)
+    assert error.max() == approx(3.0)
 
 
 @pytest.mark.parametrize("table", [np.full((1, 2, 3), np.nan), np.ones((1, 3, 3)), np.ones((2, 2))])
@@ -284,15 +289,15 @@ def test_group_errors_against_the_reference():
     vt = np.zeros((1, 32))
     vt[0, :2] = 1e-3
     errors = model.group_errors(vt, 10.0)
-    assert [float(error[0]) for error in errors] == pytest.approx([-0.01, -0.01, -0.01, -0.01])
+    assert [float(error[0]) for error in errors] == approx([-0.01, -0.01, -0.01, -0.01])
     vt = np.zeros((1, 32))
     vt[0, 8:16] = 1e-3
     errors = model.group_errors(vt, 10.0)
-    assert [float(error[0]) for error in errors] == pytest.approx([0.0, 0.0, 0.01, 0.0])
+    assert [float(error[0]) for error in errors] == approx([0.0, 0.0, 0.01, 0.0])
     vt = np.zeros((1, 32))
     vt[0, 16:32] = -1e-3
     errors = model.group_errors(vt, 10.0)
-    assert [float(error[0]) for error in errors] == pytest.approx([0.0, 0.0, 0.0, -0.01])
+    assert [float(error[0]) for error in errors] == approx([0.0, 0.0, 0.0, -0.01])
 
 
 def test_trim_and_f0_on_a_toy_population():
@@ -312,7 +317,7 @@ def test_trim_and_f0_on_a_toy_population():
 def test_peak_search_from_a_far_start_fails():
     parameters = ideal_parameters(r_x=RX)
     f0 = 2 / (2 * np.pi * C * (R + RX))
-    assert model.refine_peak(parameters, 4, 0, 1.01 * f0) == pytest.approx(f0, rel=1e-6)
+    assert model.refine_peak(parameters, 4, 0, 1.01 * f0) == approx(f0, rel=1e-6)
     with pytest.raises(model.ModelError):
         model.refine_peak(parameters, 4, 0, 1.3 * f0)
 
@@ -324,16 +329,16 @@ def test_population_f0_matches_the_grid_peak_with_parasitics():
     f0 = model.population_f0(dies, parameters, 7, np.zeros(3, int))
     for die in range(3):
         one = dataclasses.replace(parameters, r1=float(dies.r1[die]))
-        assert f0[die] == pytest.approx(model.peak(one, 7, 0)[0], rel=2e-5)
+        assert f0[die] == approx(model.peak(one, 7, 0)[0], rel=2e-5)
 
 
 def test_draws_are_fixed_by_the_seed_and_scaled_by_sigma():
     mismatch = model.Mismatch(1e-3, 2e-3, 0, 0, 0.01, 0.01, 0, 0.001, 0, 0)
     first, second = model.draw(mismatch, 20000, 7), model.draw(mismatch, 20000, 7)
     assert np.array_equal(first["vt_p"], second["vt_p"])
-    assert np.std(first["vt_n"]) == pytest.approx(2e-3, rel=0.02)
-    assert np.std(first["r"][:, 0]) == pytest.approx(0.01, rel=0.02)
-    assert np.std(first["c_bits"][:, 0, 4]) == pytest.approx(0.001 / 4, rel=0.03)
+    assert np.std(first["vt_n"]) == approx(2e-3, rel=0.02)
+    assert np.std(first["r"][:, 0]) == approx(0.01, rel=0.02)
+    assert np.std(first["c_bits"][:, 0, 4]) == approx(0.001 / 4, rel=0.03)
 
 
 def test_rhigh_draws_come_last_and_follow_the_kit_spreads():
@@ -341,8 +346,8 @@ def test_rhigh_draws_come_last_and_follow_the_kit_spreads():
     rhigh = dataclasses.replace(plain, r_high=0.0229, die_high=0.0833, die_ppd=0.033)
     first, second = model.draw(plain, 20000, 7), model.draw(rhigh, 20000, 7)
     assert all(np.array_equal(first[key], second[key]) for key in first if key not in ("r_high", "ratio"))
-    assert np.std(second["r_high"][:, 1]) == pytest.approx(0.0229, rel=0.03)
-    assert np.std(second["ratio"]) == pytest.approx(np.hypot(0.0833, 0.033), rel=0.03)
+    assert np.std(second["r_high"][:, 1]) == approx(0.0229, rel=0.03)
+    assert np.std(second["ratio"]) == approx(np.hypot(0.0833, 0.033), rel=0.03)
     assert not np.any(first["ratio"]) and not np.any(first["r_high"])
 
 
@@ -352,8 +357,8 @@ def test_ratio_moves_only_the_rhigh_part_of_both_resistors():
     draws["ratio"] = np.array([0.0, 0.1, -0.2])
     draws["r"] = np.array([[0.0, 0.0], [0.0, 0.0], [0.01, 0.0]])
     dies = model.population(nominal, draws, 10.0, 10.0)
-    assert dies.r1 == pytest.approx([21.8e3, 21.98e3, 20e3 * 1.01 + 1.8e3 * 0.8])
-    assert dies.r2 == pytest.approx([21.9e3, 22.09e3, 21.9e3 - 0.2 * 1.9e3])
+    assert dies.r1 == approx([21.8e3, 21.98e3, 20e3 * 1.01 + 1.8e3 * 0.8])
+    assert dies.r2 == approx([21.9e3, 22.09e3, 21.9e3 - 0.2 * 1.9e3])
 
 
 def test_drift_against_code_4_at_the_trim_point():
@@ -361,7 +366,7 @@ def test_drift_against_code_4_at_the_trim_point():
     target = response.UNIT_F0 * np.sqrt(np.array(codes, float))
     f0 = np.array([target * [1.002, 1.001], target * [0.994, 0.996], target * [1.003, 1.004]])
     assert np.allclose(model.drift(f0, codes), [[0.1, 0.0], [-0.7, -0.5], [0.2, 0.3]], atol=1e-9)
-    assert model.drift_band(f0[:, :, None], codes) == pytest.approx((-0.7, 0.3), abs=1e-9)
+    assert model.drift_band(f0[:, :, None], codes) == approx((-0.7, 0.3), abs=1e-9)
 
 
 def test_drift_band_leaves_out_the_share_at_each_side():
@@ -369,9 +374,9 @@ def test_drift_band_leaves_out_the_share_at_each_side():
     codes = [4]
     steps = np.arange(101)
     f0 = response.UNIT_F0 * 2 * np.stack([np.ones(101), 1 - steps * 1e-4, 1 + steps * 2e-4])[:, None, :]
-    assert model.drift_band(f0, codes, share=0.0) == pytest.approx((-1.0, 2.0), abs=1e-6)
-    assert model.drift_band(f0, codes, share=10.0) == pytest.approx((-0.9, 1.8), abs=1e-6)
-    assert model.drift_band(f0[[0, 2, 1]], codes, share=10.0) == pytest.approx((-0.9, 1.8), abs=1e-6)
+    assert model.drift_band(f0, codes, share=0.0) == approx((-1.0, 2.0), abs=1e-6)
+    assert model.drift_band(f0, codes, share=10.0) == approx((-0.9, 1.8), abs=1e-6)
+    assert model.drift_band(f0[[0, 2, 1]], codes, share=10.0) == approx((-0.9, 1.8), abs=1e-6)
 
 
 @pytest.mark.parametrize("table, codes", [(np.ones((2, 3)), [1, 4]), (np.ones((2, 2)), [1, 2]),
@@ -386,7 +391,7 @@ def test_trim_population_takes_the_aim():
     unit = 0.125e-12
     nominal = ideal_parameters(c_fixed=5e-12, c_bits=[unit * 2 ** bit for bit in range(5)])
     parameters = dataclasses.replace(nominal, r1=np.full(2, R), r2=np.full(2, R))
-    assert (2 / (2 * np.pi * R * model.TRIM_TONE) - 5e-12) / unit == pytest.approx(25.63, abs=0.01)
+    assert (2 / (2 * np.pi * R * model.TRIM_TONE) - 5e-12) / unit == approx(25.63, abs=0.01)
     assert list(model.trim_population(parameters)[0]) == [26, 26]
     assert list(model.trim_population(parameters, aim=[(0.0, -0.3)])[0]) == [25, 25]
     assert list(model.trim_population(parameters, aim=[(0.0, 0.3)])[0]) == [26, 26]
@@ -418,18 +423,19 @@ def block_plots(true=None):
         # the X drive's 1 A draws s y_lead out of Y, whose 1 kOhm hold puts it on X through the follower
         x_impedance = true["r_x"] + s * true["l_x"] + follow * modelbench.HOLD_OHM * s * true["y_lead"]
 
-        def conveyor(x_tag, y_tag, gain, delay, lag):
+        def conveyor(x_tag, y_tag, gain, delay, lag, load, c_end):
+            # the Y drive loads X with a resistor whose near end carries c_end
             transfer = gain * np.exp(-s * delay) / (1 + s * lag)
             put(f"v({x_tag})", x_impedance)
             put(f"i(vy_{x_tag[2:]})", s * true["y_lead"])
             put(f"i(vz_{x_tag[2:]})", -transfer)
-            v_x = follow / (1 + (true["r_x"] + s * true["l_x"]) * (1 / true["r"] + s * (true["c_x"] + true["c_r"])))
+            v_x = follow / (1 + (true["r_x"] + s * true["l_x"]) * (1 / load + s * (true["c_x"] + c_end)))
             put(f"v(x_{y_tag})", v_x)
-            put(f"i(vr_{y_tag})", v_x / true["r"])
-            put(f"i(vz_{y_tag})", transfer * v_x * (1 / true["r"] + s * (true["c_x"] + true["c_r"])))
-            put(f"i(vy_{y_tag})", -(true["g_y"] + s * true["c_y"]) - s * true["y_lead"] * v_x * (1 / true["r"] + s * true["c_r"]))
+            put(f"i(vr_{y_tag})", v_x / load)
+            put(f"i(vz_{y_tag})", transfer * v_x * (1 / load + s * (true["c_x"] + c_end)))
+            put(f"i(vy_{y_tag})", -(true["g_y"] + s * true["c_y"]) - s * true["y_lead"] * v_x * (1 / load + s * c_end))
 
-        conveyor("x_ax", "ay", true["gain_a"], true["delay_a"], true["lag_a"])
+        conveyor("x_ax", "ay", true["gain_a"], true["delay_a"], true["lag_a"], true["r"], true["c_r"])
         put("i(vz_az)", -(true["g_z"] + s * true["c_z"]))
         for code in modelbench.X_CODES:
             bits = [(code >> bit) & 1 for bit in range(4)]
@@ -437,7 +443,7 @@ def block_plots(true=None):
             put(f"i(vy_bx{code})", s * true["y_lead"])
             put(f"i(vz_bx{code})", -np.dot(bits, true["k_bits"]) * np.exp(-s * true["delays_b"][code]) / (1 + s * true["lag_b"]))
             put(f"i(vz_bz{code})", -(true["g_z"] + np.dot(bits, true["g_z_bits"]) + s * (true["c_z"] + np.dot(bits, true["c_z_bits"]))))
-        conveyor("x_bx4", "by", true["k_bits"][2], true["delays_b"][4], true["lag_b"])
+        conveyor("x_bx4", "by", true["k_bits"][2], true["delays_b"][4], true["lag_b"], modelbench.PLAIN_LOAD_OHM, 0.0)
         put("i(vz_bz0)", -(true["g_z"] + s * true["c_z"]))
         put("v(out_ob)", true["buffer"] / (1 + s * true["pole"]))
         put("i(vy_ob)", -(true["g_y"] + s * true["c_y"]))
@@ -465,34 +471,34 @@ def block_plots(true=None):
 def test_fit_recovers_every_block_term():
     parameters, gm_id = modelbench.fit(*block_plots(), 27.0)
     a, b = parameters.conveyor_a, parameters.conveyor_b
-    assert a.r_x == pytest.approx(TRUE["r_x"]) and b.r_x == pytest.approx(TRUE["r_x"])
-    assert a.l_x == pytest.approx(TRUE["l_x"], rel=1e-3) and b.y_lead == pytest.approx(TRUE["y_lead"], rel=1e-6)
-    assert parameters.c_v1_v2 == pytest.approx(TRUE["c12"])
-    assert a.follow == pytest.approx(TRUE["follow"], rel=1e-6)
-    assert b.follow_delay == pytest.approx(TRUE["follow_delay"], rel=1e-3)
-    assert a.gain == pytest.approx(TRUE["gain_a"])
-    assert parameters.dac.k_bits == pytest.approx(TRUE["k_bits"])
-    assert a.delay == pytest.approx(TRUE["delay_a"], rel=1e-6) and a.lag == pytest.approx(TRUE["lag_a"], rel=1e-6)
-    assert b.delay == pytest.approx(TRUE["delays_b"][4], rel=1e-6) and b.lag == pytest.approx(TRUE["lag_b"], rel=1e-6)
+    assert a.r_x == approx(TRUE["r_x"]) and b.r_x == approx(TRUE["r_x"])
+    assert a.l_x == approx(TRUE["l_x"], rel=1e-3) and b.y_lead == approx(TRUE["y_lead"], rel=1e-6)
+    assert parameters.c_v1_v2 == approx(TRUE["c12"])
+    assert a.follow == approx(TRUE["follow"], rel=1e-6)
+    assert b.follow_delay == approx(TRUE["follow_delay"], rel=1e-3)
+    assert a.gain == approx(TRUE["gain_a"])
+    assert parameters.dac.k_bits == approx(TRUE["k_bits"])
+    assert a.delay == approx(TRUE["delay_a"], rel=1e-5) and a.lag == approx(TRUE["lag_a"], rel=1e-5)
+    assert b.delay == approx(TRUE["delays_b"][4], rel=1e-6) and b.lag == approx(TRUE["lag_b"], rel=1e-6)
     assert parameters.dac.delay_codes == modelbench.X_CODES
-    assert parameters.dac.delays == pytest.approx([TRUE["delays_b"][code] for code in modelbench.X_CODES], rel=1e-6)
-    assert parameters.dac.lags == pytest.approx([TRUE["lag_b"]] * len(modelbench.X_CODES), rel=1e-6)
-    assert parameters.c_cross_a == pytest.approx(TRUE["cross"])
-    assert parameters.c_wire_xa == pytest.approx(TRUE["caps"]["xwxa"] + TRUE["caps"]["xcx"] - TRUE["cross"])
-    assert a.c_x == pytest.approx(TRUE["c_x"], rel=1e-3) and b.c_x == pytest.approx(TRUE["c_x"], rel=1e-3)
-    assert a.c_y == pytest.approx(TRUE["c_y"]) and a.g_y == pytest.approx(TRUE["g_y"])
-    assert a.g_z == pytest.approx(TRUE["g_z"]) and a.c_z == pytest.approx(TRUE["c_z"])
-    assert parameters.dac.g_z_bits == pytest.approx(TRUE["g_z_bits"])
-    assert parameters.dac.c_z_bits == pytest.approx(TRUE["c_z_bits"])
-    assert float(parameters.bank1.capacitance(16)) == pytest.approx(TRUE["bank"] + 16 * TRUE["lsb"])
-    assert float(parameters.bank2.capacitance(16)) == pytest.approx(TRUE["bank2"] + 16 * TRUE["lsb2"])
-    assert parameters.c_v1 == pytest.approx(TRUE["caps"]["xcv1"])
-    assert parameters.r1 == pytest.approx(TRUE["r"]) and parameters.c_r1 == pytest.approx(TRUE["c_r"])
-    assert parameters.r2_high == pytest.approx(TRUE["r_high"])
-    assert parameters.c_wire_v2 == pytest.approx(TRUE["caps"]["xwv2"] + TRUE["caps"]["xwellb"])
-    assert parameters.c_lead_b == pytest.approx(TRUE["caps"]["xcl2"])
-    assert parameters.buffer.pole == pytest.approx(TRUE["pole"], rel=1e-6)
-    assert gm_id == pytest.approx({"p": 8.0, "n": 9.0})
+    assert parameters.dac.delays == approx([TRUE["delays_b"][code] for code in modelbench.X_CODES], rel=1e-6)
+    assert parameters.dac.lags == approx([TRUE["lag_b"]] * len(modelbench.X_CODES), rel=1e-6)
+    assert parameters.c_cross_a == approx(TRUE["cross"])
+    assert parameters.c_wire_xa == approx(TRUE["caps"]["xwxa"] + TRUE["caps"]["xcx"] - TRUE["cross"])
+    assert a.c_x == approx(TRUE["c_x"], rel=1e-3) and b.c_x == approx(TRUE["c_x"], rel=1e-3)
+    assert a.c_y == approx(TRUE["c_y"]) and a.g_y == approx(TRUE["g_y"])
+    assert a.g_z == approx(TRUE["g_z"]) and a.c_z == approx(TRUE["c_z"])
+    assert parameters.dac.g_z_bits == approx(TRUE["g_z_bits"])
+    assert parameters.dac.c_z_bits == approx(TRUE["c_z_bits"])
+    assert float(parameters.bank1.capacitance(16)) == approx(TRUE["bank"] + 16 * TRUE["lsb"])
+    assert float(parameters.bank2.capacitance(16)) == approx(TRUE["bank2"] + 16 * TRUE["lsb2"])
+    assert parameters.c_v1 == approx(TRUE["caps"]["xcv1"])
+    assert parameters.r1 == approx(TRUE["r"]) and parameters.c_r1 == approx(TRUE["c_r"])
+    assert parameters.r2_high == approx(TRUE["r_high"])
+    assert parameters.c_wire_v2 == approx(TRUE["caps"]["xwv2"] + TRUE["caps"]["xwellb"])
+    assert parameters.c_lead_b == approx(TRUE["caps"]["xcl2"])
+    assert parameters.buffer.pole == approx(TRUE["pole"], rel=1e-6)
+    assert gm_id == approx({"p": 8.0, "n": 9.0})
 
 
 def test_end_fit_scales_the_trim_point_bits():
@@ -500,11 +506,11 @@ def test_end_fit_scales_the_trim_point_bits():
     end = dict(TRUE, k_bits=[value * 1.01 for value in TRUE["k_bits"]], c_z_bits=[value * 1.1 for value in TRUE["c_z_bits"]],
                g_z_bits=[value * 0.9 for value in TRUE["g_z_bits"]])
     parameters, _ = modelbench.fit(*block_plots(end), 105.0, x_codes=modelbench.END_X_CODES, reference=reference)
-    assert parameters.dac.k_bits == pytest.approx(end["k_bits"], rel=1e-6)
-    assert parameters.dac.c_z_bits == pytest.approx(end["c_z_bits"], rel=1e-6)
-    assert parameters.dac.g_z_bits == pytest.approx(end["g_z_bits"], rel=1e-6)
+    assert parameters.dac.k_bits == approx(end["k_bits"], rel=1e-6)
+    assert parameters.dac.c_z_bits == approx(end["c_z_bits"], rel=1e-6)
+    assert parameters.dac.g_z_bits == approx(end["g_z_bits"], rel=1e-6)
     assert parameters.dac.delay_codes == modelbench.END_X_CODES
-    assert parameters.dac.delays == pytest.approx([TRUE["delays_b"][code] for code in modelbench.END_X_CODES], rel=1e-6)
+    assert parameters.dac.delays == approx([TRUE["delays_b"][code] for code in modelbench.END_X_CODES], rel=1e-6)
 
 
 def test_end_fit_without_a_reference_fails():
@@ -516,13 +522,13 @@ def test_end_fit_without_a_reference_fails():
 def test_fit_keeps_the_coupling_of_every_code(code, coupled):
     parameters, _ = modelbench.fit(*block_plots(), 27.0)
     expected = TRUE["bank2"] + code * TRUE["lsb2"] + (TRUE["coupling2"] if coupled else 0.0)
-    assert float(parameters.bank2.capacitance(code)) == pytest.approx(expected, rel=1e-9)
-    assert float(parameters.bank1.capacitance(code)) == pytest.approx(TRUE["bank"] + code * TRUE["lsb"], rel=1e-9)
+    assert float(parameters.bank2.capacitance(code)) == approx(expected, rel=1e-9)
+    assert float(parameters.bank1.capacitance(code)) == approx(TRUE["bank"] + code * TRUE["lsb"], rel=1e-9)
 
 
 def test_missing_block_result_fails():
     op, low, tone = block_plots()
-    del low["vectors"]["i(vz_bx2)"]
+    del low["vectors"]["i(vz_bx7)"]
     with pytest.raises(rawfile.RawFileError):
         modelbench.fit(op, low, tone, 27.0)
 
@@ -540,9 +546,9 @@ def test_garbled_block_result_fails(name, value):
 # NETLIST TEXT
 
 def test_numbers_with_scale_suffixes():
-    assert modelbench.number("154.6u") == pytest.approx(154.6e-6)
-    assert modelbench.number("10meg") == pytest.approx(1e7)
-    assert modelbench.number("40f") == pytest.approx(40e-15)
+    assert modelbench.number("154.6u") == approx(154.6e-6)
+    assert modelbench.number("10meg") == approx(1e7)
+    assert modelbench.number("40f") == approx(40e-15)
     with pytest.raises(modelbench.BlockError):
         modelbench.number("twenty")
 
@@ -558,10 +564,10 @@ def test_top_parts_are_read_and_a_missing_one_fails():
 
 
 def test_unit_sizes_are_read_from_the_arrays_and_the_ccii():
-    assert modelbench.unit_size("alktrim_dac_parray", "pmos") == pytest.approx((50.0, 0.8))
-    assert modelbench.unit_size("alktrim_dac_narray", "nmos") == pytest.approx((28.0, 1.4))
+    assert modelbench.unit_size("alktrim_dac_parray", "pmos") == approx((50.0, 0.8))
+    assert modelbench.unit_size("alktrim_dac_narray", "nmos") == approx((28.0, 1.4))
     sizes = modelbench.ccii_unit_sizes()
-    assert sizes["p"] == pytest.approx((84.0, 0.7)) and sizes["n"] == pytest.approx((56.0, 1.4))
+    assert sizes["p"] == approx((84.0, 0.7)) and sizes["n"] == approx((56.0, 1.4))
 
 
 SEGMENTS = {"rppd": [(2.0, 38.65)] * 4, "rhigh": [(2.0, 2.47)]}
@@ -574,17 +580,17 @@ def test_kit_mismatch_of_the_filter_resistors_and_bank_units():
     # Four rppd segments of a quarter of the length: the sheet and width terms of one 154.6 um strip,
     # and twice its length term
     single = modelbench.kit_mismatch(units, {"rppd": [(2.0, 154.6)], "rhigh": [(2.0, 2.47)]}, AREAS)
-    assert single.r1 == pytest.approx(9.44e-4, rel=0.01)
-    assert mismatch.r1 == pytest.approx(np.sqrt(single.r1 ** 2 + 3 * (0.01 / np.sqrt(2) / 154.6) ** 2), rel=1e-3)
+    assert single.r1 == approx(9.44e-4, rel=0.01)
+    assert mismatch.r1 == approx(np.sqrt(single.r1 ** 2 + 3 * (0.01 / np.sqrt(2) / 154.6) ** 2), rel=1e-3)
     # rhigh: 5 % over sqrt(2 x 2.47 um^2), with 10 nm of width and of length
-    assert mismatch.r_high == pytest.approx(np.sqrt(0.05 ** 2 / 4.94 + (0.01 / np.sqrt(2.47) / 2) ** 2
+    assert mismatch.r_high == approx(np.sqrt(0.05 ** 2 / 4.94 + (0.01 / np.sqrt(2.47) / 2) ** 2
                                                     + (0.01 / np.sqrt(2) / 2.47) ** 2), rel=1e-6)
-    assert mismatch.r_high == pytest.approx(0.0229, rel=0.01)
-    assert (mismatch.die_high, mismatch.die_ppd) == pytest.approx((0.0833, 0.033))
-    assert mismatch.c_unit == pytest.approx(0.01 / 8.95, rel=1e-6)
-    assert mismatch.c_fixed == pytest.approx(0.01 / np.sqrt(AREAS["fixed"]), rel=1e-6)
-    assert mismatch.vt_p_unit == pytest.approx(4.5e-3 / np.sqrt(40), rel=1e-6)
-    assert mismatch.vt_n_unit == pytest.approx(7e-3 / np.sqrt(39.2), rel=1e-6)
+    assert mismatch.r_high == approx(0.0229, rel=0.01)
+    assert (mismatch.die_high, mismatch.die_ppd) == approx((0.0833, 0.033))
+    assert mismatch.c_unit == approx(0.01 / 8.95, rel=1e-6)
+    assert mismatch.c_fixed == approx(0.01 / np.sqrt(AREAS["fixed"]), rel=1e-6)
+    assert mismatch.vt_p_unit == approx(4.5e-3 / np.sqrt(40), rel=1e-6)
+    assert mismatch.vt_n_unit == approx(7e-3 / np.sqrt(39.2), rel=1e-6)
 
 
 def test_kit_mismatch_without_the_kit_fails(monkeypatch, tmp_path):
@@ -657,16 +663,16 @@ def test_network_instance_sets_each_bank_from_its_own_ports(monkeypatch, tmp_pat
 def test_network_parts_take_the_cell_parameters():
     parts = modelbench.network_parts(["xr1h", "xr2s1", "xcv1"], NETWORK)
     assert parts["xr1h"] == (["XA", "r1a", "VSS"], "rhigh", "w=2e-06 l=2.47e-06")
-    assert modelbench._size(parts["xr2s1"][2]) == pytest.approx((2.0, 77.3))
-    assert modelbench._size(parts["xcv1"][2]) == pytest.approx((14.17, 14.17))
+    assert modelbench._size(parts["xr2s1"][2]) == approx((2.0, 77.3))
+    assert modelbench._size(parts["xcv1"][2]) == approx((14.17, 14.17))
     with pytest.raises(modelbench.BlockError):
         modelbench.network_parts(["xr1h"], NETWORK.replace("{comp_l}", "{comp_length}"))
 
 
 def test_network_sizes_and_a_missing_unit_fails():
     segments, areas = modelbench.network_sizes(NETWORK)
-    assert segments == {"rppd": [pytest.approx((2.0, 38.65))] * 2, "rhigh": [pytest.approx((2.0, 2.47))]}
-    assert areas == pytest.approx({"fixed": 2 * 38.49 ** 2 + 8.95 ** 2, "unit": 8.95 ** 2, "xcv1": 14.17 ** 2})
+    assert segments == {"rppd": [approx((2.0, 38.65))] * 2, "rhigh": [approx((2.0, 2.47))]}
+    assert areas == approx({"fixed": 2 * 38.49 ** 2 + 8.95 ** 2, "unit": 8.95 ** 2, "xcv1": 14.17 ** 2})
     with pytest.raises(modelbench.BlockError):
         modelbench.network_sizes(NETWORK.replace("XCA0_0", "XCA0_1"))
     with pytest.raises(modelbench.BlockError):
@@ -677,7 +683,7 @@ def test_network_sizes_and_a_missing_unit_fails():
 
 @pytest.mark.parametrize("values", [[1.94e6, 1.90e6, 1.92e6], [1.90e6, 1.92e6, 1.94e6]])
 def test_span_is_highest_over_lowest_in_either_order(values):
-    assert modelbench.span_pct(values) == pytest.approx(100 * (1.94 / 1.90 - 1))
+    assert modelbench.span_pct(values) == approx(100 * (1.94 / 1.90 - 1))
 
 
 @pytest.mark.parametrize("values", [[], [1.9e6], [1.9e6, float("nan")], [1.9e6, 0.0]])
@@ -715,7 +721,7 @@ def test_sweep_band_sits_on_the_bench_grid_around_the_centre(centre):
     start, stop = modelbench.sweep_band(centre)
     for edge in (start, stop):
         steps = np.log10(edge / modelbench.GRID_START) * modelbench.GRID_DECADE
-        assert steps == pytest.approx(round(steps), abs=1e-6)
+        assert steps == approx(round(steps), abs=1e-6)
     assert start <= centre / modelbench.SPAN and stop >= min(centre * modelbench.SPAN, modelbench.GRID_STOP * 0.999)
     assert stop <= modelbench.GRID_STOP * 1.000001
 
