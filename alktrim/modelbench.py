@@ -10,21 +10,27 @@ import time
 
 import numpy as np
 
-from . import model, rawfile, response, search, spice, trim
+from . import model, rawfile, response, search, spice
 
 REFERENCE_FREQUENCY = model.TRIM_TONE
 TRIM_CODE = 16
 CODES = list(range(1, 16))
+# The whole filter is compared with the model at these codes only
+COMPARE_CODES = [1, 4, 7, 8, 15]
 # Code 0, each bit alone and each pair of bits. The bottom-plate lines of two bits couple wherever one
 # is on and the other off, and a capacitance network of switched nets is exactly pairwise, so these 16
 # codes give the bank at all 32.
 BANK_CODES = (0,) + tuple(1 << bit for bit in range(5)) + tuple(
     (1 << low) | (1 << high) for low, high in itertools.combinations(range(5), 2))
-# K of each bit alone, and the Z admittance at code 0 and of each bit alone. The bit 3 cascodes stay on Z
-# at every code and an off group's units sit in triode, so the Z loading is fitted bit by bit rather than
-# scaled from one code.
-BIT_CODES = (1, 2, 4, 8)
-DAC_CODES = (0,) + BIT_CODES
+# B's mirror delay is printed at these codes; it is fitted at every X code and interpolated between them
+DELAY_CODES = (1, 7, 8, 15)
+# B is driven at these codes at the corner's own point. With code 0 they fix K of each bit and the Z
+# admittance of each bit and its pair term exactly, and code 2 is left out.
+X_CODES = (1, 4, 7, 8, 15)
+# At the other supply and temperature ends B is driven at code 4 only. Every bit there keeps the trim
+# point's share of K (all four bits read the same K per unit to 2e-5 at tt), the Z admittance keeps
+# its shape over the codes with a scale fitted at code 4, and the delay is code 4's at every code.
+END_X_CODES = (4,)
 YIELD_DIES = 10000
 YIELD_SEED = 20240
 TRIM_POINT = (3.3, 27.0)
@@ -32,13 +38,17 @@ END_POINTS = [(3.0, -40.0), (3.0, 105.0), (3.6, -40.0), (3.6, 105.0)]
 SWEEP_TEMPERATURES = (-40, -20, 0, 27, 50, 75, 105)
 # The nominal drain voltage of a mirror unit under its wide-swing cascode
 UNIT_VDS = 0.35
+# Y of a conveyor whose X or Z is driven is held at VDD/2 through this resistance
+HOLD_OHM = 1e3
+# X of B in the Y drive is loaded by this resistance to VDD/2
+PLAIN_LOAD_OHM = 20e3
 # Kit mismatch of the hv MOS threshold, V um (n, p)
 A_VT = {"n": 7e-3, "p": 4.5e-3}
 
 TOP = spice.ROOT / "spice" / "alktrimbandpass.spice"
 NETWORK_CELL = "alktrim_rc_network"
 NETWORK = spice.ROOT / "spice" / f"{NETWORK_CELL}.spice"
-PASSIVES = ["xcl1", "xcl2", "xwv1", "xwv2", "xwxa", "xwxb", "xwella", "xwellb"]
+PASSIVES = ["xcl1", "xcx", "xcl2", "xwv1", "xwv2", "xwxa", "xwxb", "xwella", "xwellb"]
 # Parts of the network simulated alone: the balance capacitor at V1 and the rhigh segment of each resistor
 NETWORK_PARTS = ["xcv1", "xr1h", "xr2h"]
 NETWORK_SIGNALS = ["xa", "v1", "xb", "vcm", "v2"]
@@ -162,7 +172,7 @@ def _code_lines(tag, code):
 
 
 def _held_y(tag):
-    return [f"VY_{tag} yd_{tag} 0 {{vdd/2}}", f"RY_{tag} yd_{tag} y_{tag} 1k"]
+    return [f"VY_{tag} yd_{tag} 0 {{vdd/2}}", f"RY_{tag} yd_{tag} y_{tag} {HOLD_OHM:g}"]
 
 
 def _network(tag, nodes, trims=(0, 0)):
@@ -198,8 +208,9 @@ def _mapped(name, part, mapping, tag):
     return f"{name}_{tag} {' '.join(mapped)} {model_name} {parameters}"
 
 
-def fixtures(units):
-    """Every block fixture of one supply and temperature point, each a deck of its own.
+def fixtures(units, banks=True, x_codes=X_CODES):
+    """Every block fixture of one supply and temperature point, each a deck of its own, and the trim
+    banks only if asked.
 
     A deck per fixture keeps each operating point small: ngspice's gmin stepping costs grow faster
     than the circuit, so one deck holding every fixture took several times longer.
@@ -213,30 +224,30 @@ def fixtures(units):
     def ccii(tag):
         return _bias(tag) + [f"X_{tag} vdd 0 y_{tag} x_{tag} z_{tag} nb_{tag} nc_{tag} alktrim_ccii"]
 
-    # The plain CCII, the output stage, the banks and the passives converge easily and share one deck.
+    # The plain CCII, the output stage and the passives converge easily and share one deck.
     small = ccii("ax") + _held_y("ax") + ["I_ax 0 x_ax dc 0 ac 1", "VZ_ax z_ax 0 {vdd/2}"]
     small += ccii("az") + _held_y("az") + _resistor_load("az", 1) + ["VZ_az z_az 0 dc {vdd/2} ac 1"]
     small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", 1) + ["VZ_ay z_ay 0 {vdd/2}"]
 
     # DCCCII
-    # bx: X drive at each bit's code; bz: Z drive at code 0 and each bit's code; by: Y drive at code 4
-    for code in BIT_CODES:
+    # bx: X drive at each code of x_codes, then Z drive in the same deck; by: Y drive
+    # at code 4. X is left on its current source for the Z drive, because Z reaches X only through
+    # the cascodes' drain capacitance.
+    for code in x_codes:
         tag = f"bx{code}"
         decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag)
-                      + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 {{vdd/2}}"])
-    for code in DAC_CODES[1:]:
-        tag = f"bz{code}"
-        decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag) + _resistor_load(tag, 2)
-                      + [f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 1"])
+                      + [f"I_{tag} 0 x_{tag} dc 0 ac 1", f"VZ_{tag} z_{tag} 0 dc {{vdd/2}} ac 0"])
+    # by loads X with a plain resistor, which solves faster than a network instance; c_x and the
+    # follower do not depend on the load
     decks["by"] = (_bias("by") + _dcccii("by", 4) + ["VY_by y_by 0 dc {vdd/2} ac 1"]
-                   + _resistor_load("by", 2) + ["VZ_by z_by 0 {vdd/2}"])
+                   + [f"RL_by x_by r_by {PLAIN_LOAD_OHM:g}", "VR_by r_by 0 {vdd/2}", "VZ_by z_by 0 {vdd/2}"])
 
     # MIRROR UNITS AT CODE 0
     # The code 0 Z fixture is built from the DCCCII's two parts, so a copy of one P and one N array
     # unit can hang on XP and XN and give its gm and current at the mirror's own gate voltage.
     # Every unit keeps its operating point at every code, so code 0 serves.
     (wp, lp), (wn, ln) = units["p"], units["n"]
-    decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + _resistor_load("bz0", 2) + [
+    decks["bz0"] = _bias("bz0") + _code_lines("bz0", 0) + _held_y("bz0") + [
         "Xin_bz0 vdd 0 y_bz0 x_bz0 xp_bz0 xn_bz0 nb_bz0 nc_bz0 alktrim_tl_input",
         "Xmirror_bz0 vdd 0 xp_bz0 xn_bz0 z_bz0 k0_bz0 k1_bz0 k2_bz0 k3_bz0 nb_bz0 nc_bz0 alktrim_mirror_dac",
         "VZ_bz0 z_bz0 0 dc {vdd/2} ac 1",
@@ -254,16 +265,22 @@ def fixtures(units):
 
     # NETWORK
     # Each resistor driven at its X end, the far end held; each bank driven at its node at its own trim
-    # ports, the other nodes held
+    # ports, the other nodes held. The banks take 32 network instances and move by less than 0.05 %
+    # between the supply and temperature ends, so they have a deck of their own, run at one point.
     lines = small
     for side, (near, far) in ((1, ("xa", "v1")), (2, ("xb", "vcm"))):
         tag = f"nr{side}"
         lines += _network(tag, {near: f"pa_{tag}", far: f"pb_{tag}"})
         lines += [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1", f"VPB_{tag} pb_{tag} 0 {{vdd/2}}"]
-    for code in BANK_CODES:
-        for bank, node, trims in ((1, "v1", (code, 0)), (2, "v2", (0, code))):
-            tag = f"nc{bank}t{code}"
-            lines += _network(tag, {node: f"pa_{tag}"}, trims) + [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1"]
+    # V1 driven and V2 held, both banks at trim 16: the far-end current is the coupling inside the network
+    lines += _network("n12", {"v1": "pa_n12", "v2": "pb_n12"}, (TRIM_CODE, TRIM_CODE))
+    lines += ["VPA_n12 pa_n12 0 dc {vdd/2} ac 1", "VPB_n12 pb_n12 0 {vdd/2}"]
+    if banks:
+        decks["banks"] = []
+        for code in BANK_CODES:
+            for bank, node, trims in ((1, "v1", (code, 0)), (2, "v2", (0, code))):
+                tag = f"nc{bank}t{code}"
+                decks["banks"] += _network(tag, {node: f"pa_{tag}"}, trims) + [f"VPA_{tag} pa_{tag} 0 dc {{vdd/2}} ac 1"]
 
     # PARTS ALONE
     # The first signal net is driven, a second one or VCM is held; rails stay rails.
@@ -281,25 +298,29 @@ def fixtures(units):
     return decks
 
 
-SAVED = {"small": (["i(vz_ax)", "v(x_ax)", "i(vz_az)", "i(vy_ay)", "v(x_ay)", "i(vz_ay)", "i(vr_ay)",
+SAVED = {"small": (["i(vz_ax)", "v(x_ax)", "i(vy_ax)", "i(vz_az)", "i(vy_ay)", "v(x_ay)", "i(vz_ay)", "i(vr_ay)",
                     "v(out_ob)", "i(vy_ob)", "i(vpa_nr1)", "i(vpb_nr1)", "i(vpa_nr2)", "i(vpb_nr2)"]
-                   + [f"i(vpa_nc{bank}t{code})" for bank in (1, 2) for code in BANK_CODES]
-                   + [f"i(vpa_{name})" for name in PASSIVES + NETWORK_PARTS] + ["i(vpb_xr1h)", "i(vpb_xr2h)"]),
-         "by": ["i(vz_by)", "i(vy_by)", "v(x_by)", "i(vr_by)"]}
-SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})"] for code in BIT_CODES})
-SAVED.update({f"bz{code}": [f"i(vz_bz{code})"] for code in DAC_CODES})
+                   + [f"i(vpa_{name})" for name in PASSIVES + NETWORK_PARTS] + ["i(vpb_xr1h)", "i(vpb_xr2h)", "i(vpb_xcx)", "i(vpb_n12)"]),
+         "banks": [f"i(vpa_nc{bank}t{code})" for bank in (1, 2) for code in BANK_CODES],
+         "by": ["i(vz_by)", "i(vy_by)", "v(x_by)", "i(vr_by)"], "bz0": ["i(vz_bz0)"]}
+SAVED.update({f"bx{code}": [f"v(x_bx{code})", f"i(vz_bx{code})", f"i(vy_bx{code})"] for code in X_CODES})
+# The Z drive of a bx deck, written under the bz name of its code
+Z_DRIVES = {f"bx{code}": f"bz{code}" for code in X_CODES}
 UNIT_VALUES = {f"unit_{polarity}_{item}": f"@n.xu{polarity}_bz0.nsg13_hv_{kind}[{item}]"
                for polarity, kind in (("p", "pmos"), ("n", "nmos")) for item in ("ids", "gm")}
 
 
-def run_blocks(setup, vdd, temp, units, name):
+def run_blocks(setup, vdd, temp, units, name, banks=True, x_codes=X_CODES):
     """Each fixture deck with AC at 1 kHz and at the trim tone; the unit values, and the plots at the two frequencies."""
     units_op, low, tone = {}, {}, {}
-    for tag, lines in fixtures(units).items():
+    sweep = f"ac lin 3 1k {2 * REFERENCE_FREQUENCY - 1e3:.12g}"
+    for tag, lines in fixtures(units, banks, x_codes).items():
         deck = f"{name}_{tag}"
         saved = " ".join(SAVED[tag])
-        control = ["set filetype=binary", f"save {saved}",
-                   f"ac lin 3 1k {2 * REFERENCE_FREQUENCY - 1e3:.12g}", f"write {deck}.raw {saved}"]
+        control = ["set filetype=binary", f"save {saved}", sweep, f"write {deck}.raw {saved}"]
+        if tag in Z_DRIVES:
+            control += [f"alter @i_{tag}[acmag]=0", f"alter @vz_{tag}[acmag]=1", sweep,
+                        f"write {deck}z.raw i(vz_{tag})"]
         if tag == "bz0":
             # Device values after the AC analysis are those of its operating point
             for vector, query in UNIT_VALUES.items():
@@ -314,6 +335,12 @@ def run_blocks(setup, vdd, temp, units, name):
         for vector in SAVED[tag]:
             values = rawfile.vector(plot, vector)
             low[vector], tone[vector] = values[:1], values[1:2]
+        if tag in Z_DRIVES:
+            plot = rawfile.read(setup.folder / f"{deck}z.raw")[0]
+            values = rawfile.vector(plot, f"i(vz_{tag})")
+            if values.size < 2:
+                raise BlockError(f"{deck}z.raw holds {values.size} points, not 1 kHz and the trim tone")
+            low[f"i(vz_{Z_DRIVES[tag]})"], tone[f"i(vz_{Z_DRIVES[tag]})"] = values[:1], values[1:2]
         if tag == "bz0":
             for vector in UNIT_VALUES:
                 found = re.findall(rf"(?m)^{vector} = (\S+)\s*$", log)
@@ -339,31 +366,134 @@ def _within(name, value, low=0.0, high=np.inf):
     return float(value)
 
 
-def fit(op, low, tone, temp):
-    """Model parameters and the mirror units' gm/ID from the three plots of one block deck."""
+def mirror_terms(low, tone):
+    """Lag and delay of a mirror from its gain at 1 kHz, which must be positive, and at the trim tone.
+
+    The fall of the magnitude gives a first-order lag (the CCII's rhigh gate lag, the mirror pole), and
+    the phase left over once the lag's is taken out is a delay, negative where a lead outweighs it. A
+    magnitude that rises at the tone is taken as no lag.
+    """
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    ratio = abs(tone) / abs(low)
+    if not np.isfinite(ratio) or not 0.5 < ratio < 1.2 or not low.real > 0:
+        raise BlockError(f"mirror gain of {low:.4g} at 1 kHz falls to {ratio:.4g} of it at the trim tone")
+    lag = np.sqrt(max(1 / ratio ** 2 - 1, 0.0)) / omega
+    delay = (-np.angle(tone) - np.arctan(omega * lag)) / omega
+    return _within("mirror lag", lag, -1e-12, 50e-9), _within("mirror delay", delay, -50e-9, 50e-9)
+
+
+def z_terms(low, tone, code):
+    """Conductance, capacitance and s^2 term of B's Z admittance at one code."""
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    admittance = -_value(low, f"i(vz_bz{code})"), -_value(tone, f"i(vz_bz{code})")
+    return np.array([admittance[0].real, admittance[1].imag / omega, (admittance[0].real - admittance[1].real) / omega ** 2])
+
+
+def dac_zero(low, tone):
+    return tuple(float(value) for value in z_terms(low, tone, 0))
+
+
+def fit_dac(low, tone, x_codes, reference=None):
+    """K per bit, B's Z admittance per bit with its pair term, and B's delay and lag at every X code."""
+    x_codes = tuple(sorted(x_codes))
+    k_codes = {code: _within(f"K at code {code}", (-_value(low, f"i(vz_bx{code})")).real, 0.2 * code, 5.0 * code)
+               for code in x_codes}
+    zero = z_terms(low, tone, 0)
+    rise = {code: z_terms(low, tone, code) - zero for code in x_codes}
+    # K per bit, and the Z admittance per bit and its pair term, where the codes fix them
+    rows = np.array([[(code >> bit) & 1 for bit in range(4)] + [model.pair_product(code)] for code in x_codes], float)
+    if np.linalg.matrix_rank(rows) == 5:
+        k_bits = list(np.linalg.lstsq(rows[:, :4], [k_codes[code] for code in x_codes], rcond=None)[0])
+        solved = np.linalg.lstsq(rows, np.array([rise[code] for code in x_codes]), rcond=None)[0]
+        bits, z_pair = list(solved[:4]), solved[4]
+    elif reference is not None:
+        own = reference.dac
+        scale = np.mean([k_codes[code] / model.k_of_code(own, code) for code in x_codes])
+        k_bits = [value * scale for value in own.k_bits]
+        bits = np.array([own.g_z_bits, own.c_z_bits, own.d_z_bits or (0.0,) * 4]).T
+        shape = {code: sum(bits[bit] for bit in range(4) if (code >> bit) & 1) + np.array(own.z_pair) * model.pair_product(code)
+                 for code in x_codes}
+        # one scale each for the conductance, capacitance and s^2 term, by least squares over the codes
+        scales = (sum(rise[code] * shape[code] for code in x_codes)
+                  / np.maximum(sum(shape[code] ** 2 for code in x_codes), 1e-300))
+        bits, z_pair = [row * scales for row in bits], np.array(own.z_pair) * scales
+    else:
+        raise BlockError(f"B was driven at codes {list(x_codes)} only, which fix no bit, and no reference gives them")
+    # B's delay and lag at each driven code, so the model follows the off groups' gate load
+    terms = [mirror_terms(-_value(low, f"i(vz_bx{code})"), -_value(tone, f"i(vz_bx{code})")) for code in x_codes]
+    return model.Dac(k_bits=k_bits, g_z_bits=[float(value[0]) for value in bits], c_z_bits=[float(value[1]) for value in bits],
+                     d_z_bits=tuple(float(value[2]) for value in bits), z_pair=tuple(float(value) for value in z_pair),
+                     delay_codes=x_codes, delays=tuple(delay for _, delay in terms), lags=tuple(lag for lag, _ in terms))
+
+
+def v1_v2_coupling(tone):
+    return _within("V1 to V2 coupling", _value(tone, "i(vpb_n12)").imag / (2 * np.pi * REFERENCE_FREQUENCY), 0, 0.5e-12)
+
+
+def banks_of(low, tone):
+    """Both banks from a point's plots. V1 also carries xcv1, R1's end and the coupling to V2, and V2
+    the coupling to V1."""
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    c_v1 = _within("xcv1", -_value(tone, "i(vpa_xcv1)").imag / omega, 0, 5e-12)
+    end = _within("R1 end capacitance", -_value(tone, "i(vpa_nr1)").imag / omega, 0, 1e-12)
+    coupling = v1_v2_coupling(tone)
+    return fit_banks(low, tone, c_v1 + end + coupling, coupling)
+
+
+def fit_banks(low, tone, v1_offset, v2_offset):
+    """Both trim banks from the network runs at the bank codes; each offset is what that node carries besides its bank."""
+    omega = 2 * np.pi * REFERENCE_FREQUENCY
+    banks = []
+    for bank, offset in ((1, v1_offset), (2, v2_offset)):
+        node = {code: _within(f"bank {bank} at trim {code}", -_value(tone, f"i(vpa_nc{bank}t{code})").imag / omega - offset,
+                              1e-12, 30e-12) for code in BANK_CODES}
+        bits = [_within(f"bank {bank} trim bit {bit}", node[1 << bit] - node[0], 0, 10e-12) for bit in range(5)]
+        pair = {(low, high): node[(1 << low) | (1 << high)] - node[1 << low] - node[1 << high] + node[0]
+                for low, high in itertools.combinations(range(5), 2)}
+        coupling = tuple(sum(value for (low, high), value in pair.items() if (code >> low) & 1 and (code >> high) & 1)
+                         for code in range(32))
+        banks.append(model.Bank(node[0], bits, coupling))
+    return tuple(banks)
+
+
+def fit(op, low, tone, temp, banks=None, x_codes=X_CODES, reference=None):
+    """Model parameters and the mirror units' gm/ID from the three plots of one block deck, with the trim
+    banks fitted from the same plots or given as (bank1, bank2).
+
+    Without every bit among x_codes, K per bit and the shape of B's Z admittance over the codes come
+    from the reference parameters, scaled to this point's runs.
+    """
     omega = 2 * np.pi * REFERENCE_FREQUENCY
 
     def conveyor(x_drive, z_drive, y_drive, c_end):
         # X drive: 1 A into X, so the X current leaving the block is -1 A
         r_x = _within("r_x", _value(low, f"v({x_drive})").real, 10, 1e4)
+        # The Y current follows the X current, and through the 1 kOhm that holds Y it adds an
+        # inductance to the X impedance that the filter's own nodes do not have.
+        y_lead = _within("Y current against the X current", (_value(tone, f"i(vy_{x_drive[2:]})") / (1j * omega)).real,
+                         -5e-9, 5e-9)
         gain_low = -_value(low, f"i(vz_{x_drive[2:]})")
         gain_tone = -_value(tone, f"i(vz_{x_drive[2:]})")
         gain = _within("mirror gain", gain_low.real, 0.2, 20)
-        delay = _within("mirror delay", -np.angle(gain_tone) / omega, -50e-9, 50e-9)
+        lag, delay = mirror_terms(gain_low, gain_tone)
         # Y drive of 1 V, X into a copy of the filter's resistor, whose far end current is i(vr)
         tag = y_drive
         resistor = (_value(low, f"v(x_{tag})") / _value(low, f"i(vr_{tag})")).real
         current_low = _value(low, f"i(vr_{tag})")
         follow = _within("follow", (_value(low, f"v(x_{tag})") + r_x * current_low).real, 0.8, 1.2)
+        l_x = _within("X inductance", _value(tone, f"v({x_drive})").imag / omega - follow * HOLD_OHM * y_lead, -1e-5, 1e-5)
         lead = (_value(tone, f"i(vz_{tag})") / _value(tone, f"i(vr_{tag})")) / gain_tone
         c_x = lead.imag / (omega * resistor) - c_end
         # The X node's own RC is taken out of the follower's phase, and what is left is its delay
-        load = 1 + r_x * (1 / resistor + 1j * omega * (c_x + c_end))
+        load = 1 + (r_x + 1j * omega * l_x) * (1 / resistor + 1j * omega * (c_x + c_end))
         follow_delay = _within("follower delay", -np.angle(_value(tone, f"v(x_{tag})") * load) / omega, -5e-9, 5e-9)
-        y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})")
+        # Y admittance at the tone less the part that follows the X current into the resistor and its end
+        x_current = _value(tone, f"v(x_{tag})") * (1 / resistor + 1j * omega * c_end)
+        y_input = -_value(low, f"i(vy_{tag})"), -_value(tone, f"i(vy_{tag})") - 1j * omega * y_lead * x_current
         z_output = -_value(low, f"i(vz_{z_drive})"), -_value(tone, f"i(vz_{z_drive})")
-        return model.Conveyor(r_x=r_x, follow=follow, follow_delay=follow_delay, gain=gain, delay=delay,
+        return model.Conveyor(r_x=r_x, l_x=l_x, y_lead=y_lead, follow=follow, follow_delay=follow_delay, gain=gain, delay=delay, lag=lag,
                               g_z=z_output[0].real, c_z=z_output[1].imag / omega,
+                              d_z=(z_output[0].real - z_output[1].real) / omega ** 2,
                               g_y=y_input[0].real, c_y=_within("c_y", y_input[1].imag / omega, 0, 5e-12),
                               c_x=_within("c_x", c_x, -1e-12, 5e-12))
 
@@ -377,30 +507,21 @@ def fit(op, low, tone, temp):
         ends[side] = _within(f"R{side} end capacitance", -_value(tone, f"i(vpa_nr{side})").imag / omega, 0, 1e-12)
         high[side] = _within(f"rhigh of R{side}", 1 / _value(low, f"i(vpb_xr{side}h)").real, 0, resistors[side])
 
-    a = conveyor("x_ax", "az", "ay", ends[1])
-    b = conveyor("x_bx4", "bz4", "by", ends[2])
+    # xcx is held at V1 and driven at X_A: its far-end current is the part across R1, the rest loads X_A
+    cross = _within("xcx across R1", _value(tone, "i(vpb_xcx)").imag / omega, 0, passives["xcx"] * 1.001)
 
-    k_bits = [_within(f"k_bit{bit}", (-_value(low, f"i(vz_bx{1 << bit})")).real, 0.2 * (1 << bit), 5.0 * (1 << bit))
-              for bit in range(len(BIT_CODES))]
-    z_codes = {code: (-_value(low, f"i(vz_bz{code})").real, -_value(tone, f"i(vz_bz{code})").imag / omega)
-               for code in DAC_CODES}
-    b.g_z, b.c_z = z_codes[0]
-    dac = model.Dac(k_bits=k_bits,
-                    g_z_bits=[z_codes[code][0] - z_codes[0][0] for code in BIT_CODES],
-                    c_z_bits=[z_codes[code][1] - z_codes[0][1] for code in BIT_CODES])
+    a = conveyor("x_ax", "az", "ay", ends[1])
+    b = conveyor("x_bx4", "bz4", "by", 0.0)
+
+    dac = fit_dac(low, tone, x_codes, reference)
+    b.g_z, b.c_z, b.d_z = dac_zero(low, tone)
 
     # Everything at V1 in the network is bank 1 but xcv1 and R1's end capacitance
     c_v1 = _within("xcv1", passives["xcv1"], 0, 5e-12)
-    banks = []
-    for bank, offset in ((1, c_v1 + ends[1]), (2, 0.0)):
-        node = {code: _within(f"bank {bank} at trim {code}", -_value(tone, f"i(vpa_nc{bank}t{code})").imag / omega - offset,
-                              1e-12, 30e-12) for code in BANK_CODES}
-        bits = [_within(f"bank {bank} trim bit {bit}", node[1 << bit] - node[0], 0, 10e-12) for bit in range(5)]
-        pair = {(low, high): node[(1 << low) | (1 << high)] - node[1 << low] - node[1 << high] + node[0]
-                for low, high in itertools.combinations(range(5), 2)}
-        coupling = tuple(sum(value for (low, high), value in pair.items() if (code >> low) & 1 and (code >> high) & 1)
-                         for code in range(32))
-        banks.append(model.Bank(node[0], bits, coupling))
+    coupling = v1_v2_coupling(tone)
+    if banks is None:
+        banks = banks_of(low, tone)
+
 
     stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
     buffer = model.Buffer(gain=_within("buffer gain", abs(stage_low), 0.5, 1.5),
@@ -411,10 +532,10 @@ def fit(op, low, tone, temp):
         conveyor_a=a, conveyor_b=b, dac=dac,
         bank1=banks[0], bank2=banks[1], buffer=buffer,
         r1=resistors[1], r2=resistors[2], r1_high=high[1], r2_high=high[2], c_r1=ends[1], c_r2=ends[2],
-        c_v1=c_v1, c_lead_a=_within("xcl1", passives["xcl1"], 0, 5e-12),
+        c_v1=c_v1, c_lead_a=_within("xcl1", passives["xcl1"], 0, 5e-12), c_cross_a=cross, c_v1_v2=coupling,
         c_lead_b=_within("xcl2", passives["xcl2"], 0, 5e-12),
         c_wire_v1=passives["xwv1"] + passives["xwella"], c_wire_v2=passives["xwv2"] + passives["xwellb"],
-        c_wire_xa=passives["xwxa"], c_wire_xb=passives["xwxb"],
+        c_wire_xa=passives["xwxa"] + passives["xcx"] - cross, c_wire_xb=passives["xwxb"],
         temp=temp)
 
     gm_id = {}
@@ -501,6 +622,46 @@ def network_sizes(text=None):
 
 # WHOLE FILTER
 
+# Each AC run spans this factor either side of the model's f0, on the grid of the bandpass bench
+SPAN = 2.5
+GRID_START, GRID_STOP, GRID_DECADE = 200e3, 10e6, 400
+
+
+def sweep_band(centre):
+    """Start and stop of an AC run around centre, both points of the bandpass bench's grid."""
+    if not np.isfinite(centre) or not GRID_START < centre < GRID_STOP:
+        raise BlockError(f"no AC band of the bench's grid around {centre} Hz")
+    steps = np.log10(np.array([centre / SPAN, centre * SPAN]) / GRID_START) * GRID_DECADE
+    low, high = max(int(np.floor(steps[0])), 0), int(np.ceil(steps[1]))
+    high = min(high, int(round(np.log10(GRID_STOP / GRID_START) * GRID_DECADE)))
+    if high - low < 20:
+        raise BlockError(f"the AC band around {centre / 1e6:.4g} MHz leaves the bench's grid")
+    return GRID_START * 10 ** (low / GRID_DECADE), GRID_START * 10 ** (high / GRID_DECADE)
+
+
+def filter_response(setup, runs, name, vdd=None, temp=None):
+    """f0, Q and gain of VOUT over the source for each (code, trim, expected f0), one deck with a fresh
+    operating point for each run, as the bandpass bench's fixture gives them."""
+    body = spice.bench(runs[0][0], runs[0][1], signal="dc 0 ac 1")
+    control = ["set filetype=binary"]
+    for index, (code, trim, centre) in enumerate(runs):
+        levels = [f"k{bit}_level={(code >> bit) & 1}" for bit in range(4)] + [f"t{bit}_level={(trim >> bit) & 1}" for bit in range(5)]
+        start, stop = sweep_band(centre)
+        # A reset for every run, because after alter alone ngspice can keep the previous code's solution
+        # and settle on the false state with V2 near 1.0 V at slow_cold.
+        control += [f"alterparam {level}" for level in levels]
+        control += ["reset", f"ac dec {GRID_DECADE} {start:.9g} {stop:.9g}", f"write {name}{index}.raw v(vout) v(sig) v(mid)",
+                    "setplot previous", f"write {name}{index}op.raw v(xdut.v1) v(xdut.v2) v(vout) v(vcm)"]
+    setup.run(name, body + ".control\n" + "\n".join(control) + "\n.endc\n", vdd, temp)
+    found = {}
+    for index, (code, trim, _) in enumerate(runs):
+        spice.check_operating_point(rawfile.read(setup.folder / f"{name}{index}op.raw")[0], f"{name} at code {code}, trim {trim}")
+        plot = rawfile.read(setup.folder / f"{name}{index}.raw")[0]
+        source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
+        found[code, trim] = response.peak(rawfile.vector(plot, "frequency").real, rawfile.vector(plot, "v(vout)") / source)
+    return found
+
+
 def filter_noise(setup, frequency):
     """Output noise density of the whole filter at code 4, trim 16, near f0, from .noise."""
     body = spice.bench(model.TRIM_CODE_K, TRIM_CODE, signal="dc 0 ac 1")
@@ -530,13 +691,16 @@ def print_parameters(parameters, gm_id, suffix=""):
         "follow_delay_b_ns": b.follow_delay * 1e9, "k_a": a.gain,
         "k_bit0": p.dac.k_bits[0], "k_bit1": p.dac.k_bits[1], "k_bit2": p.dac.k_bits[2], "k_bit3": p.dac.k_bits[3],
         "k_code4": model.k_of_code(p.dac, 4), "k_code15": model.k_of_code(p.dac, 15),
-        "delay_a_ns": a.delay * 1e9, "delay_b_ns": b.delay * 1e9,
+        "delay_a_ns": model.phase_delay(a.delay, a.lag) * 1e9, "delay_b_ns": model.phase_delay(b.delay, b.lag) * 1e9,
+        "lag_a_ns": a.lag * 1e9, "cx_cross_a_ff": p.c_cross_a * 1e15, "cv1_v2_ff": p.c_v1_v2 * 1e15,
+        "lx_a_uh": a.l_x * 1e6, "lx_b_uh": b.l_x * 1e6, "y_lead_a_ns": a.y_lead * 1e9, "y_lead_b_ns": b.y_lead * 1e9,
         "rz_a_kohm": 1e-3 / a.g_z if a.g_z else float("inf"),
         "rz_b_code4_kohm": 1e-3 / float(np.real(model.z_admittance_b(p, 4, 0.0))),
         "rz_b_code15_kohm": 1e-3 / float(np.real(model.z_admittance_b(p, 15, 0.0))),
         "cz_a_ff": a.c_z * 1e15, "cz_b_code4_ff": float(np.imag(model.z_admittance_b(p, 4, 1j)) * 1e15),
         "cy_a_ff": a.c_y * 1e15, "cy_b_ff": b.c_y * 1e15, "cy_buffer_ff": p.buffer.c_y * 1e15,
         "cz_b_code15_ff": float(np.imag(model.z_admittance_b(p, 15, 1j)) * 1e15),
+        "cz_b_pair_ff": p.dac.z_pair[1] * 1e15,
         "cx_a_ff": a.c_x * 1e15, "cx_b_ff": b.c_x * 1e15,
         "buffer_gain": p.buffer.gain, "buffer_pole_ns": p.buffer.pole * 1e9,
         "bank_fixed_pf": p.bank1.c_fixed * 1e12, "bank_lsb_ff": p.bank1.c_bits[0] * 1e15,
@@ -548,6 +712,10 @@ def print_parameters(parameters, gm_id, suffix=""):
         "cv1_ff": p.c_v1 * 1e15, "cl1_ff": p.c_lead_a * 1e15, "cl2_ff": p.c_lead_b * 1e15,
         "gm_id_p_unit": gm_id["p"], "gm_id_n_unit": gm_id["n"],
     }
+    for code in DELAY_CODES:
+        delay, lag = model.delay_of_code(p.dac, code, b)
+        rows[f"delay_b_k{code}_ns"] = model.phase_delay(delay, lag) * 1e9
+        rows[f"lag_b_k{code}_ns"] = lag * 1e9
     for name, value in rows.items():
         print(f"{name}{suffix} = {value:.5g}")
 
@@ -575,6 +743,7 @@ def span_pct(values):
 def temperature_sweep(setup, units, path):
     """f0 at every code against temperature at the corner's supply, after the tester's trim of the model."""
     nominal = fit(*run_blocks(setup, *TRIM_POINT, units, "sweep_trim"), TRIM_POINT[1])[0]
+    banks = (nominal.bank1, nominal.bank2)
     trims, outside = model.trim_population(nominal, aim=search.AIM)
     lines = [f"# model f0 in MHz at {setup.name}, {setup.vdd:g} V, trim code {trims[0]} from the tester's search at "
              f"{TRIM_POINT[0]:g} V and {TRIM_POINT[1]:g} C" + (", crossing out of range" if outside else ""),
@@ -582,7 +751,8 @@ def temperature_sweep(setup, units, path):
              "temp_c " + " ".join(f"f0_k{code}" for code in CODES) + " worst_error_pct"]
     code4, worst_all = [], 0.0
     for index, temp in enumerate(SWEEP_TEMPERATURES):
-        parameters = fit(*run_blocks(setup, setup.vdd, temp, units, f"sweep{index}"), temp)[0]
+        parameters = fit(*run_blocks(setup, setup.vdd, temp, units, f"sweep{index}", banks=False, x_codes=END_X_CODES),
+                         temp, banks, END_X_CODES, nominal)[0]
         f0 = [model.peak(parameters, code, int(trims[0]))[0] for code in CODES]
         worst = max(100 * abs(value / (response.UNIT_F0 * np.sqrt(code)) - 1) for code, value in zip(CODES, f0))
         lines.append(f"{temp:g} " + " ".join(f"{value / 1e6:.5f}" for value in f0) + f" {worst:.3f}")
@@ -629,24 +799,34 @@ def main(argv=None):
         return 0
 
     # BLOCK FITS AT THE CORNER
+    # The banks come from the trim point's run and serve every point. The corner's own point drives B
+    # at every X code, and every other point leans on it.
     own = (setup.vdd, setup.temp)
-    fits = {own: fit(*run_blocks(setup, *own, units, "blocks"), setup.temp)}
+    if own == TRIM_POINT:
+        fits = {own: fit(*run_blocks(setup, *own, units, "blocks"), setup.temp)}
+        banks = (fits[own][0].bank1, fits[own][0].bank2)
+    else:
+        trim_plots = run_blocks(setup, *TRIM_POINT, units, "blocks0", x_codes=END_X_CODES)
+        banks = banks_of(*trim_plots[1:])
+        fits = {own: fit(*run_blocks(setup, *own, units, "blocks", banks=False), setup.temp, banks)}
+        fits[TRIM_POINT] = fit(*trim_plots, TRIM_POINT[1], banks, END_X_CODES, fits[own][0])
     parameters, gm_id = fits[own]
     print_parameters(parameters, gm_id)
 
-    # WHOLE FILTER, CODES 1 TO 15, TRIM 16
-    table, _ = trim.sweep(setup, TRIM_CODE, CODES, "filter")
-    for code in CODES:
-        f0_model, q_model, gain_model = model.peak(parameters, code, TRIM_CODE)
-        f0, q, gain = table[code]
+    # WHOLE FILTER, TRIM 16
+    expected = {code: model.peak(parameters, code, TRIM_CODE) for code in COMPARE_CODES}
+    table = filter_response(setup, [(code, TRIM_CODE, expected[code][0]) for code in COMPARE_CODES], "filter")
+    for code in COMPARE_CODES:
+        f0_model, q_model, gain_model = expected[code]
+        f0, q, gain = table[code, TRIM_CODE]
         print(f"f0_k{code}_mhz = {f0 / 1e6:.5f}")
         print(f"f0_model_k{code}_mhz = {f0_model / 1e6:.5f}")
         print(f"q_k{code} = {q:.4f}")
         print(f"q_model_k{code} = {q_model:.4f}")
         print(f"gain_k{code} = {gain:.4f}")
         print(f"gain_model_k{code} = {gain_model:.4f}")
-    f0_model = model.peak(parameters, model.TRIM_CODE_K, TRIM_CODE)[0]
-    f0_transistors = table[model.TRIM_CODE_K][0]
+    f0_model = expected[model.TRIM_CODE_K][0]
+    f0_transistors = table[model.TRIM_CODE_K, TRIM_CODE][0]
     print(f"f0_error_pct = {100 * abs(f0_model / f0_transistors - 1):.4f}")
 
     # NOISE ESTIMATE
@@ -661,7 +841,8 @@ def main(argv=None):
     # YIELD
     for index, point in enumerate([TRIM_POINT] + END_POINTS):
         if point not in fits:
-            fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}"), point[1])
+            fits[point] = fit(*run_blocks(setup, *point, units, f"blocks{index}", banks=False, x_codes=END_X_CODES),
+                              point[1], banks, END_X_CODES, parameters)
     segments, areas = network_sizes()
     areas["xcl1"] = float(np.prod(_size(top_parts(["xcl1"])["xcl1"][2])))
     mismatch = kit_mismatch(units, segments, areas)
@@ -715,10 +896,11 @@ def main(argv=None):
     nominal_trim = int(model.trim_population(fits[TRIM_POINT][0], aim=search.AIM)[0][0])
     offsets = []
     for index, (vdd, temp) in enumerate(judged):
-        table, _ = trim.sweep(setup, nominal_trim, [model.TRIM_CODE_K], f"end{index}", vdd, temp)
         f0_model = model.peak(fits[vdd, temp][0], model.TRIM_CODE_K, nominal_trim)[0]
-        offsets.append(f0_model / table[model.TRIM_CODE_K][0] - 1)
-        print(f"end_f0_{end_where(vdd, temp)}_mhz = {table[model.TRIM_CODE_K][0] / 1e6:.5f}")
+        f0_end = filter_response(setup, [(model.TRIM_CODE_K, nominal_trim, f0_model)], f"end{index}", vdd, temp)[
+            model.TRIM_CODE_K, nominal_trim][0]
+        offsets.append(f0_model / f0_end - 1)
+        print(f"end_f0_{end_where(vdd, temp)}_mhz = {f0_end / 1e6:.5f}")
         print(f"end_model_minus_transistors_{end_where(vdd, temp)}_pct = {100 * offsets[-1]:.4f}")
     print(f"end_trim_code = {nominal_trim}")
     print(f"end_error_pct = {100 * max(abs(value) for value in offsets[1:]):.4f}")
