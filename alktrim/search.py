@@ -9,8 +9,8 @@ TOP_CODE = 2 ** BITS - 1
 # Aim of the last rounding step, in codes added to the zero-phase crossing. Each point is the
 # model's centre of the f0 drift band over supply, temperature and code at one process corner, in
 # codes of that corner, placed at its crossing; between points the aim is interpolated. The points
-# come from the model bench on the extracted passive network.
-AIM = ((4.91, -0.12), (15.04, -0.09), (29.03, -0.09))  # slow_cold, tt, fast_hot
+# come from the model bench on the extracted arrays and passive network of the four-bit filter.
+AIM = ((2.42, -0.33), (12.70, -0.19), (26.94, -0.20))  # slow_cold, tt, fast_hot
 
 
 @dataclasses.dataclass
