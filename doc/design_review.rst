@@ -396,3 +396,115 @@ the fourth K bit. F3 is closed for K and waits for the Q control for its Q term.
        in the README. Benches share no results and write no cache, so the trim codes are not reused
        across benches. The clean-clone CI run of commit 7b44a36 took 1402 s on 8 cores.
      - the clean-clone CI run
+
+
+Review of the drawn passive network and the fourth-bit work order
+-----------------------------------------------------------------
+
+The filter with rhigh in each resistor and the drawn passive network was read again (G1 to G7),
+and the work order for the fourth K bit was read against the built netlists (H1 to H5). The rows
+below carry the fixes made with the fourth bit. Figures named "CI" come from the clean-clone run
+that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The model's yield was thought optimistic at slow_cold's -40 C end, where the model and the
+       transistors seemed to move f0 differently.
+     - high for trim_yield
+     - The model bench runs the nominal die on transistors at its own trim code at the trim point
+       and at each supply and temperature end, prints the model minus the transistors there, and
+       the yield with those offsets taken against the trim point (yield_end_offset_pct). The
+       project row model_ends holds the worst end within 0.5 %. The model now carries the lead
+       across R1, the CCII's rhigh gate lag and B's delay per code.
+     - model bench at the three corners (model_ends, CI); tests/test_model.py
+   * - G2
+     - doc/crossings.rst described a filter that no longer existed.
+     - medium (record)
+     - ``make crossings`` run again on commit d2da291. Two crossings miss: Q and gain 12.5 % and
+       13.2 % low at codes 12 to 14 at ff, bcs, -40 C, 3.6 V, and ripple 33.9 dB at ff, wcs,
+       105 C, 3.6 V. Both are in signoff/pending.
+     - ``make crossings``
+   * - G3
+     - Figures called extracted included estimated top-level wires.
+     - medium (record)
+     - Labels say "extracted arrays and network, estimated top-level wires". The bandpass bench at
+       tt with every top-level wire load doubled (commit a49aa99) moved f0 at code 4 by -0.53 %
+       (1.8435 to 1.8337 MHz), Q at code 4 by -0.77 % and at code 15 by -2.5 %, and the worst Q and
+       gain errors from 7.64 % and 8.31 % to 9.47 % and 9.71 %. The Q rows are the ones that the
+       drawn top level will move.
+     - bandpass at tt, once, outside CI
+   * - G4
+     - The integrator's include is the schematic view, about 3 % above the signed-off filter in f0.
+     - high (integration)
+     - Loads inside the drawn cells' schematics fail signoff's LVS ("ideal elements fail"), and
+       loads in a parent count twice (H3). ``make include`` writes
+       build/alktrimbandpass_extracted.inc with the extracted cells; the README says which view
+       each include is; doc/instance.sp uses the schematic view's own tt trim code (14). The views
+       row prints the committed include's gap (2.8 % to 3.4 %) and stays open in signoff/pending.
+     - views bench at the three corners (view_gap); tests/test_views.py; tests/test_include.py
+   * - G5
+     - alktrim/judge.py judged figures against the locked rows.
+     - high (rule)
+     - judge.py, its test and its case are gone; ``make trim`` runs the trim bench through
+       ``signoff sim``, and the datasheet takes each row's status from the report of its run.
+     - reading; tests/test_datasheet.py
+   * - G6
+     - The pin conditions came from an old schematic run, and the ripple benches take VIN's DC from
+       a copy of the VCM pin, so part of VCM's ripple cancels.
+     - medium
+     - The README's pin conditions and code-0 table come from the CI run's interface and idd
+       benches. psrr prints the rejection again with VIN's DC from a quiet VDD/2 source: 38.96,
+       36.77 and 42.50 dB against 39.16, 36.88 and 42.88 dB at tt, slow_cold and fast_hot
+       (commit a49aa99), so the copy of VCM helps by 0.1 dB to 0.4 dB.
+     - psrr at the three corners (rejection_quiet_db); interface and idd in CI
+   * - G7
+     - An integrator's deck prints r3_cmc "vmax" warnings during the operating point.
+     - low
+     - The README says what they are and that both starts give the same response;
+       tests/test_include.py fails if a deck prints them and the paragraph is gone.
+     - tests/test_include.py
+   * - H1
+     - An off unit in triode loads the reference gate more than an on unit, so the mirror delay
+       changes with the code.
+     - high
+     - Measured 1.24 (P) and 1.27 (N) times the load of an on unit (AC at tt, schematic). Per-bit
+       leads on the reference cascode sources, switched in while a bit is off, hold B's delay at
+       7.31, 7.29, 7.30 and 7.28 ns at codes 1, 7, 8 and 15 at tt (8.15 to 7.20 ns without them).
+     - bandpass at every code; the model prints B's delay per code
+   * - H2
+     - Fifteen codes add about 40 % to CI.
+     - high (CI)
+     - The steering fault runs one kdac at tt (k_error_typical); the mismatch rows of Q and f0 run
+       at codes 1, 7, 8 and 15 (and 4 for the trim); kdac slots of 4 us at 50 ns steps, AC sweeps at
+       200 points a decade, THD at 200 steps a cycle, ripple at 4 ns steps, each checked against
+       the finer run; a run budget per bench (``minutes``); the longer sweeps are ``make
+       mismatch-sweep`` and ``make crossings``. The README keeps the CPU table of the CI run.
+     - the clean-clone CI run
+   * - H3
+     - Wire loads in a parent count twice once the child is extracted.
+     - high (G4)
+     - No loads were added to a parent; the extracted view reaches integrators through ``make
+       include``.
+     - views bench
+   * - H4
+     - The ripple cancellation was sized for three bits.
+     - high
+     - XCz raised from 15 fF to 30 fF for the Z-side cascodes of bit 3. ripple_rejection holds
+       (36.9 dB worst, slow_cold) and ripple_mismatch holds (39.3 dB), but ripple_ends misses at
+       the slow process at 105 C and 3.6 V (33.5 dB); 20 fF and 40 fF did not help there
+       (doc/failures.rst, signoff/pending).
+     - psrr, psrr_ends, psrr_mismatch at the three corners
+   * - H5
+     - The 12 % to 15 % current cut came from a budget with the Q output in it.
+     - medium
+     - Iq cut by 8 % (90 uA to 83 uA) for the fourth bit alone; code 15 draws 1.99 mA at tt. The Q
+       output will take its own cut once its cost is known.
+     - idd at every code and corner
