@@ -291,21 +291,25 @@ are installed into `build/venv` by the Makefile.
 Two commands on a fresh machine:
 
 ```
-make trim    # production trim at tt, then f0, Q and gain at all seven codes, held to the locked rows
+make trim    # production trim at tt, then f0, Q and gain at all fifteen codes; signoff sim prints each row met or missed
 make test    # the measurement tests (pytest), then signoff run on every configuration in signoff/
 ```
 
 `make` alone lists the targets and how long each takes.
 
 `make test` draws the arrays and the passive network first (`make layout`), because the
-configurations simulate their extracted netlists. `make trim` runs on the schematic netlists of
-every block, the drawn cells included.
+configurations simulate their extracted netlists. `make trim` runs the trim bench through
+`signoff sim` at CORNER (tt) on the same extracted cells, at the row's supply and temperature
+points.
 `.ci/run` installs the system packages and runs `make test`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, and
 the list is printed by CI. While designing, `make sim BENCH=bandpass CORNER=tt` runs one bench at one
 corner (BENCH=interface for the pin conditions), `make sizing` writes doc/sizing.rst, and
-`make crossings` runs the crossings once, outside CI, and `make model-sweep` the model's f0 against
-temperature after the trim at the three corners, extracted. `make datasheet RUN=build/signoff/alktrimbandpass/spec`
+`make crossings` runs the crossings once, outside CI, `make mismatch-sweep` runs Q and gain at every
+code with 30 mismatch samples at slow_cold (CI runs codes 1, 7, 8 and 15), `make model-sweep` the
+model's f0 against temperature after the trim at the three corners, extracted, `make include` writes
+the extracted view for integrators, and `make gradient` writes doc/gradient.rst from the arrays'
+placement plans. `make datasheet RUN=build/signoff/alktrimbandpass/spec`
 writes doc/datasheet.rst and its plots from that run, and `make noise-attribution` makes each part of
 the filter noiseless in turn at tt (doc/noise_attribution.rst).
 
@@ -315,10 +319,10 @@ the filter noiseless in turn at tt (doc/noise_attribution.rst).
 |---|---|
 | spice/ | one block a file, each subcircuit named with the prefix alktrim_: tl_input, dac_parray, dac_narray, dac_steer, mirror_dac, dcccii, ccii, bias, vcm, rc_network (R1, R2, both trim banks and the V1 balance capacitor), and the top cell alktrimbandpass |
 | layout/ | dac_arrays.py, which draws both mirror arrays from the kit's PCells (`make layout` writes build/gds/alktrim_dac_parray.gds and build/gds/alktrim_dac_narray.gds), rc_network.py, which draws the passive network (build/gds/alktrim_rc_network.gds), and png.py, which makes the pictures in doc/ |
-| bench/ | ngspice decks: kdac, rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, noise (with the same filter on ideal conveyors beside it), arrays for the drawn arrays alone, and span for the trim span of the drawn passive network |
-| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), the interface bench (interface.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the noise post-processing and attribution (noise.py), the datasheet generator (datasheet.py), and the limit check of `make trim` (judge.py) |
+| bench/ | ngspice decks: kdac (K at codes 1 to 15 and at the Z swing ends), rx, bandpass, thd, idd, vcm, startup, startup_slow, recovery, codestep, noise (with the same filter on ideal conveyors beside it), arrays for the drawn arrays alone, and span for the trim span of the drawn passive network |
+| alktrim/ | the production trim (trim.py), the ripple bench (psrr.py), the interface bench (interface.py), raw-file reader, tone and response measurements, the settling figures of the start-up benches (settle.py) and of code changes (codestep.py), the gm/ID sizing report, the noise post-processing and attribution (noise.py), the datasheet generator (datasheet.py), the views bench and the extracted include (views.py), the arrays' gradient table (gradient.py), and the CPU table of a run (runtime.py) |
 | alktrimbandpass.inc | the include file for integration |
 | signoff/ | the configurations of the filter, of the drawn arrays and of the drawn passive network, the locked limits, and the pending list |
-| doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, noise.rst and noise_attribution.rst, design_review.rst, failures.rst, sizing.rst, crossings.rst, rc_network.rst (the drawn passive network), and pictures of the two arrays and the network |
+| doc/ | datasheet.rst with its plots (written by alktrim/datasheet.py), instance.sp, noise.rst and noise_attribution.rst, design_review.rst, failures.rst, sizing.rst, crossings.rst, gradient.rst, model.rst, rc_network.rst (the drawn passive network), and pictures of the two arrays and the network |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and not by CI |
 | tests/ | tests of the measurements and the trim search, and the planted faults (faults/) |
