@@ -11,7 +11,7 @@ RUN_NAME ?=
 
 # Times were measured on this machine (8 cores); make test's is that of the clean-clone CI run.
 help:
-	@echo "make trim       production trim at CORNER (tt) and its four supply and temperature points, f0, Q and gain at every code, each row met or missed; about 8 min on one core"
+	@echo "make trim       production trim at CORNER (tt), 3.3 V and 27 C, then f0, Q and gain at every code, each row met or missed; about 2.5 min on one core"
 	@echo "make test       pytest, then signoff run on every configuration in signoff/; about 26 min on 8 cores"
 	@echo "make pytest     the measurement tests, with four short ngspice runs of the instance deck; about 35 s once build/venv exists"
 	@echo "make sim        one bench at one corner, BENCH=idd CORNER=tt; about 30 s for idd or codestep, 2.5 min for interface, on one core, longer with samples or supply and temperature points"
@@ -33,7 +33,7 @@ $(PYTHON):
 
 # signoff runs the trim at each supply and temperature point of its rows and prints each row met or missed
 trim: $(PYTHON) layout
-	signoff sim signoff/alktrimbandpass.toml trim --corner $(CORNER) --samples 0 -j 1
+	signoff sim signoff/alktrimbandpass.toml trim --corner $(CORNER) --at temp=27 --at vdd=3.3 --samples 0 -j 1
 
 test: pytest signoff
 

@@ -299,8 +299,7 @@ make test    # the measurement tests (pytest), then signoff run on every configu
 
 `make test` draws the arrays and the passive network first (`make layout`), because the
 configurations simulate their extracted netlists. `make trim` runs the trim bench through
-`signoff sim` at CORNER (tt) on the same extracted cells, at the row's supply and temperature
-points.
+`signoff sim` at CORNER (tt), 3.3 V and 27 C, on the same extracted cells.
 `.ci/run` installs the system packages and runs `make test`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, and
 the list is printed by CI. While designing, `make sim BENCH=bandpass CORNER=tt` runs one bench at one
