@@ -566,3 +566,19 @@ Ripple at the hot end of the slow process
   40 fF 33.35 dB, each worst at 105 C and 3.6 V. The row stays open in signoff/pending; the next
   step is a per-path breakdown at that end (VCM, the DIBL of M3, the I0 imbalance), which was not
   run.
+
+
+The trim yield at slow_cold
+---------------------------
+
+- Seen: with the model carrying the four-bit circuit (lead across R1, the CCII's rhigh gate lag,
+  B's delay per code), the model bench gave trim_yield 77.53 % at slow_cold against 99 %, and
+  99.91 % and 99.87 % at tt and fast_hot (runs of branch model2 on commit b82ea5e, extracted).
+- Cause: the model's drift band of f0 over supply, temperature and code at slow_cold runs from
+  -2.24 % to +0.90 % of the target, 3.1 % wide, while one trim code is 2.03 % there. The share
+  within 2 % is lowest at the trim point (89.95 %) and at the hot, high-supply end (85.93 %).
+- Attempts: the tester's aim table re-centred on the model's band at each corner (commit b70bafc:
+  -0.33, -0.19 and -0.20 codes at slow_cold, tt and fast_hot) gave 81.99 %, 99.70 % and 99.64 %.
+  The stretch row stays open in signoff/pending. The band at the trim point alone (-0.81 % to
+  +0.73 %) is K mismatch; the rest is drift that the 4-bit compensation added and that has not
+  been broken down yet.
