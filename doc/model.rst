@@ -3,11 +3,12 @@ Filter model
 
 The model (``alktrim/model.py``) describes the band-pass as a small-signal network of five nodes:
 VIN (Y of the plain CCII A, behind the 1 kOhm source), X_A, V1, V2 and X_B. Each conveyor is an X
-source that follows Y with a gain and a short delay, through its own rX, a Y admittance, a Z
-admittance, a capacitance on X whose current is copied with the X current, and a mirror that copies
-the X current to Z with a gain and a delay. The buffer that copies V2 to VOUT is a gain with one
-pole. Every term is fitted from a run of one block alone at the same corner, supply and temperature.
-The whole filter is never used to fit a term; it is simulated only to be compared with the model.
+source that follows Y with a gain and a short delay, behind an X impedance of rX in series with a
+small inductance. Its Y input has an admittance and also draws a current that follows the
+derivative of the X current. Its Z output is an admittance, and a mirror copies the X current to Z
+through a first-order lag and a delay. The buffer that copies V2 to VOUT is a gain with one pole.
+Every term is fitted from a run of one block alone at the same corner, supply and temperature. The
+whole filter is never used to fit a term; it is simulated only to be compared with the model.
 
 With every parasitic at zero the network reduces to the ideal form
 
@@ -23,8 +24,8 @@ response over the transistor bench's own frequency grid (400 points a decade, 20
 Terms and their block runs
 --------------------------
 
-Each block is simulated in a deck of its own with AC at 1 kHz and at 1.94 MHz. Conductances, gains
-and rX come from the 1 kHz point, capacitances and delays from the 1.94 MHz point.
+Each block is simulated with AC at 1 kHz and at 1.94 MHz. Conductances, gains and rX come from the
+1 kHz point, and capacitances, inductances, lags and delays from the 1.94 MHz point.
 
 .. list-table::
    :header-rows: 1
@@ -32,23 +33,33 @@ and rX come from the 1 kHz point, capacitances and delays from the 1.94 MHz poin
    * - term
      - printed as
      - fixture
-   * - rX of each conveyor
-     - ``rX_a_ohm``, ``rX_b_ohm``
-     - AC current into X, Y held at VDD/2 through 1 kOhm, Z held at VDD/2 (code 4 for the DCCCII)
-   * - mirror gain and delay
-     - ``k_a``, ``delay_a_ns``, ``delay_b_ns``
-     - the same run: Z current against X current, delay from its phase at 1.94 MHz
+   * - rX and X inductance of each conveyor
+     - ``rX_a_ohm``, ``rX_b_ohm``, ``lx_a_uh``, ``lx_b_uh``
+     - AC current into X, Y held at VDD/2 through 1 kOhm, Z held at VDD/2; the Y current that the X
+       current draws flows through that 1 kOhm and reads as about 0.8 uH more, which is taken out
+   * - Y current against the X current
+     - ``y_lead_a_ns``, ``y_lead_b_ns``
+     - the same run: the Y current over the derivative of the X current
+   * - mirror gain, lag and delay
+     - ``k_a``, ``lag_a_ns``, ``delay_a_ns``, ``lag_b_k1_ns``, ``delay_b_k1_ns`` and so on for
+       codes 7, 8 and 15
+     - the same run: Z current against X current. The fall of its magnitude at 1.94 MHz gives the
+       lag and the phase left over gives the delay; ``delay_*_ns`` is the whole phase at 1.94 MHz.
+       B is run at codes 1, 4, 7, 8 and 15 and its lag and delay are interpolated between them
    * - K of each bit
-     - ``k_bit0`` to ``k_bit2``, ``k_code4``
-     - the same run at codes 1, 2 and 4; K of any code is the sum of its bits
+     - ``k_bit0`` to ``k_bit3``, ``k_code4``, ``k_code15``
+     - the same runs of B, the four bits solved from the five codes by least squares
    * - Z admittance
-     - ``rz_a_kohm``, ``rz_b_code4_kohm``, ``cz_a_ff``, ``cz_b_code4_ff``
-     - AC voltage on Z, X into R1 or R2 of a network instance; the DCCCII at codes 0 and 4, each bit
-       taking its weight's share of the difference
+     - ``rz_a_kohm``, ``cz_a_ff``, ``rz_b_code4_kohm``, ``cz_b_code4_ff``, ``cz_b_code15_ff``,
+       ``cz_b_pair_ff``
+     - AC voltage on Z. A has X into R1 of a network instance. B has a second AC run in each of
+       its decks, with X left on its current source, and a code 0 deck built from its two parts
    * - Y admittance, X follower gain and delay, X capacitance
      - ``cy_a_ff``, ``cy_b_ff``, ``follow_a``, ``follow_delay_a_ns``, ``cx_a_ff``, ``cx_b_ff``
-     - AC voltage on Y, X into R1 or R2 of a network instance whose far-end current is read, Z held;
-       the delay is the phase of X against Y at 1.94 MHz once the X node's own RC is taken out
+     - AC voltage on Y, Z held, X into R1 of a network instance (A) or into a plain 20 kOhm resistor
+       (B, code 4), the far-end current read. The delay is the phase of X against Y at 1.94 MHz once
+       the X node's own RC is taken out, and the Y admittance is taken without the part that follows
+       the X current
    * - buffer gain, pole and Y admittance
      - ``buffer_gain``, ``buffer_pole_ns``, ``cy_buffer_ff``
      - the output stage and its cascode as in the top cell, Y driven, 2 pF load
@@ -56,20 +67,39 @@ and rX come from the 1 kHz point, capacitances and delays from the 1.94 MHz poin
      - ``bank_fixed_pf``, ``bank_lsb_ff``, ``bank_trim16_pf``, ``bank_coupling_ff``,
        ``bank2_fixed_pf`` and so on
      - ``alktrim_rc_network`` with V1 (or V2) driven, every other node held at VDD/2, at code 0, at
-       each bit alone and at each pair of bits on that bank's own trim ports; xcv1 and R1's end
-       capacitance are taken out of bank 1
+       each bit alone and at each pair of bits on that bank's own trim ports, at the trim point only;
+       xcv1, R1's end capacitance and the V1 to V2 coupling are taken out
    * - R1 and R2 with their end capacitance
      - ``r1_ohm``, ``r2_ohm``
      - ``alktrim_rc_network`` with X_A (or X_B) driven and V1 (or VCM) held, the far-end current read
    * - the rhigh part of R1 and R2
      - ``r1_high_ohm``, ``r2_high_ohm``
      - the network's rhigh segment alone (XR1h, XR2h), driven at one end
-   * - xcv1, xcl1, xcl2, wire loads and keeper wells
-     - ``cv1_ff``, ``cl1_ff``, ``cl2_ff``
-     - each part alone, sized as in its cell, driven at one end
+   * - V1 to V2 coupling inside the network
+     - ``cv1_v2_ff``
+     - ``alktrim_rc_network`` with V1 driven and V2 held, both banks at trim 16, the V2 current read
+   * - xcv1, xcl1, xcx, xcl2, wire loads and keeper wells
+     - ``cv1_ff``, ``cl1_ff``, ``cx_cross_a_ff``, ``cl2_ff``
+     - each part alone, sized as in its cell, driven at one end; xcx is driven at X_A and held at
+       V1, and its far-end current is the part across R1
    * - gm/ID of the mirror units
      - ``gm_id_p_unit``, ``gm_id_n_unit``
      - one P and one N array unit on XP and XN of a code 0 DCCCII (drain at 0.35 V from its rail)
+
+Each admittance is a conductance, a capacitance and an s^2 term, which comes from the change of its
+real part between 1 kHz and 1.94 MHz. B's Z admittance is that of code 0, one term for each selected
+bit and one term in the pair product of the selected bit weights (the sum of w_i w_j over the pairs
+of selected bits, 70 at code 15). The pair term holds the Z capacitance at the higher codes, where
+the selected groups load each other's gate line: 365 fF at code 15 at tt, against 298 fF for the sum
+of the bits.
+
+The X current of a conveyor is a small difference between the follower's output and the X node, a
+few per cent of the X voltage near f0, so a term that moves it by a fraction of a per cent shows in
+Q. After the four-bit changes the model lacked xcx across R1 and the CCII's rhigh gate lag (a pole of
+about 13 ns at tt), and it put f0 at code 4 3.1 % high and Q at code 15 at 9.67 against 3.62 (tt,
+run of commit a49aa99). The X inductance, the Y current that follows the X current and the 22 fF
+between V1 and V2 in the network are smaller terms that show in Q at the higher codes, the last
+because V1 swings up to seven times as much as V2.
 
 Parts alone are read by instance name from ``spice/alktrimbandpass.spice`` and
 ``spice/alktrim_rc_network.spice``, with the network's own ``.param`` values put in. The network
@@ -88,22 +118,40 @@ pairwise, so the 16 codes give the bank at all 32 (within 0.33 fF on the extract
 term of a bank.
 
 A fit that cannot run fails the bench: a missing vector, a value that is not finite, an rX, K, bank
-or resistor outside a physical range, or a unit current or gm/ID out of range.
+or resistor outside a physical range, a mirror gain that falls below half or rises by a fifth at
+1.94 MHz, a unit current or gm/ID out of range, or B's delays and lags that do not match a rising
+list of codes.
 
 Model bench
 -----------
 
-``signoff sim signoff/alktrimbandpass.toml model --corner CORNER --samples 0`` runs the block fits at
-the corner, then the whole filter's AC at codes 1 to 7 and trim 16 in the bandpass bench's fixture
-(1 kOhm source, 2 pF load), one deck with a fresh operating point for each code. It prints every
-fitted term, f0, Q and gain of the model and of the transistors at every code, and
+``signoff sim signoff/alktrimbandpass.toml model --corner CORNER --samples 0`` fits every term at the
+corner's own supply and temperature, then runs the whole filter's AC at codes 1, 4, 7, 8 and 15 and
+trim 16 in the bandpass bench's fixture (1 kOhm source, 2 pF load), one deck with a fresh operating
+point for each code. Each AC run spans 2.5 times either side of the model's f0 on the bandpass
+bench's grid (400 points a decade from 200 kHz), which holds the peak and both -3 dB points. The bench
+prints every fitted term, f0, Q and gain of the model and of the transistors at those codes, and
 ``f0_error_pct`` = \|f0(model) / f0(transistors) - 1\| x 100 at code 4, which the specification's
 row model_f0 holds within 3 % at every corner.
 
-The figures below come from that bench in the clean-clone CI run of commit 7b44a36, with the mirror
-arrays and the passive network extracted and every other block from its schematic netlist. The
-whole bench took 233 s (tt), 242 s (slow_cold) and 248 s (fast_hot) of wall time (``model_wall_s``),
-with CI's other benches on the remaining cores.
+For the yield and the ends the bench also fits the trim point (3.3 V, 27 C) and the four supply and
+temperature ends. Only the corner's own point drives B at all five codes. Every other point runs B
+at code 4 alone and leans on the own point:
+
+- each bit keeps the own point's share of K, scaled by K at code 4 (the four bits read the same K per
+  unit within 2e-5 at every corner);
+- B's Z admittance keeps the own point's shape over the codes, with one scale each for its
+  conductance, capacitance and s^2 term fitted at code 4;
+- B's lag and delay are those of code 4 at every code, which differ from those of codes 1 and 15 by
+  0.08 ns at tt and 0.22 ns at fast_hot.
+
+A trim point fitted this way stays within 0.05 % in f0 of one fitted at every code (slow_cold, codes
+1, 4, 7, 8 and 15, run of commit f940cc1). The banks are fitted once, at the trim point, because they
+move by less than 0.05 % between the five points (tt, run of commit a49aa99).
+
+The figures below come from the run of commit 0db967e at the three corners, with the mirror arrays
+and the passive network extracted and every other block from its schematic netlist (``--samples 0``,
+two corners at a time, other jobs on the machine).
 
 .. list-table::
    :header-rows: 1
@@ -112,67 +160,137 @@ with CI's other benches on the remaining cores.
      - tt
      - slow_cold
      - fast_hot
-   * - f0 at code 4, transistors
-     - 1.9061 MHz
-     - 1.5685 MHz
-     - 2.3408 MHz
-   * - f0 at code 4, model
-     - 1.9103 MHz
-     - 1.5716 MHz
-     - 2.3475 MHz
-   * - f0_error_pct (limit 3 %)
-     - 0.22 %
-     - 0.20 %
-     - 0.29 %
-   * - largest f0 difference, codes 1 to 7
-     - 0.36 % (code 7)
-     - 0.30 % (code 7)
-     - 0.50 % (code 7)
-   * - Q at code 7, transistors and model
-     - 2.560, 2.449
-     - 2.444, 2.358
-     - 2.854, 2.682
-   * - gain at f0 at code 7, transistors and model
-     - 0.969, 0.922
-     - 0.927, 0.890
-     - 1.071, 1.002
-   * - rX of A
-     - 360 Ohm
-     - 324 Ohm
-     - 411 Ohm
+   * - f0 at code 4, transistors and model
+     - 1.8435, 1.8451 MHz
+     - 1.5123, 1.5139 MHz
+     - 2.2688, 2.2694 MHz
+   * - ``f0_error_pct`` (limit 3 %)
+     - 0.084 %
+     - 0.110 %
+     - 0.029 %
+   * - f0 of the model against the transistors, codes 1, 7, 8, 15
+     - +0.17, +0.01, -0.02, -0.19 %
+     - +0.16, +0.07, +0.05, -0.05 %
+     - +0.19, -0.12, -0.17, -0.45 %
+   * - Q at code 1, transistors and model
+     - 0.962, 0.961
+     - 0.974, 0.973
+     - 0.961, 0.960
+   * - Q at code 4
+     - 1.895, 1.885
+     - 1.958, 1.949
+     - 1.917, 1.902
+   * - Q at code 7
+     - 2.476, 2.452
+     - 2.604, 2.583
+     - 2.535, 2.497
+   * - Q at code 8
+     - 2.637, 2.607
+     - 2.789, 2.764
+     - 2.710, 2.663
+   * - Q at code 15
+     - 3.617, 3.532
+     - 3.932, 3.862
+     - 3.890, 3.722
+   * - gain at f0 at code 15, transistors and model
+     - 0.933, 0.904
+     - 0.985, 0.962
+     - 1.019, 0.962
+   * - B's delay at codes 1, 7, 8, 15 (``delay_b_k1_ns`` and so on)
+     - 7.15, 7.06, 7.04, 6.99 ns
+     - 6.46, 6.42, 6.41, 6.42 ns
+     - 8.22, 8.05, 8.02, 7.88 ns
+   * - A's delay and lag
+     - 14.86 ns, 13.47 ns
+     - 20.30 ns, 19.20 ns
+     - 10.93 ns, 9.34 ns
+   * - rX of A, X inductance, Y lead
+     - 389 Ohm, 0.80 uH, 0.82 ns
+     - 351 Ohm, 0.64 uH, 0.74 ns
+     - 445 Ohm, 1.08 uH, 0.94 ns
    * - R1, of which rhigh
      - 21.75 kOhm, 1.738 kOhm
      - 24.31 kOhm, 2.504 kOhm
      - 19.40 kOhm, 1.103 kOhm
-   * - mirror delay of A and B
-     - 5.17 ns, 4.00 ns
-     - 5.45 ns, 3.68 ns
-     - 5.01 ns, 4.50 ns
-   * - follower delay of A
-     - 0.60 ns
-     - 0.54 ns
-     - 0.68 ns
-   * - K at code 4
-     - 4.010
-     - 4.006
-     - 4.015
+   * - xcx across R1, V1 to V2 coupling
+     - 391 fF, 22.1 fF
+     - 430 fF, 22.1 fF
+     - 353 fF, 22.1 fF
+   * - B's Z capacitance at code 15, of which the pair term
+     - 365 fF, 68 fF
+     - 372 fF, 66 fF
+     - 361 fF, 71 fF
    * - bank 1 at trim 16
-     - 6.596 pF
-     - 7.227 pF
-     - 5.964 pF
-   * - largest coupling term of bank 1 and bank 2
-     - -10.8 fF, -12.7 fF
-     - -10.8 fF, -12.7 fF
-     - -10.8 fF, -12.7 fF
+     - 6.573 pF
+     - 7.206 pF
+     - 5.941 pF
 
-The model's f0 agrees within 0.5 % at every code. Its Q and gain fall short of the transistors' by
-up to 6.0 % and 6.5 % at code 7 (fast_hot), and the shortfall grows with the code. Each delay is one
-figure fitted at 1.94 MHz, and the two conveyors are reduced to the terms above, so a loop lag that
-grows faster than a pure delay above 2 MHz is not in the model. R1 and bank 1 are the network's own:
-the rhigh segment is 6 % to 10 % of R1, and the rhigh part of R1 at slow_cold is 2.27 times that at
-fast_hot, against 1.22 times for the rppd part. On the schematic netlists (commit ea46416) the Q
-shortfall at code 7 was 4.3 % at fast_hot. The extracted network moves the fitted delay of B by
-0.3 ns, and nothing else in the fits by more than the wiring.
+The model's f0 agrees within 0.45 % at every compared code. Its Q falls short of the transistors'
+by 2.4 % (tt), 1.8 % (slow_cold) and 4.3 % (fast_hot) at code 15, and the shortfall grows with the code, as does that of the gain at f0. The
+model's node equations, filled with the whole filter's node voltages at code 15 (tt), put B's X
+current 0.4 % high at 1.94 MHz and 1.2 % high at 3.9 MHz, which K carries into V1 fifteen times. The
+follower and the X impedance are fitted at 1.94 MHz alone and do not hold that closely at twice the
+tone.
+
+The bench's wall time (``model_wall_s``) before and after these changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt
+     - slow_cold
+     - fast_hot
+   * - commit a49aa99, block runs at every code bit at five points, the whole filter at 15 codes
+     - 510 s
+     - stopped in the yield
+     - 497 s
+   * - commit 0db967e
+     - 201 s
+     - 203 s
+     - 199 s
+
+Model at the ends
+-----------------
+
+The bench also runs the transistors at code 4 at the trim point and at each supply and temperature
+end, at the nominal model's own trim code, and prints the model's f0 against theirs at each
+(``end_model_minus_transistors_3v_m40c_pct`` and so on). The project row model_ends holds the
+largest of the four ends within 0.5 % (``end_error_pct``). The model sits a little above the
+transistors everywhere, and its offset moves by less than 0.04 % between the points, so its drift
+over supply and temperature is that of the transistors. Run of commit 0db967e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt (trim 13)
+     - slow_cold (trim 2)
+     - fast_hot (trim 27)
+   * - 3.3 V, 27 C
+     - +0.071 %
+     - +0.062 %
+     - +0.074 %
+   * - 3.0 V, -40 C
+     - +0.067 %
+     - +0.064 %
+     - +0.063 %
+   * - 3.0 V, 105 C
+     - +0.088 %
+     - +0.075 %
+     - +0.096 %
+   * - 3.6 V, -40 C
+     - +0.058 %
+     - +0.051 %
+     - +0.057 %
+   * - 3.6 V, 105 C
+     - +0.084 %
+     - +0.068 %
+     - +0.095 %
+   * - ``end_error_pct`` (limit 0.5 %)
+     - 0.088 %
+     - 0.075 %
+     - 0.096 %
 
 Noise estimate
 --------------
@@ -217,7 +335,7 @@ The same bench draws 10,000 dies with a fixed seed (numpy, seed 20240) and runs 
 (``alktrim/search.py``) on each, with the model's phase of VOUT against VIN at 1.94 MHz, code 4,
 3.3 V and 27 C. It then judges f0 at every code at 3.3 V and 27 C and at the four supply and
 temperature ends (3.0 V and 3.6 V, -40 C and 105 C), with every term fitted again from the block
-runs at each point. ``yield_pct`` is the share of dies within 2 % of 0.97 MHz sqrt(code) at every
+runs at each point (B at code 4 alone away from the corner's own point, as above). ``yield_pct`` is the share of dies within 2 % of 0.97 MHz sqrt(code) at every
 code and every point, against the stretch row trim_yield (at least 99 %).
 
 The tester's search takes the aim of ``search.AIM`` for its last rounding step, as the production
@@ -294,7 +412,15 @@ temperature. rX, the delays and the admittances are not varied.
      - 99.95 %, met
 
 These figures come from the model bench in the clean-clone CI run of commit 7b44a36, with the mirror
-arrays and the passive network extracted. On the schematic netlists (commit ea46416) the same bench
+arrays and the passive network extracted, before the fourth K bit.
+
+The four-bit filter gives ``yield_pct`` of 99.91 % (tt), 77.53 % (slow_cold) and 99.87 % (fast_hot)
+(run of commit 0db967e), so the stretch row is missed at slow_cold. The dies lost there are at 3.0 V
+and -40 C, where 79.20 % stay within 2 %, against 98.39 % or more at every other point. Two things
+move them. On transistors at 3.0 V and -40 C, f0 at code 15 sits 0.80 % below sqrt(15/4) times f0 at
+code 4 (trim 16), against 0.01 % at tt, and the model gives 0.96 %. The nominal zero-phase code at
+slow_cold has also moved from 4.91 to 2.42, while ``search.AIM`` still holds -0.12 codes at 4.91; this
+run puts the centre of the drift band at -0.33 codes (``aim_codes``). On the schematic netlists (commit ea46416) the same bench
 gave 100.00 %, 99.42 % and 99.75 %. Before the rhigh segments it gave 41.15 %, 6.36 % and 40.08 %
 (commit e27ef43, extracted arrays), with f0 falling by about 3 % from -40 C to 105 C after the trim.
 doc/failures.rst keeps the steps between, and the drawn network's first run, where the model read the
