@@ -405,7 +405,9 @@ def response_plot(run, out, name):
             frequency = rawfile.vector(plot, "frequency").real
             source = rawfile.vector(plot, "v(sig)") - rawfile.vector(plot, "v(mid)")
             gain = 20 * np.log10(np.abs(rawfile.vector(plot, "v(vout)") / source))
-            line, = axis.semilogx(frequency / 1e6, gain, linewidth=0.8, label=f"code {code}")
+            # one colour a code along a colour map, because the default cycle repeats after ten
+            colour = matplotlib.colormaps["viridis"]((code - CODES[0]) / max(1, CODES[-1] - CODES[0]))
+            line, = axis.semilogx(frequency / 1e6, gain, linewidth=0.8, color=colour, label=f"code {code}")
             axis.axvline(F0_UNIT_MHZ * math.sqrt(code), color=line.get_color(), linewidth=0.5, linestyle=":")
         axis.set_xlim(0.3, 8)
         axis.set_ylim(-20, 3)
