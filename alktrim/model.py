@@ -196,8 +196,8 @@ def node_matrix(parameters, code, trim, s):
     t_a = mirror(a.gain, a.delay, s, a.lag)
     t_b = mirror(k_of_code(p.dac, code), delay_b, s, lag_b)
     f_a, f_b = follower(a, s), follower(b, s)
-    # The X current is a small difference of the Y and X voltages, so the few per cent of
-    # inductance in the X impedance moves its phase as much as the mirror delay does.
+    # The X current is a small difference of the Y and X voltages, so the X impedance keeps its
+    # inductance, a few per cent of rX at the trim tone.
     y_a, y_b = x_admittance(a, s), x_admittance(b, s)
     stamps = [
         # source and Y of A, whose current also follows the X current

@@ -27,9 +27,9 @@ DELAY_CODES = (1, 7, 8, 15)
 # B is driven at these codes at the corner's own point. With code 0 they fix K of each bit and the Z
 # admittance of each bit and its pair term exactly, and code 2 is left out.
 X_CODES = (1, 4, 7, 8, 15)
-# At the other supply and temperature ends B is driven at code 4 only. Every bit there keeps the trim
-# point's share of K (all four bits read the same K per unit to 2e-5 at tt), the Z admittance keeps
-# its shape over the codes with a scale fitted at code 4, and the delay is code 4's at every code.
+# At every other point B is driven at code 4 only. Each bit there keeps the own point's share of K
+# (the four bits read the same K per unit within 2e-5 at every corner), the Z admittance keeps its
+# shape over the codes with a scale fitted at code 4, and the delay is code 4's at every code.
 END_X_CODES = (4,)
 YIELD_DIES = 10000
 YIELD_SEED = 20240
@@ -230,9 +230,9 @@ def fixtures(units, banks=True, x_codes=X_CODES):
     small += ccii("ay") + ["VY_ay y_ay 0 dc {vdd/2} ac 1"] + _resistor_load("ay", 1) + ["VZ_ay z_ay 0 {vdd/2}"]
 
     # DCCCII
-    # bx: X drive at each code of x_codes, then Z drive in the same deck; by: Y drive
-    # at code 4. X is left on its current source for the Z drive, because Z reaches X only through
-    # the cascodes' drain capacitance.
+    # bx: X drive at each code of x_codes, then Z drive in the same deck; by: Y drive at code 4.
+    # X is left on its current source for the Z drive, because Z reaches X only through the
+    # cascodes' drain capacitance.
     for code in x_codes:
         tag = f"bx{code}"
         decks[tag] = (_bias(tag) + _dcccii(tag, code) + _held_y(tag)
@@ -511,17 +511,15 @@ def fit(op, low, tone, temp, banks=None, x_codes=X_CODES, reference=None):
     cross = _within("xcx across R1", _value(tone, "i(vpb_xcx)").imag / omega, 0, passives["xcx"] * 1.001)
 
     a = conveyor("x_ax", "az", "ay", ends[1])
-    b = conveyor("x_bx4", "bz4", "by", 0.0)
+    b = conveyor("x_bx4", "bz4", "by", 0.0)  # plain resistor, no end capacitance
 
     dac = fit_dac(low, tone, x_codes, reference)
     b.g_z, b.c_z, b.d_z = dac_zero(low, tone)
 
-    # Everything at V1 in the network is bank 1 but xcv1 and R1's end capacitance
     c_v1 = _within("xcv1", passives["xcv1"], 0, 5e-12)
     coupling = v1_v2_coupling(tone)
     if banks is None:
         banks = banks_of(low, tone)
-
 
     stage_low, stage_tone = _value(low, "v(out_ob)"), _value(tone, "v(out_ob)")
     buffer = model.Buffer(gain=_within("buffer gain", abs(stage_low), 0.5, 1.5),
