@@ -117,41 +117,38 @@ response. tests/test_include.py fails if a deck prints the warning and this para
 
 We measured the pin conditions with the interface bench, a command bench that trims each corner
 once at 10 uA, 3.3 V and 27 C, then runs code 4 at the corner's own supply and temperature with one
-condition changed at a time. The figures below come from
-`signoff sim signoff/alktrimbandpass.toml interface --corner CORNER --samples 0 -j 1 --schematic` on
-commit 190835c, with every block from its schematic netlist, because the passive network cell has no
-layout yet. The bench takes about 2.1 CPU minutes at tt, 2.3 at slow_cold and 1.8 at fast_hot, on
-one core.
+condition changed at a time. The figures below come from its runs in the clean-clone CI run of
+commit 1a82d53 (extracted arrays and network, estimated top-level wires). The bench takes about
+2.5 CPU minutes a corner on one core.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| trim code | 15 | 5 | 30 |
-| f0 at code 4, 10 uA, 1 kOhm source, 2 pF | 1.951 MHz | 1.918 MHz | 1.931 MHz |
-| f0 with IREF at 9 uA and 11 uA | 1.949, 1.953 MHz | 1.916, 1.919 MHz | 1.928, 1.934 MHz |
-| f0 with a 0 Ohm source, with 5 pF on VOUT | 1.951, 1.951 MHz | 1.918, 1.918 MHz | 1.931, 1.931 MHz |
-| largest change of f0, Q and gain | 0.11 %, 1.28 %, 1.27 % | 0.08 %, 1.17 %, 1.18 % | 0.16 %, 1.42 %, 1.40 % |
+| trim code | 12 | 2 | 27 |
+| f0 at code 4, 10 uA, 1 kOhm source, 2 pF | 1.966 MHz | 1.944 MHz | 1.933 MHz |
+| f0 with IREF at 9 uA and 11 uA | 1.963, 1.969 MHz | 1.941, 1.946 MHz | 1.930, 1.937 MHz |
+| f0 with a 0 Ohm source, with 5 pF on VOUT | 1.966, 1.966 MHz | 1.944, 1.944 MHz | 1.933, 1.933 MHz |
+| largest change of f0, Q and gain | 0.16 %, 2.11 %, 2.02 % | 0.14 %, 2.05 %, 1.95 % | 0.20 %, 2.23 %, 2.15 % |
 | IREF pin voltage at 10 uA (9 uA, 11 uA) | 0.727 V (0.718, 0.736) | 0.817 V (0.809, 0.825) | 0.621 V (0.611, 0.630) |
 
-IREF moves Q and gain more than f0. Q rises by 1.2 % to 1.4 % at 9 uA and falls by 1.0 % to
-1.2 % at 11 uA. The source impedance and the extra load move no figure by more than 0.8 %.
+IREF moves Q and gain more than f0. Q rises by about 2 % at 9 uA and falls by about 2 % at 11 uA.
+The source impedance moves no figure by more than 0.1 %, and 5 pF on VOUT raises Q by about 0.7 %.
 
 ### Code 0
 
 Code 0 lies outside the code range. K is zero there, the DC loop that holds V2 opens, and the Y
-inputs park V2 and VOUT below VCM. The supply current is the highest of all codes, because every
-unselected DAC bit is steered to the opposite rail. The signal still passes, as a low-pass with no
-peak that the parked Y inputs also block below a few kHz. Recovery to code 4 takes 1.22 us at
-most (the recovery row below).
+inputs park V2 and VOUT below VCM. An unselected DAC group carries no current, so code 0 draws the
+least supply current of all codes. The signal still passes, as a low-pass with no peak that the
+parked Y inputs also block below a few kHz. Recovery to code 4 takes 1.23 us at most (the recovery
+row below).
 
 | figure at code 0 | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| VOUT - VCM | -451 mV | -238 mV | -692 mV |
-| supply current (code 7) | 2.04 mA (1.39 mA) | 1.99 mA (1.36 mA) | 2.10 mA (1.43 mA) |
-| gain from the VIN source to VOUT, 3 dB band | 0.92, 7.4 kHz to 1.06 MHz | 0.91, 7.7 kHz to 1.05 MHz | 0.92, 8.9 kHz to 1.04 MHz |
+| VOUT - VCM | -444 mV | -228 mV | -700 mV |
+| supply current | 0.720 mA | 0.709 mA | 0.732 mA |
+| gain from the VIN source to VOUT, 3 dB band | 0.93, 7.2 kHz to 1.03 MHz | 0.93, 7.4 kHz to 1.02 MHz | 0.93, 8.8 kHz to 1.02 MHz |
 
-VOUT and the band come from the same interface runs. The supply current comes from
-`signoff sim signoff/alktrimbandpass.toml idd --corner CORNER --samples 0 -j 1 --schematic` on the
-same commit, at the corner's own supply and temperature.
+VOUT and the band come from the interface runs, and the supply current from the idd runs, of the
+same CI run, at the corner's own supply and temperature.
 
 Not simulated: the switching thresholds and input capacitance of K and TRIM, a resistive load on
 VOUT, a VIN source impedance above 1 kOhm, and an IREF other than 10 uA during the trim.
@@ -161,127 +158,121 @@ so no logic bench, flow or logic fault is expected.
 
 ## Results
 
-The figures of this section come from one clean-clone run of `.ci/run` on commit 7b44a36, with an
-empty HOME: `signoff run` gave SIGNOFF PASS on signoff/alktrimbandpass.toml, signoff/dac_arrays.toml
-and signoff/rc_network.toml. Later commits gave the simulating commands one shared argument
-parser and one-line failures, and reworded comments and documents. A clean-clone run of commit
-50484e8 then gave every row figure unchanged and SIGNOFF PASS on all three, in 1408 s. The figures
-of the integration section name their own runs.
+The figures of this section come from one clean-clone run of `.ci/run` on commit 1a82d53, with an
+empty HOME. It exited 0: `signoff run` gave SIGNOFF OPEN on signoff/alktrimbandpass.toml and
+signoff/dac_arrays.toml, every failure standing in signoff/pending, and SIGNOFF PASS on
+signoff/rc_network.toml. Later commits changed the colours of the datasheet's response plot,
+comments of the model bench, and documents only. The figures of the integration section name their
+own runs.
 
 "Extracted" means that the mirror DAC arrays and the passive network (R1, R2, both trim banks and
 the V1 balance capacitor) ran from their drawn layouts, extracted by Magic (capacitance only), and
-every other block from its schematic netlist with junction areas and estimated wire loads.
-"Extracted arrays" means that the bench holds the arrays and not the network, and "schematic" that
-it holds no drawn cell. The model's rows come from the model bench, whose block fits simulate the
-same netlists. "Worst" is the worst over the corners that a row runs at (tt; slow_cold: ss, 3.0 V,
+every other block from its schematic netlist with junction areas and estimated wire loads between
+the blocks ("extracted arrays and network, estimated top-level wires"). Doubling those top-level
+wire loads moves f0 at code 4 by -0.5 % and the worst Q error from 7.6 % to 9.5 % at tt (design
+review, G3). The model's rows come from the model bench, whose block fits simulate the same
+netlists. "Worst" is the worst over the corners that a row runs at (tt; slow_cold: ss, 3.0 V,
 -40 C, wcs passives; fast_hot: ff, 3.6 V, 105 C, bcs passives) and over its own supply,
-temperature or mismatch points. Supply current and f0 tracking run at tt alone.
+temperature or mismatch points. Supply current and f0 tracking run at tt alone. Every row that
+walks the codes walks 1 to 15.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| \|K/code - 1\|, codes 1 to 7, 30 mismatch samples per corner | at most 3 % | 1.12 % | slow_cold, sample 8 | extracted arrays |
-| rX, larger of the two conveyors | at most 1 kOhm | 440 Ohm | slow_cold at 105 C | extracted arrays |
-| f0 at code 4 after trim, against 1.94 MHz | within 4 % | 1.29 % | slow_cold process at -40 C, 3.0 V | extracted |
-| f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 1.32 % | slow_cold process at -40 C, 3.0 V | extracted |
-| f0 tracking of sqrt(code), untrimmed | within 2 % | 0.13 % | tt | extracted |
-| ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 45.4 dB | slow_cold | extracted |
-| THD at code 4 and f0, 200 mV peak | at most -40 dBc | -62.4 dBc | slow_cold | extracted |
-| supply current at code 7 | at most 2 mA | 1.39 mA | tt, the row's only corner (code 0: 2.04 mA, not bound) | extracted |
+| \|K/code - 1\|, codes 1 to 15, 30 mismatch samples per corner | at most 3 % | 1.04 % | slow_cold, sample 13 | extracted arrays |
+| rX, larger of the two conveyors | at most 1 kOhm | 476 Ohm | slow_cold at 105 C | extracted |
+| f0 at code 4 after trim, against 1.94 MHz | within 4 % | 1.26 % | tt process at -40 C, 3.6 V | extracted |
+| f0 at every code after trim, against 0.97 MHz sqrt(code) | within 4 % | 1.43 % | tt process at 105 C, 3.6 V | extracted |
+| f0 tracking of sqrt(code), untrimmed | within 2 % | 0.05 % | tt | extracted |
+| ripple rejection, 100 mV at 1.94 MHz, trimmed, code 4 | at least 34 dB | 36.9 dB | slow_cold | extracted |
+| THD at code 4 and f0, 200 mV peak | at most -40 dBc | -61.5 dBc | fast_hot | extracted |
+| supply current at code 7 | at most 2 mA | 1.31 mA | tt, the row's only corner (code 15: 1.99 mA, not bound) | extracted |
 | VCM buffer phase margin | at least 45 deg | 87.9 deg | fast_hot | schematic |
 | start-up from a 10 us VDD ramp to VOUT within 10 mV | at most 200 us | 46.5 us | slow_cold | extracted |
-| model f0 against the transistors, code 4 | within 3 % | 0.29 % | fast_hot | model against extracted |
-| stretch: \|K/code - 1\| | at most 1 % | 1.12 % (missed) | slow_cold, sample 8 | extracted arrays |
-| stretch: model trim yield within 2 % | at least 99 % | 99.15 % (met) | slow_cold (99.99 % tt, 99.95 % fast_hot) | model of the extracted netlists, 10,000 dies |
+| model f0 against the transistors, code 4 | within 3 % | 0.11 % | slow_cold | model against extracted |
+| stretch: \|K/code - 1\| | at most 1 % | 1.04 % (missed) | slow_cold, sample 13 | extracted arrays |
+| stretch: model trim yield within 2 % | at least 99 % | 81.99 % (missed) | slow_cold (99.70 % tt, 99.64 % fast_hot) | model of the extracted netlists, 10,000 dies |
 
-Project rows of the same run, every one extracted but K at the Z swing ends (extracted arrays):
+Project rows of the same run, every one extracted:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| \|Q/sqrt(code) - 1\|, trim 16 | at most 10 % | 7.87 % | fast_hot |
-| \|Q/sqrt(code) - 1\|, 30 mismatch samples | at most 10 % | 8.56 % | slow_cold, sample 23 |
-| \|gain at f0 - 1\|, trim 16 | at most 10 % | 7.41 % | slow_cold |
-| K at Z = VCM +- 0.55 V, 30 samples per corner | at most 3 % | 1.11 % | slow_cold, sample 8 |
-| f0 at every code after trim, 5 samples | at most 4 % | 1.07 % | slow_cold process at 105 C, 3.0 V, sample 5 |
-| the same at the fast process | at most 4 % | 1.60 % | fast_hot process at -40 C, 3.6 V, sample 3 |
-| ripple at the supply and temperature ends, one trim per process | at least 34 dB | 38.3 dB | slow_cold process |
-| ripple with 5 mismatch samples | at least 34 dB | 38.8 dB | fast_hot process at -40 C, 3.0 V, sample 1 |
-| THD with VIN's DC at VCM +- 50 mV | at most -40 dBc | -62.3 dBc | slow_cold, +50 mV |
-| the same with 5 mismatch samples | at most -40 dBc | -62.1 dBc | slow_cold, +50 mV, sample 3 |
-| V2 and VOUT from VCM after start-up | at most 50 mV | 3.8 mV | slow_cold |
-| start-up from a 1 ms ramp, IREF 100 us late | at most 200 us | 9.0 us | fast_hot |
-| recovery from code 0 to code 4 | at most 200 us | 1.21 us | tt |
-| settling after a code 3 to 4 or 4 to 3 edge, printed only | none | 0.56 us | slow_cold |
-| output noise at f0, code 4, an estimate from .noise, printed only | none | 392 nV/rtHz | slow_cold |
-| f0 shift at code 4 from IREF, source and load, printed only | none | 0.16 % | fast_hot |
+| \|Q/sqrt(code) - 1\|, codes 1 to 15, trim 16 | at most 10 % | 7.64 % | tt |
+| \|gain at f0 - 1\|, codes 1 to 15, trim 16 | at most 10 % | 8.31 % | tt |
+| \|Q/sqrt(code) - 1\|, codes 1, 7, 8 and 15, 30 mismatch samples | at most 10 % | 7.39 % | slow_cold, sample 24 |
+| K at codes 15 and 1 with Z = VCM +- 0.55 V, 30 samples per corner | at most 3 % | 1.11 % | slow_cold, sample 13 |
+| K at every code, no mismatch (the steering fault's row) | at most 3 % | 0.11 % | tt |
+| code 15 draws more than any other code (margin) | at least 0 uA | 81.7 uA | slow_cold |
+| f0 at codes 1, 4, 7, 8 and 15 after trim, 5 samples | at most 4 % | 0.88 % | slow_cold process at 105 C, 3.0 V, sample 3 |
+| the same at the fast process | at most 4 % | 1.69 % | fast_hot process at -40 C, 3.6 V, sample 3 |
+| ripple at the supply and temperature ends, one trim per process | at least 34 dB | 33.5 dB (missed) | slow_cold process at 105 C, 3.6 V |
+| ripple with 5 mismatch samples | at least 34 dB | 39.3 dB | fast_hot process at -40 C, 3.0 V, sample 4 |
+| THD with VIN's DC at VCM +- 50 mV | at most -40 dBc | -61.6 dBc | slow_cold, +50 mV |
+| the same with 5 mismatch samples | at most -40 dBc | -61.1 dBc | slow_cold, +50 mV, sample 2 |
+| THD at code 15 and f0, 134 mV peak | at most -40 dBc | -61.7 dBc | slow_cold |
+| V2 and VOUT from VCM after start-up | at most 50 mV | 4.3 mV | fast_hot |
+| start-up from a 1 ms ramp, IREF 100 us late | at most 200 us | 9.3 us | fast_hot |
+| recovery from code 0 to code 4 | at most 200 us | 1.23 us | tt |
+| model against transistors at every supply and temperature end | at most 0.5 % | 0.10 % | fast_hot |
+| f0 of alktrimbandpass.inc against the signed-off filter, code 4, trim 16 | at most 0.5 % | 3.42 % (missed) | fast_hot |
+| settling after a code 3 to 4, 4 to 3, 7 to 8 or 8 to 7 edge, printed only | none | 0.51 us | tt |
+| output noise at f0, code 4, an estimate from .noise, printed only | none | 412 nV/rtHz | slow_cold |
+| f0 shift at code 4 from IREF, source and load, printed only | none | 0.20 % | fast_hot |
 
-The drawn arrays have their own row in `signoff run signoff/dac_arrays.toml` (SIGNOFF PASS):
-|I(group) / (weight x I(reference)) - 1| of 2.58 % at most, against 3 %, over 30 samples at each
-corner, extracted. DRC (the kit's main and maximal decks) and LVS pass on both arrays. The drawn
-passive network has its own row in `signoff run signoff/rc_network.toml` (SIGNOFF PASS): each bank
-spans at least 26.5 % below and above its capacitance at trim 16 (fast_hot, extracted), against
-25 %, and DRC and LVS pass. Both trim banks are binary on the extracted network, every step between
-0.96 and 1.06 lsb (doc/rc_network.rst). All four planted faults are caught: the steering lines
-exchanged (k_error), the TRIM bus reversed on the C2 bank (model_f0), the ties left out of one side
-of dac_narray (drc, LU.b) and one unit of the C2 bank's largest bit left unconnected (lvs).
-`make crossings` was run once outside CI at five crossings of process, passives, supply and
-temperature, before the passive network was drawn, and every row was met there (doc/crossings.rst).
+The drawn arrays have their own row in `signoff run signoff/dac_arrays.toml` (SIGNOFF OPEN):
+|I(group) / (weight x I(reference)) - 1| of 3.83 % at most, against 3 %, at slow_cold, sample 16,
+N bit 0 (signoff/pending). DRC (the kit's main and maximal decks) and LVS pass on both arrays,
+18 x 4 grids of two-finger units with a full dummy ring (P 89.8 x 130.8 um, N 110.4 x 85.8 um). The
+drawn passive network has its own row in `signoff run signoff/rc_network.toml` (SIGNOFF PASS). All
+four planted faults are caught: the steering lines exchanged (k_error_typical, one kdac run at tt),
+the TRIM bus reversed on the C2 bank (model_f0), the ties left out of the N array's rows (drc,
+LU.b) and one unit of the C2 bank's largest bit left unconnected (lvs). `make crossings` ran on
+commit d2da291 (doc/crossings.rst): two crossings miss, both in signoff/pending.
 
-Budgets of the plan that the same run shows:
+Supply current rises by about 85 uA a code at every corner, so no code draws more than code 15:
 
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| trim code (crossing) | 15 (14.80) | 5 (4.70) | 29 (28.74) |
-| rX at -40 C and 105 C | 311 Ohm, 425 Ohm | 324 Ohm, 440 Ohm | 299 Ohm, 411 Ohm |
-| f0 at code 4, trim 16 | 1.906 MHz | 1.568 MHz | 2.341 MHz |
-| VCM - VDD/2 | -0.5 mV | +0.3 mV | -1.5 mV |
-| VCM output impedance at 1.94 MHz | 36 Ohm | 28 Ohm | 47 Ohm |
-| ripple at VOUT for 100 mV on VDD | 0.41 mV | 0.49 mV | 0.49 mV |
+| code | 0 | 1 | 4 | 7 | 8 | 12 | 15 |
+|---|---|---|---|---|---|---|---|
+| tt (mA) | 0.720 | 0.805 | 1.059 | 1.312 | 1.396 | 1.734 | 1.987 |
+| slow_cold (mA) | 0.709 | 0.791 | 1.036 | 1.281 | 1.363 | 1.690 | 1.935 |
+| fast_hot (mA) | 0.732 | 0.821 | 1.083 | 1.344 | 1.431 | 1.780 | 2.041 |
 
-Each resistor carries an rhigh segment in series with its rppd, which holds f0 over temperature
-after the trim: the model's f0 at code 4 moves by at most 0.32 % (tt), 0.35 % (slow_cold) and
-0.62 % (fast_hot) from -40 C to 105 C at the corner's own supply (`make model-sweep`, extracted),
-against about 3 % without it. The tester's last rounding step aims at the centre of the drift that
-the model predicts (doc/model.rst).
-
-Headroom margins (VDS - VDSAT) of every device role at nine process and temperature points are in
-doc/sizing.rst, which `make sizing` writes from the schematic netlists. The rX of the rx bench sits
-there beside the square-law prediction, which comes out about 28 % low. The reference design saw
-the same bias (section 3 of the paper cited above: 465 Ohm predicted, 587 Ohm measured).
-
-Not met, and listed in signoff/pending: the stretch row on K, missed by 0.12 % at one sample, and
-the later work that the specification names (a fourth K bit, independent Q control), not built
-yet. The noise estimates, the model and its fits are described in doc/noise.rst and doc/model.rst,
-and doc/datasheet.rst is written from this run by `make datasheet`.
+Not met, and listed in signoff/pending with their figures and attempts (doc/failures.rst): the
+array ratio of N bit 0, the ripple at the hot end of the slow process, the schematic include's f0
+gap, the two crossings, the two stretch rows, the CI time below, and the Q control and standby,
+not built yet. The noise estimates, the model and its fits are described in doc/noise.rst and
+doc/model.rst, and doc/datasheet.rst is written from this run by `make datasheet`.
 
 ### CI time
 
-The clean-clone run of `.ci/run` took 1402 s on 8 cores, against 30 minutes. Of that, the spec
-check of signoff/alktrimbandpass.toml took 1064 s and its two planted faults 246 s; pytest took 26 s
-and the other two configurations 19 s and 8 s of checks. `make runtime` gives the CPU minutes of
-each bench of the spec check, one ngspice thread a run, from the run folders:
+The clean-clone run of `.ci/run` took 2207 s on 8 cores, against 30 minutes, so it misses by about
+7 minutes (signoff/pending). The spec check of signoff/alktrimbandpass.toml took 1765 s and its two
+planted faults 246 s; pytest took 68 s and the other two configurations about 100 s. The cuts made
+for fifteen codes are in the design review (H2); the kdac runs (48 CPU minutes for 91 runs) and the
+trims of the end and mismatch rows (73 CPU minutes) are the largest left. `make runtime` gives the
+CPU minutes of each bench of the spec check, one ngspice thread a run, from the run folders:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| trim | 22 | 42.8 |
-| psrr | 8 | 17.8 |
-| bandpass | 33 | 15.3 |
-| thd | 15 | 14.6 |
-| kdac | 90 | 13.5 |
-| psrr_ends | 3 | 12.7 |
-| model | 3 | 12.1 |
-| interface | 3 | 5.6 |
-| codestep | 3 | 1.7 |
-| startup_slow | 3 | 1.2 |
-| startup | 3 | 0.7 |
-| recovery | 3 | 0.7 |
-| noise | 3 | 0.7 |
-| idd | 1 | 0.4 |
-| rx | 6 | 0.2 |
+| kdac | 91 | 48.4 |
+| trim | 12 | 43.6 |
+| trim_mismatch | 10 | 29.8 |
+| bandpass | 33 | 23.1 |
+| thd | 16 | 17.2 |
+| psrr_ends | 3 | 16.4 |
+| psrr_mismatch | 5 | 14.1 |
+| model | 3 | 10.6 |
+| psrr | 3 | 9.4 |
+| interface | 3 | 7.5 |
+| codestep | 3 | 3.2 |
+| idd | 3 | 2.4 |
+| startup_slow | 3 | 2.2 |
+| startup | 3 | 1.4 |
+| recovery | 3 | 1.4 |
+| noise | 3 | 1.1 |
+| views | 3 | 0.8 |
+| rx | 6 | 0.4 |
 | vcm | 3 | 0.0 (under 3 s) |
-| all | 202 | 139.9 |
-
-An earlier clean-clone run of the same netlists (commit fcc7b21) gave every row figure unchanged
-in 1527 s and 153.9 CPU minutes, so the time moves by about 10 % from run to run.
+| all | 209 | 233.1 |
 
 ## Commands
 
