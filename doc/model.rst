@@ -419,8 +419,11 @@ The four-bit filter gives ``yield_pct`` of 99.91 % (tt), 77.53 % (slow_cold) and
 and -40 C, where 79.20 % stay within 2 %, against 98.39 % or more at every other point. Two things
 move them. On transistors at 3.0 V and -40 C, f0 at code 15 sits 0.80 % below sqrt(15/4) times f0 at
 code 4 (trim 16), against 0.01 % at tt, and the model gives 0.96 %. The nominal zero-phase code at
-slow_cold has also moved from 4.91 to 2.42, while ``search.AIM`` still holds -0.12 codes at 4.91; this
-run puts the centre of the drift band at -0.33 codes (``aim_codes``). On the schematic netlists (commit ea46416) the same bench
+slow_cold had also moved from 4.91 to 2.42, while ``search.AIM`` still held -0.12 codes at 4.91, and
+that run put the centre of the drift band at -0.33 codes (``aim_codes``). ``search.AIM`` now holds
+the four-bit aims (below), and the clean-clone CI run of commit 1a82d53 gives 99.70 % (tt), 81.99 %
+(slow_cold) and 99.64 % (fast_hot), so the stretch row stays missed at slow_cold (signoff/pending).
+On the schematic netlists (commit ea46416) the 3-bit bench
 gave 100.00 %, 99.42 % and 99.75 %. Before the rhigh segments it gave 41.15 %, 6.36 % and 40.08 %
 (commit e27ef43, extracted arrays), with f0 falling by about 3 % from -40 C to 105 C after the trim.
 doc/failures.rst keeps the steps between, and the drawn network's first run, where the model read the
@@ -473,6 +476,11 @@ CI run of commit 7b44a36 gives aims within 0.005 codes of it.
      - -0.09 at 15.04
      - -0.12 at 4.91
      - -0.09 at 29.03
+
+For the four-bit filter the table was set from the model bench of the branch that fitted it (runs of
+commit 0db967e, extracted): nominal zero-phase codes 12.70 (tt), 2.42 (slow_cold) and 26.94
+(fast_hot), one code 1.65 %, 2.03 % and 1.36 %, drift bands -1.36 % to +0.73 %, -2.22 % to +0.89 %
+and -1.47 % to +0.92 %, and aims -0.19, -0.33 and -0.20 codes, which ``search.AIM`` now holds.
 
 The aim raises the yield at slow_cold, where the drift band is furthest off centre. With the aim at
 zero, the same dies and the network of commit 20d5a61 gave 94.60 % at slow_cold with 2,000 dies, and
