@@ -422,7 +422,7 @@ that the README names.
      - The model bench runs the nominal die on transistors at its own trim code at the trim point
        and at each supply and temperature end, prints the model minus the transistors there, and
        the yield with those offsets taken against the trim point (yield_end_offset_pct). The
-       project row model_ends holds the worst end within 0.5 %. The model now carries the lead
+       project row model_ends holds the worst end within 0.5 %. The model now carries the capacitor
        across R1, the CCII's rhigh gate lag and B's delay per code.
      - model bench at the three corners (model_ends, CI); tests/test_model.py
    * - G2

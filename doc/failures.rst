@@ -479,7 +479,7 @@ Bit 3 slowed the mirror and Q ran away at codes 8 to 15
   off, which takes out the extra load of the off units (B's delay at tt 7.31, 7.29, 7.30 and
   7.28 ns at codes 1, 7, 8 and 15, against 8.15, 7.74, 7.68 and 7.20 ns without it). The CCII's
   gate lag became rhigh (4.1 kOhm, 2.1 pF), whose resistance falls 2.3 times from slow_cold to
-  fast_hot while B's mirror slows, and the lead moved partly onto a 0.39 pF cap_cmim across R1 with
+  fast_hot while B's mirror slows, and part of the phase advance moved onto a 0.39 pF cap_cmim across R1 with
   xcl2 raised to 0.655 pF. Sixteen combinations were simulated on the way (worst Q / gain error in
   % at tt, slow_cold, fast_hot, codes 1 to 15, schematic): xcl2 at 0.71 pF with a 2.5 kOhm rhigh
   lag gave 39 / 38, 35 / 32, 94 / 91; xcl2 at 0.87 pF gave 7.2 / 7.4, 5.2 / 6.1, 24.5 / 25.0; a
