@@ -181,7 +181,7 @@ come from the project configuration's own rows.
        the worst is now 40.5 dB (ss, 105 C, 3.6 V). Under mismatch at ff, -40 C, 3.0 V the 10
        samples gave 36.9 dB to 41.7 dB, so the 40 dB aim is not held there (B's part, open).
      - project rows ripple_ends (psrr at 3.0 V and 3.6 V, -40 C and 105 C, every corner) and
-       ripple_mismatch (5 samples at the worst end).
+       ripple_mismatch (5 samples at the fast process, -40 C, 3.0 V).
    * - D6
      - The failure log quoted ripple figures from runs that were not kept, and trim crossings that
        the present circuit does not give.
@@ -508,3 +508,9 @@ that the README names.
      - Iq cut by 8 % (90 uA to 83 uA) for the fourth bit alone; code 15 draws 1.99 mA at tt. The Q
        output will take its own cut once its cost is known.
      - idd at every code and corner
+   * - H6
+     - ripple_mismatch's reason said the fast process spreads most; the slow process was never run
+       with mismatch, and fails there.
+     - medium (documents)
+     - The reason, about and README name the fast point only; ripple_ends lists the slow failures.
+     - reading

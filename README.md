@@ -205,7 +205,7 @@ Project rows of the same run, every one extracted:
 | f0 at codes 1, 4, 7, 8 and 15 after trim, 5 samples | at most 4 % | 0.88 % | slow_cold process at 105 C, 3.0 V, sample 3 |
 | the same at the fast process | at most 4 % | 1.69 % | fast_hot process at -40 C, 3.6 V, sample 3 |
 | ripple at the supply and temperature ends, one trim per process | at least 34 dB | 33.5 dB (missed) | slow_cold process at 105 C, 3.6 V |
-| ripple with 5 mismatch samples | at least 34 dB | 39.3 dB | fast_hot process at -40 C, 3.0 V, sample 4 |
+| ripple with 5 mismatch samples | at least 34 dB | 39.3 dB | fast_hot process at -40 C, 3.0 V, sample 4; the slow process with mismatch fails, see signoff/pending |
 | THD with VIN's DC at VCM +- 50 mV | at most -40 dBc | -61.6 dBc | slow_cold, +50 mV |
 | the same with 5 mismatch samples | at most -40 dBc | -61.1 dBc | slow_cold, +50 mV, sample 2 |
 | THD at code 15 and f0, 134 mV peak | at most -40 dBc | -61.7 dBc | slow_cold |
@@ -237,9 +237,10 @@ Supply current rises by about 85 uA a code at every corner, so no code draws mor
 | fast_hot (mA) | 0.732 | 0.821 | 1.083 | 1.344 | 1.431 | 1.780 | 2.041 |
 
 Not met, and listed in signoff/pending with their figures and attempts (doc/failures.rst): the
-array ratio of N bit 0, the ripple at the hot end of the slow process, the schematic include's f0
-gap, the two crossings, the two stretch rows, the CI time below, and the Q control and standby,
-not built yet. The noise estimates, the model and its fits are described in doc/noise.rst and
+array ratio of N bit 0, the ripple of the slow process, on the nominal die at 105 C and 3.6 V and,
+with mismatch, also at 105 C and 3.0 V and at 27 C and 3.3 V, the schematic include's f0 gap, the
+two crossings, the two stretch rows, the CI time below, and the Q control and standby, not built
+yet. The noise estimates, the model and its fits are described in doc/noise.rst and
 doc/model.rst, and doc/datasheet.rst is written from this run by `make datasheet`.
 
 ### CI time
