@@ -582,3 +582,18 @@ The trim yield at slow_cold
   The stretch row stays open in signoff/pending. The band at the trim point alone (-0.81 % to
   +0.73 %) is K mismatch; the rest is drift that the 4-bit compensation added and that has not
   been broken down yet.
+
+
+A CI run timed out on the idd bench
+-----------------------------------
+
+- Seen: the clean-clone CI run of commit 22e7cf8 ended SIGNOFF FAIL: idd at fast_hot had not
+  finished after its 2 minutes, and the spec check gave no figure for
+  supply_current_code15_highest. Every other row gave its figure as in the run of commit 0dad937.
+- Cause: the machine ran every bench about 1.9 times slower than in the run of commit 1a82d53
+  (454 against 233 CPU minutes in ``make runtime``, with the same benches), and idd's 2 minutes
+  were under four times its CPU time at tt (0.8 minutes a run). bandpass and codestep used over
+  80 % of their budgets in the same run.
+- Fix: each bench's ``minutes`` is at least twice its longest run in that slow run (idd 5,
+  bandpass 9, codestep 5, kdac 3, trim 18, psrr 16, psrr_mismatch 13, psrr_ends 22, thd 5,
+  startup 3, interface 12). No row, corner or sample changed.
